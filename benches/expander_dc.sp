@@ -1,4 +1,4 @@
-* expander_dc.sp    DC transfer of srd_expander read at its pins
+* expander_dc.sp    DC transfer of srd_expander from its capacitor port
 
 .include $ROOT/build/tresd/srd_lpf1.param
 .param vdd = 3.3
@@ -6,11 +6,11 @@
 vdd   vdd    0  {vdd}
 vss   vss    0  0
 ib    ibias  0  {isb}
-vin   vin    0  1.0
+vcap  vcap   0  2.0
 vout  out    0  {vdd/2}
 vfb   fb     0  {vdd/2}
 
-xdut vdd vss ibias vin gp out fb srd_expander
+xdut vdd vss ibias vcap vin gp out fb srd_expander
 
 * standby current as a node, for the control script
 bisb  nisb   0  v = {isb}
@@ -18,30 +18,51 @@ bisb  nisb   0  v = {isb}
 .control
 set num_threads = 1
 
-* transfer and slope
-dc vin 0.3 2.0 0.5m
+* transfer and slope at the output currents of the rows
+dc vcap 1.0 3.0 0.5m
 let iout  = -i(vout)
 let slope = deriv(iout)
-let ipos  = 4 * v(nisb)
-let ineg  = -4 * v(nisb)
-meas dc vin0     when iout = 0
-meas dc vin_pos4 when iout = ipos
-meas dc vin_neg4 when iout = ineg
-meas dc slope0     find slope at = vin0
-meas dc slope_pos4 find slope at = vin_pos4
-meas dc slope_neg4 find slope at = vin_neg4
-let isb_tresd_ua  = 1e6 * v(nisb)[0]
-let fprime0_us    = 1e6 * slope0
-let fprime_pos_us = 1e6 * slope_pos4
-let fprime_neg_us = 1e6 * slope_neg4
-let vin_span_pos  = vin_pos4 - vin0
-let vin_span_neg  = vin0 - vin_neg4
-print isb_tresd_ua fprime0_us fprime_pos_us fprime_neg_us vin_span_pos vin_span_neg
+let icap  = abs(i(vcap))
+let isb   = v(nisb)[0]
+let ineg8 = -8 * isb
+let ineg4 = -4 * isb
+let ipos4 =  4 * isb
+let ipos8 =  8 * isb
+meas dc v_neg8 when iout = ineg8
+meas dc v_neg4 when iout = ineg4
+meas dc v_zero when iout = 0
+meas dc v_pos4 when iout = ipos4
+meas dc v_pos8 when iout = ipos8
+meas dc slope_neg8 find slope at = v_neg8
+meas dc slope_neg4 find slope at = v_neg4
+meas dc slope_zero find slope at = v_zero
+meas dc slope_pos4 find slope at = v_pos4
+meas dc slope_pos8 find slope at = v_pos8
+meas dc slope_max  max  slope from = v_neg8 to = v_pos8
+meas dc icap_max   max  icap  from = v_neg8 to = v_pos8
+
+* The interior maximum misses the ends, and f' is steepest at -8 I_SB.
+compose slope_ends values $&slope_neg8 $&slope_max $&slope_pos8
+let slope_peak = vecmax(slope_ends)
+let isb_tresd_ua    = 1e6 * isb
+let fprime_neg8_us  = 1e6 * slope_neg8
+let fprime_neg4_us  = 1e6 * slope_neg4
+let fprime0_us      = 1e6 * slope_zero
+let fprime_pos4_us  = 1e6 * slope_pos4
+let fprime_pos8_us  = 1e6 * slope_pos8
+let fprime_max_us   = 1e6 * slope_peak
+let slope_ratio     = slope_peak / slope_zero
+let icap_max_na     = 1e9 * icap_max
+let vcap_span_neg_v = v_zero - v_neg8
+let vcap_span_pos_v = v_pos8 - v_zero
+print isb_tresd_ua fprime_neg8_us fprime_neg4_us fprime0_us fprime_pos4_us fprime_pos8_us
+print fprime_max_us slope_ratio icap_max_na vcap_span_neg_v vcap_span_pos_v
 
 * standby at the pins
-alter vin dc = $&vin0
+alter vcap dc = $&v_zero
 op
 let v_vdd   = v(vdd)
+let v_vcap  = v(vcap)
 let v_vin   = v(vin)
 let v_ibias = v(ibias)
 let v_gp    = v(gp)
@@ -52,14 +73,15 @@ let v_bp    = v(xdut.bp)
 let v_out   = v(out)
 let v_fb    = v(fb)
 let idd_ua  = -1e6 * i(vdd)
-print v_vdd v_vin v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out v_fb idd_ua
+print v_vdd v_vcap v_vin v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out v_fb idd_ua
 
 * The copy's pfet has no drain voltage with fb at vdd, so the pin reads
 * the nfet half alone, and the pfet half with fb at vss.
 alter vfb dc = $&v_vdd
 op
-let isb_n_ua = -1e6 * i(vfb)
-print isb_n_ua
+let isb_n_ua      = -1e6 * i(vfb)
+let isb_error_pct = 100 * (isb_n_ua / (1e6 * v(nisb)) - 1)
+print isb_n_ua isb_error_pct
 alter vfb dc = 0
 op
 let isb_p_ua = 1e6 * i(vfb)

@@ -9,7 +9,7 @@ package require tresd::kit
 package require tresd::expander
 
 namespace eval margins {
-    variable nets {vdd vin ibias gp bn n5 p6 bp out fb}
+    variable nets {vdd vcap vin ibias gp bn n5 p6 bp out fb}
 }
 
 # ------------------------------------------------------------------------------
@@ -62,25 +62,10 @@ proc margins::standby {path} {
 # Margins
 # ------------------------------------------------------------------------------
 
-# Judge each device against 2 I / gm at the standby current, the estimate
-# that tresd's headroom check uses, since the vth of the models means little
-# in moderate inversion. Diodes are saturated by construction and left out.
+# tresd's own margin rule, on simulated node voltages in place of its
+# predicted ones
 proc margins::smallest {table sizes corner standby voltages} {
-    set least {}
-    foreach {name role pins} $tresd::expander::devices {
-        lassign $pins drain gate source
-        if {$drain eq $gate} {
-            continue
-        }
-        set size  [dict get $sizes $role]
-        set at    [tresd::kit::point $table $role $corner $standby [dict get $size w] [dict get $size l]]
-        set drop  [expr {abs([dict get $voltages $drain] - [dict get $voltages $source])}]
-        set margin [expr {$drop - 2.0 * $standby / [dict get $at gm]}]
-        if {$least eq "" || $margin < [lindex $least 1]} {
-            set least [list $name $margin]
-        }
-    }
-    return $least
+    tresd::expander::least [tresd::expander::margins $table $sizes $corner $standby $voltages]
 }
 
 proc margins::main {} {
@@ -94,8 +79,8 @@ proc margins::main {} {
     set table    [tresd::kit::load [file join $root kit fit.tsv]]
     set sizes    [sizes [file join $root build tresd srd_expander.dict]]
     set standby  [standby [file join $root build tresd srd_lpf1.param]]
-    lassign [smallest $table $sizes $env(SIGNOFF_CORNER) $standby $voltages] device margin
-    puts "* smallest saturation margin at $device"
+    lassign [smallest $table $sizes $env(SIGNOFF_CORNER) $standby $voltages] device role margin
+    puts "* smallest saturation margin at $device ($role)"
     puts [format "margin_min_mv = %.1f" [expr {1e3 * $margin}]]
 }
 

@@ -11,6 +11,7 @@ namespace eval fit {
     variable model   {nfet sky130_fd_pr__nfet_g5v0d10v5 pfet sky130_fd_pr__pfet_g5v0d10v5}
     variable roles   {}
     variable currents {}
+    variable own_currents {}
 }
 
 proc fit::fail {message} {
@@ -42,14 +43,35 @@ proc fit::role {name device l w vds vsb} {
     dict set roles $name [dict create device $device l $l w $w vds $vds vsb $vsb]
 }
 
-proc fit::currents {args} {
-    variable currents
+proc fit::rising {values} {
     set last 0
-    foreach current $args {
+    foreach current $values {
         if {![finite $current] || $current <= $last} {error "roles: currents must be positive and rising, not '$current'"}
         set last $current
     }
-    set currents $args
+    return $values
+}
+
+proc fit::currents {args} {
+    variable currents
+    set currents [rising $args]
+}
+
+proc fit::role_currents {name args} {
+    variable own_currents
+    if {[dict exists $own_currents $name]} {error "roles: currents of role $name are given twice"}
+    if {![llength $args]} {error "roles: role $name is given no currents"}
+    dict set own_currents $name [rising $args]
+}
+
+# The role's own list where roles.tcl gives one, the common list otherwise
+proc fit::currents_of {name} {
+    variable own_currents
+    variable currents
+    if {[dict exists $own_currents $name]} {
+        return [dict get $own_currents $name]
+    }
+    return $currents
 }
 
 proc fit::read_roles {path} {
@@ -59,6 +81,7 @@ proc fit::read_roles {path} {
     set safe [interp create -safe]
     interp alias $safe role {} fit::role
     interp alias $safe currents {} fit::currents
+    interp alias $safe role_currents {} fit::role_currents
     set channel [open $path]
     set text [read $channel]
     close $channel
@@ -66,6 +89,9 @@ proc fit::read_roles {path} {
     interp delete $safe
     if {![dict size $roles]} {fail "$path defines no role"}
     if {![llength $currents]} {fail "$path defines no currents"}
+    dict for {name -} $fit::own_currents {
+        if {![dict exists $roles $name]} {fail "$path: currents are given for role $name, which is not defined"}
+    }
 }
 
 # Only the [[corner]] tables of the limits file are read: name, process, temp.
@@ -142,7 +168,6 @@ proc fit::check_corner {path line table} {
 # 1e4 on each gate holds the drain, fed by its current, at the role's V_DS.
 proc fit::deck {corner lib} {
     variable roles
-    variable currents
     variable model
     set net {}
     set probe {}
@@ -152,7 +177,7 @@ proc fit::deck {corner lib} {
         dict with entry {}
         set subckt [dict get $model $device]
         set sign [expr {$device eq "nfet" ? 1 : -1}]
-        foreach id $currents {
+        foreach id [currents_of $name] {
             incr index
             if {$sign > 0} {lappend net "I$index 0 d$index DC $id"} else {lappend net "I$index d$index 0 DC $id"}
             if {$vds eq "diode"} {
@@ -261,7 +286,6 @@ proc fit::write {path text} {
 
 proc fit::collect {corner dir} {
     variable roles
-    variable currents
     set log [file join $dir ngspice.log]
     set channel [open $log]
     set text [read $channel]
@@ -284,7 +308,7 @@ proc fit::collect {corner dir} {
     dict with corner {}
     dict for {role entry} $roles {
         dict with entry {}
-        foreach id $currents {
+        foreach id [currents_of $role] {
             incr index
             set what "role $role at [format %g $id] A"
             foreach key {vg vd gm gb vt id} {

@@ -4,15 +4,27 @@
 
 # Lengths and widths in um, |V_DS| and |V_SB| in V. A diode has V_DS = V_GS.
 # The nfet body is vss, and the own-well pfets have their body at the source.
+# Each role is fitted at its width in the default design, since a 4 um wide
+# long pfet already differs from a 6 um one by 2.5 % in gm.
 
-#    role      device  l    w_ref  vds    vsb
-role pair_n    nfet    4.0  4.0    1.5    0.0
-role pair_p    pfet    4.0  12.0   1.5    0.0
-role shift_n   nfet    4.0  4.0    0.7    1.0
-role shift_p   pfet    4.0  12.0   0.7    0.0
-role stack_n   nfet    4.0  4.0    diode  1.0
-role stack_p   pfet    4.0  12.0   diode  0.0
-role mirror_n  nfet    4.0  4.0    0.5    0.0
-role mirror_p  pfet    4.0  12.0   0.7    0.0
+#    role      device  l     w_ref  vds    vsb
+role pair_n    nfet    4.0   6.25   1.5    0.0
+role pair_p    pfet    4.0   15.39  1.5    0.0
+role shift_n   nfet    16.0  2.5    0.7    1.0
+role shift_p   pfet    16.0  6.16   0.7    0.0
+role stack_n   nfet    16.0  2.5    diode  1.0
+role stack_p   pfet    16.0  6.16   diode  0.0
+role mirror_n  nfet    4.0   6.25   0.5    0.0
+role mirror_p  pfet    4.0   15.39  0.7    0.0
+role follow_n  nfet    16.0  25.0   2.0    0.9
+role sink_n    nfet    16.0  25.0   0.9    0.0
 
 currents 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+
+# The level shift and its diodes, at a tenth of the pair's W/L, stop short
+# of the common list's top below 5 V. Their steps are finer, because their
+# kp still moves fast at the standby density.
+role_currents shift_n 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
+role_currents shift_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
+role_currents stack_n 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
+role_currents stack_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6

@@ -425,11 +425,13 @@ proc layout::row_height {centres cells} {
 # other (toward is +1 where the channel lies above).  Drains and gates go to
 # the channel, sources on the rail to it; a source off the rail goes to the
 # channel and ties the ring if it is the body, and a body on the rail ties
-# the ring to it.  Offsets are from the row's centre line.
+# the ring to it.  Offsets are from the row's centre line; feeds are the
+# source strips on the rail.
 proc layout::row_terminals {table sizes cells centres rail toward} {
     set pins  {}
     set rails {}
     set ties  {}
+    set feeds {}
     dict for {name x} $centres {
         set device  [dict get $table $name]
         set size    [dict get $sizes [dict get $device role]]
@@ -450,6 +452,7 @@ proc layout::row_terminals {table sizes cells centres rail toward} {
             if {$source eq $rail} {
                 lappend rails [list $strip 0]
                 lappend ties  [list $strip [expr {-$ring}]]
+                lappend feeds $strip
             } else {
                 lappend pins [list $source $strip 0]
                 if {$source eq $body} {
@@ -467,7 +470,35 @@ proc layout::row_terminals {table sizes cells centres rail toward} {
             lappend ties  [list $strip [expr {-$ring}]]
         }
     }
-    return [dict create pins $pins rails $rails ties $ties]
+    return [dict create pins $pins rails $rails ties $ties feeds $feeds]
+}
+
+# Pin that takes a row's rail into the channel where the other row's pins
+# need it: the source strip on the rail nearest to them, whose stub then
+# runs on from the rail through the device to a track.
+proc layout::rail_pins {terminals rail pins} {
+    set wanted {}
+    foreach pin $pins {
+        lassign $pin net x
+        if {$net eq $rail} {
+            lappend wanted $x
+        }
+    }
+    if {![llength $wanted]} {
+        return {}
+    }
+
+    set centre [expr {([tcl::mathfunc::min {*}$wanted] + [tcl::mathfunc::max {*}$wanted]) / 2.0}]
+    set nearest ""
+    foreach strip [dict get $terminals feeds] {
+        if {$nearest eq "" || abs($strip - $centre) < abs($nearest - $centre)} {
+            set nearest $strip
+        }
+    }
+    if {$nearest eq ""} {
+        error "the channel needs $rail, but no source strip lies on the $rail rail"
+    }
+    return [list [list $rail $nearest 0]]
 }
 
 # Rail stubs and ring ties

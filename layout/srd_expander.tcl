@@ -10,9 +10,9 @@ namespace eval expander {
     # Matched groups side by side in one orientation, and XM8 and XM4 in
     # wells of their own tied to their sources
     variable upper_order {XPB XPS XPT1 XPT2 XM2 XF2 XM6 well XM8 well XM4}
-    variable lower_order {XM7 XM3 XNB1 XNB2 XM1 XF1 XM5 XNS}
+    variable lower_order {XM7 XM3 XNB1 XNB2 XM1 XF1 XMF XNF XM5 XNS}
 
-    variable ports  {vdd vss ibias vin gp out fb}
+    variable ports  {vdd vss ibias vcap vin gp out fb}
     variable probes {bn n5 p6 bp}
 }
 
@@ -56,6 +56,8 @@ proc expander::build {} {
     # Terminals
     set upper_terminals [layout::row_terminals $table $sizes $cells $upper vdd -1]
     set lower_terminals [layout::row_terminals $table $sizes $cells $lower vss 1]
+    dict lappend upper_terminals pins {*}[layout::rail_pins $upper_terminals vdd [dict get $lower_terminals pins]]
+    dict lappend lower_terminals pins {*}[layout::rail_pins $lower_terminals vss [dict get $upper_terminals pins]]
     set pins {}
     foreach pin [dict get $upper_terminals pins] {
         lappend pins [list {*}[lrange $pin 0 1] above]

@@ -8,20 +8,30 @@ package require tresd::kit
 namespace eval tresd::expander {
     namespace export size
 
-    # pair_n sets the current density, pair_p matches its beta at tt, and
-    # every other role copies one of the two pairs scaled by its ratio.
+    # pair_n sets the current density and pair_p matches its beta at tt.
+    # Every other role takes ratio times the W/L of its base pair at a length
+    # of its own. The level shift and its reference diodes share one tenth,
+    # which keeps f(v) free of the cliff where M4 cuts off (review R10).
+    # At 2.5e-7 A/um the stack XM6, XM8 and XNS needs 3.025 V at slow_cold,
+    # so the pairs run at 1.6e-7 A/um, which needs 2.890 V.
     variable plan {
-        pair_n    {device nfet  base -       ratio 1.0  length 4.0  density 2.5e-7}
-        pair_p    {device pfet  base -       ratio 1.0  length 4.0  density -}
-        shift_n   {device nfet  base pair_n  ratio 1.0  length 4.0  density -}
-        shift_p   {device pfet  base pair_p  ratio 1.0  length 4.0  density -}
-        stack_n   {device nfet  base pair_n  ratio 1.0  length 4.0  density -}
-        stack_p   {device pfet  base pair_p  ratio 1.0  length 4.0  density -}
-        mirror_n  {device nfet  base pair_n  ratio 1.0  length 4.0  density -}
-        mirror_p  {device pfet  base pair_p  ratio 1.0  length 4.0  density -}
+        pair_n    {device nfet  base -       ratio 1.0  length 4.0   density 1.6e-7}
+        pair_p    {device pfet  base -       ratio 1.0  length 4.0   density -}
+        shift_n   {device nfet  base pair_n  ratio 0.1  length 16.0  density -}
+        shift_p   {device pfet  base pair_p  ratio 0.1  length 16.0  density -}
+        stack_n   {device nfet  base pair_n  ratio 0.1  length 16.0  density -}
+        stack_p   {device pfet  base pair_p  ratio 0.1  length 16.0  density -}
+        mirror_n  {device nfet  base pair_n  ratio 1.0  length 4.0   density -}
+        mirror_p  {device pfet  base pair_p  ratio 1.0  length 4.0   density -}
+        follow_n  {device nfet  base pair_n  ratio 1.0  length 16.0  density -}
+        sink_n    {device nfet  base pair_n  ratio 1.0  length 16.0  density -}
     }
 
-    # Devices in schematic order, as drain gate source body.
+    # Devices in schematic order, as drain gate source body. XMF follows the
+    # capacitor node into vin, so that the capacitor sees a gate (review R15).
+    # XPT1 and XPT2 copy XM6 at its own V_SD, so that the level-shift pair
+    # carries what the two reference branches carry. The narrow level shift
+    # multiplies any difference by gm1 / gm3 in the standby current.
     variable devices {
         XPB   mirror_p  {ibias ibias vdd  vdd}
         XPS   mirror_p  {bn    ibias vdd  vdd}
@@ -30,8 +40,10 @@ namespace eval tresd::expander {
         XM6   pair_p    {p6    p6    vdd  vdd}
         XM8   stack_p   {bp    bp    p6   p6}
         XNS   mirror_n  {bp    n5    vss  vss}
-        XPT1  mirror_p  {gp    ibias vdd  vdd}
-        XPT2  mirror_p  {gp    ibias vdd  vdd}
+        XMF   follow_n  {vdd   vcap  vin  vss}
+        XNF   sink_n    {vin   n5    vss  vss}
+        XPT1  mirror_p  {gp    p6    vdd  vdd}
+        XPT2  mirror_p  {gp    p6    vdd  vdd}
         XM3   shift_n   {gp    bn    vin  vss}
         XM4   shift_p   {vin   bp    gp   gp}
         XNB1  mirror_n  {vin   n5    vss  vss}
@@ -46,16 +58,24 @@ namespace eval tresd::expander {
         vdd    inout
         vss    inout
         ibias  in
-        vin    in
+        vcap   in
+        vin    out
         gp     out
         out    out
         fb     out
     }
 
-    variable width_min   0.42
-    variable length_min  0.5
-    variable grid        0.01
-    variable finger_max  20.0
+    # The layout generator draws no gate under 0.7 um, where its gate
+    # contacts no longer fit, although the kit allows 0.5 um.
+    variable width_min     0.42
+    variable length_min    0.7
+    variable steps_per_um  100
+    variable finger_max    20.0
+
+    # The level-shift fault of the specification halves XM3 and XM4, which
+    # must then still be legal devices (review R12).
+    variable shift_roles      {shift_n shift_p}
+    variable shift_width_min  0.84
 }
 
 # ------------------------------------------------------------------------------
@@ -79,8 +99,10 @@ proc tresd::expander::size {table standby} {
         if {$base eq "-"} {
             continue
         }
-        set width [snap [expr {[dict get $sizes $base w] * [dict get $entry ratio]}]]
-        dict set sizes $role [dict create device [dict get $entry device] w $width l [dict get $entry length]]
+        set length [dict get $entry length]
+        set scale  [expr {[dict get $entry ratio] * $length / [dict get $sizes $base l]}]
+        set width  [snap [expr {[dict get $sizes $base w] * $scale}]]
+        dict set sizes $role [dict create device [dict get $entry device] w $width l $length]
     }
 
     check_limits $sizes
@@ -111,20 +133,28 @@ proc tresd::expander::match_beta {table beta current width} {
     return [snap $width]
 }
 
+# Divide by the steps per um, so that 31.31 prints as 31.31
 proc tresd::expander::snap {width} {
-    variable grid
-    return [expr {round($width / $grid) * $grid}]
+    variable steps_per_um
+    return [expr {round($width * $steps_per_um) / double($steps_per_um)}]
 }
 
 proc tresd::expander::check_limits {sizes} {
     variable width_min
     variable length_min
+    variable shift_roles
+    variable shift_width_min
     dict for {role size} $sizes {
-        if {[dict get $size w] < $width_min} {
-            return -code error "$role width [dict get $size w] um is under the kit's $width_min um"
+        set width  [dict get $size w]
+        set length [dict get $size l]
+        if {$width < $width_min} {
+            return -code error [format "%s width %.2f um is under the kit's %.2f um" $role $width $width_min]
         }
-        if {[dict get $size l] < $length_min} {
-            return -code error "$role length [dict get $size l] um is under the kit's $length_min um"
+        if {$length < $length_min} {
+            return -code error [format "%s length %.2f um is under the %.2f um that the layout draws" $role $length $length_min]
+        }
+        if {$role in $shift_roles && $width < $shift_width_min - 1e-9} {
+            return -code error [format "%s width %.2f um is under %.2f um, so the level-shift fault would halve it below the kit's %.2f um" $role $width $shift_width_min $width_min]
         }
     }
 }
@@ -141,33 +171,120 @@ proc tresd::expander::point {table sizes role corner standby} {
     return $at
 }
 
-proc tresd::expander::headroom {table sizes corner standby} {
-    foreach role {pair_n pair_p stack_n stack_p shift_n mirror_n mirror_p} {
-        set $role [point $table $sizes $role $corner $standby]
+# Node voltages at standby. Both translinear loops balance with each device
+# at the standby current, so vin sits at XM5's V_GS and gp at XM6's V_SG,
+# and the load holds out and fb at half the supply.
+proc tresd::expander::voltages {table sizes corner standby vdd} {
+    foreach role {pair_n pair_p stack_n stack_p mirror_p follow_n} {
+        set vgs($role) [dict get [point $table $sizes $role $corner $standby] vgs]
     }
-    set stack_nfet [expr {[dict get $pair_n vgs] + [dict get $stack_n vgs] + [dict get $mirror_p saturation]}]
-    set stack_pfet [expr {[dict get $pair_p vgs] + [dict get $stack_p vgs] + [dict get $mirror_n saturation]}]
-    set shift      [expr {[dict get $pair_n vgs] + [dict get $pair_p vgs] + [dict get $shift_n saturation]}]
-    return [dict create nfet_stack $stack_nfet pfet_stack $stack_pfet level_shift $shift \
-                supply [tcl::mathfunc::max $stack_nfet $stack_pfet $shift]]
+    set n5 $vgs(pair_n)
+    set p6 [expr {$vdd - $vgs(pair_p)}]
+    return [dict create \
+        vdd    $vdd \
+        vss    0.0 \
+        ibias  [expr {$vdd - $vgs(mirror_p)}] \
+        n5     $n5 \
+        bn     [expr {$n5 + $vgs(stack_n)}] \
+        p6     $p6 \
+        bp     [expr {$p6 - $vgs(stack_p)}] \
+        vin    $n5 \
+        vcap   [expr {$n5 + $vgs(follow_n)}] \
+        gp     [expr {$vdd - $vgs(pair_p)}] \
+        out    [expr {$vdd / 2.0}] \
+        fb     [expr {$vdd / 2.0}]]
+}
+
+# Saturation margin of every device that is not a diode, as |V_DS| less
+# 2 I / gm at the standby current. In moderate inversion the models' vth
+# says little, and 2 I / gm tracks the true saturation voltage better.
+proc tresd::expander::margins {table sizes corner standby voltages} {
+    variable devices
+    set margins {}
+    foreach {name role pins} $devices {
+        lassign $pins drain gate source
+        if {$drain eq $gate} {
+            continue
+        }
+        foreach net [list $drain $source] {
+            if {![dict exists $voltages $net]} {
+                return -code error "no voltage of net $net"
+            }
+        }
+        set drop [expr {abs([dict get $voltages $drain] - [dict get $voltages $source])}]
+        set saturation [dict get [point $table $sizes $role $corner $standby] saturation]
+        lappend margins [list $name $role [expr {$drop - $saturation}]]
+    }
+    return $margins
+}
+
+# The least of {name role margin} entries, the first on a tie
+proc tresd::expander::least {margins} {
+    set found {}
+    foreach entry $margins {
+        if {$found eq "" || [lindex $entry 2] < [lindex $found 2]} {
+            set found $entry
+        }
+    }
+    if {$found eq ""} {
+        return -code error "no margin to compare"
+    }
+    return $found
+}
+
+# Margins at the supply vdd, with the capacitor node too: GM1 drives it
+# from vdd through a pfet that must stay saturated, taken here as mirror_p
+# at the standby current.
+proc tresd::expander::headroom {table sizes corner standby vdd} {
+    set voltages [voltages $table $sizes $corner $standby $vdd]
+    set margins  [margins $table $sizes $corner $standby $voltages]
+    set drive    [dict get [point $table $sizes mirror_p $corner $standby] saturation]
+    lappend margins [list vcap mirror_p [expr {$vdd - [dict get $voltages vcap] - $drive}]]
+    return $margins
+}
+
+# Lowest supply at which every margin at corner is zero or more. A margin
+# that does not move with the supply and is negative needs an infinite one.
+proc tresd::expander::supply_needed {table sizes corner standby vdd} {
+    set low  [headroom $table $sizes $corner $standby $vdd]
+    set high [headroom $table $sizes $corner $standby [expr {$vdd + 1.0}]]
+    set needed 0.0
+    foreach first $low second $high {
+        set margin [lindex $first 2]
+        set rate   [expr {[lindex $second 2] - $margin}]
+        if {$rate > 1e-6} {
+            set needed [expr {max($needed, $vdd - $margin / $rate)}]
+        } elseif {$margin < 0} {
+            return Inf
+        }
+    }
+    return $needed
 }
 
 # The level shift moves gp by (gm3 + gmb3) / gm4 for each volt at vin, since
-# the source of XM3 rides on vin while its body stays at vss.
+# the source of XM3 rides on vin while its body stays at vss. The follower
+# passes gm / (gm + gmb) of the capacitor node's swing on to vin.
+proc tresd::expander::follower_gain {table sizes corner standby} {
+    set follower [point $table $sizes follow_n $corner $standby]
+    return [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gmb])}]
+}
+
 proc tresd::expander::slope {table sizes corner standby} {
     set pair_n  [point $table $sizes pair_n  $corner $standby]
     set pair_p  [point $table $sizes pair_p  $corner $standby]
     set shift_n [point $table $sizes shift_n $corner $standby]
     set shift_p [point $table $sizes shift_p $corner $standby]
     set follow  [expr {([dict get $shift_n gm] + [dict get $shift_n gmb]) / [dict get $shift_p gm]}]
-    return [expr {[dict get $pair_n gm] + $follow * [dict get $pair_p gm]}]
+    set gain    [follower_gain $table $sizes $corner $standby]
+    return [expr {$gain * ([dict get $pair_n gm] + $follow * [dict get $pair_p gm])}]
 }
 
+# One standby branch for each device with a drain or source on vdd
 proc tresd::expander::supply_current {standby} {
     variable devices
     set branches 0
     foreach {name role pins} $devices {
-        if {[lindex $pins 2] eq "vdd"} {
+        if {[lindex $pins 0] eq "vdd" || [lindex $pins 2] eq "vdd"} {
             incr branches
         }
     }

@@ -114,16 +114,22 @@ proc tresd::design {inputs table} {
     }
 
     set corners [dict create]
+    set margins {}
     foreach corner [tresd::kit::corners $table] {
-        set headroom [tresd::expander::headroom $table $sizes $corner $standby]
-        dict set headroom slope [tresd::expander::slope $table $sizes $corner $standby]
-        dict set corners $corner $headroom
+        set least [tresd::expander::least [tresd::expander::headroom $table $sizes $corner $standby $vdd_min]]
+        lappend margins [list $corner {*}$least]
+        dict set corners $corner [dict create \
+            least   $least \
+            needed  [tresd::expander::supply_needed $table $sizes $corner $standby $vdd_min] \
+            slope   [tresd::expander::slope $table $sizes $corner $standby] \
+            gain    [tresd::expander::follower_gain $table $sizes $corner $standby]]
     }
 
-    lassign [worst $corners supply] worst needed
-    if {$vdd_min < $needed} {
-        return -code error [format "--vdd: %g V is below the %.2f V that the expander's stacks need at %s" \
-                                $vdd_min $needed $worst]
+    lassign [least $margins] corner device role margin
+    set needed [dict get $corners $corner needed]
+    if {$margin < 0} {
+        return -code error [format "--vdd: at %g V %s (%s) is %.0f mV short of saturation at %s, the expander needs %.3f V" \
+                                $vdd_min $device $role [expr {-1e3 * $margin}] $corner $needed]
     }
 
     set supply [tresd::expander::supply_current $standby]
@@ -133,21 +139,24 @@ proc tresd::design {inputs table} {
 
     lassign [dict get $inputs tuning] tune_min tune_max
     return [dict create inputs $inputs sizes $sizes corners $corners \
-                needed $needed worst $worst supply $supply \
+                least [list $corner $device $role $margin] needed $needed supply $supply \
                 tuning_nominal [expr {sqrt($tune_min * $tune_max)}]]
 }
 
-# The corner with the greatest value under key, the first one on a tie
-proc tresd::worst {corners key} {
+# The {corner device role margin} entry with the least margin, the first
+# on a tie
+proc tresd::least {margins} {
     set found {}
-    dict for {corner figures} $corners {
-        set value [dict get $figures $key]
-        if {$found eq "" || $value > [lindex $found 1]} {
-            set found [list $corner $value]
+    foreach entry $margins {
+        if {[llength $entry] != 4 || ![string is double -strict [lindex $entry 3]]} {
+            return -code error "garbled margin entry '$entry'"
+        }
+        if {$found eq "" || [lindex $entry 3] < [lindex $found 3]} {
+            set found $entry
         }
     }
     if {$found eq ""} {
-        return -code error "no corner holds $key"
+        return -code error "no corner holds a margin"
     }
     return $found
 }
@@ -159,21 +168,23 @@ proc tresd::worst {corners key} {
 proc tresd::report {design} {
     set inputs [dict get $design inputs]
     lassign [dict get $inputs vdd] vdd_min vdd_max
+    lassign [dict get $design least] corner device role margin
     lappend lines "tresd size: srd_expander" ""
     lappend lines [format "  %-28s %s" "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [format "  %-28s %s" "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
-    lappend lines [format "  %-28s %.2f V at %s, against %.2f V" "supply needed" \
-                       [dict get $design needed] [dict get $design worst] $vdd_min]
+    lappend lines [format "  %-28s %.3f V at %s (%s), against %.2f V" "supply needed" \
+                       [dict get $design needed] $corner $device $vdd_min]
     lappend lines [format "  %-28s %s, limit 40 uA" "supply current, expander" [tresd::units::format [dict get $design supply] A]] ""
-    lappend lines [format "  %-10s %8s %8s" role "W (um)" "L (um)"]
+    lappend lines [format "  %-10s %8s %8s %4s" role "W (um)" "L (um)" nf]
     dict for {role size} [dict get $design sizes] {
-        lappend lines [format "  %-10s %8.2f %8.2f" $role [dict get $size w] [dict get $size l]]
+        lappend lines [format "  %-10s %8.2f %8.2f %4d" $role [dict get $size w] [dict get $size l] [dict get $size nf]]
     }
-    lappend lines "" [format "  %-10s %10s %10s %10s %10s" corner "nfet (V)" "pfet (V)" "shift (V)" "f' (uS)"]
-    dict for {corner headroom} [dict get $design corners] {
-        lappend lines [format "  %-10s %10.3f %10.3f %10.3f %10.2f" $corner \
-                           [dict get $headroom nfet_stack] [dict get $headroom pfet_stack] \
-                           [dict get $headroom level_shift] [expr {1e6 * [dict get $headroom slope]}]]
+    lappend lines "" "  Least saturation margin at [format %g $vdd_min] V, f'(v) at the capacitor node and follower gain" ""
+    lappend lines [format "  %-10s %-6s %12s %12s %9s %8s" corner device "margin (mV)" "needs (V)" "f' (uS)" "gain"]
+    dict for {corner figures} [dict get $design corners] {
+        lassign [dict get $figures least] device role margin
+        lappend lines [format "  %-10s %-6s %12.1f %12.3f %9.2f %8.3f" $corner $device [expr {1e3 * $margin}] \
+                           [dict get $figures needed] [expr {1e6 * [dict get $figures slope]}] [dict get $figures gain]]
     }
     return "[join $lines \n]\n"
 }

@@ -12,14 +12,15 @@ source [file join $root benches margins.tcl]
 
 set table [tresd::kit::load [file join $root kit fit.tsv]]
 set sizes [dict create \
-    pair_n   {w 4.00 l 4.00}  pair_p   {w 9.90 l 4.00} \
-    shift_n  {w 4.00 l 4.00}  shift_p  {w 9.90 l 4.00} \
-    stack_n  {w 4.00 l 4.00}  stack_p  {w 9.90 l 4.00} \
-    mirror_n {w 4.00 l 4.00}  mirror_p {w 9.90 l 4.00}]
+    pair_n   {w 4.00  l 4.00}   pair_p   {w 9.90  l 4.00} \
+    shift_n  {w 1.60  l 16.00}  shift_p  {w 3.96  l 16.00} \
+    stack_n  {w 1.60  l 16.00}  stack_p  {w 3.96  l 16.00} \
+    mirror_n {w 4.00  l 4.00}   mirror_p {w 9.90  l 4.00} \
+    follow_n {w 16.00 l 16.00}  sink_n   {w 16.00 l 16.00}]
 
-# node voltages of the tt standby, out and fb at vdd/2
-set standing {vss 0.0 vdd 3.3 vin 0.9187 ibias 2.1482 gp 2.1482 bn 2.1495 n5 0.9184
-              p6 2.1481 bp 0.9962 out 1.65 fb 1.65}
+# node voltages of a tt standby, out and fb at vdd/2
+set standing {vss 0.0 vdd 3.3 vcap 2.148 vin 0.930 ibias 2.241 gp 2.241 bn 2.489 n5 0.930
+              p6 2.241 bp 0.649 out 1.65 fb 1.65}
 
 proc log_file {text} {
     set path [file join [temporaryDirectory] run.log]
@@ -39,11 +40,19 @@ test margins-voltages "every net reads from the run log" -body {
         if {$net ne "vss"} {append text "v_$net = $value\n"}
     }
     dict get [margins::voltages [log_file $text]] gp
-} -result 2.1482
+} -result 2.241
 
 test margins-voltages-missing "a net missing from the log fails" -body {
-    margins::voltages [log_file "v_vdd = 3.3\nv_vin = 0.9\n"]
+    margins::voltages [log_file "v_vdd = 3.3\nv_vcap = 2.1\nv_vin = 0.9\n"]
 } -returnCodes error -match glob -result "*no value of v_ibias"
+
+test margins-voltages-no-capacitor "a log without the capacitor node fails" -body {
+    set text ""
+    dict for {net value} $standing {
+        if {$net ni {vss vcap}} {append text "v_$net = $value\n"}
+    }
+    margins::voltages [log_file $text]
+} -returnCodes error -match glob -result "*no value of v_vcap"
 
 test margins-voltages-garbled "a garbled value fails" -body {
     set text ""
@@ -79,12 +88,16 @@ test margins-environment "a run without SIGNOFF_DIR fails" -setup {
 # ------------------------------------------------------------------------------
 
 test margins-low-out "out near vss makes XM1 the least" -body {
-    lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.3]] 0
-} -result XM1
+    lrange [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.3]] 0 1
+} -result {XM1 pair_n}
 
 test margins-high-out "out near vdd makes XM2 the least" -body {
-    lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 3.0]] 0
-} -result XM2
+    lrange [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 3.0]] 0 1
+} -result {XM2 pair_p}
+
+test margins-low-bp "bp near vss makes the current source XNS the least" -body {
+    lrange [margins::smallest $table $sizes tt 1e-6 [dict replace $standing bp 0.1]] 0 1
+} -result {XNS mirror_n}
 
 test margins-low-fb "fb near vss makes XF1 the least, whatever out holds" -body {
     lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.35 fb 0.3]] 0
@@ -93,7 +106,7 @@ test margins-low-fb "fb near vss makes XF1 the least, whatever out holds" -body 
 # gm of pair_n at tt and 1 uA in the fit is 12.03 uS, so 2 I / gm is 166.2 mV
 # and XM1 at 0.3 V keeps 133.8 mV.
 test margins-hand "XM1's margin matches the hand figure within 1 mV" -body {
-    set margin [lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.3]] 1]
+    set margin [lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.3]] 2]
     expr {abs($margin - 0.1338) < 1e-3}
 } -result 1
 

@@ -220,4 +220,68 @@ test kit-ngspice-2 {pair_n at slow_cold, 1.3 uA, W = 4, L = 4: table gm within 2
     gm_check pair_n slow_cold 1.3e-6 4 4
 } -result {within 2 %}
 
+test kit-ngspice-3 {shift_p at slow_cold, 0.7 uA, W = 6.16, L = 16: table gm within 2 %} -constraints ngspice -body {
+    gm_check shift_p slow_cold 0.7e-6 6.16 16
+} -result {within 2 %}
+
+test kit-ngspice-4 {follow_n at fast_hot, 1.3 uA, W = 25, L = 16: table gm within 2 %} -constraints ngspice -body {
+    gm_check follow_n fast_hot 1.3e-6 25 16
+} -result {within 2 %}
+
+# ------------------------------------------------------------------------------
+# Role files that the generator refuses
+# ------------------------------------------------------------------------------
+
+# Run the generator on a roles file; it must stop before any ngspice run.
+proc generate {roles} {
+    global root
+    set folder [file join [temporaryDirectory] roles-[incr ::roles_case]]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder roles.tcl]
+    set f [open $path w]
+    puts $f $roles
+    close $f
+    set code [catch {exec tclsh [file join $root kit fit.tcl] -roles $path \
+        -out [file join $folder fit.tsv] -build [file join $folder build] 2>@1} message]
+    list $code [file exists [file join $folder fit.tsv]] $message
+}
+
+set roles_good {role pair_n nfet 4.0 4.0 1.5 0.0
+role shift_n nfet 16.0 1.6 0.7 1.0
+currents 25e-9 1e-6 50e-6}
+
+foreach {name text pattern} [list \
+    unknown  "$roles_good\nrole_currents stack_n 1e-8 1e-6"                              "*currents are given for role stack_n, which is not defined*" \
+    twice    "$roles_good\nrole_currents shift_n 1e-8 1e-6\nrole_currents shift_n 1e-8 2e-6" "*currents of role shift_n are given twice*" \
+    empty    "$roles_good\nrole_currents shift_n"                                        "*role shift_n is given no currents*" \
+    falling  "$roles_good\nrole_currents shift_n 1e-6 1e-8"                              "*positive and rising, not '1e-8'*" \
+    garbled  "$roles_good\nrole_currents shift_n 1e-8 1u"                                "*positive and rising, not '1u'*" \
+] {
+    test kit-roles-$name "a roles file with $name currents of a role stops with no table" -body {
+        lassign [generate $text] code written message
+        list $code $written [string match $pattern $message]
+    } -result {1 0 1}
+}
+
+test kit-roles-own-currents "a role's own currents replace the common list in the table" -constraints ngspice -body {
+    set folder [file join [temporaryDirectory] roles-own]
+    file delete -force $folder
+    file mkdir $folder
+    set limits [file join $folder limits.toml]
+    set f [open $limits w]
+    puts $f "\[\[corner\]\]\nname    = \"tt\"\nprocess = \"tt\"\nvdd     = 3.3\ntemp    = 27"
+    close $f
+    set roles [file join $folder roles.tcl]
+    set f [open $roles w]
+    puts $f "$roles_good\nrole_currents shift_n 1e-8 1e-6"
+    close $f
+    exec tclsh [file join $root kit fit.tcl] -roles $roles -limits $limits \
+        -out [file join $folder fit.tsv] -build [file join $folder build]
+    set table [tresd::kit::load [file join $folder fit.tsv]]
+    lmap role {pair_n shift_n} {
+        lmap row [dict get $table grid $role tt] {format %.3g [expr {[lindex $row 0] * [dict get $table roles $role w]}]}
+    }
+} -result {{2.5e-08 1e-06 5e-05} {1e-08 1e-06}}
+
 cleanupTests

@@ -20,18 +20,18 @@ proc expander_deck {folder netlist corner temperature} {
         "vdd  vdd   0 3.3" \
         "vss  vss   0 0" \
         "ib   ibias 0 1u" \
-        "vin  vin   0 1.0" \
+        "vcap vcap  0 2.0" \
         "vout out   0 1.65" \
         "vfb  fb    0 1.65" \
-        "xdut vdd vss ibias vin gp out fb srd_expander" \
+        "xdut vdd vss ibias vcap vin gp out fb srd_expander" \
         ".control" \
         "set num_threads = 1" \
-        "dc vin 0.3 2.0 0.5m" \
+        "dc vcap 1.0 3.0 0.5m" \
         "let iout = -i(vout)" \
         "let slope = deriv(iout)" \
-        "meas dc vin0 when iout = 0" \
-        "meas dc slope0 find slope at = vin0" \
-        "alter vin dc = \$&vin0" \
+        "meas dc vcap0 when iout = 0" \
+        "meas dc slope0 find slope at = vcap0" \
+        "alter vcap dc = \$&vcap0" \
         "alter vfb dc = 3.3" \
         "op" \
         "let standby = -i(vfb)" \

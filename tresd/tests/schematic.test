@@ -31,7 +31,7 @@ test schematic-netlist "every device lands on its planned nets and size" -constr
             lappend wrong $name
         }
     }
-    list $wrong [regexp -line {^\.subckt srd_expander vdd vss ibias vin gp out fb$} $text]
+    list $wrong [regexp -line {^\.subckt srd_expander vdd vss ibias vcap vin gp out fb$} $text]
 } -result {{} 1}
 
 test schematic-device-count "the netlist holds the planned devices and no more" -constraints xschem -body {
@@ -43,7 +43,7 @@ test schematic-device-count "the netlist holds the planned devices and no more" 
 
 test schematic-fingers "a wide role is split into fingers of 20 um at most" -constraints xschem -body {
     set folder [scratch]
-    set design [tresd_size $folder --standby 5.7u]
+    set design [tresd_size $folder --standby 5u]
     set size [dict get $design sizes pair_p]
     set text [netlist [file join $folder xschem srd_expander.sch] $folder]
     list [expr {[dict get $size w] / [dict get $size nf] <= 20.0}] [expr {[dict get $size nf] > 1}] \

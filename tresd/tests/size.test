@@ -52,34 +52,160 @@ test size-case-file-garbled "a garbled case file fails" -body {
 } -returnCodes error -match glob -result "*garbled case*"
 
 # ------------------------------------------------------------------------------
-# Supply at the stacks' need
+# Headroom at the lowest supply
 # ------------------------------------------------------------------------------
 
-test size-supply-at-need "the lowest supply the stacks allow passes" -body {
+test size-supply-at-need "the lowest supply that keeps every device saturated passes" -body {
     set needed [dict get [tresd_size [scratch]] needed]
     set low [expr {ceil($needed * 1000) / 1000.0}]
     catch {tresd_size [scratch] --vdd $low:3.6}
 } -result 0
 
-test size-supply-under-need "5 mV under the stacks' need stops" -body {
+test size-supply-under-need "5 mV under the need stops, naming the device, role and corner" -body {
     set needed [dict get [tresd_size [scratch]] needed]
     set low [format %.3f [expr {$needed - 0.005}]]
     set code [catch {tresd_size [scratch] --vdd $low:3.6} message]
-    list $code [string match "--vdd:*below the*" $message]
+    list $code [string match "--vdd: at $low V XNS (mirror_n) is 5 mV short of saturation at slow_cold*" $message]
 } -result {1 1}
 
-test size-supply-worst-corner "the slow cold corner sets the supply need" -body {
-    dict get [tresd_size [scratch]] worst
-} -result slow_cold
+test size-least-corner "XNS at slow_cold holds the least margin at 3.0 V" -body {
+    lrange [dict get [tresd_size [scratch]] least] 0 2
+} -result {slow_cold XNS mirror_n}
 
-test size-worst-order "the greater supply need wins in either order" -body {
-    list [tresd::worst {slow_cold {supply 2.71} tt {supply 2.47}} supply] \
-         [tresd::worst {tt {supply 2.47} slow_cold {supply 2.71}} supply]
-} -result {{slow_cold 2.71} {slow_cold 2.71}}
+test size-least-order "the smaller margin wins in either order" -body {
+    list [tresd::least {{slow_cold XNS mirror_n 0.110} {tt XPS mirror_p 0.330}}] \
+         [tresd::least {{tt XPS mirror_p 0.330} {slow_cold XNS mirror_n 0.110}}]
+} -result {{slow_cold XNS mirror_n 0.110} {slow_cold XNS mirror_n 0.110}}
 
-test size-worst-empty "no corner at all fails" -body {
-    tresd::worst {} supply
-} -returnCodes error -result "no corner holds supply"
+test size-least-negative "a negative margin is less than a small positive one" -body {
+    tresd::least {{tt XPS mirror_p 0.002} {fast_cold XM3 shift_n -0.002}}
+} -result {fast_cold XM3 shift_n -0.002}
+
+test size-least-empty "no corner at all fails" -body {
+    tresd::least {}
+} -returnCodes error -result "no corner holds a margin"
+
+test size-least-garbled "a garbled margin fails" -body {
+    tresd::least {{tt XPS mirror_p 0.33} {slow_cold XNS mirror_n 0.1x}}
+} -returnCodes error -match glob -result "garbled margin entry*"
+
+test size-device-least-order "the device with the smaller margin wins in either order" -body {
+    list [tresd::expander::least {{XNS mirror_n 0.11} {XPS mirror_p 0.36}}] \
+         [tresd::expander::least {{XPS mirror_p 0.36} {XNS mirror_n 0.11}}]
+} -result {{XNS mirror_n 0.11} {XNS mirror_n 0.11}}
+
+test size-device-least-empty "no device at all fails" -body {
+    tresd::expander::least {}
+} -returnCodes error -result "no margin to compare"
+
+test size-margins-missing-net "a node voltage missing from the set fails" -body {
+    set design [tresd_size [scratch]]
+    set table  [tresd::kit::load kit/fit.tsv]
+    set voltages [tresd::expander::voltages $table [dict get $design sizes] tt 1e-6 3.3]
+    tresd::expander::margins $table [dict get $design sizes] tt 1e-6 [dict remove $voltages bp]
+} -returnCodes error -result "no voltage of net bp"
+
+test size-headroom-capacitor "the capacitor node sits one follower V_GS over vin and counts in the headroom" -body {
+    set design [tresd_size [scratch]]
+    set table  [tresd::kit::load kit/fit.tsv]
+    set sizes  [dict get $design sizes]
+    set voltages [tresd::expander::voltages $table $sizes slow_cold 1e-6 3.0]
+    set follower [tresd::expander::point $table $sizes follow_n slow_cold 1e-6]
+    set drive    [tresd::expander::point $table $sizes mirror_p slow_cold 1e-6]
+    set entry    [lsearch -inline -index 0 [tresd::expander::headroom $table $sizes slow_cold 1e-6 3.0] vcap]
+    list [expr {abs([dict get $voltages vcap] - [dict get $voltages vin] - [dict get $follower vgs]) < 1e-9}] \
+         [expr {abs([lindex $entry 2] - (3.0 - [dict get $voltages vcap] - [dict get $drive saturation])) < 1e-9}]
+} -result {1 1}
+
+test size-supply-needed-fixed "a negative margin that the supply cannot move needs an infinite supply" -setup {
+    rename tresd::expander::headroom headroom_kept
+    proc tresd::expander::headroom {table sizes corner standby vdd} {
+        list {XNB1 mirror_n -0.01} [list XNS mirror_n [expr {$vdd - 2.9}]]
+    }
+} -body {
+    tresd::expander::supply_needed {} {} tt 1e-6 3.0
+} -cleanup {
+    rename tresd::expander::headroom {}
+    rename headroom_kept tresd::expander::headroom
+} -result Inf
+
+# ------------------------------------------------------------------------------
+# Device limits
+# ------------------------------------------------------------------------------
+
+test size-length-layout "tresd's shortest gate is the layout generator's" -body {
+    set layout [interp create]
+    $layout eval [list source [file join $::root layout common.tcl]]
+    set drawn [$layout eval {layout::rule length_min}]
+    interp delete $layout
+    expr {$drawn == $tresd::expander::length_min}
+} -result 1
+
+foreach {length outcome} {0.69 1 0.70 0} {
+    test size-length-$length "a gate of $length um against the layout's 0.7 um" -body {
+        set sizes [dict create shift_n [dict create device nfet w 2.0 l $length]]
+        set code [catch {tresd::expander::check_limits $sizes} message]
+        list $code [expr {!$code || [string match "shift_n length 0.69 um is under the 0.70 um*" $message]}]
+    } -result [list $outcome 1]
+}
+
+foreach {width outcome} {0.83 1 0.84 0} {
+    test size-shift-width-$width "a level-shift width of $width um against 0.84 um" -body {
+        set sizes [dict create shift_p [dict create device pfet w $width l 16.0]]
+        set code [catch {tresd::expander::check_limits $sizes} message]
+        list $code [expr {!$code || [string match "shift_p width 0.83 um is under 0.84 um*" $message]}]
+    } -result [list $outcome 1]
+}
+
+test size-stack-width "a reference diode of 0.83 um is no level-shift device" -body {
+    tresd::expander::check_limits [dict create stack_n [dict create device nfet w 0.83 l 16.0]]
+} -result {}
+
+# ------------------------------------------------------------------------------
+# Fit entries of the level-shift and follower roles
+# ------------------------------------------------------------------------------
+
+# Copy the committed fit with the rows of role left out, or with the first
+# V_GS of role garbled
+proc fit_copy {folder role change} {
+    set channel [open kit/fit.tsv]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set kept {}
+    set garbled 0
+    foreach line $lines {
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq $role} {
+            if {$change eq "drop"} {
+                continue
+            }
+            if {!$garbled} {
+                set line [join [lreplace $fields 10 10 "[lindex $fields 10]x"] \t]
+                set garbled 1
+            }
+        }
+        lappend kept $line
+    }
+    set path [file join $folder fit.tsv]
+    set channel [open $path w]
+    puts $channel [join $kept \n]
+    close $channel
+    return $path
+}
+
+foreach role {shift_n shift_p stack_n stack_p follow_n sink_n} {
+    test size-fit-missing-$role "a fit without role $role stops with nothing written" -body {
+        set folder [scratch]
+        set code [catch {tresd_size $folder --kit [fit_copy $folder $role drop]} message]
+        list $code [string match "*unknown role '$role'*" $message] [glob -nocomplain -directory $folder out/* xschem/*]
+    } -result {1 1 {}}
+
+    test size-fit-garbled-$role "a garbled V_GS of role $role stops with nothing written" -body {
+        set folder [scratch]
+        set code [catch {tresd_size $folder --kit [fit_copy $folder $role garble]} message]
+        list $code [string match "*vgs '*x' is not a valid number*" $message] [glob -nocomplain -directory $folder out/* xschem/*]
+    } -result {1 1 {}}
+}
 
 # ------------------------------------------------------------------------------
 # Sizes and predictions
@@ -102,9 +228,25 @@ test size-level-shift-roles "the level-shift pair keeps roles of its own" -body 
             expr {$name in {XM3 XM4} ? $role : [continue]}}]]
 } -result {1 1 {shift_n shift_p}}
 
-test size-supply-estimate "seven standby branches hang on vdd" -body {
+test size-supply-estimate "seven standby branches and the follower hang on vdd" -body {
     expr {[dict get [tresd_size [scratch] --standby 2u] supply] / 2e-6}
-} -result 7.0
+} -result 8.0
+
+test size-level-shift-ratio "the level shift and its diodes take a tenth of their pair's W/L" -body {
+    set sizes [dict get [tresd_size [scratch]] sizes]
+    lmap {role base} {shift_n pair_n stack_n pair_n shift_p pair_p stack_p pair_p} {
+        set ratio [expr {([dict get $sizes $role w] / [dict get $sizes $role l])
+                         / ([dict get $sizes $base w] / [dict get $sizes $base l])}]
+        expr {abs($ratio - 0.1) < 0.002}
+    }
+} -result {1 1 1 1}
+
+test size-follower-area "the follower and its sink hold at least 16 by 16 um of gate each" -body {
+    set sizes [dict get [tresd_size [scratch]] sizes]
+    lmap role {follow_n sink_n} {
+        expr {[dict get $sizes $role w] * [dict get $sizes $role l] >= 256.0}
+    }
+} -result {1 1}
 
 test size-parameters "the parameter file carries the standby and the nominal tuning current" -body {
     set folder [scratch]
