@@ -18,7 +18,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all fit size netlist layout signoff test unit clean
+.PHONY: all fit size netlist layout law signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -60,13 +60,26 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/tresd/%.dict build/tresd/%
 	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no GDS of $*"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Expander law from the extracted netlist (committed table, held by rebuilt)
+# ------------------------------------------------------------------------------
+
+build/extracted/srd_expander.spice: build/netlist/srd_expander.spice build/gds/srd_expander.gds signoff/srd_lpf1.toml
+	signoff extract signoff/srd_lpf1.toml srd_expander
+
+build/law/expander_law.tsv: benches/expander_law.tcl kit/corners.tcl build/extracted/srd_expander.spice $(SIZES)
+	tclsh benches/expander_law.tcl -netlist build/extracted/srd_expander.spice -out $@
+
+law: build/law/expander_law.tsv
+	cp $< benches/expander_law.tsv
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: $(NETLISTS) $(LAYOUTS) $(SIZES)
+signoff: $(NETLISTS) $(LAYOUTS) $(SIZES) build/law/expander_law.tsv
 	signoff run signoff/srd_lpf1.toml
 
-unit: $(SIZES)
+unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl tresd/tests
 	tclsh tests/run.tcl kit/tests
 	tclsh tests/run.tcl benches/tests

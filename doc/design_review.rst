@@ -9,7 +9,9 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This table carries the nine findings of "Design review of the tresd plan", section 1, into the project. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the issue that builds it.
+This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the issue that builds it.
+
+Figures named "after extraction" come from the expander bench in the sign-off run of ``make test`` on the default design. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -34,17 +36,17 @@ The findings are listed below in the review's order.
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high
      - The kit generator fits the effective beta = gm^2 / (2 I_D), the threshold, V_GS and the body transconductance of every device role at its length, |V_DS| and body bias, over a current sweep at tt and at every locked corner. tresd interpolates at each device's own density.
-     - Built. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold. The gate capacitance on the capacitor node is counted once GM1 and GM2 are built.
+     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold. The gate capacitance on the capacitor node is counted once GM1 and GM2 are built.
    * - R3
      - At slow_cold, 3.0 V and I_B = 10 uA, GM1 at W/L = 4 with its well at vdd leaves 0.985 V for the capacitor node against the expander's 1.009 V gate drive.
      - high
      - GM1 sits in its own n-well tied to the common source, and tresd checks headroom with V_SG at the drawn body bias and the lowest supply.
-     - Partly built. tresd checks the expander's three stacks at the lowest supply at every corner and stops 5 mV below the need. The transconductor's DC bench at slow_cold and 10 uA, the tuning bench and the tresd case with the well at vdd come with the transconductor.
+     - Partly built. tresd checks the saturation of every device of the expander and the headroom of the capacitor node at the lowest supply at every corner, and stops 5 mV below the need. The transconductor's DC bench at slow_cold and 10 uA, the tuning bench and the tresd case with the well at vdd come with the transconductor.
    * - R4
      - A distortion bench that probes the expander pair by device name reads nothing on the extracted netlist, which voids every THD run and the level-shift fault.
      - high
      - The input peak is four times the nominal standby from tresd's parameter file. The standby is read only at the expander's pins by its DC bench.
-     - Partly built. The expander DC bench reads the standby at the fb pin on the extracted netlist and probes no device. The distortion bench comes with the distortion rows.
+     - Partly built. The expander DC bench reads the standby at the fb pin on the extracted netlist and probes no device by name. The distortion bench comes with the distortion rows.
    * - R5
      - Halving the expander's level-shift width moves its standby against GM2's, yet the ideal loop keeps THD at -43 dB to -55 dB, so row thd cannot be failed by this fault.
      - high
@@ -70,12 +72,92 @@ The findings are listed below in the review's order.
      - high
      - GM1 is drawn at L = 2 um or longer, and tresd's typical error is held inside the asymmetric window that its chosen size leaves.
      - Not built yet. The window test and the response bench on the schematic at fast_cold and slow_hot come with GM1 and the top cell.
+   * - R10
+     - With the level shift and its diodes at the pair's W/L, M4 cuts off near -3.7 I_SB, M3 then pins vin, and the largest f' over +-8 I_SB is 115 to 247 times f'(0).
+     - high
+     - XM3 with XM7 and XM4 with XM8 are drawn at a tenth of their pair's W/L and 16 um long. tresd holds both pairs of roles at that ratio and checks their headroom.
+     - Built. The project row expander_slope_ratio holds the largest f' over +-8 I_SB at 8 times f'(0) or less at every corner after extraction, where it reads 6.24 to 6.78. A tresd test holds the ratio of the four roles at a tenth.
+   * - R11
+     - A level shift at a sixteenth of the pair's W/L starves the pfet reference at slow_cold and 3.0 V, and the standby then follows the supply.
+     - high
+     - tresd checks every device that is not a diode for saturation at the lowest supply, XPS, XPT1, XPT2, XNS, XNB1, XNB2, XNF and the stack XM6, XM8 and XNS included, with 2 I / gm at the standby current as the saturation voltage. A design that fails is refused with the device, its role and the corner named.
+     - Built. tresd cases 5 mV under the need stop and name XNS at slow_cold, and the need itself passes. The expander bench prints the least margin with the current sources counted at every corner after extraction, 134.7 mV at slow_cold (XNS). See also P1.
+   * - R12
+     - tresd refuses the rebuild of the level-shift fault, whose halved widths fail the headroom check.
+     - high
+     - The fault's patch halves the widths where tresd writes them, after its checks. tresd refuses a level-shift width under 0.84 um, so that the halved device stays at 0.42 um or more.
+     - Partly built. tresd cases at 0.83 um stop and at 0.84 um pass, for both level-shift roles and from the command line. The fault entries come with the distortion rows.
+   * - R13
+     - A GM2 that copies only the output pair misses the level shift's share of f'(v) and moves the slow_cold cutoff by about -44 %.
+     - high
+     - GM2 is a scaled replica of the whole expander, its roles derived from the expander's and kept apart from them.
+     - Not built yet. GM2 and the DC bench that bounds the ratio of gm2 to f'(v) come with the transconductor and the transresistor. The expander's level-shift roles are its own today, and a tresd test holds them apart.
+   * - R14
+     - The fault figures of the plan no longer hold once the level shift is long, because the halved expander runs in weak inversion.
+     - medium
+     - The ideal-loop sweep is driven by the expander's measured f(v) table and taken down to a standby ratio of 0.001.
+     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander on the schematic reads a standby of 79 nA and 84 nA (n and p halves) and f'(0) of 2.81 uS at tt, and 69 nA, 73 nA and 3.15 uS at slow_cold, against 1017 nA, 1046 nA and 25.5 uS, and 992 nA, 1022 nA and 31.9 uS unfaulted. The loop deck comes with the transconductor and the transresistor.
+   * - R15
+     - With the capacitor on vin, the capacitor node carries the level-shift currents, and the loop's THD reaches 2.33 % at slow_cold with the long level shift.
+     - high
+     - The expander takes the capacitor voltage at the gate of its own nfet follower XMF, whose source is vin, over the sink XNF mirrored from XM5.
+     - Built. The project row expander_cap_current holds the current into vcap over +-8 I_SB at 1 nA or less at every corner after extraction, where it reads 0 nA, since the models give the gate no leakage.
+   * - R16
+     - An offset of GM1 reaches the input times f'(v), and 2 mV gives 4.4 % to 10.1 % of THD with the expander as first drawn.
+     - high
+     - The long level shift keeps f'(v) flat enough over +-4 I_SB. GM1 is drawn long and in common centroid, and its offset is printed by its cell bench.
+     - Not built yet. GM1 and the thd_mismatch row come with the transconductor and the distortion rows.
+   * - R17
+     - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
+     - high
+     - GM1 takes its inputs at the followers' sources. vin stays a port of the expander for this, and tresd checks that the capacitor node leaves a pfet saturation voltage under the lowest supply.
+     - Partly built. tresd's headroom holds vcap under vdd less a pfet saturation voltage at every corner, and a tresd test works that entry by hand. The capacitor node spans 1.59 V (fast_hot) to 2.53 V (slow_cold) over +-8 I_SB after extraction, in the law table. GM1's DC bench comes with the transconductor.
+   * - R18
+     - Two 4/4 followers with mirrored sinks differ by sigma = 3.4 mV, and with GM1's offset -10 mV gives 3.40 % of THD at slow_cold.
+     - high
+     - tresd sizes the follower and its sink at the pair's W/L and 16 um long, 25/16 at the default standby, so that each holds at least 16 by 16 um of gate.
+     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The same run with 4/4 devices gave 3.21 mV, which checks it against the review's 3.4 mV. A tresd test holds the gate area. The common-centroid placement with GM2's copy and the slow_cold THD mismatch row come with the transconductor and the transresistor and with the distortion rows.
 
-3. Expander design notes
+3. Findings of the expander build
+=================================
+
+The findings below were made while the long level shift and the follower were sized and drawn. Each was run on the schematic before the layout was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - The plan's sizes, a tenth at a pair density of 2.5e-7 A/um (1.6/16 n and 4.0/16 p), need 3.025 V at slow_cold by tresd's check. On the schematic the standby there falls to 0.75 uA at 3.0 V.
+     - high
+     - The pairs run at 1.6e-7 A/um (6.25/4 n), with the level shift still at a tenth. This needs 2.878 V at slow_cold. A lower density lowers every V_GS but raises the slope ratio, which reached 8.24 at 1.25e-7 A/um.
+     - tresd's headroom cases and the least margin printed by the expander bench after extraction.
+   * - P2
+     - The narrow level shift multiplies any difference between the current that XPT1 and XPT2 feed into gp and the two reference currents by gm1 / gm3, about 3.5. With XPT1 and XPT2 mirrored from ibias, XPS and XNS lose 2 % to 7 % at low V_DS, and the standby at slow_cold reads 0.75 uA at 3.0 V and 0.90 uA at 3.3 V.
+     - high
+     - XPT1 and XPT2 copy XM6 at its own V_SD, since gp sits one pfet V_SG under vdd, so that the level-shift pair carries what the reference branches carry.
+     - The expander bench prints the standby of both halves and its error against tresd's value at every corner after extraction, -1.0 % to +3.4 %. The tresd prediction test holds the standby within 5 % of ngspice at tt and at slow_cold at 3.0 V.
+   * - P3
+     - A long pfet fitted at 4 um wide and used at 6.16 um wide gives a gm 2.5 % low, past the kit test's 2 %.
+     - low
+     - Every role is fitted at its width in the default design.
+     - The kit test at shift_p, slow_cold, 0.7 uA, 6.16/16.
+   * - P4
+     - The largest slope over +-8 I_SB sits at the -8 I_SB end, where f' is about 6.5 times f'(0) and 4.3 times f' at +8 I_SB. The bench's interior maximum misses that end.
+     - medium
+     - The bench takes the largest of the interior maximum and both ends.
+     - The bench test on behavioural laws steepest at either end and inside the range, worked in Tcl.
+
+4. Expander design notes
 ========================
 
-The expander is built as a class-AB pair XM1 and XM2 whose gates are held apart by the level-shift pair XM3 and XM4. Two translinear loops set the standby. The nfet loop runs through XM1 and XM3 against the reference diodes XM5 and XM7, and the pfet loop runs through XM2 and XM4 against XM6 and XM8. The floating pair carries twice the standby current, fed by XPT1 and XPT2 from vdd and drained by XNB1 and XNB2.
+The expander is built as a class-AB pair XM1 and XM2 whose gates are held apart by the level-shift pair XM3 and XM4. The nfet follower XMF drives vin from the capacitor port vcap, over its sink XNF. Two translinear loops set the standby. The nfet loop runs through XM1 and XM3 against the reference diodes XM5 and XM7, and the pfet loop runs through XM2 and XM4 against XM6 and XM8. The floating pair carries twice the reference current, fed by XPT1 and XPT2, which copy XM6, and drained by XNB1 and XNB2, which copy XM5.
 
-At the standby current of 1 uA the devices work in moderate inversion. The relation between the two halves then follows the harmonic mean rather than the square law, so the negative side of f(v) is steeper than the positive side. GM2 replicates the same structure, so the filter's linearity rests on matching and not on the shape of f.
+The level-shift pair shares a fixed current. In the square law the square roots of the two output currents then lie on a circle, whose radius grows with the ratio of the level shift's overdrive to the pair's. With the level shift at the pair's W/L, M4 cuts off near -3.7 I_SB and vin is pinned. At a tenth of the pair's W/L, the steep part of f(v) lies past -12 I_SB, where f' is 15.9 times f'(0) at slow_cold and 3.0 V on the schematic, and 34.5 times at -16 I_SB. This, not moderate inversion, is what made the negative side of the first drawn cell steep.
 
-The source of XM3 follows vin while its body stays at vss. The gate of XM2 therefore moves (gm3 + gmb3) / gm4 volts for each volt at vin, which raises f'(0) by about a fifth over gm_n + gm_p. tresd counts this term from the kit fit.
+Within +-8 I_SB the law is still asymmetric. After extraction at tt, f' reads 160.6, 70.2, 25.3, 27.5 and 37.8 uS at -8, -4, 0, +4 and +8 I_SB. The source of XM3 moves with vin over a body at vss, so gp moves (gm3 + gmb3) / gm4 volts for each volt at vin, and the follower passes gm / (gm + gmb) of the capacitor's swing to vin. tresd counts both terms in f'(0), which lands within 2 % of the bench at every corner.

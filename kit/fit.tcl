@@ -4,6 +4,7 @@
 
 package require Tcl 8.6
 package require cmdline
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
 namespace eval fit {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
@@ -94,47 +95,11 @@ proc fit::read_roles {path} {
     }
 }
 
-# Only the [[corner]] tables of the limits file are read: name, process, temp.
+# tt at 27 C is always fitted, first
 proc fit::read_corners {path} {
-    if {![file isfile $path]} {fail "limits file $path does not exist"}
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set corners {}
-    set current {}
-    set in 0
-    set number 0
-    foreach line [concat $lines [list {[end]}]] {
-        incr number
-        if {[regexp {^\s*(#.*)?$} $line]} continue
-        if {[regexp {^\s*\[} $line]} {
-            if {$in} {lappend corners [check_corner $path $start $current]}
-            set in [regexp {^\s*\[\[\s*corner\s*\]\]\s*(#.*)?$} $line]
-            set current {}
-            set start $number
-            continue
-        }
-        if {!$in} continue
-        if {![regexp {^\s*([A-Za-z0-9_-]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
-            fail "$path:$number: garbled line in a \[\[corner\]\] table: $line"
-        }
-        if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text]} {
-            set value $text
-        } elseif {[regexp {^([^\s#"]+)\s*(#.*)?$} $value -> text]} {
-            set value $text
-        } else {
-            fail "$path:$number: garbled value for $key: $value"
-        }
-        if {[dict exists $current $key]} {fail "$path:$number: $key given twice in one corner"}
-        dict set current $key $value
-    }
-    if {![llength $corners]} {fail "$path has no \[\[corner\]\] table"}
-    set names {}
-    foreach corner $corners {
-        if {[dict get $corner name] in $names} {fail "$path: corner [dict get $corner name] is given twice"}
-        lappend names [dict get $corner name]
-    }
-    # tt at 27 C is always fitted, first
+    if {[catch {corners::read $path} found]} {fail $found}
+    set corners [lmap corner $found {dict remove $corner vdd}]
+    set names [lmap corner $corners {dict get $corner name}]
     set typical [lsearch -exact $names tt]
     if {$typical < 0} {
         set corners [linsert $corners 0 {name tt process tt temp 27}]
@@ -145,19 +110,6 @@ proc fit::read_corners {path} {
         set corners [linsert [lreplace $corners $typical $typical] 0 [lindex $corners $typical]]
     }
     return $corners
-}
-
-proc fit::check_corner {path line table} {
-    set where "$path:$line: \[\[corner\]\]"
-    foreach key {name process temp} {
-        if {![dict exists $table $key]} {fail "$where has no $key"}
-    }
-    dict with table {
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {fail "$where: bad name '$name'"}
-        if {$process ni {tt ss ff sf fs}} {fail "$where $name: process '$process' is not tt ss ff sf fs"}
-        if {![finite $temp] || $temp < -273.15 || $temp > 300} {fail "$where $name: temp '$temp' is not a temperature"}
-    }
-    return [dict create name $name process $process temp $temp]
 }
 
 # ------------------------------------------------------------------------------

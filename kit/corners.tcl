@@ -1,0 +1,76 @@
+# ==============================================================================
+# corners.tcl    Reader of the [[corner]] tables of a limits file
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval corners {
+    namespace export read
+    variable processes {tt ss ff sf fs}
+}
+
+proc corners::finite {x} {
+    expr {[string is double -strict $x] && $x == $x && abs($x) < 1e30}
+}
+
+# Each corner as a dict of name, process, temp and vdd, in the file's order.
+# Only the [[corner]] tables are read.
+proc corners::read {path} {
+    if {![file isfile $path]} {error "limits file $path does not exist"}
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+    set corners {}
+    set current {}
+    set in 0
+    set number 0
+    foreach line [concat $lines [list {[end]}]] {
+        incr number
+        if {[regexp {^\s*(#.*)?$} $line]} continue
+        if {[regexp {^\s*\[} $line]} {
+            if {$in} {lappend corners [check $path $start $current]}
+            set in [regexp {^\s*\[\[\s*corner\s*\]\]\s*(#.*)?$} $line]
+            set current {}
+            set start $number
+            continue
+        }
+        if {!$in} continue
+        if {![regexp {^\s*([A-Za-z0-9_-]+)\s*=\s*(.*?)\s*$} $line -> key value]} {
+            error "$path:$number: garbled line in a \[\[corner\]\] table: $line"
+        }
+        if {[regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> text]} {
+            set value $text
+        } elseif {[regexp {^([^\s#"]+)\s*(#.*)?$} $value -> text]} {
+            set value $text
+        } else {
+            error "$path:$number: garbled value for $key: $value"
+        }
+        if {[dict exists $current $key]} {error "$path:$number: $key given twice in one corner"}
+        dict set current $key $value
+    }
+    if {![llength $corners]} {error "$path has no \[\[corner\]\] table"}
+    set names {}
+    foreach corner $corners {
+        if {[dict get $corner name] in $names} {error "$path: corner [dict get $corner name] is given twice"}
+        lappend names [dict get $corner name]
+    }
+    return $corners
+}
+
+proc corners::check {path line table} {
+    variable processes
+    set where "$path:$line: \[\[corner\]\]"
+    foreach key {name process temp} {
+        if {![dict exists $table $key]} {error "$where has no $key"}
+    }
+    set vdd ""
+    dict with table {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {error "$where: bad name '$name'"}
+        if {$process ni $processes} {error "$where $name: process '$process' is not [join $processes]"}
+        if {![finite $temp] || $temp < -273.15 || $temp > 300} {error "$where $name: temp '$temp' is not a temperature"}
+        if {$vdd ne "" && (![finite $vdd] || $vdd <= 0)} {error "$where $name: vdd '$vdd' is not a positive number"}
+    }
+    return [dict create name $name process $process temp $temp vdd $vdd]
+}
+
+package provide corners 0.1

@@ -11,13 +11,22 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
 | `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test` and prints `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test` and prints `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
     bin/tresd size --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby 1u
 
-tresd stops with a message naming the input, and writes nothing, when an input is missing or unparsable, when a range is reversed or empty, when a device falls under the kit's size limits, when the supply is below what the expander's stacks need at any corner, or when the supply current estimate passes 40 uA.
+tresd stops with a message and writes nothing in the cases below.
+
+| case | the message names |
+|---|---|
+| an input is missing or unparsable | the option |
+| a range is reversed or empty | the option |
+| a device is under the kit's 0.42 um width or the layout's 0.7 um length | the role |
+| a level-shift device is under 0.84 um, so that the level-shift fault would halve it below the kit's width | the role |
+| a device of the expander, or the drive of the capacitor node, leaves saturation at the lowest supply at any corner | the device, its role and the corner |
+| the supply current estimate passes 40 uA | the standby current |
 
 ## 2. Sign-off
 
@@ -65,7 +74,7 @@ The repository holds the folders below.
 | kit/ | the device-fit generator, its roles and the table it writes |
 | xschem/ | schematics written by tresd |
 | layout/ | Magic Tcl generators and their tests |
-| benches/ | sign-off decks, their scripts and the scripts' tests |
+| benches/ | sign-off decks, their scripts, the expander law generator and its table, and their tests |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table |
-| tests/cases/ | inputs written for the tests |
+| tests/cases/ | inputs written for the tests, a behavioural stand-in for the expander among them |
