@@ -118,14 +118,19 @@ proc law::main {argv} {
         [list netlist.arg [file join $root build extracted srd_expander.spice] "netlist of srd_expander"] \
         [list param.arg   [file join $root build tresd srd_lpf1.param] "tresd's parameter file"] \
         [list limits.arg  [file join $root signoff srd_lpf1.limits.toml] "locked limits, corners"] \
+        [list library.arg ""                                              "model library, the kit's by default"] \
         [list out.arg     [file join $root benches expander_law.tsv] "table written"] \
         [list build.arg   [file join $root build law] "run folders"]]
     if {[catch {cmdline::getoptions argv $options "tclsh benches/expander_law.tcl ?options?"} opts]} {
         fail $opts
     }
     if {[llength $argv]} {fail "unexpected argument [lindex $argv 0]"}
-    if {![info exists ::env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
-    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set library [dict get $opts library]
+    if {$library eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {fail "PDK_ROOT is not set"}
+        set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    }
+    set library [file normalize $library]
     if {![file isfile $library]} {fail "model library $library does not exist"}
     if {[auto_execok ngspice] eq ""} {fail "ngspice is not on PATH"}
     set netlist [file normalize [dict get $opts netlist]]

@@ -96,7 +96,7 @@ The findings are listed below in the review's order.
      - The fault figures of the plan no longer hold once the level shift is long, because the halved expander runs in weak inversion.
      - medium
      - The ideal-loop sweep is driven by the expander's measured f(v) table and taken down to a standby ratio of 0.001.
-     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander on the schematic reads a standby of 79 nA and 84 nA (n and p halves) and f'(0) of 2.81 uS at tt, and 69 nA, 73 nA and 3.15 uS at slow_cold, against 1017 nA, 1046 nA and 25.5 uS, and 992 nA, 1022 nA and 31.9 uS unfaulted. The loop deck comes with the transconductor and the transresistor.
+     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. The loop deck comes with the transconductor and the transresistor.
    * - R15
      - With the capacitor on vin, the capacitor node carries the level-shift currents, and the loop's THD reaches 2.33 % at slow_cold with the long level shift.
      - high
@@ -111,7 +111,7 @@ The findings are listed below in the review's order.
      - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
      - high
      - GM1 takes its inputs at the followers' sources. vin stays a port of the expander for this, and tresd checks that the capacitor node leaves a pfet saturation voltage under the lowest supply.
-     - Partly built. tresd's headroom holds vcap under vdd less a pfet saturation voltage at every corner, and a tresd test works that entry by hand. The capacitor node spans 1.59 V (fast_hot) to 2.53 V (slow_cold) over +-8 I_SB after extraction, in the law table. GM1's DC bench comes with the transconductor.
+     - Partly built. tresd's headroom holds vcap under vdd less a pfet saturation voltage at every corner, and a tresd test recomputes that entry from the fit. The capacitor node spans 1.59 V (fast_hot) to 2.53 V (slow_cold) over +-8 I_SB after extraction, in the law table. GM1's DC bench comes with the transconductor.
    * - R18
      - Two 4/4 followers with mirrored sinks differ by sigma = 3.4 mV, and with GM1's offset -10 mV gives 3.40 % of THD at slow_cold.
      - high

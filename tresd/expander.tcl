@@ -218,11 +218,14 @@ proc tresd::expander::margins {table sizes corner standby voltages} {
     return $margins
 }
 
-# The least of {name role margin} entries, the first on a tie
+# The entry whose last element, its margin, is least, the first on a tie
 proc tresd::expander::least {margins} {
     set found {}
     foreach entry $margins {
-        if {$found eq "" || [lindex $entry 2] < [lindex $found 2]} {
+        if {![string is double -strict [lindex $entry end]]} {
+            return -code error "garbled margin entry '$entry'"
+        }
+        if {$found eq "" || [lindex $entry end] < [lindex $found end]} {
             set found $entry
         }
     }

@@ -125,8 +125,8 @@ proc tresd::design {inputs table} {
             gain    [tresd::expander::follower_gain $table $sizes $corner $standby]]
     }
 
-    lassign [least $margins] corner device role margin
-    set needed [dict get $corners $corner needed]
+    lassign [tresd::expander::least $margins] corner device role margin
+    set needed [tcl::mathfunc::max {*}[lmap {name figures} $corners {dict get $figures needed}]]
     if {$margin < 0} {
         return -code error [format "--vdd: at %g V %s (%s) is %.0f mV short of saturation at %s, the expander needs %.3f V" \
                                 $vdd_min $device $role [expr {-1e3 * $margin}] $corner $needed]
@@ -143,24 +143,6 @@ proc tresd::design {inputs table} {
                 tuning_nominal [expr {sqrt($tune_min * $tune_max)}]]
 }
 
-# The {corner device role margin} entry with the least margin, the first
-# on a tie
-proc tresd::least {margins} {
-    set found {}
-    foreach entry $margins {
-        if {[llength $entry] != 4 || ![string is double -strict [lindex $entry 3]]} {
-            return -code error "garbled margin entry '$entry'"
-        }
-        if {$found eq "" || [lindex $entry 3] < [lindex $found 3]} {
-            set found $entry
-        }
-    }
-    if {$found eq ""} {
-        return -code error "no corner holds a margin"
-    }
-    return $found
-}
-
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
@@ -172,8 +154,9 @@ proc tresd::report {design} {
     lappend lines "tresd size: srd_expander" ""
     lappend lines [format "  %-28s %s" "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [format "  %-28s %s" "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
-    lappend lines [format "  %-28s %.3f V at %s (%s), against %.2f V" "supply needed" \
-                       [dict get $design needed] $corner $device $vdd_min]
+    lappend lines [format "  %-28s %.3f V, against %.2f V" "supply needed" [dict get $design needed] $vdd_min]
+    lappend lines [format "  %-28s %.1f mV at %s (%s), %s" "least saturation margin" \
+                       [expr {1e3 * $margin}] $device $role $corner]
     lappend lines [format "  %-28s %s, limit 40 uA" "supply current, expander" [tresd::units::format [dict get $design supply] A]] ""
     lappend lines [format "  %-10s %8s %8s %4s" role "W (um)" "L (um)" nf]
     dict for {role size} [dict get $design sizes] {

@@ -18,12 +18,17 @@ proc write {path text} {
 }
 
 # Run the generator in a folder of its own. Each setting of inputs that is
-# none leaves that file out; the others are the file's text.
+# none leaves that file out; the others are the file's text. The models are
+# an empty library unless library is none.
 proc generate {inputs} {
     global root
     set folder [file join [temporaryDirectory] law-[incr ::law_run]]
     file delete -force $folder
     file mkdir $folder
+    set library [file join $root tests cases models_none.lib]
+    if {[dict exists $inputs library]} {
+        set library [file join $folder none.lib]
+    }
     set arguments {}
     foreach {option name} {netlist cell.spice param srd_lpf1.param limits limits.toml} {
         set path [file join $folder $name]
@@ -34,6 +39,7 @@ proc generate {inputs} {
     }
     set out [file join $folder law.tsv]
     set code [catch {exec tclsh [file join $root benches expander_law.tcl] {*}$arguments \
+        -library $library \
         -out $out -build [file join $folder build] 2>@1} message]
     set rows {}
     if {[file exists $out]} {
@@ -123,6 +129,7 @@ foreach {name changes pattern} [list \
     no-corner      [list limits [regsub {\[\[corner\]\]\nname    = "slow_hot"} [limits_text] {[[corner]]
 name    = "slow_hot_removed"}]]                                       "*has no corner slow_hot*" \
     no-vdd         [list limits [regsub {(name    = "fast_hot"\nprocess = "ff"\n)vdd     = 3.0\n} [limits_text] {\1}]] "*corner fast_hot has no vdd*" \
+    no-library     {library none}                                      "*model library * does not exist*" \
 ] {
     test law-stop-$name "the generator stops with no table ($name)" -constraints ngspice -body {
         set law [expr {$name eq "short-law" ? 4 : 1}]

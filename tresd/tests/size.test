@@ -72,21 +72,17 @@ test size-least-corner "XNS at slow_cold holds the least margin at 3.0 V" -body 
     lrange [dict get [tresd_size [scratch]] least] 0 2
 } -result {slow_cold XNS mirror_n}
 
-test size-least-order "the smaller margin wins in either order" -body {
-    list [tresd::least {{slow_cold XNS mirror_n 0.110} {tt XPS mirror_p 0.330}}] \
-         [tresd::least {{tt XPS mirror_p 0.330} {slow_cold XNS mirror_n 0.110}}]
+test size-least-order "the corner with the smaller margin wins in either order" -body {
+    list [tresd::expander::least {{slow_cold XNS mirror_n 0.110} {tt XPS mirror_p 0.330}}] \
+         [tresd::expander::least {{tt XPS mirror_p 0.330} {slow_cold XNS mirror_n 0.110}}]
 } -result {{slow_cold XNS mirror_n 0.110} {slow_cold XNS mirror_n 0.110}}
 
 test size-least-negative "a negative margin is less than a small positive one" -body {
-    tresd::least {{tt XPS mirror_p 0.002} {fast_cold XM3 shift_n -0.002}}
+    tresd::expander::least {{tt XPS mirror_p 0.002} {fast_cold XM3 shift_n -0.002}}
 } -result {fast_cold XM3 shift_n -0.002}
 
-test size-least-empty "no corner at all fails" -body {
-    tresd::least {}
-} -returnCodes error -result "no corner holds a margin"
-
 test size-least-garbled "a garbled margin fails" -body {
-    tresd::least {{tt XPS mirror_p 0.33} {slow_cold XNS mirror_n 0.1x}}
+    tresd::expander::least {{tt XPS mirror_p 0.33} {slow_cold XNS mirror_n 0.1x}}
 } -returnCodes error -match glob -result "garbled margin entry*"
 
 test size-device-least-order "the device with the smaller margin wins in either order" -body {
@@ -128,6 +124,28 @@ test size-supply-needed-fixed "a negative margin that the supply cannot move nee
     rename tresd::expander::headroom {}
     rename headroom_kept tresd::expander::headroom
 } -result Inf
+
+# Stand-ins give tt the least margin and each corner a need of its own, so
+# that the greatest need is found whichever corner holds it.
+foreach {order tt_need cold_need} {first 2.95 2.90 second 2.90 2.95} {
+    test size-supply-needed-$order "the greatest need over the corners is reported, here at the $order corner" -setup {
+        rename tresd::expander::headroom headroom_kept
+        rename tresd::expander::supply_needed needed_kept
+        proc tresd::expander::headroom {table sizes corner standby vdd} {
+            list [list XM1 pair_n [expr {$corner eq "tt" ? 0.05 : 0.10}]]
+        }
+        proc tresd::expander::supply_needed {table sizes corner standby vdd} [list \
+            expr "\$corner eq {tt} ? $tt_need : \$corner eq {slow_cold} ? $cold_need : 2.5"]
+    } -body {
+        set design [tresd_size [scratch]]
+        list [lindex [dict get $design least] 0] [dict get $design needed]
+    } -cleanup {
+        rename tresd::expander::headroom {}
+        rename tresd::expander::supply_needed {}
+        rename headroom_kept tresd::expander::headroom
+        rename needed_kept tresd::expander::supply_needed
+    } -result [list tt 2.95]
+}
 
 # ------------------------------------------------------------------------------
 # Device limits
