@@ -35,7 +35,7 @@ The findings are listed below in the review's order.
    * - R2
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high
-     - The kit generator fits the effective beta = gm^2 / (2 I_D), the threshold, V_GS and the body transconductance of every device role at its length, |V_DS| and body bias, over a current sweep at tt and at every locked corner. tresd interpolates at each device's own density.
+     - The kit generator fits the effective beta = gm^2 / (2 I_D), the threshold, V_GS and the body transconductance of every device role at its length, drain voltage and body bias, over a current sweep at tt and at every locked corner. tresd interpolates at each device's own density.
      - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold. The gate capacitance on the capacitor node is counted once GM1 and GM2 are built.
    * - R3
      - At slow_cold, 3.0 V and I_B = 10 uA, GM1 at W/L = 4 with its well at vdd leaves 0.985 V for the capacitor node against the expander's 1.009 V gate drive.
@@ -152,6 +152,11 @@ The findings below were made while the long level shift and the follower were si
      - medium
      - The bench takes the largest of the interior maximum and both ends.
      - The bench test on behavioural laws steepest at either end and inside the range, worked in Tcl.
+   * - P5
+     - The narrow level shift multiplies the mismatch of the bias chain as it does the systematic error of P2. On 30 fixed mismatch samples after extraction at tt, the standby spreads by 7.8 % (sigma over mean) and the slope ratio runs from 5.04 to 7.68. A local run of 30 seeds on the schematic gave slope ratios up to 8.79 at tt (1 of 30 past 8) and up to 9.92 at slow_cold and 3.0 V (4 of 30 past 8).
+     - medium
+     - None yet. A 1 mV offset put on each gate in turn at tt names XPB, XPS, XM5, XNS, XM6, XPT1 and XPT2 as the largest contributors to the slope ratio, all 4 um long. Halving their offset takes four times their gate area, in the expander and again in GM2's replica, against the area row. The thd_mismatch rows at tt and at slow_cold decide whether the filter needs it, since the loop divides by GM2's replica of the same law.
+     - The stretch rows expander_slope_ratio_mismatch and expander_standby_mismatch print both figures on 30 samples at tt in every sign-off run.
 
 4. Expander design notes
 ========================

@@ -47,21 +47,21 @@ The tools below are used where they lie on the machine. None is copied into the 
 | xschem | netlists of the schematics that tresd writes |
 | Magic | layout generators and, through signoff, DRC and extraction |
 | netgen | LVS, through signoff |
-| signoff | DRC, LVS, extraction and the specification over corners |
+| signoff | DRC, LVS, extraction and the specification over corners, and the extracted netlist that `make law` reads |
 | sky130A at `$PDK_ROOT` | models, device generators, xschem symbols |
 
 CACE, which the plan names for the datasheet, is served by PyPI and is not used yet, since the datasheet is not built. OpenVAF for the Verilog-A model is on the machine and not used yet either.
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-22, each from a fresh clone of main. `make` and `make test` ran with the committed fit table, and `make fit` ran with JOBS=2.
+The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2, and `make law` ran after `make`. The unit tests inside `.ci/run` took 1 min 54 s of its time. Both regenerated tables equalled the committed ones.
 
 | command | wall time |
 |---|---|
-| `make` | 4.5 s |
-| `make test` | 42 s |
-| `.ci/run` with an empty HOME | 45 s |
-| `make fit` | 19 s |
+| `make` | 1 min 52 s |
+| `.ci/run` with an empty HOME | 3 min 34 s |
+| `make fit` | 32 s |
+| `make law` | 1 min 21 s |
 
 ## 5. Folders
 
