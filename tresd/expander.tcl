@@ -264,14 +264,14 @@ proc tresd::expander::supply_needed {table sizes corner standby vdd} {
     return $needed
 }
 
-# The level shift moves gp by (gm3 + gmb3) / gm4 for each volt at vin, since
-# the source of XM3 rides on vin while its body stays at vss. The follower
-# passes gm / (gm + gmb) of the capacitor node's swing on to vin.
+# The follower passes gm / (gm + gmb) of the capacitor node's swing to vin.
 proc tresd::expander::follower_gain {table sizes corner standby} {
     set follower [point $table $sizes follow_n $corner $standby]
     return [expr {[dict get $follower gm] / ([dict get $follower gm] + [dict get $follower gmb])}]
 }
 
+# The level shift moves gp by (gm3 + gmb3) / gm4 for each volt at vin, since
+# the source of XM3 rides on vin while its body stays at vss.
 proc tresd::expander::slope {table sizes corner standby} {
     set pair_n  [point $table $sizes pair_n  $corner $standby]
     set pair_p  [point $table $sizes pair_p  $corner $standby]
