@@ -54,7 +54,7 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2, and `make law` ran after `make`. The unit tests inside `.ci/run` took 2 min 4 s of its time, and the sign-off with 30 mismatch samples of the expander bench most of the rest. Both regenerated tables equalled the committed ones.
+The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2, and `make law` ran after `make`. The unit tests inside `.ci/run` took 2 min 4 s of its time. Both regenerated tables equalled the committed ones.
 
 | command | wall time |
 |---|---|
