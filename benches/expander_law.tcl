@@ -63,7 +63,7 @@ proc law::deck {corner netlist library isb} {
 
 proc law::run {corner netlist library isb folder} {
     variable multiples
-    set name [dict get $corner name]
+    dict with corner {}
     file mkdir $folder
     set channel [open [file join $folder law.sp] w]
     puts -nonewline $channel [deck $corner $netlist $library $isb]
@@ -99,7 +99,6 @@ proc law::run {corner netlist library isb folder} {
                 || ![string is double -strict $vcap] || ![string is double -strict $slope]} {
             return -code error "corner $name: no point at $multiple I_SB, see $log"
         }
-        dict with corner {}
         lappend rows [list $name $process [format %g $temp] [format %g $vdd] [format %g $isb] \
             $multiple [format %.6f $vcap] [format %.6f [expr {$vcap - $zero}]] [format %.5e $slope]]
     }
