@@ -11,9 +11,9 @@ TRESD_ARGS  ?= --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby
 
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS       := srd_expander
+CELLS       := srd_expander srd_transresistor srd_transconductor
 
-SIZES       := build/tresd/srd_lpf1.param build/tresd/srd_expander.dict build/tresd/srd_expander.devices
+SIZES       := build/tresd/srd_lpf1.param $(foreach cell,$(CELLS),build/tresd/$(cell).dict build/tresd/$(cell).devices)
 SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)

@@ -64,13 +64,18 @@ proc corners::check {path line table} {
         if {![dict exists $table $key]} {error "$where has no $key"}
     }
     set vdd ""
+    set res nominal
+    set cap nominal
     dict with table {
         if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {error "$where: bad name '$name'"}
         if {$process ni $processes} {error "$where $name: process '$process' is not [join $processes]"}
         if {![finite $temp] || $temp < -273.15 || $temp > 300} {error "$where $name: temp '$temp' is not a temperature"}
         if {$vdd ne "" && (![finite $vdd] || $vdd <= 0)} {error "$where $name: vdd '$vdd' is not a positive number"}
+        foreach {key value} [list res $res cap $cap] {
+            if {$value ni {nominal low high}} {error "$where $name: $key '$value' is not low or high"}
+        }
     }
-    return [dict create name $name process $process temp $temp vdd $vdd]
+    return [dict create name $name process $process temp $temp vdd $vdd res $res cap $cap]
 }
 
 package provide corners 0.1

@@ -29,6 +29,9 @@ namespace eval tresd::expander {
 
     # Devices in schematic order, as drain gate source body. XMF follows the
     # capacitor node into vin, so that the capacitor sees a gate (review R15).
+    # XMG follows it again into vg for GM1 alone. On vin the level shift's
+    # gp node adds a lag of 6 degrees at the cutoff, which raised the
+    # loop's bandwidth by 9 % on the schematic (finding P6).
     # XPT1 and XPT2 copy XM6 at its own V_SD, so that the level-shift pair
     # carries what the two reference branches carry. The narrow level shift
     # multiplies any difference by gm1 / gm3 in the standby current.
@@ -42,6 +45,8 @@ namespace eval tresd::expander {
         XNS   mirror_n  {bp    n5    vss  vss}
         XMF   follow_n  {vdd   vcap  vin  vss}
         XNF   sink_n    {vin   n5    vss  vss}
+        XMG   follow_n  {vdd   vcap  vg   vss}
+        XNG   sink_n    {vg    n5    vss  vss}
         XPT1  mirror_p  {gp    p6    vdd  vdd}
         XPT2  mirror_p  {gp    p6    vdd  vdd}
         XM3   shift_n   {gp    bn    vin  vss}
@@ -60,6 +65,7 @@ namespace eval tresd::expander {
         ibias  in
         vcap   in
         vin    out
+        vg     out
         gp     out
         out    out
         fb     out
@@ -189,6 +195,7 @@ proc tresd::expander::voltages {table sizes corner standby vdd} {
         p6     $p6 \
         bp     [expr {$p6 - $vgs(stack_p)}] \
         vin    $n5 \
+        vg     $n5 \
         vcap   [expr {$n5 + $vgs(follow_n)}] \
         gp     [expr {$vdd - $vgs(pair_p)}] \
         out    [expr {$vdd / 2.0}] \

@@ -6,7 +6,11 @@ package require Tcl 8.6
 package require tresd::units
 package require tresd::kit
 package require tresd::expander
+package require tresd::transconductor
+package require tresd::transresistor
+package require tresd::area
 package require tresd::schematic
+source [file join [file dirname [file dirname [file normalize [info script]]]] kit corners.tcl]
 
 namespace eval tresd {
     namespace export main size
@@ -20,13 +24,30 @@ namespace eval tresd {
         --vdd         3.0:3.6
         --standby     1u
         --kit         kit/fit.tsv
+        --limits      signoff/srd_lpf1.limits.toml
+        --well        source
         --out         build/tresd
         --schematics  xschem
     }
 
-    # Device rating of the 5 V devices and the specification's supply row.
+    # Device rating of the 5 V devices and the specification's supply and
+    # area rows
     variable vdd_rating      5.5
     variable supply_limit    40e-6
+    variable area_limit      50000.0
+
+    # GM2 is a diode-connected replica, so the loop's DC gain is 1 / k and
+    # k stays at 1. The cutoff is reached through GM1's width alone.
+    variable replica_ratio   1.0
+
+    # MIM area capacitance of the kit's cap_high and cap_low parameter
+    # files against cap_nom (2.0 fF/um2)
+    variable mim_factor      {nominal 1.0  high 1.115  low 0.89}
+
+    # Capacitor-node loading besides the MIM. The follower's gate counts
+    # about a quarter of its W L Cox, since its source follows the gate.
+    variable follower_capacitance  0.75e-15
+    variable drain_capacitance     0.5e-15
 }
 
 # ------------------------------------------------------------------------------
@@ -40,7 +61,7 @@ proc tresd::main {arguments} {
             puts -nonewline [dict get [size {*}[lrange $arguments 1 end]] report]
         }
         "" - help - --help {
-            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--kit kit/fit.tsv\] \[--out build/tresd\] \[--schematics xschem\]"
+            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--kit kit/fit.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
         }
         default {
             return -code error "unknown command '$command', try 'tresd help'"
@@ -80,7 +101,28 @@ proc tresd::inputs {options} {
     if {[lindex [dict get $inputs vdd] 1] > $vdd_rating} {
         return -code error "--vdd: ${--vdd} passes the 5 V devices' rating of $vdd_rating V"
     }
+    if {${--well} ni {source vdd}} {
+        return -code error "--well: '${--well}' is not source or vdd"
+    }
+    dict set inputs well ${--well}
     return $inputs
+}
+
+# Capacitor corner of each kit corner, from the specification's table
+proc tresd::capacitor_corners {path table} {
+    if {[catch {corners::read $path} found]} {
+        return -code error "--limits: $found"
+    }
+    set caps [dict create]
+    foreach corner $found {
+        dict set caps [dict get $corner name] [dict get $corner cap]
+    }
+    foreach corner [tresd::kit::corners $table] {
+        if {![dict exists $caps $corner]} {
+            return -code error "--limits: $path has no corner $corner of the kit table"
+        }
+    }
+    return $caps
 }
 
 proc tresd::positive {option value} {
@@ -102,45 +144,176 @@ proc tresd::path {name} {
 # Design
 # ------------------------------------------------------------------------------
 
-proc tresd::design {inputs table} {
+proc tresd::design {inputs table caps} {
     variable supply_limit
+    variable area_limit
+    variable replica_ratio
+    variable mim_factor
     set standby [dict get $inputs standby]
     lassign [dict get $inputs vdd] vdd_min vdd_max
+    lassign [dict get $inputs tuning] tune_min tune_max
+    set tune_nominal [expr {sqrt($tune_min * $tune_max)}]
 
+    # Expander and its replica
     try {
         set sizes [tresd::expander::size $table $standby]
     } on error message {
         return -code error "--standby [tresd::units::format $standby A]: $message"
     }
+    set replica [tresd::transresistor::size $sizes $replica_ratio]
+    set replica_standby [expr {$replica_ratio * $standby}]
 
+    # GM1 from the cutoff at tt, w_c = g_f gm1 / (k C), less the rise that
+    # the delay of GM1's mirrors gives
+    set fixed [tresd::transconductor::fixed $tune_max]
+    set node  [node_capacitance $sizes $fixed]
+    set gain  [tresd::expander::follower_gain $table $sizes tt $standby]
+    set total [expr {[dict get $inputs cap] * [dict get $mim_factor [dict get $caps tt]] + $node}]
+    set delay [tresd::transconductor::delay $table $fixed tt $tune_nominal]
+    set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff]}]
+    for {set step 0} {$step < 20} {incr step} {
+        set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff] / [raise [expr {$ideal * $delay}]]}]
+    }
+    set gm_needed [expr {$ideal * $replica_ratio * $total / $gain}]
+    try {
+        set gm1 [tresd::transconductor::size $table $gm_needed $tune_nominal $tune_max]
+    } on error message {
+        return -code error "--cutoff [tresd::units::format [dict get $inputs cutoff] Hz]: $message"
+    }
+
+    # Headroom of all three cells at the lowest supply and every corner
     set corners [dict create]
     set margins {}
     foreach corner [tresd::kit::corners $table] {
-        set least [tresd::expander::least [tresd::expander::headroom $table $sizes $corner $standby $vdd_min]]
+        set span [span $table $sizes $corner $standby]
+        set expander [tresd::expander::headroom $table $sizes $corner $standby $vdd_min]
+        set cell_margins [concat \
+            [lmap entry $expander {linsert $entry 1 srd_expander}] \
+            [lmap entry [tresd::transresistor::margins $table $replica $corner $replica_standby $vdd_min] {linsert $entry 1 srd_transresistor}] \
+            [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune_max $vdd_min $span [dict get $inputs well]] {linsert $entry 1 srd_transconductor}]]
+        set least [tresd::expander::least $cell_margins]
         lappend margins [list $corner {*}$least]
         dict set corners $corner [dict create \
             least   $least \
+            span    $span \
             needed  [tresd::expander::supply_needed $table $sizes $corner $standby $vdd_min] \
             slope   [tresd::expander::slope $table $sizes $corner $standby] \
-            gain    [tresd::expander::follower_gain $table $sizes $corner $standby]]
+            gain    [tresd::expander::follower_gain $table $sizes $corner $standby] \
+            gm1     [tresd::transconductor::gm $table $gm1 $corner $tune_nominal] \
+            cutoff  [cutoff $table $sizes $gm1 $corner $tune_nominal $standby [dict get $inputs cap] [dict get $caps $corner] $node]]
     }
 
-    lassign [tresd::expander::least $margins] corner device role margin
+    lassign [tresd::expander::least $margins] corner device cell role margin
     set needed [tcl::mathfunc::max {*}[lmap {name figures} $corners {dict get $figures needed}]]
     if {$margin < 0} {
-        return -code error [format "--vdd: at %g V %s (%s) is %.0f mV short of saturation at %s, the expander needs %.3f V" \
-                                $vdd_min $device $role [expr {-1e3 * $margin}] $corner $needed]
+        return -code error [format "--vdd: at %g V %s (%s of %s) is %.0f mV short of saturation at %s with I_B at %s, the expander needs %.3f V" \
+                                $vdd_min $device $role $cell [expr {-1e3 * $margin}] $corner \
+                                [tresd::units::format $tune_max A] $needed]
     }
 
-    set supply [tresd::expander::supply_current $standby]
-    if {$supply > $supply_limit} {
-        return -code error "--standby [tresd::units::format $standby A]: supply current estimate [tresd::units::format $supply A] passes the limit of [tresd::units::format $supply_limit A]"
+    # Supply current at I_B nominal and area, against the rows
+    set supply [dict create \
+        srd_expander        [tresd::expander::supply_current $standby] \
+        srd_transresistor   [tresd::transresistor::supply_current $standby $replica_ratio] \
+        srd_transconductor  [tresd::transconductor::supply_current $tune_nominal] \
+        references          [expr {$standby + $tune_nominal}]]
+    set supply_total [tcl::mathop::+ {*}[dict values $supply]]
+    if {$supply_total > $supply_limit} {
+        return -code error "--standby [tresd::units::format $standby A]: supply current estimate [tresd::units::format $supply_total A] passes the limit of [tresd::units::format $supply_limit A]"
+    }
+    set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
+                                          srd_transresistor [tresd::transresistor::devices] $replica \
+                                          srd_transconductor $tresd::transconductor::devices $gm1] \
+                                    [dict get $inputs cap]]
+    set area_total [dict get $area total]
+    if {$area_total > $area_limit} {
+        return -code error [format "--cap %s: area estimate %.0f um2 passes the limit of %.0f um2" \
+                                [tresd::units::format [dict get $inputs cap] F] $area_total $area_limit]
     }
 
-    lassign [dict get $inputs tuning] tune_min tune_max
-    return [dict create inputs $inputs sizes $sizes corners $corners \
-                least [list $corner $device $role $margin] needed $needed supply $supply \
-                tuning_nominal [expr {sqrt($tune_min * $tune_max)}]]
+    # Prediction over the tuning range at tt, and the window of R9
+    set tuning {}
+    foreach tune [list $tune_min $tune_nominal $tune_max] {
+        lappend tuning $tune [cutoff $table $sizes $gm1 tt $tune $standby [dict get $inputs cap] [dict get $caps tt] $node]
+    }
+
+    return [dict create inputs $inputs sizes $sizes replica $replica gm1_sizes $gm1 corners $corners \
+                least [list $corner $device $cell $role $margin] needed $needed \
+                supply $supply supply_total $supply_total area $area \
+                ratio $replica_ratio node $node gm_needed $gm_needed tuning $tuning \
+                delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal] \
+                window [window $corners] tuning_nominal $tune_nominal]
+}
+
+# Capacitance on the capacitor node besides the MIM: the expander's
+# follower gates and GM1's output drains
+proc tresd::node_capacitance {sizes gm1} {
+    variable follower_capacitance
+    variable drain_capacitance
+    set gates 0.0
+    foreach {name role pins} $tresd::expander::devices {
+        if {[lindex $pins 1] eq "vcap"} {
+            set size [dict get $sizes $role]
+            set gates [expr {$gates + [dict get $size w] * [dict get $size l] * $follower_capacitance}]
+        }
+    }
+    set drains 0.0
+    foreach {name role pins} $tresd::transconductor::devices {
+        if {[lindex $pins 0] eq "out"} {
+            set drains [expr {$drains + $drain_capacitance * [dict get $gm1 $role w]}]
+        }
+    }
+    return [expr {$gates + $drains}]
+}
+
+# w_c = g_f gm1 / (k C) at corner, in Hz, raised by the delay of GM1's
+# mirrors. The loop 1 / (s / w_c (1 + s tau)) falls by 3 dB where
+# x = w / w_c solves r^2 x^4 + (1 - 2 r) x^2 = 1 with r = w_c tau.
+proc tresd::cutoff {table sizes gm1 corner tune standby cap cap_corner node} {
+    variable replica_ratio
+    variable mim_factor
+    set gain  [tresd::expander::follower_gain $table $sizes $corner $standby]
+    set gm    [tresd::transconductor::gm $table $gm1 $corner $tune]
+    set total [expr {$cap * [dict get $mim_factor $cap_corner] + $node}]
+    set ideal [expr {$gain * $gm / ($replica_ratio * $total)}]
+    set r     [expr {$ideal * [tresd::transconductor::delay $table $gm1 $corner $tune]}]
+    return [expr {$ideal * [raise $r] / (2 * acos(-1))}]
+}
+
+proc tresd::raise {r} {
+    if {$r < 1e-9} {
+        return 1.0
+    }
+    set b [expr {1.0 - 2.0 * $r}]
+    return [expr {sqrt((sqrt($b * $b + 4.0 * $r * $r) - $b) / (2.0 * $r * $r))}]
+}
+
+# Span of the expander's vin and of the capacitor node over -8 to +8 I_SB.
+# At +8 I_SB the nfet of the pair carries about 8 I_SB. At -8 I_SB it
+# carries 0.15 to 0.2 I_SB on the schematic, and I_SB / 8 bounds vin from
+# below.
+proc tresd::span {table sizes corner standby} {
+    set follower [dict get [tresd::expander::point $table $sizes follow_n $corner $standby] vgs]
+    set size [dict get $sizes pair_n]
+    foreach {name current} [list low [expr {$standby / 8.0}] high [expr {8.0 * $standby}]] {
+        set vin($name) [dict get [tresd::kit::point $table pair_n $corner $current [dict get $size w] [dict get $size l]] vgs]
+    }
+    return [list $vin(low) $vin(high) [expr {$vin(low) + $follower}] [expr {$vin(high) + $follower}]]
+}
+
+# Window of tresd's typical error that keeps every corner inside the
+# +-40 % of cutoff_corners, from the predicted spread over the corners
+# (review R9)
+proc tresd::window {corners} {
+    set typical [dict get $corners tt cutoff]
+    set low -1.0
+    set high Inf
+    dict for {corner figures} $corners {
+        set spread [expr {[dict get $figures cutoff] / $typical}]
+        set low  [expr {max($low, 0.6 / $spread - 1.0)}]
+        set high [expr {min($high, 1.4 / $spread - 1.0)}]
+    }
+    return [list $low $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -148,26 +321,64 @@ proc tresd::design {inputs table} {
 # ------------------------------------------------------------------------------
 
 proc tresd::report {design} {
+    variable supply_limit
+    variable area_limit
     set inputs [dict get $design inputs]
     lassign [dict get $inputs vdd] vdd_min vdd_max
-    lassign [dict get $design least] corner device role margin
-    lappend lines "tresd size: srd_expander" ""
-    lappend lines [format "  %-28s %s" "standby current" [tresd::units::format [dict get $inputs standby] A]]
-    lappend lines [format "  %-28s %s" "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
-    lappend lines [format "  %-28s %.3f V, against %.2f V" "supply needed" [dict get $design needed] $vdd_min]
-    lappend lines [format "  %-28s %.1f mV at %s (%s), %s" "least saturation margin" \
-                       [expr {1e3 * $margin}] $device $role $corner]
-    lappend lines [format "  %-28s %s, limit 40 uA" "supply current, expander" [tresd::units::format [dict get $design supply] A]] ""
-    lappend lines [format "  %-10s %8s %8s %4s" role "W (um)" "L (um)" nf]
-    dict for {role size} [dict get $design sizes] {
-        lappend lines [format "  %-10s %8.2f %8.2f %4d" $role [dict get $size w] [dict get $size l] [dict get $size nf]]
+    lassign [dict get $inputs tuning] tune_min tune_max
+    lassign [dict get $design least] corner device cell role margin
+    lassign [dict get $design window] window_low window_high
+    set line {format "  %-30s %s"}
+
+    lappend lines "tresd size: srd_expander, srd_transresistor, srd_transconductor" ""
+    lappend lines [{*}$line "cutoff target" [tresd::units::format [dict get $inputs cutoff] Hz]]
+    lappend lines [{*}$line "capacitor" [tresd::units::format [dict get $inputs cap] F]]
+    lappend lines [{*}$line "capacitor node, gates and drains" [tresd::units::format [dict get $design node] F]]
+    lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
+    lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
+    lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]
+    lappend lines [{*}$line "gm1 needed at tt" [format "%.3f uS" [expr {1e6 * [dict get $design gm_needed]}]]]
+    lappend lines [{*}$line "GM1 well" [dict get $inputs well]]
+    lappend lines [{*}$line "supply needed, expander" [format "%.3f V, against %.2f V" [dict get $design needed] $vdd_min]]
+    lappend lines [{*}$line "least saturation margin" [format "%.1f mV at %s (%s of %s), %s, I_B %s" \
+                       [expr {1e3 * $margin}] $device $role $cell $corner [tresd::units::format $tune_max A]]]
+    lappend lines [{*}$line "window of the typical error" [format "%+.1f %% to %+.1f %%" [expr {100 * $window_low}] [expr {100 * $window_high}]]]
+    lappend lines ""
+
+    lappend lines "  Supply current at I_B nominal, against [tresd::units::format $supply_limit A]" ""
+    dict for {block current} [dict get $design supply] {
+        lappend lines [format "  %-22s %8.2f uA" $block [expr {1e6 * $current}]]
     }
-    lappend lines "" "  Least saturation margin at [format %g $vdd_min] V, f'(v) at the capacitor node and follower gain" ""
-    lappend lines [format "  %-10s %-6s %12s %12s %9s %8s" corner device "margin (mV)" "needs (V)" "f' (uS)" "gain"]
+    lappend lines [format "  %-22s %8.2f uA" total [expr {1e6 * [dict get $design supply_total]}]] ""
+
+    lappend lines [format "  Area, against %.0f um2" $area_limit] ""
+    dict for {block figure} [dict get $design area] {
+        lappend lines [format "  %-22s %8.0f um2" $block $figure]
+    }
+    lappend lines ""
+
+    lappend lines "  Predicted cutoff at tt over the tuning range" ""
+    foreach {tune cutoff} [dict get $design tuning] {
+        lappend lines [format "  I_B %-8s %10.2f kHz" [tresd::units::format $tune A] [expr {1e-3 * $cutoff}]]
+    }
+    lappend lines ""
+
+    foreach {title key} {"Expander roles" sizes "GM2 roles" replica "GM1 roles" gm1_sizes} {
+        lappend lines "  $title" ""
+        lappend lines [format "  %-18s %8s %8s %4s" role "W (um)" "L (um)" nf]
+        dict for {name size} [dict get $design $key] {
+            lappend lines [format "  %-18s %8.2f %8.2f %4d" $name [dict get $size w] [dict get $size l] [dict get $size nf]]
+        }
+        lappend lines ""
+    }
+
+    lappend lines "  Least saturation margin at [format %g $vdd_min] V and I_B [tresd::units::format $tune_max A], f'(v), follower gain, gm1 and cutoff at I_B nominal" ""
+    lappend lines [format "  %-10s %-6s %-19s %8s %9s %9s %7s %9s %10s" corner device cell "margin" "needs (V)" "f' (uS)" gain "gm1 (uS)" "fc (kHz)"]
     dict for {corner figures} [dict get $design corners] {
-        lassign [dict get $figures least] device role margin
-        lappend lines [format "  %-10s %-6s %12.1f %12.3f %9.2f %8.3f" $corner $device [expr {1e3 * $margin}] \
-                           [dict get $figures needed] [expr {1e6 * [dict get $figures slope]}] [dict get $figures gain]]
+        lassign [dict get $figures least] device cell role margin
+        lappend lines [format "  %-10s %-6s %-19s %5.1f mV %9.3f %9.2f %7.3f %9.3f %10.2f" $corner $device $cell [expr {1e3 * $margin}] \
+                           [dict get $figures needed] [expr {1e6 * [dict get $figures slope]}] [dict get $figures gain] \
+                           [expr {1e6 * [dict get $figures gm1]}] [expr {1e-3 * [dict get $figures cutoff]}]]
     }
     return "[join $lines \n]\n"
 }
@@ -176,35 +387,46 @@ proc tresd::parameters {design} {
     set inputs [dict get $design inputs]
     lassign [dict get $inputs vdd] vdd_min vdd_max
     lassign [dict get $inputs tuning] tune_min tune_max
+    lassign [dict get $design window] window_low window_high
     set values [list \
-        isb        [dict get $inputs standby] \
-        ib_nom     [dict get $design tuning_nominal] \
-        ib_min     $tune_min \
-        ib_max     $tune_max \
-        cap        [dict get $inputs cap] \
-        fc_target  [dict get $inputs cutoff] \
-        vdd_min    $vdd_min \
-        vdd_max    $vdd_max \
-        fprime_tt  [dict get $design corners tt slope]]
+        isb         [dict get $inputs standby] \
+        ib_nom      [dict get $design tuning_nominal] \
+        ib_min      $tune_min \
+        ib_max      $tune_max \
+        cap         [dict get $inputs cap] \
+        fc_target   [dict get $inputs cutoff] \
+        vdd_min     $vdd_min \
+        vdd_max     $vdd_max \
+        fprime_tt   [dict get $design corners tt slope] \
+        gm1_tt      [dict get $design corners tt gm1] \
+        gain_tt     [dict get $design corners tt gain] \
+        ratio       [dict get $design ratio] \
+        cap_node    [dict get $design node] \
+        gm1_delay   [dict get $design delay] \
+        fc_tt       [dict get $design corners tt cutoff] \
+        fc_ib_min   [lindex [dict get $design tuning] 1] \
+        fc_ib_max   [lindex [dict get $design tuning] 5] \
+        idd_tresd   [dict get $design supply_total] \
+        area_tresd  [dict get $design area total]]
     set lines [list "* srd_lpf1.param    Design values written by tresd size, do not edit"]
     foreach {name value} $values {
-        lappend lines [format ".param %-10s = %.6e" $name $value]
+        lappend lines [format ".param %-11s = %.6e" $name $value]
     }
     return "[join $lines \n]\n"
 }
 
-proc tresd::sizes_text {sizes} {
-    set lines [list "# srd_expander.dict    Role sizes in um written by tresd size, do not edit"]
+proc tresd::sizes_text {cell sizes} {
+    set lines [list "# $cell.dict    Role sizes in um written by tresd size, do not edit"]
     dict for {role size} $sizes {
-        lappend lines [format "%-9s {w %.2f  l %.2f  nf %d}" $role [dict get $size w] [dict get $size l] [dict get $size nf]]
+        lappend lines [format "%-17s {w %.2f  l %.2f  nf %d}" $role [dict get $size w] [dict get $size l] [dict get $size nf]]
     }
     return "[join $lines \n]\n"
 }
 
-proc tresd::devices_text {devices sizes} {
-    set lines [list "# srd_expander.devices    Devices as drain gate source body, written by tresd size, do not edit"]
+proc tresd::devices_text {cell devices sizes} {
+    set lines [list "# $cell.devices    Devices as drain gate source body, written by tresd size, do not edit"]
     foreach {name role pins} $devices {
-        lappend lines [format "%-5s %-9s %-5s %s" $name $role [dict get $sizes $role device] [join $pins]]
+        lappend lines [format "%-5s %-17s %-5s %s" $name $role [dict get $sizes $role device] [join $pins]]
     }
     return "[join $lines \n]\n"
 }
@@ -225,18 +447,24 @@ proc tresd::size {args} {
     set options [options $args]
     set inputs  [inputs $options]
     set table   [tresd::kit::load [path [dict get $options --kit]]]
-    set design  [design $inputs $table]
+    set caps    [capacitor_corners [path [dict get $options --limits]] $table]
+    set design  [design $inputs $table $caps]
     set report  [report $design]
 
     set out        [dict get $options --out]
     set schematics [dict get $options --schematics]
+    set cells [list \
+        srd_expander        $tresd::expander::ports        $tresd::expander::devices        [dict get $design sizes] \
+        srd_transresistor   $tresd::transresistor::ports   [tresd::transresistor::devices]  [dict get $design replica] \
+        srd_transconductor  $tresd::transconductor::ports  $tresd::transconductor::devices  [dict get $design gm1_sizes]]
     file mkdir $out $schematics
-    write [file join $out srd_lpf1.param]        [parameters $design]
-    write [file join $out srd_expander.dict]     [sizes_text [dict get $design sizes]]
-    write [file join $out srd_expander.devices]  [devices_text $tresd::expander::devices [dict get $design sizes]]
-    write [file join $out report.txt]            $report
-    tresd::schematic::write [file join $schematics srd_expander.sch] srd_expander \
-        $tresd::expander::ports $tresd::expander::devices [dict get $design sizes]
+    write [file join $out srd_lpf1.param]  [parameters $design]
+    write [file join $out report.txt]      $report
+    foreach {cell ports devices sizes} $cells {
+        write [file join $out $cell.dict]     [sizes_text $cell $sizes]
+        write [file join $out $cell.devices]  [devices_text $cell $devices $sizes]
+        tresd::schematic::write [file join $schematics $cell.sch] $cell $ports $devices $sizes
+    }
     return [dict replace $design report $report]
 }
 

@@ -1,0 +1,71 @@
+# ==============================================================================
+# area.tcl    Area estimate of the filter's cells and capacitor
+# ==============================================================================
+
+package require Tcl 8.6
+
+namespace eval tresd::area {
+    namespace export estimate
+
+    # Footprint of one device as the layout generator draws it, in um:
+    # a guard ring and contacted diffusion around each finger
+    variable ring_width     5.0
+    variable finger_pitch   1.5
+    variable ring_length    4.0
+
+    # Channel, rails and wells of a drawn cell over its devices' footprint,
+    # taken from srd_expander (5406 um2 drawn)
+    variable cell_factor    1.3
+
+    # MIM units of the kit's 30 um square at about 1.8 pF, on a 32 um pitch
+    # (architecture, section 8.2)
+    variable unit_capacitance  1.8e-12
+    variable unit_pitch        32.0
+
+    # Top-level wiring over the cells and the capacitor
+    variable top_factor     1.2
+}
+
+proc tresd::area::device {size} {
+    variable ring_width
+    variable finger_pitch
+    variable ring_length
+    set fingers [dict get $size nf]
+    set finger  [expr {[dict get $size w] / $fingers}]
+    return [expr {($finger + $ring_width) * ($fingers * ([dict get $size l] + $finger_pitch) + $ring_length)}]
+}
+
+proc tresd::area::cell {devices sizes} {
+    variable cell_factor
+    set total 0.0
+    foreach {name role pins} $devices {
+        set total [expr {$total + [device [dict get $sizes $role]]}]
+    }
+    return [expr {$cell_factor * $total}]
+}
+
+proc tresd::area::capacitor {capacitance} {
+    variable unit_capacitance
+    variable unit_pitch
+    set units [expr {int(ceil($capacitance / $unit_capacitance - 1e-9))}]
+    return [expr {$units * $unit_pitch * $unit_pitch}]
+}
+
+# cells holds name, devices and sizes for each cell. The result holds each
+# cell's figure, the capacitor's and the top-level total, in um2.
+proc tresd::area::estimate {cells capacitance} {
+    variable top_factor
+    set result [dict create]
+    set sum 0.0
+    foreach {name devices sizes} $cells {
+        set figure [cell $devices $sizes]
+        dict set result $name $figure
+        set sum [expr {$sum + $figure}]
+    }
+    set mim [capacitor $capacitance]
+    dict set result srd_capacitor $mim
+    dict set result total [expr {$top_factor * ($sum + $mim)}]
+    return $result
+}
+
+package provide tresd::area 0.1

@@ -1,0 +1,207 @@
+# ==============================================================================
+# transconductor.tcl    Sizing of the transconductor GM1 srd_transconductor
+# ==============================================================================
+
+package require Tcl 8.6
+package require tresd::kit
+package require tresd::expander
+
+namespace eval tresd::transconductor {
+    namespace export size
+
+    # input_p is sized for the cutoff. Every other role takes the width
+    # that puts the top of the tuning range at its density. The output
+    # pfet runs at a low density, because the capacitor node climbs to
+    # within 0.5 V of vdd at slow_cold (review R17), and short, because
+    # its gates set the slowest pole of the mirror path (finding P6).
+    variable plan {
+        input_p   {device pfet  length 2.0  density -}
+        tail_p    {device pfet  length 4.0  density 1.25e-7}
+        output_p  {device pfet  length 2.0  density 2.5e-7}
+        load_n    {device nfet  length 8.0  density 1.25e-6}
+    }
+
+    # Gate capacitance per um2 of gate at about 1 uA, from the models' cgg
+    # (8/8 nfet, 40/2 pfet at tt). The pfets run near weak inversion.
+    variable gate_capacitance {nfet 2.1e-15  pfet 1.2e-15}
+
+    # Devices in schematic order, as drain gate source body. Each side of
+    # the pair is two halves, drawn A B B A about the centre of one well
+    # tied to cs (review R3, R16). inn takes the expander's vin and inp the
+    # same node of GM2's copy, so out sources current into the capacitor
+    # while inp sits above inn.
+    variable devices {
+        XTB   tail_p    {itune  itune  vdd  vdd}
+        XT1   tail_p    {cs     itune  vdd  vdd}
+        XT2   tail_p    {cs     itune  vdd  vdd}
+        XIA1  input_p   {da     inn    cs   cs}
+        XIB1  input_p   {db     inp    cs   cs}
+        XIB2  input_p   {db     inp    cs   cs}
+        XIA2  input_p   {da     inn    cs   cs}
+        XNA   load_n    {da     da     vss  vss}
+        XNC   load_n    {dc     da     vss  vss}
+        XNB   load_n    {db     db     vss  vss}
+        XNO   load_n    {out    db     vss  vss}
+        XPC   output_p  {dc     dc     vdd  vdd}
+        XPO   output_p  {out    dc     vdd  vdd}
+    }
+
+    variable ports {
+        vdd    inout
+        vss    inout
+        itune  in
+        inp    in
+        inn    in
+        out    out
+    }
+
+    # Two halves of the pair share each side's current.
+    variable halves  2
+
+    # Search bounds of the pair's half width in um
+    variable search_low   0.42
+    variable search_high  2000.0
+}
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Roles other than the pair, at the density of their plan entry with the
+# top of the tuning range
+proc tresd::transconductor::fixed {tune_max} {
+    variable plan
+    set sizes [dict create]
+    dict for {role entry} $plan {
+        set density [dict get $entry density]
+        if {$density eq "-"} {
+            continue
+        }
+        set width [tresd::expander::snap [expr {$tune_max / $density}]]
+        dict set sizes $role [dict create device [dict get $entry device] w $width l [dict get $entry length]]
+    }
+    return $sizes
+}
+
+# Sizes of every role for a pair transconductance of gm (S) with tuning
+# current tune (A) in each side at tt
+proc tresd::transconductor::size {table gm tune tune_max} {
+    variable plan
+    set sizes [fixed $tune_max]
+    dict set sizes input_p [dict create device pfet w [pair_width $table $gm $tune] l [dict get $plan input_p length]]
+    tresd::expander::check_limits $sizes
+    return [tresd::expander::fingers $sizes]
+}
+
+# gm of the pair at corner, each side carrying current
+proc tresd::transconductor::gm {table sizes corner current} {
+    variable halves
+    set size [dict get $sizes input_p]
+    set half [tresd::kit::point $table input_p $corner [expr {$current / $halves}] [dict get $size w] [dict get $size l]]
+    return [expr {$halves * [dict get $half gm]}]
+}
+
+# Half width that gives gm at tt, found by bisection in log(W), since gm
+# rises with W at every density of the fit
+proc tresd::transconductor::pair_width {table gm current} {
+    variable plan
+    variable halves
+    variable search_low
+    variable search_high
+    set length [dict get $plan input_p length]
+    set rows   [dict get $table grid input_p tt]
+    set low    [expr {max($search_low, $current / $halves / [lindex $rows end 0])}]
+    set high   [expr {min($search_high, $current / $halves / [lindex $rows 0 0])}]
+    set reach  [expr {$halves * [dict get [tresd::kit::point $table input_p tt [expr {$current / $halves}] $high $length] gm]}]
+    if {$reach < $gm} {
+        return -code error [format "GM1 needs %.2f uS at %s, more than a pair of %.0f um halves gives (%.2f uS)" \
+                                [expr {1e6 * $gm}] [tresd::units::format $current A] $high [expr {1e6 * $reach}]]
+    }
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set at [expr {$halves * [dict get [tresd::kit::point $table input_p tt [expr {$current / $halves}] $middle $length] gm]}]
+        if {$at < $gm} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [tresd::expander::snap $high]
+}
+
+# ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+proc tresd::transconductor::point {table sizes role corner current} {
+    set size [dict get $sizes $role]
+    set at   [tresd::kit::point $table $role $corner $current [dict get $size w] [dict get $size l]]
+    dict set at saturation [expr {2.0 * $current / [dict get $at gm]}]
+    return $at
+}
+
+# Common source of the pair with its inputs at vin. With the well at vdd the
+# threshold rises by gmb / gm for each volt of V_SB, which is solved here
+# to first order rather than fitted at every body bias.
+proc tresd::transconductor::source {table sizes corner current vin vdd well} {
+    variable halves
+    set half [point $table $sizes input_p $corner [expr {$current / $halves}]]
+    set vsg  [dict get $half vgs]
+    if {$well eq "source"} {
+        return [expr {$vin + $vsg}]
+    }
+    set body [expr {[dict get $half gmb] / [dict get $half gm]}]
+    return [expr {($vin + $vsg + $body * $vdd) / (1.0 + $body)}]
+}
+
+# Saturation margins of the devices that are not diodes, at tuning current
+# tune per side and the supply vdd. The inputs span vin_low to vin_high and
+# the output spans vcap_low to vcap_high.
+proc tresd::transconductor::margins {table sizes corner tune vdd span well} {
+    variable halves
+    lassign $span vin_low vin_high vcap_low vcap_high
+    set tail   [point $table $sizes tail_p   $corner $tune]
+    set input  [point $table $sizes input_p  $corner [expr {$tune / $halves}]]
+    set load   [point $table $sizes load_n   $corner $tune]
+    set output [point $table $sizes output_p $corner $tune]
+
+    set cs_low  [source $table $sizes $corner $tune $vin_low  $vdd $well]
+    set cs_high [source $table $sizes $corner $tune $vin_high $vdd $well]
+    set da      [dict get $load vgs]
+    set dc      [expr {$vdd - [dict get $output vgs]}]
+
+    return [list \
+        [list XT1 tail_p   [expr {$vdd - $cs_high - [dict get $tail saturation]}]] \
+        [list XIA1 input_p [expr {$cs_low - $da - [dict get $input saturation]}]] \
+        [list XNC load_n   [expr {$dc - [dict get $load saturation]}]] \
+        [list XPO output_p [expr {$vdd - $vcap_high - [dict get $output saturation]}]] \
+        [list XNO load_n   [expr {$vcap_low - [dict get $load saturation]}]]]
+}
+
+# Delay of the output current behind the input voltage. The A side passes
+# the nfet mirror and the pfet mirror and the B side the nfet mirror alone,
+# so a differential input sees half the sum of the three time constants.
+proc tresd::transconductor::delay {table sizes corner tune} {
+    variable gate_capacitance
+    set delay 0.0
+    foreach role {load_n load_n output_p} {
+        set size [dict get $sizes $role]
+        set gates [expr {2.0 * [dict get $size w] * [dict get $size l] * [dict get $gate_capacitance [dict get $size device]]}]
+        set delay [expr {$delay + $gates / [dict get [point $table $sizes $role $corner $tune] gm] / 2.0}]
+    }
+    return $delay
+}
+
+# One branch of the tuning current for each device on vdd
+proc tresd::transconductor::supply_current {tune} {
+    variable devices
+    set branches 0
+    foreach {name role pins} $devices {
+        if {[lindex $pins 2] eq "vdd"} {
+            incr branches
+        }
+    }
+    return [expr {$branches * $tune}]
+}
+
+package provide tresd::transconductor 0.1

@@ -1,0 +1,119 @@
+# ==============================================================================
+# transresistor.tcl    Sizing of the transresistor GM2 srd_transresistor
+# ==============================================================================
+
+package require Tcl 8.6
+package require tresd::kit
+package require tresd::expander
+
+namespace eval tresd::transresistor {
+    namespace export size
+
+    # GM2 is the expander without its output copy, with its capacitor port
+    # and output joined at vx. vx then settles where the copy sinks the
+    # current fed into it, vxs follows it as vin follows vcap, and vxg
+    # follows it for GM1 as vg does.
+    variable dropped  {XF1 XF2}
+    variable renamed  {vcap vx  out vx  vin vxs  vg vxg}
+    variable prefix   replica_
+
+    variable ports {
+        vdd    inout
+        vss    inout
+        ibias  in
+        vx     inout
+        vxs    out
+        vxg    out
+    }
+}
+
+# Devices of the expander with the copy dropped, nets renamed and roles
+# given the replica prefix
+proc tresd::transresistor::devices {} {
+    variable dropped
+    variable renamed
+    variable prefix
+    set devices {}
+    foreach {name role pins} $tresd::expander::devices {
+        if {$name in $dropped} {
+            continue
+        }
+        lappend devices $name $prefix$role [lmap net $pins {string map $renamed $net}]
+    }
+    return $devices
+}
+
+# The expander role that a replica role is derived from, which is also the
+# fit role, since both run at the same density and length
+proc tresd::transresistor::base {role} {
+    variable prefix
+    if {![string match $prefix* $role]} {
+        return -code error "role '$role' is not a replica role"
+    }
+    return [string range $role [string length $prefix] end]
+}
+
+# Replica sizes at ratio times the expander's widths, at its lengths
+proc tresd::transresistor::size {expander ratio} {
+    variable prefix
+    set sizes [dict create]
+    dict for {role size} $expander {
+        dict set sizes $prefix$role [dict create device [dict get $size device] \
+            w [tresd::expander::snap [expr {$ratio * [dict get $size w]}]] l [dict get $size l]]
+    }
+    tresd::expander::check_limits $sizes
+    return [tresd::expander::fingers $sizes]
+}
+
+# Sizes under the expander's role names, for the expander's procedures
+proc tresd::transresistor::as_expander {sizes} {
+    set mapped [dict create]
+    dict for {role size} $sizes {
+        dict set mapped [base $role] $size
+    }
+    return $mapped
+}
+
+# Node voltages at standby, vx and vxs standing where the expander's vcap
+# and vin stand
+proc tresd::transresistor::voltages {table sizes corner standby vdd} {
+    set expander [tresd::expander::voltages $table [as_expander $sizes] $corner $standby $vdd]
+    dict set expander vx  [dict get $expander vcap]
+    dict set expander vxs [dict get $expander vin]
+    dict set expander vxg [dict get $expander vin]
+    return [dict remove $expander vcap vin out fb]
+}
+
+proc tresd::transresistor::margins {table sizes corner standby vdd} {
+    set voltages [voltages $table $sizes $corner $standby $vdd]
+    set mapped   [as_expander $sizes]
+    set margins  {}
+    foreach {name role pins} [devices] {
+        lassign $pins drain gate source
+        if {$drain eq $gate} {
+            continue
+        }
+        foreach net [list $drain $source] {
+            if {![dict exists $voltages $net]} {
+                return -code error "no voltage of net $net"
+            }
+        }
+        set drop [expr {abs([dict get $voltages $drain] - [dict get $voltages $source])}]
+        set saturation [dict get [tresd::expander::point $table $mapped [base $role] $corner $standby] saturation]
+        lappend margins [list $name $role [expr {$drop - $saturation}]]
+    }
+    return $margins
+}
+
+# One branch at the replica's standby for each device on vdd
+proc tresd::transresistor::supply_current {standby ratio} {
+    set branches 0
+    foreach {name role pins} [devices] {
+        if {[lindex $pins 0] eq "vdd" || [lindex $pins 2] eq "vdd"} {
+            incr branches
+        }
+    }
+    return [expr {$branches * $ratio * $standby}]
+}
+
+package provide tresd::transresistor 0.1
