@@ -18,7 +18,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch)
 NETLISTS    := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS     := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all fit size netlist layout law signoff test unit clean
+.PHONY: all fit size netlist layout law loop signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -71,6 +71,13 @@ build/law/expander_law.tsv: benches/expander_law.tcl kit/corners.tcl build/extra
 
 law: build/law/expander_law.tsv
 	cp $< benches/expander_law.tsv
+
+# ------------------------------------------------------------------------------
+# Ideal loop study from the law table (committed report)
+# ------------------------------------------------------------------------------
+
+loop: $(SIZES) benches/expander_law.tsv
+	tclsh benches/loop_study.tcl -param build/tresd/srd_lpf1.param -law benches/expander_law.tsv -out doc/loop_study.md
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -10,7 +10,7 @@ vcap  vcap   0  2.0
 vout  out    0  {vdd/2}
 vfb   fb     0  {vdd/2}
 
-xdut vdd vss ibias vcap vin gp out fb srd_expander
+xdut vdd vss ibias vcap vin vg n5 gp out fb srd_expander
 
 * standby current as a node, for the control script
 bisb  nisb   0  v = {isb}
@@ -64,16 +64,17 @@ op
 let v_vdd   = v(vdd)
 let v_vcap  = v(vcap)
 let v_vin   = v(vin)
+let v_vg    = v(vg)
 let v_ibias = v(ibias)
 let v_gp    = v(gp)
 let v_bn    = v(xdut.bn)
-let v_n5    = v(xdut.n5)
+let v_n5    = v(n5)
 let v_p6    = v(xdut.p6)
 let v_bp    = v(xdut.bp)
 let v_out   = v(out)
 let v_fb    = v(fb)
 let idd_ua  = -1e6 * i(vdd)
-print v_vdd v_vcap v_vin v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out v_fb idd_ua
+print v_vdd v_vcap v_vin v_vg v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out v_fb idd_ua
 
 * The copy's pfet has no drain voltage with fb at vdd, so the pin reads
 * the nfet half alone, and the pfet half with fb at vss.

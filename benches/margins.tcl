@@ -9,7 +9,7 @@ package require tresd::kit
 package require tresd::expander
 
 namespace eval margins {
-    variable nets {vdd vcap vin ibias gp bn n5 p6 bp out fb}
+    variable nets {vdd vcap vin vg ibias gp bn n5 p6 bp out fb}
 }
 
 # ------------------------------------------------------------------------------
@@ -48,14 +48,18 @@ proc margins::sizes {path} {
     return $sizes
 }
 
-proc margins::standby {path} {
+proc margins::parameter {path name} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.param\s+isb\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value]} {
-        return -code error "$path: no value of isb"
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        return -code error "$path: no value of $name"
     }
     return $value
+}
+
+proc margins::standby {path} {
+    parameter $path isb
 }
 
 # ------------------------------------------------------------------------------

@@ -31,7 +31,7 @@ The findings are listed below in the review's order.
      - The cross-coupled GM1 of the reference's equation 11 gives twice the cutoff of equation 21, so the default design lands at +100 % of tresd's prediction.
      - high
      - GM1 is a pfet pair with I_B in each device, and tresd uses the one equation w_c = gm1 / (k C) with the gm of the cell drawn.
-     - Not built yet. The ideal-element loop deck and the tresd test that holds the prediction within 2 % of it come with the transconductor and the transresistor. The response bench at tt comes with the top cell.
+     - Partly built. tresd/tests/loop.test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.97 kHz against tresd's 200.01 kHz with 0.3 pF on GM2's node (doc/loop_study.md). The response bench at tt comes with the top cell.
    * - R2
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high
@@ -51,7 +51,7 @@ The findings are listed below in the review's order.
      - Halving the expander's level-shift width moves its standby against GM2's, yet the ideal loop keeps THD at -43 dB to -55 dB, so row thd cannot be failed by this fault.
      - high
      - None in the design, which is not weakened. The expander's level-shift pair XM3 and XM4 has the roles shift_n and shift_p of its own, apart from the standby reference diodes and from GM2. A second fault entry holds the same patch against cutoff_typical.
-     - Not built yet. The two fault entries and the ideal-loop sweep come with the distortion rows. The separate roles exist and a tresd test holds them apart.
+     - Partly built. benches/loop_study.tcl sweeps the standby ratio from 0.001 to 9 in the ideal loop on the square law and on the measured law at tt, and doc/loop_study.md holds the table. In the loop as drawn GM2 takes I_in alone, so a standby ratio bends the static transfer f_r(f^-1(I_in)) rather than moving the cutoff. The square law gives -40.6 dB at 0.53 and no distortion from 1 upwards, and the measured law gives -21.7 dB at 0.53 and passes -30 dB only from 0.8 to 1.6. The two fault entries come with the distortion rows. The separate roles exist and a tresd test holds them apart.
    * - R6
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
@@ -96,7 +96,7 @@ The findings are listed below in the review's order.
      - The fault figures of the plan no longer hold once the level shift is long, because the halved expander runs in weak inversion.
      - medium
      - The ideal-loop sweep is driven by the expander's measured f(v) table and taken down to a standby ratio of 0.001.
-     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. The loop deck comes with the transconductor and the transresistor.
+     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. benches/loop_study.tcl drives the ideal loop with this table, interpolated by cubic Hermite and continued past +-10 I_SB as the square law that meets each end row, down to a standby ratio of 0.001 (doc/loop_study.md). From a ratio of 0.3 downwards the law's argument passes the table's rows.
    * - R15
      - With the capacitor on vin, the capacitor node carries the level-shift currents, and the loop's THD reaches 2.33 % at slow_cold with the long level shift.
      - high
@@ -106,7 +106,7 @@ The findings are listed below in the review's order.
      - An offset of GM1 reaches the input times f'(v), and 2 mV gives 4.4 % to 10.1 % of THD with the expander as first drawn.
      - high
      - The long level shift keeps f'(v) flat enough over +-4 I_SB. GM1 is drawn long and in common centroid, and its offset is printed by its cell bench.
-     - Not built yet. GM1 and the thd_mismatch row come with the transconductor and the distortion rows.
+     - Partly built. benches/loop_study.tcl sweeps the combined offset from -10 to +10 mV in the ideal loop on the measured law at each of its five corners (doc/loop_study.md), and benches/tests/loop_study.test holds THD under -30 dB at +-5 mV at each of them. GM1 and the thd_mismatch row come with the transconductor and the distortion rows.
    * - R17
      - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
      - high
@@ -116,7 +116,7 @@ The findings are listed below in the review's order.
      - Two 4/4 followers with mirrored sinks differ by sigma = 3.4 mV, and with GM1's offset -10 mV gives 3.40 % of THD at slow_cold.
      - high
      - tresd sizes the follower and its sink at the pair's W/L and 16 um long, 25/16 at the default standby, so that each holds at least 16 by 16 um of gate.
-     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The same run with 4/4 devices gave 3.21 mV, which checks it against the review's 3.4 mV. A tresd test holds the gate area. The common-centroid placement with GM2's copy and the slow_cold THD mismatch row come with the transconductor and the transresistor and with the distortion rows.
+     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The same run with 4/4 devices gave 3.21 mV, which checks it against the review's 3.4 mV. A tresd test holds the gate area. In the ideal loop on the measured law, the worst THD within the 5 mV budget is -31.4 dB at slow_cold with -5 mV, and -10 mV gives -25.5 dB there, past -30 dB as benches/tests/loop_study.test expects (doc/loop_study.md). The common-centroid placement with GM2's copy and the slow_cold THD mismatch row come with the transconductor and the transresistor and with the distortion rows.
 
 3. Findings of the expander build
 =================================

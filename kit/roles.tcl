@@ -18,9 +18,9 @@ role mirror_n  nfet    4.0   6.25   0.5    0.0
 role mirror_p  pfet    4.0   15.39  0.7    0.0
 role follow_n  nfet    16.0  25.0   2.0    0.9
 role sink_n    nfet    16.0  25.0   0.9    0.0
-role input_p   pfet    2.0   10.5   0.6    0.0
+role input_p   pfet    4.0   21.5   0.6    0.0
 role tail_p    pfet    4.0   80.0   0.7    0.0
-role output_p  pfet    2.0   40.0   0.6    0.0
+role output_p  pfet    4.0   80.0   0.6    0.0
 role load_n    nfet    8.0   8.0    diode  0.0
 
 currents 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
@@ -37,4 +37,4 @@ role_currents stack_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 
 # The pair is fitted at 0.6 V, under its working |V_DS|, because at 1.0 V
 # the models in the kit's hsa mode pass 0.2 % to 0.4 % of its drain
 # current to the body, past the fit's 0.1 % check.
-role_currents input_p 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6
+role_currents input_p 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6

@@ -618,3 +618,129 @@ proc layout::channel_draw {plan pins top} {
     }
     return $shapes
 }
+
+# ------------------------------------------------------------------------------
+# Two-row cells
+# ------------------------------------------------------------------------------
+
+# Device table and sizes of a cell, checked against the devices its rows place
+proc layout::inputs {cell orders} {
+    set sizes_path   [setting LAYOUT_SIZES build/tresd/$cell.dict]
+    set devices_path [file rootname $sizes_path].devices
+
+    set table [read_devices $devices_path]
+    set sizes [read_sizes $sizes_path [roles $table]]
+    set placed [lsearch -all -inline -exact -not [concat {*}$orders] well]
+    if {[lsort $placed] ne [lsort [dict keys $table]]} {
+        error "the rows place {[lsort $placed]} but $devices_path holds {[lsort [dict keys $table]]}"
+    }
+    return [list $table $sizes]
+}
+
+# Pfets under the vdd rail, nfets over the vss rail and one metal2 channel
+# between them.  LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override
+# build/tresd/CELL.dict, build/gds and build/mag.
+proc layout::two_rows {cell upper_order lower_order ports probes} {
+    set gds_folder [setting LAYOUT_GDS build/gds]
+    set mag_folder [setting LAYOUT_MAG build/mag]
+    file delete [file join $gds_folder $cell.gds]
+
+    lassign [inputs $cell [list $upper_order $lower_order]] table sizes
+    begin $cell
+    lassign [draw_rows $table $sizes $upper_order $lower_order] rails tracks
+
+    set index 0
+    foreach net $ports {
+        if {[dict exists $rails $net]} {
+            label_port $net [incr index] metal1 {*}[dict get $rails $net]
+        } elseif {[dict exists $tracks $net]} {
+            label_port $net [incr index] metal2 {*}[dict get $tracks $net]
+        } else {
+            error "port $net reaches neither a rail nor a track"
+        }
+    }
+    foreach net $probes {
+        if {![dict exists $tracks $net]} {
+            error "inner net $net has no track to label"
+        }
+        label_net $net metal2 {*}[dict get $tracks $net]
+    }
+
+    puts [size_report $cell]
+    write $cell $gds_folder $mag_folder
+}
+
+# Places both rows, their rails and the channel.  Returns the rails and the
+# tracks by net, each as {x1 y1 x2 y2}.
+proc layout::draw_rows {table sizes upper_order lower_order} {
+    set cells [dict merge [row_cells $table $sizes $upper_order] \
+                          [row_cells $table $sizes $lower_order]]
+
+    # Columns, the lower row centred under the upper
+    set upper [row_centres $upper_order $cells 0]
+    set lower [row_centres $lower_order $cells 0]
+    lassign [row_outline $upper $cells] upper_left upper_right
+    lassign [row_outline $lower $cells] lower_left lower_right
+    set spare [expr {($upper_right - $upper_left) - ($lower_right - $lower_left)}]
+    set shift [expr {round($spare * 50) / 100.0}]
+    dict for {name x} $lower {
+        dict set lower $name [expr {$x + $shift}]
+    }
+
+    # Terminals
+    set upper_terminals [row_terminals $table $sizes $cells $upper vdd -1]
+    set lower_terminals [row_terminals $table $sizes $cells $lower vss 1]
+    dict lappend upper_terminals pins {*}[rail_pins $upper_terminals vdd [dict get $lower_terminals pins]]
+    dict lappend lower_terminals pins {*}[rail_pins $lower_terminals vss [dict get $upper_terminals pins]]
+    set pins {}
+    foreach pin [dict get $upper_terminals pins] {
+        lappend pins [list {*}[lrange $pin 0 1] above]
+    }
+    foreach pin [dict get $lower_terminals pins] {
+        lappend pins [list {*}[lrange $pin 0 1] below]
+    }
+    set plan [channel_plan $pins]
+
+    # Heights from the bottom up
+    set tap        [expr {[dict get $sky130::ruleset contact_size] / 2.0 + [dict get $sky130::ruleset diff_surround]}]
+    set rail       [rule rail_width]
+    set rail_gap   [rule rail_gap]
+    set lower_half [expr {[row_height $lower $cells] / 2.0}]
+    set upper_half [expr {[row_height $upper $cells] / 2.0}]
+
+    set lower_y    [expr {$rail + $rail_gap + $tap + $lower_half}]
+    set bottom     [expr {$lower_y + $lower_half + $tap}]
+    set top        [expr {$bottom + [channel_height $plan]}]
+    set upper_y    [expr {$top + $tap + $upper_half}]
+    set vdd_y      [expr {$upper_y + $upper_half + $tap + $rail_gap}]
+
+    # Placement
+    dict for {name x} $upper {
+        place [dict get $cells $name] $name $x $upper_y
+    }
+    dict for {name x} $lower {
+        place [dict get $cells $name] $name $x $lower_y
+    }
+
+    # Rails
+    lassign [row_outline [dict merge $upper $lower] $cells] left right
+    set rails [dict create \
+        vdd [list $left $vdd_y $right [expr {$vdd_y + $rail}]] \
+        vss [list $left 0      $right $rail]]
+    rect metal1 {*}[dict get $rails vdd]
+    rect metal1 {*}[dict get $rails vss]
+    row_rail $upper_terminals $upper_y [expr {$vdd_y + $rail / 2.0}]
+    row_rail $lower_terminals $lower_y [expr {$rail / 2.0}]
+
+    # Channel
+    set pins {}
+    foreach pin [dict get $upper_terminals pins] {
+        lassign $pin net x offset
+        lappend pins [list $net $x above [expr {$upper_y + $offset}]]
+    }
+    foreach pin [dict get $lower_terminals pins] {
+        lassign $pin net x offset
+        lappend pins [list $net $x below [expr {$lower_y + $offset}]]
+    }
+    return [list $rails [channel_draw $plan $pins $top]]
+}

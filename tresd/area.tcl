@@ -14,8 +14,9 @@ namespace eval tresd::area {
     variable ring_length    4.0
 
     # Channel, rails and wells of a drawn cell over its devices' footprint,
-    # taken from srd_expander (5406 um2 drawn)
-    variable cell_factor    1.3
+    # within 7 % of srd_expander, srd_transresistor and srd_transconductor as
+    # drawn (8264, 7837 and 3437 um2)
+    variable cell_factor    1.45
 
     # MIM units of the kit's 30 um square at about 1.8 pF, on a 32 um pitch
     # (architecture, section 8.2)

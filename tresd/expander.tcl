@@ -31,7 +31,8 @@ namespace eval tresd::expander {
     # capacitor node into vin, so that the capacitor sees a gate (review R15).
     # XMG follows it again into vg for GM1 alone. On vin the level shift's
     # gp node adds a lag of 6 degrees at the cutoff, which raised the
-    # loop's bandwidth by 9 % on the schematic (finding P6).
+    # loop's bandwidth by 9 % on the schematic (finding P6). n5 leaves the
+    # cell so that GM2's copy of XNG sinks what this XNG sinks (finding P9).
     # XPT1 and XPT2 copy XM6 at its own V_SD, so that the level-shift pair
     # carries what the two reference branches carry. The narrow level shift
     # multiplies any difference by gm1 / gm3 in the standby current.
@@ -66,6 +67,7 @@ namespace eval tresd::expander {
         vcap   in
         vin    out
         vg     out
+        n5     out
         gp     out
         out    out
         fb     out
@@ -242,33 +244,10 @@ proc tresd::expander::least {margins} {
     return $found
 }
 
-# Margins at the supply vdd, with the capacitor node too: GM1 drives it
-# from vdd through a pfet that must stay saturated, taken here as mirror_p
-# at the standby current.
+# Margins at the supply vdd. GM1's output pfet, which holds the capacitor
+# node under vdd, is checked with GM1.
 proc tresd::expander::headroom {table sizes corner standby vdd} {
-    set voltages [voltages $table $sizes $corner $standby $vdd]
-    set margins  [margins $table $sizes $corner $standby $voltages]
-    set drive    [dict get [point $table $sizes mirror_p $corner $standby] saturation]
-    lappend margins [list vcap mirror_p [expr {$vdd - [dict get $voltages vcap] - $drive}]]
-    return $margins
-}
-
-# Lowest supply at which every margin at corner is zero or more. A margin
-# that does not move with the supply and is negative needs an infinite one.
-proc tresd::expander::supply_needed {table sizes corner standby vdd} {
-    set low  [headroom $table $sizes $corner $standby $vdd]
-    set high [headroom $table $sizes $corner $standby [expr {$vdd + 1.0}]]
-    set needed 0.0
-    foreach first $low second $high {
-        set margin [lindex $first 2]
-        set rate   [expr {[lindex $second 2] - $margin}]
-        if {$rate > 1e-6} {
-            set needed [expr {max($needed, $vdd - $margin / $rate)}]
-        } elseif {$margin < 0} {
-            return Inf
-        }
-    }
-    return $needed
+    return [margins $table $sizes $corner $standby [voltages $table $sizes $corner $standby $vdd]]
 }
 
 # The follower passes gm / (gm + gmb) of the capacitor node's swing to vin.

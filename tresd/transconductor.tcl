@@ -15,9 +15,9 @@ namespace eval tresd::transconductor {
     # within 0.5 V of vdd at slow_cold (review R17), and short, because
     # its gates set the slowest pole of the mirror path (finding P6).
     variable plan {
-        input_p   {device pfet  length 2.0  density -}
+        input_p   {device pfet  length 4.0  density -}
         tail_p    {device pfet  length 4.0  density 1.25e-7}
-        output_p  {device pfet  length 2.0  density 2.5e-7}
+        output_p  {device pfet  length 4.0  density 1.25e-7}
         load_n    {device nfet  length 8.0  density 1.25e-6}
     }
 
@@ -154,28 +154,47 @@ proc tresd::transconductor::source {table sizes corner current vin vdd well} {
     return [expr {($vin + $vsg + $body * $vdd) / (1.0 + $body)}]
 }
 
-# Saturation margins of the devices that are not diodes, at tuning current
-# tune per side and the supply vdd. The inputs span vin_low to vin_high and
-# the output spans vcap_low to vcap_high.
-proc tresd::transconductor::margins {table sizes corner tune vdd span well} {
-    variable halves
+# Node voltages at tuning current tune per side and the supply vdd, at the
+# top of the inputs' and output's spans and at their bottom
+proc tresd::transconductor::voltages {table sizes corner tune vdd span well} {
     lassign $span vin_low vin_high vcap_low vcap_high
-    set tail   [point $table $sizes tail_p   $corner $tune]
-    set input  [point $table $sizes input_p  $corner [expr {$tune / $halves}]]
-    set load   [point $table $sizes load_n   $corner $tune]
-    set output [point $table $sizes output_p $corner $tune]
+    set da [dict get [point $table $sizes load_n $corner $tune] vgs]
+    set dc [expr {$vdd - [dict get [point $table $sizes output_p $corner $tune] vgs]}]
+    dict create \
+        top     [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_high $vdd $well] da $da dc $dc out $vcap_high] \
+        bottom  [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_low  $vdd $well] da $da dc $dc out $vcap_low]
+}
 
-    set cs_low  [source $table $sizes $corner $tune $vin_low  $vdd $well]
-    set cs_high [source $table $sizes $corner $tune $vin_high $vdd $well]
-    set da      [dict get $load vgs]
-    set dc      [expr {$vdd - [dict get $output vgs]}]
+# Saturation margins of the devices that are not diodes. The tail and the
+# output pfet are judged at the top of the spans, the pair and the output
+# nfet at the bottom.
+proc tresd::transconductor::drops {table sizes corner tune voltages} {
+    variable halves
+    foreach {key where} {top top bottom bottom} {
+        foreach net {vdd cs da dc out} {
+            if {![dict exists $voltages $where $net]} {
+                return -code error "no voltage of net $net at the $where"
+            }
+        }
+    }
+    set tail   [dict get [point $table $sizes tail_p   $corner $tune] saturation]
+    set input  [dict get [point $table $sizes input_p  $corner [expr {$tune / $halves}]] saturation]
+    set load   [dict get [point $table $sizes load_n   $corner $tune] saturation]
+    set output [dict get [point $table $sizes output_p $corner $tune] saturation]
+    dict with voltages top {}
+    set margins [list \
+        [list XT1 tail_p   [expr {$vdd - $cs - $tail}]] \
+        [list XPO output_p [expr {$vdd - $out - $output}]]]
+    dict with voltages bottom {}
+    lappend margins \
+        [list XIA1 input_p [expr {$cs - $da - $input}]] \
+        [list XNC load_n   [expr {$dc - $load}]] \
+        [list XNO load_n   [expr {$out - $load}]]
+    return $margins
+}
 
-    return [list \
-        [list XT1 tail_p   [expr {$vdd - $cs_high - [dict get $tail saturation]}]] \
-        [list XIA1 input_p [expr {$cs_low - $da - [dict get $input saturation]}]] \
-        [list XNC load_n   [expr {$dc - [dict get $load saturation]}]] \
-        [list XPO output_p [expr {$vdd - $vcap_high - [dict get $output saturation]}]] \
-        [list XNO load_n   [expr {$vcap_low - [dict get $load saturation]}]]]
+proc tresd::transconductor::margins {table sizes corner tune vdd span well} {
+    drops $table $sizes $corner $tune [voltages $table $sizes $corner $tune $vdd $span $well]
 }
 
 # Delay of the output current behind the input voltage. The A side passes

@@ -12,9 +12,13 @@ namespace eval tresd::transresistor {
     # GM2 is the expander without its output copy, with its capacitor port
     # and output joined at vx. vx then settles where the copy sinks the
     # current fed into it, vxs follows it as vin follows vcap, and vxg
-    # follows it for GM1 as vg does.
+    # follows it for GM1 as vg does. XNG takes its gate from the expander's
+    # n5 at the port sink, because the two cells' own bias chains differ by
+    # 8 % (sigma over mean) and gave the followers into GM1 an offset of
+    # 2.9 mV sigma after extraction (finding P9).
     variable dropped  {XF1 XF2}
     variable renamed  {vcap vx  out vx  vin vxs  vg vxg}
+    variable shared   {XNG {n5 sink}}
     variable prefix   replica_
 
     variable ports {
@@ -24,6 +28,7 @@ namespace eval tresd::transresistor {
         vx     inout
         vxs    out
         vxg    out
+        sink   in
     }
 }
 
@@ -32,13 +37,20 @@ namespace eval tresd::transresistor {
 proc tresd::transresistor::devices {} {
     variable dropped
     variable renamed
+    variable shared
     variable prefix
     set devices {}
     foreach {name role pins} $tresd::expander::devices {
         if {$name in $dropped} {
             continue
         }
-        lappend devices $name $prefix$role [lmap net $pins {string map $renamed $net}]
+        set map $renamed
+        if {[dict exists $shared $name]} {
+            set map [dict merge $renamed [dict get $shared $name]]
+        }
+        lappend devices $name $prefix$role [lmap net $pins {
+            expr {[dict exists $map $net] ? [dict get $map $net] : $net}
+        }]
     }
     return $devices
 }
@@ -81,6 +93,7 @@ proc tresd::transresistor::voltages {table sizes corner standby vdd} {
     dict set expander vx  [dict get $expander vcap]
     dict set expander vxs [dict get $expander vin]
     dict set expander vxg [dict get $expander vin]
+    dict set expander sink [dict get $expander n5]
     return [dict remove $expander vcap vin out fb]
 }
 

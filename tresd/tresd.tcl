@@ -182,21 +182,17 @@ proc tresd::design {inputs table caps} {
     }
 
     # Headroom of all three cells at the lowest supply and every corner
+    set parts [dict create sizes $sizes replica $replica gm1 $gm1 standby $standby \
+                   replica_standby $replica_standby tune $tune_max well [dict get $inputs well]]
     set corners [dict create]
     set margins {}
     foreach corner [tresd::kit::corners $table] {
-        set span [span $table $sizes $corner $standby]
-        set expander [tresd::expander::headroom $table $sizes $corner $standby $vdd_min]
-        set cell_margins [concat \
-            [lmap entry $expander {linsert $entry 1 srd_expander}] \
-            [lmap entry [tresd::transresistor::margins $table $replica $corner $replica_standby $vdd_min] {linsert $entry 1 srd_transresistor}] \
-            [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune_max $vdd_min $span [dict get $inputs well]] {linsert $entry 1 srd_transconductor}]]
-        set least [tresd::expander::least $cell_margins]
+        set least [tresd::expander::least [headroom $table $parts $corner $vdd_min]]
         lappend margins [list $corner {*}$least]
         dict set corners $corner [dict create \
             least   $least \
-            span    $span \
-            needed  [tresd::expander::supply_needed $table $sizes $corner $standby $vdd_min] \
+            span    [span $table $sizes $corner $standby] \
+            needed  [supply_needed $table $parts $corner $vdd_min] \
             slope   [tresd::expander::slope $table $sizes $corner $standby] \
             gain    [tresd::expander::follower_gain $table $sizes $corner $standby] \
             gm1     [tresd::transconductor::gm $table $gm1 $corner $tune_nominal] \
@@ -206,7 +202,7 @@ proc tresd::design {inputs table caps} {
     lassign [tresd::expander::least $margins] corner device cell role margin
     set needed [tcl::mathfunc::max {*}[lmap {name figures} $corners {dict get $figures needed}]]
     if {$margin < 0} {
-        return -code error [format "--vdd: at %g V %s (%s of %s) is %.0f mV short of saturation at %s with I_B at %s, the expander needs %.3f V" \
+        return -code error [format "--vdd: at %g V %s (%s of %s) is %.0f mV short of saturation at %s with I_B at %s, the filter needs %.3f V" \
                                 $vdd_min $device $role $cell [expr {-1e3 * $margin}] $corner \
                                 [tresd::units::format $tune_max A] $needed]
     }
@@ -245,11 +241,43 @@ proc tresd::design {inputs table caps} {
                 window [window $corners] tuning_nominal $tune_nominal]
 }
 
+# Margins of every device that is not a diode in the three cells, as
+# device, cell, role and margin, GM1 at the top of the tuning range
+proc tresd::headroom {table parts corner vdd} {
+    dict with parts {}
+    set span [span $table $sizes $corner $standby]
+    concat \
+        [lmap entry [tresd::expander::headroom $table $sizes $corner $standby $vdd] {linsert $entry 1 srd_expander}] \
+        [lmap entry [tresd::transresistor::margins $table $replica $corner $replica_standby $vdd] {linsert $entry 1 srd_transresistor}] \
+        [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune $vdd $span $well] {linsert $entry 1 srd_transconductor}]
+}
+
+# Lowest supply at which every margin at corner is zero or more. A margin
+# that does not move with the supply and is negative needs an infinite one.
+proc tresd::supply_needed {table parts corner vdd} {
+    set low  [headroom $table $parts $corner $vdd]
+    set high [headroom $table $parts $corner [expr {$vdd + 1.0}]]
+    set needed 0.0
+    foreach first $low second $high {
+        set margin [lindex $first end]
+        set rate   [expr {[lindex $second end] - $margin}]
+        if {$rate > 1e-6} {
+            set needed [expr {max($needed, $vdd - $margin / $rate)}]
+        } elseif {$margin < 0} {
+            return Inf
+        }
+    }
+    return $needed
+}
+
 # Capacitance on the capacitor node besides the MIM: the expander's
 # follower gates and GM1's output drains
 proc tresd::node_capacitance {sizes gm1} {
+    expr {[gate_loading $sizes] + [drain_loading $gm1]}
+}
+
+proc tresd::gate_loading {sizes} {
     variable follower_capacitance
-    variable drain_capacitance
     set gates 0.0
     foreach {name role pins} $tresd::expander::devices {
         if {[lindex $pins 1] eq "vcap"} {
@@ -257,13 +285,18 @@ proc tresd::node_capacitance {sizes gm1} {
             set gates [expr {$gates + [dict get $size w] * [dict get $size l] * $follower_capacitance}]
         }
     }
+    return $gates
+}
+
+proc tresd::drain_loading {gm1} {
+    variable drain_capacitance
     set drains 0.0
     foreach {name role pins} $tresd::transconductor::devices {
         if {[lindex $pins 0] eq "out"} {
             set drains [expr {$drains + $drain_capacitance * [dict get $gm1 $role w]}]
         }
     }
-    return [expr {$gates + $drains}]
+    return $drains
 }
 
 # w_c = g_f gm1 / (k C) at corner, in Hz, raised by the delay of GM1's
@@ -333,13 +366,13 @@ proc tresd::report {design} {
     lappend lines "tresd size: srd_expander, srd_transresistor, srd_transconductor" ""
     lappend lines [{*}$line "cutoff target" [tresd::units::format [dict get $inputs cutoff] Hz]]
     lappend lines [{*}$line "capacitor" [tresd::units::format [dict get $inputs cap] F]]
-    lappend lines [{*}$line "capacitor node, gates and drains" [tresd::units::format [dict get $design node] F]]
+    lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]
     lappend lines [{*}$line "gm1 needed at tt" [format "%.3f uS" [expr {1e6 * [dict get $design gm_needed]}]]]
     lappend lines [{*}$line "GM1 well" [dict get $inputs well]]
-    lappend lines [{*}$line "supply needed, expander" [format "%.3f V, against %.2f V" [dict get $design needed] $vdd_min]]
+    lappend lines [{*}$line "supply needed" [format "%.3f V, against %.2f V" [dict get $design needed] $vdd_min]]
     lappend lines [{*}$line "least saturation margin" [format "%.1f mV at %s (%s of %s), %s, I_B %s" \
                        [expr {1e3 * $margin}] $device $role $cell $corner [tresd::units::format $tune_max A]]]
     lappend lines [{*}$line "window of the typical error" [format "%+.1f %% to %+.1f %%" [expr {100 * $window_low}] [expr {100 * $window_high}]]]

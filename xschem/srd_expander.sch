@@ -11,9 +11,10 @@ C {ipin.sym} -400 -280 0 0 {name=p3 lab=ibias}
 C {ipin.sym} -400 -260 0 0 {name=p4 lab=vcap}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=vin}
 C {opin.sym} -400 -220 0 0 {name=p6 lab=vg}
-C {opin.sym} -400 -200 0 0 {name=p7 lab=gp}
-C {opin.sym} -400 -180 0 0 {name=p8 lab=out}
-C {opin.sym} -400 -160 0 0 {name=p9 lab=fb}
+C {opin.sym} -400 -200 0 0 {name=p7 lab=n5}
+C {opin.sym} -400 -180 0 0 {name=p8 lab=gp}
+C {opin.sym} -400 -160 0 0 {name=p9 lab=out}
+C {opin.sym} -400 -140 0 0 {name=p10 lab=fb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=PB L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}

@@ -11,6 +11,7 @@ C {ipin.sym} -400 -280 0 0 {name=p3 lab=ibias}
 C {iopin.sym} -400 -260 0 0 {name=p4 lab=vx}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=vxs}
 C {opin.sym} -400 -220 0 0 {name=p6 lab=vxg}
+C {ipin.sym} -400 -200 0 0 {name=p7 lab=sink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=PB L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -63,7 +64,7 @@ C {lab_pin.sym} 800 230 0 1 {name=l39 sig_type=std_logic lab=vxg}
 C {lab_pin.sym} 800 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 200 0 0 {name=NG L=16.0 W=25.0 nf=2 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 1 {name=l41 sig_type=std_logic lab=vxg}
-C {lab_pin.sym} 1020 200 0 0 {name=l42 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 1020 200 0 0 {name=l42 sig_type=std_logic lab=sink}
 C {lab_pin.sym} 1060 230 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 200 0 0 {name=PT1 L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

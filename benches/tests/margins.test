@@ -19,7 +19,7 @@ set sizes [dict create \
     follow_n {w 16.00 l 16.00}  sink_n   {w 16.00 l 16.00}]
 
 # node voltages of a tt standby, out and fb at vdd/2
-set standing {vss 0.0 vdd 3.3 vcap 2.148 vin 0.930 ibias 2.241 gp 2.241 bn 2.489 n5 0.930
+set standing {vss 0.0 vdd 3.3 vcap 2.148 vin 0.930 vg 0.930 ibias 2.241 gp 2.241 bn 2.489 n5 0.930
               p6 2.241 bp 0.649 out 1.65 fb 1.65}
 
 proc log_file {text} {
@@ -44,7 +44,7 @@ test margins-voltages "every net reads from the run log" -body {
 
 test margins-voltages-missing "a net missing from the log fails" -body {
     margins::voltages [log_file "v_vdd = 3.3\nv_vcap = 2.1\nv_vin = 0.9\n"]
-} -returnCodes error -match glob -result "*no value of v_ibias"
+} -returnCodes error -match glob -result "*no value of v_vg"
 
 test margins-voltages-no-capacitor "a log without the capacitor node fails" -body {
     set text ""

@@ -15,14 +15,15 @@ test generator-tool "magic is installed" -body {
     expr {[auto_execok magic] ne ""}
 } -result 1
 
-# Runs the generator on a sizes file and its devices file, and gives the
-# exit code, whether a GDS was written and the generator's own message.
-proc generate {sizes devices} {
+# Runs the generator of a cell on a sizes file and its devices file, and
+# gives the exit code, whether a GDS was written and the generator's own
+# message.
+proc generate {cell sizes devices} {
     global root
     set folder [file join [temporaryDirectory] case-[incr ::case]]
     file delete -force $folder
     file mkdir $folder
-    foreach {name text} [list srd_expander.dict $sizes srd_expander.devices $devices] {
+    foreach {name text} [list $cell.dict $sizes $cell.devices $devices] {
         if {$text ne "none"} {
             set channel [open [file join $folder $name] w]
             puts -nonewline $channel $text
@@ -31,14 +32,18 @@ proc generate {sizes devices} {
     }
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set code [catch {
-        exec env LAYOUT_SIZES=[file join $folder srd_expander.dict] LAYOUT_GDS=$folder \
+        exec env LAYOUT_SIZES=[file join $folder $cell.dict] LAYOUT_GDS=$folder \
             LAYOUT_MAG=[file join $folder mag] \
-            magic -dnull -noconsole -rcfile $rcfile [file join $root layout srd_expander.tcl] < /dev/null 2>@1
+            magic -dnull -noconsole -rcfile $rcfile [file join $root layout $cell.tcl] < /dev/null 2>@1
     } output]
     set message ""
-    regexp -line {^srd_expander: .*$} $output message
-    return [list $code [file exists [file join $folder srd_expander.gds]] $message]
+    regexp -line "^$cell: .*\$" $output message
+    return [list $code [file exists [file join $folder $cell.gds]] $message]
 }
+
+# ------------------------------------------------------------------------------
+# srd_expander
+# ------------------------------------------------------------------------------
 
 set sizes {pair_n    {w 6.25  l 4.00  nf 1}
 pair_p    {w 16.04  l 4.00  nf 1}
@@ -61,6 +66,8 @@ XM8   stack_p   pfet  bp bp p6 p6
 XNS   mirror_n  nfet  bp n5 vss vss
 XMF   follow_n  nfet  vdd vcap vin vss
 XNF   sink_n    nfet  vin n5 vss vss
+XMG   follow_n  nfet  vdd vcap vg vss
+XNG   sink_n    nfet  vg n5 vss vss
 XPT1  mirror_p  pfet  gp p6 vdd vdd
 XPT2  mirror_p  pfet  gp p6 vdd vdd
 XM3   shift_n   nfet  gp bn vin vss
@@ -74,7 +81,7 @@ XF2   pair_p    pfet  fb gp vdd vdd
 }
 
 test generator-good "the default sizes draw" -constraints magic -body {
-    lrange [generate $sizes $devices] 0 1
+    lrange [generate srd_expander $sizes $devices] 0 1
 } -result {0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
@@ -91,7 +98,100 @@ foreach {name broken_sizes broken_devices pattern} [list \
     vdd-unfed        $sizes  [string map {"vdd vdd\n" "well well\n"} $devices] "*channel needs vdd*" \
 ] {
     test generator-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
-        lassign [generate $broken_sizes $broken_devices] code written message
+        lassign [generate srd_expander $broken_sizes $broken_devices] code written message
+        list $code $written [string match $pattern $message]
+    } -result {1 0 1}
+}
+
+# ------------------------------------------------------------------------------
+# srd_transresistor
+# ------------------------------------------------------------------------------
+
+set replica_sizes {replica_pair_n    {w 6.25  l 4.00  nf 1}
+replica_pair_p    {w 16.04  l 4.00  nf 1}
+replica_shift_n   {w 2.50  l 16.00  nf 1}
+replica_shift_p   {w 6.42  l 16.00  nf 1}
+replica_stack_n   {w 2.50  l 16.00  nf 1}
+replica_stack_p   {w 6.42  l 16.00  nf 1}
+replica_mirror_n  {w 6.25  l 4.00  nf 1}
+replica_mirror_p  {w 16.04  l 4.00  nf 1}
+replica_follow_n  {w 25.00  l 16.00  nf 2}
+replica_sink_n    {w 25.00  l 16.00  nf 2}
+}
+
+set replica_devices {XPB   replica_mirror_p  pfet  ibias ibias vdd vdd
+XPS   replica_mirror_p  pfet  bn ibias vdd vdd
+XM7   replica_stack_n   nfet  bn bn n5 vss
+XM5   replica_pair_n    nfet  n5 n5 vss vss
+XM6   replica_pair_p    pfet  p6 p6 vdd vdd
+XM8   replica_stack_p   pfet  bp bp p6 p6
+XNS   replica_mirror_n  nfet  bp n5 vss vss
+XMF   replica_follow_n  nfet  vdd vx vxs vss
+XNF   replica_sink_n    nfet  vxs n5 vss vss
+XMG   replica_follow_n  nfet  vdd vx vxg vss
+XNG   replica_sink_n    nfet  vxg sink vss vss
+XPT1  replica_mirror_p  pfet  gp p6 vdd vdd
+XPT2  replica_mirror_p  pfet  gp p6 vdd vdd
+XM3   replica_shift_n   nfet  gp bn vxs vss
+XM4   replica_shift_p   pfet  vxs bp gp gp
+XNB1  replica_mirror_n  nfet  vxs n5 vss vss
+XNB2  replica_mirror_n  nfet  vxs n5 vss vss
+XM1   replica_pair_n    nfet  vx vxs vss vss
+XM2   replica_pair_p    pfet  vx gp vdd vdd
+}
+
+test generator-transresistor-good "the replica's sizes draw" -constraints magic -body {
+    lrange [generate srd_transresistor $replica_sizes $replica_devices] 0 1
+} -result {0 1}
+
+foreach {name broken_sizes broken_devices pattern} [list \
+    sizes-missing   none  $replica_devices  "*sizes file*missing*" \
+    fingers-bad     [string map {"replica_sink_n    \{w 25.00  l 16.00  nf 2\}" "replica_sink_n    \{w 25.00  l 16.00  nf 2.5\}"} $replica_sizes] $replica_devices "*bad nf*" \
+    feedback-copy   $replica_sizes  "$replica_devices\nXF1   replica_pair_n    nfet  fb vxs vss vss\n" "*the rows place*" \
+] {
+    test generator-transresistor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
+        lassign [generate srd_transresistor $broken_sizes $broken_devices] code written message
+        list $code $written [string match $pattern $message]
+    } -result {1 0 1}
+}
+
+# ------------------------------------------------------------------------------
+# srd_transconductor
+# ------------------------------------------------------------------------------
+
+set gm_sizes {tail_p    {w 80.00  l 4.00  nf 4}
+output_p  {w 40.00  l 2.00  nf 2}
+load_n    {w 8.00  l 8.00  nf 1}
+input_p   {w 10.78  l 2.00  nf 1}
+}
+
+set gm_devices {XTB   tail_p    pfet  itune itune vdd vdd
+XT1   tail_p    pfet  cs itune vdd vdd
+XT2   tail_p    pfet  cs itune vdd vdd
+XIA1  input_p   pfet  da inn cs cs
+XIB1  input_p   pfet  db inp cs cs
+XIB2  input_p   pfet  db inp cs cs
+XIA2  input_p   pfet  da inn cs cs
+XNA   load_n    nfet  da da vss vss
+XNC   load_n    nfet  dc da vss vss
+XNB   load_n    nfet  db db vss vss
+XNO   load_n    nfet  out db vss vss
+XPC   output_p  pfet  dc dc vdd vdd
+XPO   output_p  pfet  out dc vdd vdd
+}
+
+test generator-transconductor-good "the transconductor's sizes draw" -constraints magic -body {
+    lrange [generate srd_transconductor $gm_sizes $gm_devices] 0 1
+} -result {0 1}
+
+foreach {name broken_sizes broken_devices pattern} [list \
+    devices-missing  $gm_sizes  none  "*devices file*missing*" \
+    device-short     $gm_sizes  [string map {"XNO   load_n    nfet  out db vss vss" "XNO   load_n    nfet  out db vss"} $gm_devices] "*garbled*" \
+    length-garbled   [string map {"l 8.00" "l 8,00"} $gm_sizes] $gm_devices "*bad l*" \
+    pair-body        $gm_sizes  [string map {"XIB2  input_p   pfet  db inp cs cs" "XIB2  input_p   pfet  db inp cs da"} $gm_devices] "*body da*" \
+] {
+    test generator-transconductor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
+        lassign [generate srd_transconductor $broken_sizes $broken_devices] code written message
         list $code $written [string match $pattern $message]
     } -result {1 0 1}
 }

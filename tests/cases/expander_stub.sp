@@ -8,13 +8,14 @@
 * law 4  never reaches 8 I_SB       6u tanh(x/0.1)
 * with x = v(vcap) - 2.0 V, current into out and fb
 
-.subckt srd_expander vdd vss ibias vcap vin gp out fb
+.subckt srd_expander vdd vss ibias vcap vin vg n5 gp out fb
 .param x0 = 2.0
 bout  out  vss  i = law_current(v(vcap) - x0)
 bfb   fb   vss  i = law_current(v(vcap) - x0)
 rdd   vdd  vss  1meg
 rib   ibias vss 1meg
 rin   vin  vss  1meg
+rvg   vg   vss  1meg
 rgp   gp   vss  1meg
 rbn   bn   vss  1meg
 rn5   n5   vss  1meg

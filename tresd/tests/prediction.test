@@ -1,5 +1,5 @@
 # ==============================================================================
-# prediction.test    tresd's expander figures against a second simulation
+# prediction.test    tresd's figures against a second simulation
 # ==============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
@@ -23,7 +23,7 @@ proc expander_deck {folder netlist corner temperature vdd} {
         "vcap vcap  0 2.0" \
         "vout out   0 [expr {$vdd / 2.0}]" \
         "vfb  fb    0 [expr {$vdd / 2.0}]" \
-        "xdut vdd vss ibias vcap vin gp out fb srd_expander" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out fb srd_expander" \
         ".control" \
         "set num_threads = 1" \
         "dc vcap 1.0 3.0 0.5m" \
@@ -53,14 +53,36 @@ proc expander_deck {folder netlist corner temperature vdd} {
     return $figures
 }
 
+proc netlists {folder} {
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    foreach cell {srd_expander srd_transresistor srd_transconductor} {
+        exec xschem -n -s -q -x --rcfile $rcfile --tcl {set top_subckt 1; set lvs_netlist 1} \
+            -o $folder [file join $folder xschem $cell.sch] 2>@1
+    }
+}
+
 # tresd's design and the figures of its schematic at one corner
 proc simulated {corner temperature vdd} {
     set folder [scratch]
     set design [tresd_size $folder]
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    exec xschem -n -s -q -x --rcfile $rcfile --tcl {set top_subckt 1; set lvs_netlist 1} \
-        -o $folder [file join $folder xschem srd_expander.sch] 2>@1
+    netlists $folder
     list $design [expander_deck $folder [file join $folder srd_expander.spice] $corner $temperature $vdd]
+}
+
+proc run_deck {folder name lines names} {
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    set output [exec ngspice -b $deck 2>@1]
+    set figures [dict create]
+    foreach figure $names {
+        if {![regexp -line "^$figure\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "ngspice gave no $figure:\n$output"
+        }
+        dict set figures $figure $value
+    }
+    return $figures
 }
 
 # ------------------------------------------------------------------------------
@@ -104,5 +126,86 @@ foreach {corner process temperature vdd} {tt tt 27 3.3 slow_cold ss -40 3.0} {
         set wrong
     } -result {}
 }
+
+# ------------------------------------------------------------------------------
+# GM1, the capacitor node and the cutoff at tt
+# ------------------------------------------------------------------------------
+
+set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set folder  [scratch]
+set design  [tresd_size $folder]
+set table   [tresd::kit::load kit/fit.tsv]
+netlists $folder
+
+# One half of the pair at I_B / 2, its well at its source, at the pair's
+# V_SD of about 1.0 V at tt
+test prediction-gm1 "gm1 at 1 uA within 3 % of one pfet run in ngspice at tt" -constraints ngspice -body {
+    set size [dict get $design gm1_sizes input_p]
+    set figures [run_deck $folder gm1 [list \
+        "* one half of GM1's pair" \
+        ".lib $library tt" \
+        "vhi  hi  0 3.3" \
+        "is   hi  s 0.5u" \
+        "vg   g   0 0.9" \
+        "vd   d   0 0.9" \
+        "x1 d g s s sky130_fd_pr__pfet_g5v0d10v5 w=[dict get $size w] l=[dict get $size l]" \
+        ".control" "set num_threads = 1" "op" \
+        "let gm_half = @m.x1.msky130_fd_pr__pfet_g5v0d10v5\[gm\]" "print gm_half" ".endc" ".end"] {gm_half}]
+    set simulated [expr {2.0 * [dict get $figures gm_half]}]
+    set predicted [tresd::transconductor::gm $table [dict get $design gm1_sizes] tt 1e-6]
+    set error [expr {$predicted / $simulated - 1.0}]
+    if {abs($error) > 0.03} {
+        format "tresd %.4g S, ngspice %.4g S, error %.1f %%" $predicted $simulated [expr {100 * $error}]
+    } else {
+        concat within
+    }
+} -result within
+
+test prediction-node "the followers' loading of the capacitor node within 15 % of an AC run at tt" -constraints {ngspice xschem} -body {
+    set figures [run_deck $folder node [list \
+        "* capacitor node loading" \
+        ".lib $library tt" \
+        ".include [file join $folder srd_expander.spice]" \
+        "vdd  vdd   0 3.3" "vss  vss   0 0" "ib   ibias 0 1u" \
+        "vcap vcap  0 dc 2.07 ac 1" "vout out 0 1.65" "vfb fb 0 1.65" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out fb srd_expander" \
+        ".control" "set num_threads = 1" "ac lin 1 10k 10k" \
+        "let node = -imag(i(vcap)) / (2 * pi * 10e3)" "print node" ".endc" ".end"] {node}]
+    set predicted [tresd::gate_loading [dict get $design sizes]]
+    set error [expr {$predicted / [dict get $figures node] - 1.0}]
+    if {abs($error) > 0.15} {
+        format "tresd %.4g F, ngspice %.4g F, error %.1f %%" $predicted [dict get $figures node] [expr {100 * $error}]
+    } else {
+        concat within
+    }
+} -result within
+
+# The three schematics closed into the filter's loop with an ideal 10 pF in
+# place of the MIM array, which is not drawn yet. The cutoff's error against
+# tresd must sit inside the window that tresd's spread over the corners
+# leaves (review R9).
+test prediction-window "the cutoff of the schematic loop at tt lies inside tresd's window" -constraints {ngspice xschem} -body {
+    set figures [run_deck $folder window [list \
+        "* schematic loop" \
+        ".lib $library tt" \
+        ".include [file join $folder srd_expander.spice]" \
+        ".include [file join $folder srd_transresistor.spice]" \
+        ".include [file join $folder srd_transconductor.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "ibe ibe 0 1u" "ibr ibr 0 1u" "it itune 0 1u" \
+        "xexp vdd vss ibe vcap vin vg n5 gp out fb srd_expander" \
+        "xrep vdd vss ibr vx vxs vxg n5 srd_transresistor" \
+        "xgm1 vdd vss itune vxg vg vcap srd_transconductor" \
+        "cmim vcap 0 [dict get $design inputs cap]" \
+        "iin 0 vx dc 0 ac 1" "vout out 0 1.65" "vfb fb 0 1.65" \
+        ".control" "set num_threads = 1" "ac dec 40 1k 10meg" \
+        "let gain = db(-i(vout))" "meas ac low find gain at = 1k" "let edge = low - 3" \
+        "meas ac cutoff when gain = edge" "print cutoff" ".endc" ".end"] {cutoff}]
+    lassign [dict get $design window] low high
+    set error [expr {[dict get $figures cutoff] / [dict get $design corners tt cutoff] - 1.0}]
+    puts [format "    schematic %.2f kHz, tresd %.2f kHz, error %+.1f %%, window %+.1f %% to %+.1f %%" \
+              [expr {1e-3 * [dict get $figures cutoff]}] [expr {1e-3 * [dict get $design corners tt cutoff]}] \
+              [expr {100 * $error}] [expr {100 * $low}] [expr {100 * $high}]]
+    expr {$error > $low && $error < $high}
+} -result 1
 
 cleanupTests

@@ -38,7 +38,7 @@ foreach case [cases tests/cases/tresd_size.cases] {
             list $code [string match *$pattern* $message] $written
         }
     } -result [expr {$outcome eq "pass"
-        ? {0 {out/report.txt out/srd_expander.devices out/srd_expander.dict out/srd_lpf1.param xschem/srd_expander.sch}}
+        ? {0 {out/report.txt out/srd_expander.devices out/srd_expander.dict out/srd_lpf1.param out/srd_transconductor.devices out/srd_transconductor.dict out/srd_transresistor.devices out/srd_transresistor.dict xschem/srd_expander.sch xschem/srd_transconductor.sch xschem/srd_transresistor.sch}}
         : {1 1 {}}}]
 }
 
@@ -65,12 +65,12 @@ test size-supply-under-need "5 mV under the need stops, naming the device, role 
     set needed [dict get [tresd_size [scratch]] needed]
     set low [format %.3f [expr {$needed - 0.005}]]
     set code [catch {tresd_size [scratch] --vdd $low:3.6} message]
-    list $code [string match "--vdd: at $low V XNS (mirror_n) is 5 mV short of saturation at slow_cold*" $message]
+    list $code [string match "--vdd: at $low V XNS (mirror_n of srd_expander) is 5 mV short of saturation at slow_cold*" $message]
 } -result {1 1}
 
 test size-least-corner "XNS at slow_cold holds the least margin at 3.0 V" -body {
-    lrange [dict get [tresd_size [scratch]] least] 0 2
-} -result {slow_cold XNS mirror_n}
+    lrange [dict get [tresd_size [scratch]] least] 0 3
+} -result {slow_cold XNS srd_expander mirror_n}
 
 test size-least-order "the corner with the smaller margin wins in either order" -body {
     list [tresd::expander::least {{slow_cold XNS mirror_n 0.110} {tt XPS mirror_p 0.330}}] \
@@ -101,49 +101,52 @@ test size-margins-missing-net "a node voltage missing from the set fails" -body 
     tresd::expander::margins $table [dict get $design sizes] tt 1e-6 [dict remove $voltages bp]
 } -returnCodes error -result "no voltage of net bp"
 
-test size-headroom-capacitor "the capacitor node sits one follower V_GS over vin and counts in the headroom" -body {
+test size-headroom-capacitor "GM1's output pfet holds the capacitor node's top, one follower V_GS over vin at +8 I_SB" -body {
     set design [tresd_size [scratch]]
     set table  [tresd::kit::load kit/fit.tsv]
     set sizes  [dict get $design sizes]
-    set voltages [tresd::expander::voltages $table $sizes slow_cold 1e-6 3.0]
+    set gm1    [dict get $design gm1_sizes]
+    set span   [tresd::span $table $sizes slow_cold 1e-6]
     set follower [tresd::expander::point $table $sizes follow_n slow_cold 1e-6]
-    set drive    [tresd::expander::point $table $sizes mirror_p slow_cold 1e-6]
-    set entry    [lsearch -inline -index 0 [tresd::expander::headroom $table $sizes slow_cold 1e-6 3.0] vcap]
-    list [expr {abs([dict get $voltages vcap] - [dict get $voltages vin] - [dict get $follower vgs]) < 1e-9}] \
-         [expr {abs([lindex $entry 2] - (3.0 - [dict get $voltages vcap] - [dict get $drive saturation])) < 1e-9}]
+    set nfet     [dict get $sizes pair_n]
+    set high     [tresd::kit::point $table pair_n slow_cold 8e-6 [dict get $nfet w] [dict get $nfet l]]
+    set drive    [tresd::transconductor::point $table $gm1 output_p slow_cold 1e-5]
+    set entry    [lsearch -inline -index 0 [tresd::transconductor::margins $table $gm1 slow_cold 1e-5 3.0 $span source] XPO]
+    list [expr {abs([lindex $span 3] - [dict get $high vgs] - [dict get $follower vgs]) < 1e-9}] \
+         [expr {abs([lindex $entry 2] - (3.0 - [lindex $span 3] - [dict get $drive saturation])) < 1e-9}]
 } -result {1 1}
 
 test size-supply-needed-fixed "a negative margin that the supply cannot move needs an infinite supply" -setup {
-    rename tresd::expander::headroom headroom_kept
-    proc tresd::expander::headroom {table sizes corner standby vdd} {
-        list {XNB1 mirror_n -0.01} [list XNS mirror_n [expr {$vdd - 2.9}]]
+    rename tresd::headroom headroom_kept
+    proc tresd::headroom {table parts corner vdd} {
+        list {XNB1 srd_expander mirror_n -0.01} [list XNS srd_expander mirror_n [expr {$vdd - 2.9}]]
     }
 } -body {
-    tresd::expander::supply_needed {} {} tt 1e-6 3.0
+    tresd::supply_needed {} {} tt 3.0
 } -cleanup {
-    rename tresd::expander::headroom {}
-    rename headroom_kept tresd::expander::headroom
+    rename tresd::headroom {}
+    rename headroom_kept tresd::headroom
 } -result Inf
 
 # Stand-ins give tt the least margin and each corner a need of its own, so
 # that the greatest need is found whichever corner holds it.
 foreach {order tt_need cold_need} {first 2.95 2.90 second 2.90 2.95} {
     test size-supply-needed-$order "the greatest need over the corners is reported, here at the $order corner" -setup {
-        rename tresd::expander::headroom headroom_kept
-        rename tresd::expander::supply_needed needed_kept
-        proc tresd::expander::headroom {table sizes corner standby vdd} {
-            list [list XM1 pair_n [expr {$corner eq "tt" ? 0.05 : 0.10}]]
+        rename tresd::headroom headroom_kept
+        rename tresd::supply_needed needed_kept
+        proc tresd::headroom {table parts corner vdd} {
+            list [list XM1 srd_expander pair_n [expr {$corner eq "tt" ? 0.05 : 0.10}]]
         }
-        proc tresd::expander::supply_needed {table sizes corner standby vdd} [list \
+        proc tresd::supply_needed {table parts corner vdd} [list \
             expr "\$corner eq {tt} ? $tt_need : \$corner eq {slow_cold} ? $cold_need : 2.5"]
     } -body {
         set design [tresd_size [scratch]]
         list [lindex [dict get $design least] 0] [dict get $design needed]
     } -cleanup {
-        rename tresd::expander::headroom {}
-        rename tresd::expander::supply_needed {}
-        rename headroom_kept tresd::expander::headroom
-        rename needed_kept tresd::expander::supply_needed
+        rename tresd::headroom {}
+        rename tresd::supply_needed {}
+        rename headroom_kept tresd::headroom
+        rename needed_kept tresd::supply_needed
     } -result [list tt 2.95]
 }
 
@@ -246,9 +249,12 @@ test size-level-shift-roles "the level-shift pair keeps roles of its own" -body 
             expr {$name in {XM3 XM4} ? $role : [continue]}}]]
 } -result {1 1 {shift_n shift_p}}
 
-test size-supply-estimate "seven standby branches and the follower hang on vdd" -body {
-    expr {[dict get [tresd_size [scratch] --standby 2u] supply] / 2e-6}
-} -result 8.0
+test size-supply-estimate "branches on vdd of each cell at its own current, and both references" -body {
+    set supply [dict get [tresd_size [scratch] --standby 1.5u] supply]
+    lmap {block unit} {srd_expander 1.5e-6 srd_transresistor 1.5e-6 srd_transconductor 1e-6 references 2.5e-6} {
+        format %.3f [expr {[dict get $supply $block] / $unit}]
+    }
+} -result {9.000 8.000 5.000 1.000}
 
 test size-level-shift-ratio "the level shift and its diodes take a tenth of their pair's W/L" -body {
     set sizes [dict get [tresd_size [scratch]] sizes]
@@ -276,5 +282,68 @@ test size-parameters "the parameter file carries the standby and the nominal tun
     regexp -line {^\.param ib_nom\s+=\s+(\S+)$} $text -> nominal
     list [format %.3g $isb] [format %.3g $nominal]
 } -result {1.5e-06 1e-06}
+
+# ------------------------------------------------------------------------------
+# GM1 and GM2
+# ------------------------------------------------------------------------------
+
+foreach {top outcome} {5.125e-7 1 5.25e-7 0} {
+    test size-gm1-width-$top "GM1's loads at a tuning top of $top A against the kit's 0.42 um" -body {
+        set code [catch {tresd::expander::check_limits [tresd::transconductor::fixed $top]} message]
+        list $code [expr {!$code || [string match "load_n width 0.41 um is under the kit's 0.42 um" $message]}]
+    } -result [list $outcome 1]
+}
+
+test size-gm1-length "a GM1 pair under the layout's 0.7 um stops" -body {
+    tresd::expander::check_limits [dict create input_p [dict create device pfet w 16.0 l 0.69]]
+} -returnCodes error -result "input_p length 0.69 um is under the 0.70 um that the layout draws"
+
+test size-replica-devices "GM2 holds the expander's devices less the output copy, each on a replica role" -body {
+    set expander [lmap {name role pins} $tresd::expander::devices {set name}]
+    set replica  [lmap {name role pins} [tresd::transresistor::devices] {set name}]
+    set roles    [lsort -unique [lmap {name role pins} [tresd::transresistor::devices] {set role}]]
+    list [expr {$replica eq [lsearch -all -inline -not -regexp $expander {^XF[12]$}]}] \
+         [lsearch -all -inline -not -glob $roles replica_*]
+} -result {1 {}}
+
+test size-replica-apart "GM2's roles are written apart from the expander's, at the same sizes" -body {
+    set folder [scratch]
+    set design [tresd_size $folder]
+    set channel [open [file join $folder out srd_transresistor.dict]]
+    set text [read $channel]
+    close $channel
+    list [regexp -line {^shift_n\s} $text] [regexp -line {^replica_shift_n\s+\{w 2.50  l 16.00  nf 1\}$} $text] \
+         [expr {[dict get $design replica replica_shift_p] eq [dict get $design sizes shift_p]}]
+} -result {0 1 1}
+
+test size-replica-sink "GM2's second follower sinks from the expander's n5 at the port sink" -body {
+    lindex [lmap {name role pins} [tresd::transresistor::devices] {
+        expr {$name eq "XNG" ? $pins : [continue]}
+    }] 0
+} -result {vxg sink vss vss}
+
+test size-replica-ratio "k is the replica ratio, 1" -body {
+    dict get [tresd_size [scratch]] ratio
+} -result 1.0
+
+# x^2 = (-(1 - 2r) + sqrt((1 - 2r)^2 + 4 r^2)) / (2 r^2), worked for r = 0.05
+test size-raise-hand "the delay raises the cutoff by 5.25 % at r = 0.05" -body {
+    list [format %.5f [tresd::raise 0.05]] [tresd::raise 0.0]
+} -result {1.05247 1.0}
+
+# Two corners that each set one edge of the window, given in both orders
+foreach order {first second} {
+    test size-window-$order "the window takes its edges from the fastest and slowest corners, $order order" -body {
+        set corners [dict create tt {cutoff 100.0}]
+        set pair [list fast {cutoff 130.0} slow {cutoff 75.0}]
+        if {$order eq "second"} {
+            set pair [list slow {cutoff 75.0} fast {cutoff 130.0}]
+        }
+        dict for {name figures} $pair {
+            dict set corners $name $figures
+        }
+        lmap edge [tresd::window $corners] {format %.4f $edge}
+    } -result {-0.2000 0.0769}
+}
 
 cleanupTests

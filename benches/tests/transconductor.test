@@ -1,0 +1,112 @@
+# ==============================================================================
+# transconductor.test    GM1 figures of the DC bench's script
+# ==============================================================================
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+configure {*}$argv
+source [file join $root benches transconductor.tcl]
+
+set table [tresd::kit::load [file join $root kit fit.tsv]]
+set sizes [dict create \
+    input_p   {device pfet w 16.58 l 4.00 nf 1} \
+    tail_p    {device pfet w 80.00 l 4.00 nf 4} \
+    output_p  {device pfet w 80.00 l 4.00 nf 4} \
+    load_n    {device nfet w 8.00  l 8.00 nf 1}]
+set parameters {ib_min 1e-7 ib_nom 1e-6 ib_max 1e-5}
+
+# A tt run at 3.3 V, as the bench prints it
+set printed {
+    gm1_100n_us = 2.0191  gm1_1u_us = 16.522  gm1_10u_us = 75.742
+    v_vdd_top = 3.3  v_cs_top = 2.514  v_da_top = 1.2433  v_db_top = 1.2433  v_dc_top = 2.1295  v_out_top = 2.7
+    v_vdd_bottom = 3.3  v_cs_bottom = 1.8684  v_da_bottom = 1.2473  v_db_bottom = 1.2473  v_dc_bottom = 2.1281  v_out_bottom = 1.6
+}
+
+proc log_file {pairs} {
+    set path [file join [temporaryDirectory] run.log]
+    set channel [open $path w]
+    foreach {name equals value} $pairs {
+        puts $channel "$name = $value"
+    }
+    close $channel
+    return $path
+}
+
+proc without {pairs name} {
+    set kept {}
+    foreach {key equals value} $pairs {
+        if {$key ne $name} {lappend kept $key $equals $value}
+    }
+    return $kept
+}
+
+proc changed {pairs name new} {
+    set kept {}
+    foreach {key equals value} $pairs {
+        lappend kept $key $equals [expr {$key eq $name ? $new : $value}]
+    }
+    return $kept
+}
+
+# ------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------
+
+test transconductor-voltages "both operating points read from the run log" -body {
+    set voltages [transconductor::voltages [log_file $printed]]
+    list [dict get $voltages top cs] [dict get $voltages bottom out]
+} -result {2.514 1.6}
+
+test transconductor-voltages-missing "a node missing from one operating point fails" -body {
+    transconductor::voltages [log_file [without $printed v_dc_bottom]]
+} -returnCodes error -match glob -result "*no value of v_dc_bottom"
+
+test transconductor-voltages-garbled "a garbled node voltage fails" -body {
+    transconductor::voltages [log_file [changed $printed v_cs_top 2.5x]]
+} -returnCodes error -match glob -result "*no value of v_cs_top"
+
+test transconductor-measured-missing "a missing gm figure fails" -body {
+    transconductor::measured [log_file [without $printed gm1_10u_us]]
+} -returnCodes error -match glob -result "*no value of gm1_10u_us"
+
+test transconductor-log-missing "a missing run log fails" -body {
+    transconductor::voltages [file join [temporaryDirectory] none run.log]
+} -returnCodes error -match glob -result "*no such file*"
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+test transconductor-error "the gm error is the measured gm against tresd's at the same current" -body {
+    set log [log_file $printed]
+    set text [transconductor::report $table $sizes tt $parameters [transconductor::measured $log] [transconductor::voltages $log]]
+    regexp -line {^gm1_error_1u_pct = (\S+)$} $text -> error
+    set predicted [tresd::transconductor::gm $table $sizes tt 1e-6]
+    expr {abs($error - 100.0 * (16.522e-6 / $predicted - 1.0)) < 1e-3}
+} -result 1
+
+test transconductor-margin-hand "the tail's margin is vdd less cs at the top less 2 I / gm" -body {
+    set voltages [transconductor::voltages [log_file $printed]]
+    set tail [tresd::transconductor::point $table $sizes tail_p tt 1e-5]
+    set entry [lsearch -inline -index 0 [tresd::transconductor::drops $table $sizes tt 1e-5 $voltages] XT1]
+    expr {abs([lindex $entry 2] - (3.3 - 2.514 - [dict get $tail saturation])) < 1e-9}
+} -result 1
+
+# cs at the top placed 1 mV either side of the tail's saturation edge
+foreach {side shift sign} {inside 0.001 1 outside -0.001 -1} {
+    test transconductor-margin-$side "a tail 1 mV $side saturation prints a margin of that sign" -body {
+        set tail [tresd::transconductor::point $table $sizes tail_p tt 1e-5]
+        set cs [expr {3.3 - [dict get $tail saturation] - $shift}]
+        set log [log_file [changed $printed v_cs_top $cs]]
+        set text [transconductor::report $table $sizes tt $parameters [transconductor::measured $log] [transconductor::voltages $log]]
+        regexp -line {^margin_min_mv = (\S+)$} $text -> margin
+        regexp -line {^\* smallest saturation margin at (\S+)} $text -> device
+        list $device [expr {$margin * $sign > 0}]
+    } -result {XT1 1}
+}
+
+file delete [file join [temporaryDirectory] run.log]
+cleanupTests

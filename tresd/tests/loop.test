@@ -1,0 +1,71 @@
+# ==============================================================================
+# loop.test    tresd's cutoff against the ideal loop deck
+# ==============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root benches loop_study.tcl]
+
+test loop-tool "ngspice is installed" -body {
+    expr {[auto_execok ngspice] ne ""}
+} -result 1
+
+# Cutoff of the loop deck on a parameter file, with the law given
+proc loop_cutoff {param law} {
+    set folder [scratch]
+    loop::write_laws [file join $::root benches expander_law.tsv] [file join $folder laws]
+    set predicted [loop::parameter $param fc_tt]
+    set run [loop::case cutoff ac $law tt 1 0 [expr {$predicted / 10.0}] $loop::cap_x]
+    set found [loop::cutoffs [list $run] $param [file join $folder laws] [file join $folder runs] 1 $predicted]
+    dict get $found cutoff
+}
+
+proc param_copy {param name scale} {
+    set channel [open $param]
+    set text [read $channel]
+    close $channel
+    set value [loop::parameter $param $name]
+    set text [regsub -line "^(\\.param\\s+$name\\s*=\\s*)\\S+" $text "\\1[expr {$scale * $value}]"]
+    set path [file join [scratch] srd_lpf1.param]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set folder [scratch]
+tresd_size $folder
+set param [file join $folder out srd_lpf1.param]
+
+# ------------------------------------------------------------------------------
+# Cutoff of the default design at tt
+# ------------------------------------------------------------------------------
+
+foreach {law name} {0 "square law" 1 "measured law at tt"} {
+    test loop-cutoff-$law "the loop's cutoff with the $name is within 2 % of tresd's fc_tt" -constraints ngspice -body {
+        set figures [loop_cutoff $param $law]
+        puts [format "    loop %.3f kHz, tresd %.3f kHz, error %+.3f %%" [expr {1e-3 * [dict get $figures fc]}] \
+                  [expr {1e-3 * [loop::parameter $param fc_tt]}] [dict get $figures error]]
+        list [dict get $figures holds] [format %.4f [dict get $figures dc_gain]]
+    } -result {1 1.0000}
+}
+
+# R1 moved the prediction by a factor of 2.
+test loop-cutoff-half "a prediction at half the cutoff fails the check" -constraints ngspice -body {
+    dict get [loop_cutoff [param_copy $param fc_tt 0.5] 0] holds
+} -result 0
+
+# ------------------------------------------------------------------------------
+# The check
+# ------------------------------------------------------------------------------
+
+test loop-check-limits "1.9 % holds and 2.1 % does not, in both directions" -body {
+    lmap measured {101.9 102.1 98.1 97.9} {lindex [loop::cutoff_check $measured 100.0] 1}
+} -result {1 0 1 0}
+
+foreach {name measured predicted} {word 2e5x 2e5 zero 2e5 0 negative -2e5 2e5 empty "" 2e5} {
+    test loop-check-$name "a cutoff that is not a positive frequency ($name) fails" -body {
+        list [catch {loop::cutoff_check $measured $predicted} message] [string match "*is not a positive frequency*" $message]
+    } -result {1 1}
+}
+
+cleanupTests

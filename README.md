@@ -11,11 +11,21 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
 | `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test` and prints `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test` and prints `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
     bin/tresd size --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby 1u
+
+tresd sizes the three cells below and writes their schematics, role sizes and device lists into build/tresd and xschem/, with the predicted cutoff and the estimates of supply current and area in build/tresd/report.txt.
+
+| cell | function | devices |
+|---|---|---|
+| srd_expander | class-AB expander with its input follower and a second follower into GM1 | 21 |
+| srd_transresistor | GM2, a diode-connected replica of the expander without its output copy | 19 |
+| srd_transconductor | GM1, a pfet pair in a well tied to its common source, with a mirror output from vdd | 13 |
+
+The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM with the followers' gates and GM1's drains. A small rise for the delay of GM1's mirrors is added. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
 tresd stops with a message and writes nothing in the cases below.
 
@@ -25,8 +35,11 @@ tresd stops with a message and writes nothing in the cases below.
 | a range is reversed or empty | the option |
 | a device is under the kit's 0.42 um width or the layout's 0.7 um length | the role |
 | a level-shift device is under 0.84 um, so that the level-shift fault would halve it below the kit's width | the role |
-| a device of the expander, or the drive of the capacitor node, leaves saturation at the lowest supply at any corner | the device, its role and the corner |
+| GM1 cannot reach the gm1 that the cutoff needs within the fitted range | the cutoff |
+| a device of any of the three cells leaves saturation at the lowest supply at any corner, with I_B at the top of the tuning range | the device, its role and cell, and the corner |
 | the supply current estimate passes 40 uA | the standby current |
+| the area estimate passes 50,000 um2 | the capacitor |
+| the limits file lacks a corner of the kit table | the limits file |
 
 ## 2. Sign-off
 
@@ -74,7 +87,7 @@ The repository holds the folders below.
 | kit/ | the device-fit generator, its roles and the table it writes |
 | xschem/ | schematics written by tresd |
 | layout/ | Magic Tcl generators and their tests |
-| benches/ | sign-off decks, their scripts, the expander law generator and its table, and their tests |
+| benches/ | sign-off decks, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, and their tests |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review table |
-| tests/cases/ | inputs written for the tests, a behavioural stand-in for the expander among them |
+| doc/ | design review table, ideal loop study |
+| tests/cases/ | inputs written for the tests, a behavioural stand-in for the expander and the ideal loop deck among them |
