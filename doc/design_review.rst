@@ -9,9 +9,9 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander was built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the issue that builds it.
+This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander, the transconductor GM1 and the transresistor GM2 were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the issue that builds it.
 
-Figures named "after extraction" come from the expander bench in the sign-off run of ``make test`` on the default design. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" come from the cell benches in the sign-off run of ``make test`` on the default design at commit 12d3d02. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -30,18 +30,18 @@ The findings are listed below in the review's order.
    * - R1
      - The cross-coupled GM1 of the reference's equation 11 gives twice the cutoff of equation 21, so the default design lands at +100 % of tresd's prediction.
      - high
-     - GM1 is a pfet pair with I_B in each device, and tresd uses the one equation w_c = gm1 / (k C) with the gm of the cell drawn.
-     - Partly built. tresd/tests/loop.test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.97 kHz against tresd's 200.01 kHz with 0.3 pF on GM2's node (doc/loop_study.md). The response bench at tt comes with the top cell.
+     - GM1 is a pfet pair with I_B in each device, and tresd uses the one equation w_c = g_f gm1 / (k C) with the gm1 of the pair drawn, the follower gain g_f, k = 1 (see P7) and C the MIM with the followers' gates and GM1's drains.
+     - Partly built. A tresd test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.96 kHz against tresd's 200.00 kHz with 0.3 pF on GM2's node ("Ideal loop study", section 3). A second tresd test closes the three schematics into the loop with an ideal 10 pF and holds its cutoff inside tresd's window (see P6). The response bench at tt comes with the top cell.
    * - R2
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high
      - The kit generator fits the effective beta = gm^2 / (2 I_D), the threshold, V_GS and the body transconductance of every device role at its length, drain voltage and body bias, over a current sweep at tt and at every locked corner. tresd interpolates at each device's own density.
-     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold. The gate capacitance on the capacitor node is counted once GM1 and GM2 are built.
+     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold, and GM1's gm1 at 1 uA within 3 % of a one-pfet run at tt. The project row transconductor_gm_error holds gm1 at 1 uA within 3 % of tresd at tt after extraction, where it reads +0.89 %, and a stretch row prints -2.0 % (slow_cold) to +2.3 % (fast_cold) at the other corners. tresd counts the followers' gates on the capacitor node at 0.75 fF per um2 of gate, and a tresd test holds that within 15 % of an AC run.
    * - R3
      - At slow_cold, 3.0 V and I_B = 10 uA, GM1 at W/L = 4 with its well at vdd leaves 0.985 V for the capacitor node against the expander's 1.009 V gate drive.
      - high
      - GM1 sits in its own n-well tied to the common source, and tresd checks headroom with V_SG at the drawn body bias and the lowest supply.
-     - Partly built. tresd checks the saturation of every device of the expander and the headroom of the capacitor node at the lowest supply at every corner, and stops 5 mV below the need. The transconductor's DC bench at slow_cold and 10 uA, the tuning bench and the tresd case with the well at vdd come with the transconductor.
+     - Built. tresd checks every device of the three cells that is not a diode at the lowest supply and every corner, GM1 at the top of the tuning range with its inputs and output over their spans, and stops 5 mV below the need. The project row transconductor_margin holds GM1's least margin at 10 uA, inputs at 0.6 and 1.25 V and output at 1.6 and 2.7 V, at zero or more at every corner after extraction, where it reads 88.2 mV (slow_hot) to 444.5 mV. The tresd case at 14 uA and 2.9 V passes with the well at the source and stops with it at vdd, naming XT1 at slow_cold. The tuning bench comes with the top cell.
    * - R4
      - A distortion bench that probes the expander pair by device name reads nothing on the extracted netlist, which voids every THD run and the level-shift fault.
      - high
@@ -51,12 +51,12 @@ The findings are listed below in the review's order.
      - Halving the expander's level-shift width moves its standby against GM2's, yet the ideal loop keeps THD at -43 dB to -55 dB, so row thd cannot be failed by this fault.
      - high
      - None in the design, which is not weakened. The expander's level-shift pair XM3 and XM4 has the roles shift_n and shift_p of its own, apart from the standby reference diodes and from GM2. A second fault entry holds the same patch against cutoff_typical.
-     - Partly built. benches/loop_study.tcl sweeps the standby ratio from 0.001 to 9 in the ideal loop on the square law and on the measured law at tt, and doc/loop_study.md holds the table. In the loop as drawn GM2 takes I_in alone, so a standby ratio bends the static transfer f_r(f^-1(I_in)) rather than moving the cutoff. The square law gives -40.6 dB at 0.53 and no distortion from 1 upwards, and the measured law gives -21.7 dB at 0.53 and passes -30 dB only from 0.8 to 1.6. The two fault entries come with the distortion rows. The separate roles exist and a tresd test holds them apart.
+     - Partly built. benches/loop_study.tcl sweeps the standby ratio from 0.001 to 9 in the ideal loop on the square law and on the measured law at tt, and "Ideal loop study", section 4, holds the table. In the loop as drawn GM2 takes I_in alone, so a standby ratio bends the static transfer f_r(f^-1(I_in)) rather than moving the cutoff. The square law gives -40.6 dB at 0.53 and no distortion from 1 upwards, and the measured law gives -21.7 dB at 0.53 and passes -30 dB only from 0.8 to 1.6. The two fault entries come with the distortion rows. The separate roles exist and a tresd test holds them apart.
    * - R6
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
-     - tresd chooses GM1's W/L and k together against the supply and area limits, prints both estimates and refuses a design that passes either. The default design is 200 kHz with 10 pF.
-     - Partly built. tresd refuses a standby whose expander current passes 40 uA, with cases just inside and just past it. The full estimates come with GM1 and GM2.
+     - tresd prints the supply and area estimates beside the limits and refuses a design that passes either. k stays at 1 (see P7), so GM1's width alone reaches the cutoff. The default design is 200 kHz with 10 pF.
+     - Built. The estimates are 24 uA (9 I_SB for the expander, 8 I_SB for GM2, 5 I_B for GM1 and both references) and 30,050 um2, within 7 % of the three cells as drawn for the cells' part. tresd cases stop at a standby of 1.89 uA and pass at 1.88 uA, and stop at 32.5 pF and pass at 32.4 pF with the cutoff scaled to keep k C. The supply and area rows come with the top cell.
    * - R7
      - A single supply value passes a check fixed at 3.0 V, and a reversed tuning range checks headroom at the wrong end.
      - medium
@@ -71,7 +71,7 @@ The findings are listed below in the review's order.
      - At fast_cold the pfet GM1 at L = 1 um moves the cutoff +37.5 % with an exact prediction, so a typical error of +5 % passes the 40 % bar.
      - high
      - GM1 is drawn at L = 2 um or longer, and tresd's typical error is held inside the asymmetric window that its chosen size leaves.
-     - Not built yet. The window test and the response bench on the schematic at fast_cold and slow_hot come with GM1 and the top cell.
+     - Partly built. tresd prints the window that its predicted spread leaves, -16.7 % to +5.0 % for the default design, and a tresd test holds the cutoff of the three schematics closed into the loop at tt inside it (+4.5 %, see P6). GM1's pair is drawn 4 um long, not 2 um, for its offset (see P8). The response bench on the schematic at fast_cold and slow_hot comes with the top cell.
    * - R10
      - With the level shift and its diodes at the pair's W/L, M4 cuts off near -3.7 I_SB, M3 then pins vin, and the largest f' over +-8 I_SB is 115 to 247 times f'(0).
      - high
@@ -91,12 +91,12 @@ The findings are listed below in the review's order.
      - A GM2 that copies only the output pair misses the level shift's share of f'(v) and moves the slow_cold cutoff by about -44 %.
      - high
      - GM2 is a scaled replica of the whole expander, its roles derived from the expander's and kept apart from them.
-     - Not built yet. GM2 and the DC bench that bounds the ratio of gm2 to f'(v) come with the transconductor and the transresistor. The expander's level-shift roles are its own today, and a tresd test holds them apart.
+     - Built. GM2 is srd_transresistor, the expander's devices less XF1 and XF2 on roles of its own with the prefix replica_, and tresd tests hold the roles apart. The project rows compressor_ratio_max and compressor_ratio_min hold gm2 / f'(v) over -8 to +8 I_SB, with GM2's node and the expander's capacitor port at one voltage, between 0.95 and 1.05 at every corner after extraction, where it reads 0.988 (slow_cold) to 1.006 (slow_cold).
    * - R14
      - The fault figures of the plan no longer hold once the level shift is long, because the halved expander runs in weak inversion.
      - medium
      - The ideal-loop sweep is driven by the expander's measured f(v) table and taken down to a standby ratio of 0.001.
-     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. benches/loop_study.tcl drives the ideal loop with this table, interpolated by cubic Hermite and continued past +-10 I_SB as the square law that meets each end row, down to a standby ratio of 0.001 (doc/loop_study.md). From a ratio of 0.3 downwards the law's argument passes the table's rows.
+     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. benches/loop_study.tcl drives the ideal loop with this table, interpolated by cubic Hermite and continued past +-10 I_SB as the square law that meets each end row, down to a standby ratio of 0.001 ("Ideal loop study", section 5). From a ratio of 0.3 downwards the law's argument passes the table's rows.
    * - R15
      - With the capacitor on vin, the capacitor node carries the level-shift currents, and the loop's THD reaches 2.33 % at slow_cold with the long level shift.
      - high
@@ -106,17 +106,17 @@ The findings are listed below in the review's order.
      - An offset of GM1 reaches the input times f'(v), and 2 mV gives 4.4 % to 10.1 % of THD with the expander as first drawn.
      - high
      - The long level shift keeps f'(v) flat enough over +-4 I_SB. GM1 is drawn long and in common centroid, and its offset is printed by its cell bench.
-     - Partly built. benches/loop_study.tcl sweeps the combined offset from -10 to +10 mV in the ideal loop on the measured law at each of its five corners (doc/loop_study.md), and benches/tests/loop_study.test holds THD under -30 dB at +-5 mV at each of them. GM1 and the thd_mismatch row come with the transconductor and the distortion rows.
+     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.44 mV, see P8). The thd_mismatch row comes with the distortion rows.
    * - R17
      - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
      - high
      - GM1 takes its inputs at the followers' sources. vin stays a port of the expander for this, and tresd checks that the capacitor node leaves a pfet saturation voltage under the lowest supply.
-     - Partly built. tresd's headroom holds vcap under vdd less a pfet saturation voltage at every corner, and a tresd test recomputes that entry from the fit. The capacitor node spans 1.59 V (fast_hot) to 2.53 V (slow_cold) over +-8 I_SB after extraction, in the law table. GM1's DC bench comes with the transconductor.
+     - Built. GM1 takes its inputs at the followers' sources vg and vxg and drives the capacitor from the mirror XPC and XPO. tresd checks XPO against the capacitor node's top, one follower V_GS over vin at +8 I_SB, and a tresd test recomputes that margin from the fit. The cell bench finds GM1's output within 5 % of I_B of its value at 2.1 V up to 2.78 V (slow_hot and fast_hot, 3.0 V) and 3.34 V (fast_cold, 3.6 V) at 10 uA after extraction.
    * - R18
      - Two 4/4 followers with mirrored sinks differ by sigma = 3.4 mV, and with GM1's offset -10 mV gives 3.40 % of THD at slow_cold.
      - high
      - tresd sizes the follower and its sink at the pair's W/L and 16 um long, 25/16 at the default standby, so that each holds at least 16 by 16 um of gate.
-     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The same run with 4/4 devices gave 3.21 mV, which checks it against the review's 3.4 mV. A tresd test holds the gate area. In the ideal loop on the measured law, the worst THD within the 5 mV budget is -31.4 dB at slow_cold with -5 mV, and -10 mV gives -25.5 dB there, past -30 dB as benches/tests/loop_study.test expects (doc/loop_study.md). The common-centroid placement with GM2's copy and the slow_cold THD mismatch row come with the transconductor and the transresistor and with the distortion rows.
+     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The followers into GM1, XMG of the expander and of GM2, sit in the same row order, orientation and neighbours in both cells, and GM2's sink takes the expander's n5 (see P9). The stretch row follower_offset_mismatch prints their spread on 30 samples after extraction, sigma 0.61 mV. The placement is not common centroid across the two cells, and the models' mismatch does not see placement. In the ideal loop the worst THD within the 5 mV budget is -31.4 dB at slow_cold, 1.4 dB inside the limit, not the 6 dB that the plan gives. The slow_cold THD mismatch row comes with the distortion rows.
 
 3. Findings of the expander build
 =================================
@@ -153,16 +153,91 @@ The findings below were made while the long level shift and the follower were si
      - The bench takes the largest of the interior maximum and both ends.
      - The bench test on behavioural laws steepest at either end and inside the range, worked in Tcl.
    * - P5
-     - The narrow level shift multiplies the mismatch of the bias chain as it does the systematic error of P2. On 30 fixed mismatch samples after extraction at tt, the standby spreads by 7.8 % (sigma over mean) and the slope ratio runs from 5.04 to 7.68. A local run of 30 seeds on the schematic gave slope ratios up to 8.79 at tt (1 of 30 past 8) and up to 9.92 at slow_cold and 3.0 V (4 of 30 past 8).
+     - The narrow level shift multiplies the mismatch of the bias chain as it does the systematic error of P2. On 30 fixed mismatch samples after extraction at tt, the standby spreads by 8.0 % (sigma over mean) and the slope ratio runs from 5.70 to 8.20, 2 of 30 past 8, with the second follower of P6 drawn. Before it, the same samples gave 7.8 % and 5.04 to 7.68. A local run of 30 seeds on the schematic gave slope ratios up to 8.79 at tt (1 of 30 past 8) and up to 9.92 at slow_cold and 3.0 V (4 of 30 past 8).
      - medium
      - None yet. A 1 mV offset put on each gate in turn at tt names XPB, XPS, XM5, XNS, XM6, XPT1 and XPT2 as the largest contributors to the slope ratio, all 4 um long. Halving their offset takes four times their gate area, in the expander and again in GM2's replica, against the area row. The thd_mismatch rows at tt and at slow_cold decide whether the filter needs it, since the loop divides by GM2's replica of the same law.
      - The stretch rows expander_slope_ratio_mismatch and expander_standby_mismatch print both figures on 30 samples at tt in every sign-off run.
 
-4. Expander design notes
+4. Findings of the transconductor and transresistor build
+==========================================================
+
+The findings below were made while GM1 and GM2 were sized, drawn and closed into the loop. The runs named "on the schematic" closed the three schematic netlists into the loop with an ideal capacitor of the MIM's value at its corner, with I_B = 1 uA, and are local runs that CI does not repeat.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P6
+     - With GM1's inputs at the expanders' vin, as the plan draws them, the loop on the schematic cut off at 235.2 kHz at tt against tresd's 200 kHz (+17.6 %) and at 321.7 kHz at fast_cold (+61 % against the typical prediction). Two lags raise it. The level shift's gp node loads vin above its pole, which delays vin by 6 degrees at 250 kHz, and GM1's mirrors delay its output by 3.5 degrees at 200 kHz. A lag of phi radians at the crossing raises a first-order loop's 3 dB point by about phi.
+     - high
+     - Each of the expander and GM2 gets a second follower XMG over its sink XNG, whose source (vg, vxg) feeds GM1 alone and lags 0.4 degrees. tresd adds the rise from GM1's mirror delay, tau = (tau_a + tau_b + tau_c) / 2 from the kit's gm and the gate area, by solving r^2 x^4 + (1 - 2 r) x^2 = 1 with r = w_c tau. On the schematic the loop then cuts off at 208.9 kHz at tt (+4.5 %), 283.7 kHz at fast_cold and 148.5 kHz at slow_hot. tresd's per-corner predictions are 200.0, 266.8 and 144.1 kHz.
+     - The tresd test of the schematic loop at tt against the window. Not fixed: fast_cold lands at +41.9 % of the typical prediction on the schematic, past the 40 % of cutoff_corners, because tresd still predicts 4.5 % low at tt and 6.4 % low at fast_cold. The response bench with the top cell decides it after extraction.
+   * - P7
+     - The plan writes GM2 as giving v_x = (I_in - I_out) / f'(v) with k set by a replica ratio. A replica of the whole expander does this as a diode-connected copy at node x fed by I_in, which settles at f_R^-1(I_in), so v_x - v equals (I_in - I_out) / f'(v) to first order only. A copy scaled by k then gives a DC gain of 1 / k.
+     - high
+     - k = 1, and GM1's width alone reaches the cutoff. tresd prints k with the supply and area estimates. The static transfer is f(f_R^-1(I_in)), so a standby ratio between the expander and GM2 bends it rather than moving the cutoff. The level-shift fault, near a ratio of 0.08, then gives about -8 dB in the ideal loop, and the DC gain follows the ratio of the two cells' f'(0).
+     - "Ideal loop study", section 4, and the tresd test that k is 1. The DC gain rows and the fault entries come with their issues.
+   * - P8
+     - GM1 with its pair 2 um long (halves 10.78/2, 43 um2 a side) gave an input offset of sigma 3.6 mV on 30 seeds of the schematic at tt, mean -1.35 mV and worst 7.7 mV, against a 3-sigma budget of 5 mV shared with the followers.
+     - high
+     - The pair is drawn 4 um long (halves 16.58/4) with the output mirror 80/4 and the loads 8/8, which gave 2.1 mV on the schematic. The cost is spread. At 1 uA the pfet's gm moves +18 % and -19 % at fast_cold and slow_hot when 4 um long, against +13.6 % and -16.8 % when 2 um long, and tresd's window narrows to -16.7 % to +5.0 %.
+     - The stretch row transconductor_offset_mismatch, sigma 2.44 mV on 30 samples after extraction. Not met: 3 sigma is 7.3 mV, and in the ideal loop -5 mV gives -33.6 dB at tt and -31.4 dB at slow_cold. The thd_mismatch rows decide it.
+   * - P9
+     - With each cell's follower sink mirrored from its own XM5, the followers into GM1 differed by sigma 2.91 mV on 30 samples after extraction, five times the followers' own mismatch, because the two cells' bias chains differ by the spread of P5.
+     - high
+     - The expander's n5 is a port, and GM2's XNG takes its gate from it at the port sink.
+     - The stretch row follower_offset_mismatch, sigma 0.61 mV on 30 samples after extraction.
+
+5. Expander design notes
 ========================
 
-The expander is built as a class-AB pair XM1 and XM2 whose gates are held apart by the level-shift pair XM3 and XM4. The nfet follower XMF drives vin from the capacitor port vcap, over its sink XNF. Two translinear loops set the standby. The nfet loop runs through XM1 and XM3 against the reference diodes XM5 and XM7, and the pfet loop runs through XM2 and XM4 against XM6 and XM8. The floating pair carries twice the reference current, fed by XPT1 and XPT2, which copy XM6, and drained by XNB1 and XNB2, which copy XM5.
+The expander is built as a class-AB pair XM1 and XM2 whose gates are held apart by the level-shift pair XM3 and XM4. The nfet follower XMF drives vin from the capacitor port vcap, over its sink XNF. Two translinear loops set the standby. The nfet loop runs through XM1 and XM3 against the reference diodes XM5 and XM7, and the pfet loop runs through XM2 and XM4 against XM6 and XM8. The floating pair carries twice the reference current, fed by XPT1 and XPT2, which copy XM6, and drained by XNB1 and XNB2, which copy XM5. A second follower XMG over its sink XNG drives vg, which feeds GM1 alone (P6), and n5 leaves the cell for GM2's copy of XNG (P9).
 
 The level-shift pair shares a fixed current. In the square law the square roots of the two output currents then lie on a circle, whose radius grows with the ratio of the level shift's overdrive to the pair's. With the level shift at the pair's W/L, M4 cuts off near -3.7 I_SB and vin is pinned. At a tenth of the pair's W/L, the steep part of f(v) lies past -12 I_SB, where f' is 15.9 times f'(0) at slow_cold and 3.0 V on the schematic, and 34.5 times at -16 I_SB. This, not moderate inversion, is what made the negative side of the first drawn cell steep.
 
 Within +-8 I_SB the law is still asymmetric. After extraction at tt, f' reads 160.6, 70.2, 25.3, 27.5 and 37.8 uS at -8, -4, 0, +4 and +8 I_SB. The source of XM3 moves with vin over a body at vss, so gp moves (gm3 + gmb3) / gm4 volts for each volt at vin, and the follower passes gm / (gm + gmb) of the capacitor's swing to vin. tresd counts both terms in f'(0), which lands within 2 % of the bench at every corner.
+
+6. Transconductor and transresistor design notes
+================================================
+
+GM1, srd_transconductor, is a pfet pair whose sides are each two halves, drawn A B B A in one n-well tied to the common source cs. The tail is two copies, XT1 and XT2, of the diode XTB on the itune pin, so it carries 2 I_B. The A side drives the nfet diode XNA, which XNC copies into the pfet diode XPC, and XPO copies that onto the output. The B side drives XNB, which XNO copies onto the output. The output current is the A side's less the B side's, sourced from vdd, so the capacitor node can rise to within one saturation voltage of vdd. inn takes the expander's vg and inp takes GM2's vxg.
+
+GM2, srd_transresistor, is the expander without its output copy XF1 and XF2. Its capacitor port and its output are one node, vx, which the input current feeds. vx settles where the copy sinks that current, and vxg follows it into GM1. GM1 drives the capacitor until vg equals vxg, so the expander's capacitor voltage tracks vx through the MIM at w_c = g_f gm1 / C.
+
+The sizes of the default design are listed below, from tresd's report. GM2's roles equal the expander's at k = 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Role
+     - Devices
+     - W (um)
+     - L (um)
+     - Fingers
+   * - input_p
+     - XIA1, XIA2, XIB1, XIB2
+     - 16.58
+     - 4
+     - 1
+   * - tail_p
+     - XTB, XT1, XT2
+     - 80
+     - 4
+     - 4
+   * - output_p
+     - XPC, XPO
+     - 80
+     - 4
+     - 4
+   * - load_n
+     - XNA, XNB, XNC, XNO
+     - 8
+     - 8
+     - 1
+
