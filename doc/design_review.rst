@@ -91,7 +91,7 @@ The findings are listed below in the review's order.
      - A GM2 that copies only the output pair misses the level shift's share of f'(v) and moves the slow_cold cutoff by about -44 %.
      - high
      - GM2 is a scaled replica of the whole expander, its roles derived from the expander's and kept apart from them.
-     - Built. GM2 is srd_transresistor, the expander's devices less XF1 and XF2 on roles of its own with the prefix replica_, and tresd tests hold the roles apart. The project rows compressor_ratio_max and compressor_ratio_min hold gm2 / f'(v) over -8 to +8 I_SB, with GM2's node and the expander's capacitor port at one voltage, between 0.95 and 1.05 at every corner after extraction, where it reads 0.988 (slow_cold) to 1.006 (slow_cold).
+     - Built. GM2 is srd_transresistor, the expander's devices less XF1 and XF2 on roles of its own with the prefix ``replica_``, and tresd tests hold the roles apart. The project rows compressor_ratio_max and compressor_ratio_min hold gm2 / f'(v) over -8 to +8 I_SB, with GM2's node and the expander's capacitor port at one voltage, between 0.95 and 1.05 at every corner after extraction, where it reads 0.988 (slow_cold) to 1.006 (slow_cold).
    * - R14
      - The fault figures of the plan no longer hold once the level shift is long, because the halved expander runs in weak inversion.
      - medium
