@@ -68,4 +68,29 @@ foreach {name measured predicted} {word 2e5x 2e5 zero 2e5 0 negative -2e5 2e5 em
     } -result {1 1}
 }
 
+# ------------------------------------------------------------------------------
+# Standby-ratio sweep on both laws
+# ------------------------------------------------------------------------------
+
+# The sweep is printed for the record. At r = 1 both laws meet row thd, and
+# far from 1 the measured law does not, which the level-shift fault relies
+# on (finding P7).
+test loop-ratio-sweep "the standby-ratio sweep runs on both laws and is printed" -constraints ngspice -body {
+    set folder [scratch]
+    set runs {}
+    foreach law {0 1} {
+        foreach ratio $loop::ratios {
+            lappend runs [loop::case ratio_${law}_$ratio tran $law tt $ratio 0 [expr {[loop::parameter $param fc_tt] / 10.0}] $loop::cap_x]
+        }
+    }
+    loop::write_laws [file join $::root benches expander_law.tsv] [file join $folder laws]
+    set found [loop::distortion $runs $param [file join $folder laws] [file join $folder runs] 4]
+    puts [format "    %-6s %12s %12s" r "square (dB)" "table (dB)"]
+    foreach ratio $loop::ratios {
+        puts [format "    %-6s %12.1f %12.1f" $ratio [dict get $found ratio_0_$ratio thd_db] [dict get $found ratio_1_$ratio thd_db]]
+    }
+    list [expr {[dict get $found ratio_0_1 thd_db] < -30}] [expr {[dict get $found ratio_1_1 thd_db] < -30}] \
+         [expr {[dict get $found ratio_1_0.1 thd_db] > -30}]
+} -result {1 1 1}
+
 cleanupTests
