@@ -24,12 +24,17 @@ proc transconductor::value {text log name} {
     return $value
 }
 
-# Node voltages of the two operating points, top and bottom
-proc transconductor::voltages {log} {
-    variable nets
+proc transconductor::text {log} {
     set channel [open $log]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Node voltages of the two operating points, top and bottom
+proc transconductor::voltages {log} {
+    variable nets
+    set text [text $log]
     set voltages [dict create]
     foreach where {top bottom} {
         foreach net $nets {
@@ -41,9 +46,7 @@ proc transconductor::voltages {log} {
 
 proc transconductor::measured {log} {
     variable currents
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [text $log]
     set figures [dict create]
     foreach {label parameter} $currents {
         dict set figures $label [expr {1e-6 * [value $text $log gm1_${label}_us]}]

@@ -207,10 +207,14 @@ proc tresd::expander::voltages {table sizes corner standby vdd} {
 # Saturation margin of every device that is not a diode, as |V_DS| less
 # 2 I / gm at the standby current. In moderate inversion the models' vth
 # says little, and 2 I / gm tracks the true saturation voltage better.
-proc tresd::expander::margins {table sizes corner standby voltages} {
+# list replaces the expander's devices, on the expander's roles.
+proc tresd::expander::margins {table sizes corner standby voltages {list {}}} {
     variable devices
+    if {$list eq ""} {
+        set list $devices
+    }
     set margins {}
-    foreach {name role pins} $devices {
+    foreach {name role pins} $list {
         lassign $pins drain gate source
         if {$drain eq $gate} {
             continue

@@ -97,25 +97,17 @@ proc tresd::transresistor::voltages {table sizes corner standby vdd} {
     return [dict remove $expander vcap vin out fb]
 }
 
+# Margins by the expander's rule, on the expander's roles, given back under
+# the replica's
 proc tresd::transresistor::margins {table sizes corner standby vdd} {
-    set voltages [voltages $table $sizes $corner $standby $vdd]
-    set mapped   [as_expander $sizes]
-    set margins  {}
+    variable prefix
+    set list {}
     foreach {name role pins} [devices] {
-        lassign $pins drain gate source
-        if {$drain eq $gate} {
-            continue
-        }
-        foreach net [list $drain $source] {
-            if {![dict exists $voltages $net]} {
-                return -code error "no voltage of net $net"
-            }
-        }
-        set drop [expr {abs([dict get $voltages $drain] - [dict get $voltages $source])}]
-        set saturation [dict get [tresd::expander::point $table $mapped [base $role] $corner $standby] saturation]
-        lappend margins [list $name $role [expr {$drop - $saturation}]]
+        lappend list $name [base $role] $pins
     }
-    return $margins
+    set margins [tresd::expander::margins $table [as_expander $sizes] $corner $standby \
+                     [voltages $table $sizes $corner $standby $vdd] $list]
+    lmap entry $margins {lreplace $entry 1 1 $prefix[lindex $entry 1]}
 }
 
 # One branch at the replica's standby for each device on vdd

@@ -110,4 +110,5 @@ test margins-hand "XM1's margin matches the hand figure within 1 mV" -body {
     expr {abs($margin - 0.1338) < 1e-3}
 } -result 1
 
+file delete [file join [temporaryDirectory] run.log]
 cleanupTests
