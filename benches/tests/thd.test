@@ -49,7 +49,7 @@ proc near {value wanted tolerance} {
     expr {abs($value - $wanted) <= $tolerance}
 }
 
-# 20 log10(sqrt(0.01^2 + 0.005^2)) by hand
+# THD of the two harmonics, 20 log10(sqrt(0.01^2 + 0.005^2))
 set hand -39.0309
 
 # ------------------------------------------------------------------------------
