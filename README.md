@@ -67,14 +67,15 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2, and `make law` ran after `make`. The unit tests inside `.ci/run` took 2 min 4 s of its time. Both regenerated tables equalled the committed ones.
+The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main at the commit that added GM1 and GM2. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2 and `make law` ran after `make`. Both regenerated tables equalled the committed ones. `make loop` ran on the tree of that commit.
 
 | command | wall time |
 |---|---|
-| `make` | 1 min 52 s |
-| `.ci/run` with an empty HOME | 4 min 34 s |
-| `make fit` | 32 s |
-| `make law` | 1 min 21 s |
+| `make` | 5 min 48 s |
+| `.ci/run` with an empty HOME | 8 min 25 s |
+| `make fit` | 39 s |
+| `make law` | 1 min 40 s |
+| `make loop` | 22 s |
 
 ## 5. Folders
 
