@@ -51,6 +51,7 @@ proc transconductor::measured {log} {
     foreach {label parameter} $currents {
         dict set figures $label [expr {1e-6 * [value $text $log gm1_${label}_us]}]
     }
+    dict set figures delay [expr {1e-9 * [value $text $log delay_ns]}]
     return $figures
 }
 
@@ -69,6 +70,9 @@ proc transconductor::report {table sizes corner parameters measured voltages} {
         lappend lines [format "gm1_tresd_%s_us = %.4f" $label [expr {1e6 * $predicted}]]
         lappend lines [format "gm1_error_%s_pct = %.3f" $label $error]
     }
+    set delay [tresd::transconductor::delay $table $sizes $corner [dict get $parameters ib_nom]]
+    lappend lines [format "delay_tresd_ns = %.3f" [expr {1e9 * $delay}]]
+    lappend lines [format "delay_error_pct = %.3f" [expr {100.0 * ([dict get $measured delay] / $delay - 1.0)}]]
     set margins [tresd::transconductor::drops $table $sizes $corner [dict get $parameters ib_max] $voltages]
     lassign [tresd::expander::least $margins] device role margin
     lappend lines "* smallest saturation margin at $device ($role), I_B at the top of the tuning range"

@@ -16,7 +16,7 @@ vdd   vdd    0  {vdd}
 vss   vss    0  0
 it    itune  0  {ib_nom}
 vcm   cm     0  {vin_mid}
-vd    diff   0  0
+vd    diff   0  dc 0 ac 1
 ep    inp    0  vol = {v(cm) + v(diff) / 2}
 en    inn    0  vol = {v(cm) - v(diff) / 2}
 vo    out    0  {out_mid}
@@ -116,6 +116,11 @@ alter vo  dc = 2.1
 op
 let idd_1u_ua = -1e6 * i(vdd)
 print idd_1u_ua
+
+* delay of the output current behind the input difference at 200 kHz
+ac lin 1 200k 200k
+let delay_ns = -1e9 * cph(i(vo)) / (2 * pi * 200e3)
+print delay_ns
 .endc
 
 .end

@@ -21,9 +21,9 @@ namespace eval tresd::transconductor {
         load_n    {device nfet  length 8.0  density 1.25e-6}
     }
 
-    # Gate capacitance per um2 of gate at about 1 uA, from the models' cgg
-    # (8/8 nfet, 40/2 pfet at tt). The pfets run near weak inversion.
-    variable gate_capacitance {nfet 2.1e-15  pfet 1.2e-15}
+    # Gate capacitance per um2 of gate at 1 uA, from the models' cgg of the
+    # 8/8 nfet and the 80/4 pfet at tt. The pfet runs near weak inversion.
+    variable gate_capacitance {nfet 2.1e-15  pfet 1.3e-15}
 
     # Devices in schematic order, as drain gate source body. Each side of
     # the pair is two halves, drawn A B B A about the centre of one well
@@ -202,10 +202,11 @@ proc tresd::transconductor::margins {table sizes corner tune vdd span well} {
 # so a differential input sees half the sum of the three time constants.
 proc tresd::transconductor::delay {table sizes corner tune} {
     variable gate_capacitance
+    variable plan
     set delay 0.0
     foreach role {load_n load_n output_p} {
         set size [dict get $sizes $role]
-        set gates [expr {2.0 * [dict get $size w] * [dict get $size l] * [dict get $gate_capacitance [dict get $size device]]}]
+        set gates [expr {2.0 * [dict get $size w] * [dict get $size l] * [dict get $gate_capacitance [dict get $plan $role device]]}]
         set delay [expr {$delay + $gates / [dict get [point $table $sizes $role $corner $tune] gm] / 2.0}]
     }
     return $delay

@@ -12,15 +12,15 @@ source [file join $root benches transconductor.tcl]
 
 set table [tresd::kit::load [file join $root kit fit.tsv]]
 set sizes [dict create \
-    input_p   {device pfet w 16.58 l 4.00 nf 1} \
-    tail_p    {device pfet w 80.00 l 4.00 nf 4} \
-    output_p  {device pfet w 80.00 l 4.00 nf 4} \
-    load_n    {device nfet w 8.00  l 8.00 nf 1}]
+    input_p   {w 16.58 l 4.00 nf 1} \
+    tail_p    {w 80.00 l 4.00 nf 4} \
+    output_p  {w 80.00 l 4.00 nf 4} \
+    load_n    {w 8.00  l 8.00 nf 1}]
 set parameters {ib_min 1e-7 ib_nom 1e-6 ib_max 1e-5}
 
 # A tt run at 3.3 V, as the bench prints it
 set printed {
-    gm1_100n_us = 2.0191  gm1_1u_us = 16.522  gm1_10u_us = 75.742
+    gm1_100n_us = 2.0191  gm1_1u_us = 16.522  gm1_10u_us = 75.742  delay_ns = 49.7
     v_vdd_top = 3.3  v_cs_top = 2.514  v_da_top = 1.2433  v_db_top = 1.2433  v_dc_top = 2.1295  v_out_top = 2.7
     v_vdd_bottom = 3.3  v_cs_bottom = 1.8684  v_da_bottom = 1.2473  v_db_bottom = 1.2473  v_dc_bottom = 2.1281  v_out_bottom = 1.6
 }
@@ -71,6 +71,18 @@ test transconductor-voltages-garbled "a garbled node voltage fails" -body {
 test transconductor-measured-missing "a missing gm figure fails" -body {
     transconductor::measured [log_file [without $printed gm1_10u_us]]
 } -returnCodes error -match glob -result "*no value of gm1_10u_us"
+
+test transconductor-delay-missing "a missing delay fails" -body {
+    transconductor::measured [log_file [without $printed delay_ns]]
+} -returnCodes error -match glob -result "*no value of delay_ns"
+
+test transconductor-delay-error "the delay's error is the measured delay against tresd's at I_B nominal" -body {
+    set log [log_file $printed]
+    set text [transconductor::report $table $sizes tt $parameters [transconductor::measured $log] [transconductor::voltages $log]]
+    regexp -line {^delay_error_pct = (\S+)$} $text -> error
+    set predicted [tresd::transconductor::delay $table $sizes tt 1e-6]
+    expr {abs($error - 100.0 * (49.7e-9 / $predicted - 1.0)) < 1e-3}
+} -result 1
 
 test transconductor-log-missing "a missing run log fails" -body {
     transconductor::voltages [file join [temporaryDirectory] none run.log]

@@ -67,7 +67,7 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main at the commit that added GM1 and GM2. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2 and `make law` ran after `make`. Both regenerated tables equalled the committed ones. `make loop` ran on the tree of that commit.
+The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main once GM1 and GM2 were drawn. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2 and `make law` ran after `make`. Both regenerated tables equalled the committed ones. `make loop` ran on the tree of that commit.
 
 | command | wall time |
 |---|---|
