@@ -11,7 +11,7 @@ tresd design review, findings and cover
 
 This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander, the transconductor GM1 and the transresistor GM2 were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the issue that builds it.
 
-Figures named "after extraction" come from the cell benches in the sign-off run of ``make test`` on the default design at commit 12d3d02. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" come from the cell benches in the sign-off run of ``make test`` on the default design at the commit that added GM1's delay to its cell bench. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -36,7 +36,7 @@ The findings are listed below in the review's order.
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high
      - The kit generator fits the effective beta = gm^2 / (2 I_D), the threshold, V_GS and the body transconductance of every device role at its length, drain voltage and body bias, over a current sweep at tt and at every locked corner. tresd interpolates at each device's own density.
-     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold, and GM1's gm1 at 1 uA within 3 % of a one-pfet run at tt. The project row transconductor_gm_error holds gm1 at 1 uA within 3 % of tresd at tt after extraction, where it reads +0.89 %, and a stretch row prints -2.0 % (slow_cold) to +2.3 % (fast_cold) at the other corners. tresd counts the followers' gates on the capacitor node at 0.75 fF per um2 of gate, and a tresd test holds that within 15 % of an AC run.
+     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold, and GM1's gm1 at 1 uA within 3 % of a one-pfet run at tt. The project row transconductor_gm_error holds gm1 at 1 uA within 3 % of tresd at tt after extraction, where it reads +0.88 %, and stretch rows print -2.0 % (slow_cold) to +2.3 % (fast_cold) at the other corners, -3.3 % to +3.8 % at 100 nA and -0.8 % to +1.1 % at 10 uA. tresd counts the followers' gates on the capacitor node at 0.75 fF per um2 of gate, and a tresd test holds that within 15 % of an AC run.
    * - R3
      - At slow_cold, 3.0 V and I_B = 10 uA, GM1 at W/L = 4 with its well at vdd leaves 0.985 V for the capacitor node against the expander's 1.009 V gate drive.
      - high
@@ -71,7 +71,7 @@ The findings are listed below in the review's order.
      - At fast_cold the pfet GM1 at L = 1 um moves the cutoff +37.5 % with an exact prediction, so a typical error of +5 % passes the 40 % bar.
      - high
      - GM1 is drawn at L = 2 um or longer, and tresd's typical error is held inside the asymmetric window that its chosen size leaves.
-     - Partly built. tresd prints the window that its predicted spread leaves, -16.7 % to +5.0 % for the default design, and a tresd test holds the cutoff of the three schematics closed into the loop at tt inside it (+4.5 %, see P6). GM1's pair is drawn 4 um long, not 2 um, for its offset (see P8). The response bench on the schematic at fast_cold and slow_hot comes with the top cell.
+     - Partly built. tresd prints the window that its predicted spread leaves, -16.8 % to +5.0 % for the default design, and a tresd test holds the cutoff of the three schematics closed into the loop at tt inside it (+3.8 %, see P6). GM1's pair is drawn 4 um long, not 2 um, for its offset (see P8). The response bench on the schematic at fast_cold and slow_hot comes with the top cell.
    * - R10
      - With the level shift and its diodes at the pair's W/L, M4 cuts off near -3.7 I_SB, M3 then pins vin, and the largest f' over +-8 I_SB is 115 to 247 times f'(0).
      - high
@@ -106,7 +106,7 @@ The findings are listed below in the review's order.
      - An offset of GM1 reaches the input times f'(v), and 2 mV gives 4.4 % to 10.1 % of THD with the expander as first drawn.
      - high
      - The long level shift keeps f'(v) flat enough over +-4 I_SB. GM1 is drawn long and in common centroid, and its offset is printed by its cell bench.
-     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.44 mV, see P8). The thd_mismatch row comes with the distortion rows.
+     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.79 mV, see P8). The thd_mismatch row comes with the distortion rows.
    * - R17
      - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
      - high
@@ -175,8 +175,8 @@ The findings below were made while GM1 and GM2 were sized, drawn and closed into
    * - P6
      - With GM1's inputs at the expanders' vin, as the plan draws them, the loop on the schematic cut off at 235.2 kHz at tt against tresd's 200 kHz (+17.6 %) and at 321.7 kHz at fast_cold (+61 % against the typical prediction). Two lags raise it. The level shift's gp node loads vin above its pole, which delays vin by 6 degrees at 250 kHz, and GM1's mirrors delay its output by 3.5 degrees at 200 kHz. A lag of phi radians at the crossing raises a first-order loop's 3 dB point by about phi.
      - high
-     - Each of the expander and GM2 gets a second follower XMG over its sink XNG, whose source (vg, vxg) feeds GM1 alone and lags 0.4 degrees. tresd adds the rise from GM1's mirror delay, tau = (tau_a + tau_b + tau_c) / 2 from the kit's gm and the gate area, by solving r^2 x^4 + (1 - 2 r) x^2 = 1 with r = w_c tau. On the schematic the loop then cuts off at 208.9 kHz at tt (+4.5 %), 283.7 kHz at fast_cold and 148.5 kHz at slow_hot. tresd's per-corner predictions are 200.0, 266.8 and 144.1 kHz.
-     - The tresd test of the schematic loop at tt against the window. Not fixed: fast_cold lands at +41.9 % of the typical prediction on the schematic, past the 40 % of cutoff_corners, because tresd still predicts 4.5 % low at tt and 6.4 % low at fast_cold. The response bench with the top cell decides it after extraction.
+     - Each of the expander and GM2 gets a second follower XMG over its sink XNG, whose source (vg, vxg) feeds GM1 alone and lags 0.4 degrees. tresd adds the rise from GM1's mirror delay, tau = (tau_a + tau_b + tau_c) / 2 from the kit's gm and the gate area, by solving r^2 x^4 + (1 - 2 r) x^2 = 1 with r = w_c tau. On the schematic the loop then cuts off at 207.5 kHz at tt (+3.8 %), 281.7 kHz at fast_cold and 147.5 kHz at slow_hot. tresd's per-corner predictions are 200.0, 266.7 and 144.2 kHz.
+     - The tresd test of the schematic loop at tt against the window, and GM1's cell bench, which prints its delay beside tresd's. Not fixed: fast_cold lands at +40.9 % of the typical prediction on the schematic, past the 40 % of cutoff_corners, because tresd still predicts 3.8 % low at tt and 5.6 % low at fast_cold. GM1's delay reads 52.7 ns on the schematic at tt against tresd's 45.6 ns, and 58.0 ns after extraction (+26 % to +30 % at every corner, the stretch row transconductor_delay_error). The response bench with the top cell decides it after extraction.
    * - P7
      - The plan writes GM2 as giving v_x = (I_in - I_out) / f'(v) with k set by a replica ratio. A replica of the whole expander does this as a diode-connected copy at node x fed by I_in, which settles at f_R^-1(I_in), so v_x - v equals (I_in - I_out) / f'(v) to first order only. A copy scaled by k then gives a DC gain of 1 / k.
      - high
@@ -185,8 +185,8 @@ The findings below were made while GM1 and GM2 were sized, drawn and closed into
    * - P8
      - GM1 with its pair 2 um long (halves 10.78/2, 43 um2 a side) gave an input offset of sigma 3.6 mV on 30 seeds of the schematic at tt, mean -1.35 mV and worst 7.7 mV, against a 3-sigma budget of 5 mV shared with the followers.
      - high
-     - The pair is drawn 4 um long (halves 16.58/4) with the output mirror 80/4 and the loads 8/8, which gave 2.1 mV on the schematic. The cost is spread. At 1 uA the pfet's gm moves +18 % and -19 % at fast_cold and slow_hot when 4 um long, against +13.6 % and -16.8 % when 2 um long, and tresd's window narrows to -16.7 % to +5.0 %.
-     - The stretch row transconductor_offset_mismatch, sigma 2.44 mV on 30 samples after extraction. Not met: 3 sigma is 7.3 mV, and in the ideal loop -5 mV gives -33.6 dB at tt and -31.4 dB at slow_cold. The thd_mismatch rows decide it.
+     - The pair is drawn 4 um long (halves 16.38/4 in the default design) with the output mirror 80/4 and the loads 8/8, which gave 2.1 mV on the schematic. The cost is spread. At 1 uA the pfet's gm moves +18 % and -19 % at fast_cold and slow_hot when 4 um long, against +13.6 % and -16.8 % when 2 um long, and tresd's window narrows to -16.8 % to +5.0 %.
+     - The stretch row transconductor_offset_mismatch, sigma 2.79 mV on 30 samples after extraction (2.44 mV with halves of 16.58 um, before the gate capacitance of P6 was corrected). Not met: 3 sigma is 8.4 mV, and in the ideal loop -5 mV gives -33.6 dB at tt and -31.4 dB at slow_cold. The thd_mismatch rows decide it.
    * - P9
      - With each cell's follower sink mirrored from its own XM5, the followers into GM1 differed by sigma 2.91 mV on 30 samples after extraction, five times the followers' own mismatch, because the two cells' bias chains differ by the spread of P5.
      - high
@@ -222,7 +222,7 @@ The sizes of the default design are listed below, from tresd's report. GM2's rol
      - Fingers
    * - input_p
      - XIA1, XIA2, XIB1, XIB2
-     - 16.58
+     - 16.38
      - 4
      - 1
    * - tail_p
