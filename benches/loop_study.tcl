@@ -26,6 +26,7 @@ namespace eval loop {
 }
 
 source [file join $loop::root benches thd.tcl]
+source [file join $loop::root benches parameters.tcl]
 
 proc loop::read_file {path} {
     if {![file isfile $path]} {
@@ -43,15 +44,6 @@ proc loop::write_file {path text} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $path.tmp $path
-}
-
-# Value of one .param of tresd's parameter file
-proc loop::parameter {path name} {
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" [read_file $path] -> value]
-            || ![string is double -strict $value]} {
-        return -code error "$path: no value of $name"
-    }
-    return $value
 }
 
 # ------------------------------------------------------------------------------
@@ -342,7 +334,7 @@ proc loop::inputs {param} {
     variable needed
     set values [dict create]
     foreach name $needed {
-        dict set values $name [parameter $param $name]
+        dict set values $name [parameters::value $param $name]
     }
     return $values
 }

@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set auto_path [linsert $auto_path 0 [file join $root tresd]]
 package require tresd::kit
 package require tresd::expander
+source [file join $root benches parameters.tcl]
 
 namespace eval margins {
     variable nets {vdd vcap vin vg ibias gp bn n5 p6 bp out fb}
@@ -48,18 +49,8 @@ proc margins::sizes {path} {
     return $sizes
 }
 
-proc margins::parameter {path name} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        return -code error "$path: no value of $name"
-    }
-    return $value
-}
-
 proc margins::standby {path} {
-    parameter $path isb
+    parameters::value $path isb
 }
 
 # ------------------------------------------------------------------------------

@@ -92,7 +92,7 @@ proc transconductor::main {} {
     set sizes      [margins::sizes [file join $root build tresd srd_transconductor.dict]]
     set parameters [dict create]
     foreach name {ib_min ib_nom ib_max} {
-        dict set parameters $name [margins::parameter [file join $root build tresd srd_lpf1.param] $name]
+        dict set parameters $name [parameters::value [file join $root build tresd srd_lpf1.param] $name]
     }
     puts [report $table $sizes $env(SIGNOFF_CORNER) $parameters [measured $log] [voltages $log]]
 }

@@ -196,7 +196,7 @@ test study-ratio-square "the square law at r = 4 and 0.25 gives a gain of 2 and 
     foreach ratio {1 4 0.25} {
         lappend runs [loop::case ratio_$ratio ac 0 tt $ratio 0 2e4 $loop::cap_x]
     }
-    set found [loop::cutoffs $runs $param [laws] [folder] 3 [loop::parameter $param fc_tt]]
+    set found [loop::cutoffs $runs $param [laws] [folder] 3 [parameters::value $param fc_tt]]
     set base [dict get $found ratio_1 fc]
     lmap ratio {4 0.25} {
         list [format %.4f [dict get $found ratio_$ratio dc_gain]] \
@@ -222,7 +222,7 @@ test study-offset "an offset of -5 and +5 mV on the square law shifts the output
     set found [loop::distortion [list [loop::case negative tran 0 tt 1 -5 2e4 $loop::cap_x] \
                                       [loop::case positive tran 0 tt 1  5 2e4 $loop::cap_x]] \
                    $param [laws] $runs 2]
-    set wanted [expr {[loop::parameter $param fprime_tt] * 5e-3 / [loop::parameter $param gain_tt]}]
+    set wanted [expr {[parameters::value $param fprime_tt] * 5e-3 / [parameters::value $param gain_tt]}]
     lmap {name sign} {negative -1 positive 1} {
         set shift [mean [file join $runs $name tran.dat] 2e4 $loop::periods]
         expr {abs($shift / ($sign * $wanted) - 1.0) < 0.005}
@@ -234,7 +234,7 @@ test study-offset "an offset of -5 and +5 mV on the square law shifts the output
 # ------------------------------------------------------------------------------
 
 test study-budget "the measured law meets -30 dB at +-5 mV at every corner, and misses it at +-10 mV at slow_cold" -constraints ngspice -body {
-    set frequency [expr {[loop::parameter $param fc_tt] / 10.0}]
+    set frequency [expr {[parameters::value $param fc_tt] / 10.0}]
     set runs {}
     foreach corner $loop::corners {
         foreach offset {-5 5} {

@@ -13,7 +13,7 @@ test loop-tool "ngspice is installed" -body {
 proc loop_cutoff {param law} {
     set folder [scratch]
     loop::write_laws [file join $::root benches expander_law.tsv] [file join $folder laws]
-    set predicted [loop::parameter $param fc_tt]
+    set predicted [parameters::value $param fc_tt]
     set run [loop::case cutoff ac $law tt 1 0 [expr {$predicted / 10.0}] $loop::cap_x]
     set found [loop::cutoffs [list $run] $param [file join $folder laws] [file join $folder runs] 1 $predicted]
     dict get $found cutoff
@@ -23,7 +23,7 @@ proc param_copy {param name scale} {
     set channel [open $param]
     set text [read $channel]
     close $channel
-    set value [loop::parameter $param $name]
+    set value [parameters::value $param $name]
     set text [regsub -line "^(\\.param\\s+$name\\s*=\\s*)\\S+" $text "\\1[expr {$scale * $value}]"]
     set path [file join [scratch] srd_lpf1.param]
     set channel [open $path w]
@@ -44,7 +44,7 @@ foreach {law name} {0 "square law" 1 "measured law at tt"} {
     test loop-cutoff-$law "the loop's cutoff with the $name is within 2 % of tresd's fc_tt" -constraints ngspice -body {
         set figures [loop_cutoff $param $law]
         puts [format "    loop %.3f kHz, tresd %.3f kHz, error %+.3f %%" [expr {1e-3 * [dict get $figures fc]}] \
-                  [expr {1e-3 * [loop::parameter $param fc_tt]}] [dict get $figures error]]
+                  [expr {1e-3 * [parameters::value $param fc_tt]}] [dict get $figures error]]
         list [dict get $figures holds] [format %.4f [dict get $figures dc_gain]]
     } -result {1 1.0000}
 }
@@ -80,7 +80,7 @@ test loop-ratio-sweep "the standby-ratio sweep runs on both laws and is printed"
     set runs {}
     foreach law {0 1} {
         foreach ratio $loop::ratios {
-            lappend runs [loop::case ratio_${law}_$ratio tran $law tt $ratio 0 [expr {[loop::parameter $param fc_tt] / 10.0}] $loop::cap_x]
+            lappend runs [loop::case ratio_${law}_$ratio tran $law tt $ratio 0 [expr {[parameters::value $param fc_tt] / 10.0}] $loop::cap_x]
         }
     }
     loop::write_laws [file join $::root benches expander_law.tsv] [file join $folder laws]
