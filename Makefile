@@ -11,14 +11,15 @@ TRESD_ARGS  ?= --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby
 
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS       := srd_expander srd_transresistor srd_transconductor
+CELLS       := srd_expander srd_transresistor srd_transconductor srd_bias srd_capacitor
+TOP         := srd_lpf1
 
 SIZES       := build/tresd/srd_lpf1.param $(foreach cell,$(CELLS),build/tresd/$(cell).dict build/tresd/$(cell).devices)
-SCHEMATICS  := $(CELLS:%=xschem/%.sch)
-NETLISTS    := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS     := $(CELLS:%=build/gds/%.gds)
+SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
+NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
+LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit size netlist layout law loop signoff test unit clean
+.PHONY: all fit size netlist layout views law loop signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -41,11 +42,16 @@ $(SIZES) $(SCHEMATICS) &: kit/fit.tsv $(wildcard tresd/*.tcl) bin/tresd
 
 netlist: $(NETLISTS)
 
+# The top schematic finds the cells' symbols through the library path.
+build/netlist/$(TOP).spice: $(SCHEMATICS)
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :[file normalize xschem]' \
 	    -o build/netlist $< > build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no netlist of $*"; exit 1; }
+	@! grep -q "IS MISSING" $@ || { rm -f $@; echo "xschem found no symbol for a cell of $*"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -83,7 +89,10 @@ loop: $(SIZES) benches/expander_law.tsv
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
-signoff: $(NETLISTS) $(LAYOUTS) $(SIZES) build/law/expander_law.tsv
+# Everything that the sign-off reads, rebuilt by the faults after a patch
+views: $(NETLISTS) $(LAYOUTS) $(SIZES) build/law/expander_law.tsv
+
+signoff: views
 	signoff run signoff/srd_lpf1.toml
 
 unit: $(SIZES) $(NETLISTS)

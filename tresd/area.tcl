@@ -18,9 +18,8 @@ namespace eval tresd::area {
     # drawn (8264, 7837 and 3437 um2)
     variable cell_factor    1.45
 
-    # MIM units of the kit's 30 um square at about 1.8 pF, on a 32 um pitch
-    # (architecture, section 8.2)
-    variable unit_capacitance  1.8e-12
+    # MIM units of at most 30 um square, on a 32 um pitch (architecture,
+    # section 8.2)
     variable unit_pitch        32.0
 
     # Top-level wiring over the cells and the capacitor
@@ -45,16 +44,14 @@ proc tresd::area::cell {devices sizes} {
     return [expr {$cell_factor * $total}]
 }
 
-proc tresd::area::capacitor {capacitance} {
-    variable unit_capacitance
+proc tresd::area::capacitor {units} {
     variable unit_pitch
-    set units [expr {int(ceil($capacitance / $unit_capacitance - 1e-9))}]
     return [expr {$units * $unit_pitch * $unit_pitch}]
 }
 
 # cells holds name, devices and sizes for each cell. The result holds each
 # cell's figure, the capacitor's and the top-level total, in um2.
-proc tresd::area::estimate {cells capacitance} {
+proc tresd::area::estimate {cells units} {
     variable top_factor
     set result [dict create]
     set sum 0.0
@@ -63,7 +60,7 @@ proc tresd::area::estimate {cells capacitance} {
         dict set result $name $figure
         set sum [expr {$sum + $figure}]
     }
-    set mim [capacitor $capacitance]
+    set mim [capacitor $units]
     dict set result srd_capacitor $mim
     dict set result total [expr {$top_factor * ($sum + $mim)}]
     return $result

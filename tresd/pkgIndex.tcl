@@ -10,3 +10,6 @@ package ifneeded tresd::schematic 0.1 [list source [file join $dir schematic.tcl
 package ifneeded tresd::transconductor 0.1 [list source [file join $dir transconductor.tcl]]
 package ifneeded tresd::transresistor  0.1 [list source [file join $dir transresistor.tcl]]
 package ifneeded tresd::area           0.1 [list source [file join $dir area.tcl]]
+package ifneeded tresd::bias           0.1 [list source [file join $dir bias.tcl]]
+package ifneeded tresd::capacitor      0.1 [list source [file join $dir capacitor.tcl]]
+package ifneeded tresd::filter         0.1 [list source [file join $dir filter.tcl]]

@@ -25,6 +25,18 @@ namespace eval tresd::transconductor {
     # 8/8 nfet and the 80/4 pfet at tt. The pfet runs near weak inversion.
     variable gate_capacitance {nfet 2.1e-15  pfet 1.3e-15}
 
+    # Drain junction per um of width, as tresd counts it on the capacitor
+    # node
+    variable drain_capacitance  0.5e-15
+
+    # Inner nodes of the mirror paths: the role whose gm drives the node,
+    # and the gates and drains on it as role and count
+    variable nodes {
+        da  {role load_n    gates {load_n 2}    drains {input_p 2  load_n 1}}
+        db  {role load_n    gates {load_n 2}    drains {input_p 2  load_n 1}}
+        dc  {role output_p  gates {output_p 2}  drains {load_n 1  output_p 1}}
+    }
+
     # Devices in schematic order, as drain gate source body. Each side of
     # the pair is two halves, drawn A B B A about the centre of one well
     # tied to cs (review R3, R16). inn takes the expander's vin and inp the
@@ -198,16 +210,26 @@ proc tresd::transconductor::margins {table sizes corner tune vdd span well} {
 }
 
 # Delay of the output current behind the input voltage. The A side passes
-# the nfet mirror and the pfet mirror and the B side the nfet mirror alone,
-# so a differential input sees half the sum of the three time constants.
+# da and dc and the B side db alone, so a differential input sees half the
+# sum of the three time constants.
 proc tresd::transconductor::delay {table sizes corner tune} {
     variable gate_capacitance
+    variable drain_capacitance
     variable plan
+    variable nodes
     set delay 0.0
-    foreach role {load_n load_n output_p} {
-        set size [dict get $sizes $role]
-        set gates [expr {2.0 * [dict get $size w] * [dict get $size l] * [dict get $gate_capacitance [dict get $plan $role device]]}]
-        set delay [expr {$delay + $gates / [dict get [point $table $sizes $role $corner $tune] gm] / 2.0}]
+    dict for {node entry} $nodes {
+        set capacitance 0.0
+        dict for {role count} [dict get $entry gates] {
+            set size [dict get $sizes $role]
+            set capacitance [expr {$capacitance + $count * [dict get $size w] * [dict get $size l] \
+                                       * [dict get $gate_capacitance [dict get $plan $role device]]}]
+        }
+        dict for {role count} [dict get $entry drains] {
+            set capacitance [expr {$capacitance + $count * [dict get $sizes $role w] * $drain_capacitance}]
+        }
+        set gm [dict get [point $table $sizes [dict get $entry role] $corner $tune] gm]
+        set delay [expr {$delay + $capacitance / $gm / 2.0}]
     }
     return $delay
 }

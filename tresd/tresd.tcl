@@ -8,6 +8,9 @@ package require tresd::kit
 package require tresd::expander
 package require tresd::transconductor
 package require tresd::transresistor
+package require tresd::bias
+package require tresd::capacitor
+package require tresd::filter
 package require tresd::area
 package require tresd::schematic
 source [file join [file dirname [file dirname [file normalize [info script]]]] kit corners.tcl]
@@ -163,26 +166,41 @@ proc tresd::design {inputs table caps} {
     set replica [tresd::transresistor::size $sizes $replica_ratio]
     set replica_standby [expr {$replica_ratio * $standby}]
 
+    # MIM array, whose value replaces the input in the prediction
+    try {
+        set capacitor [tresd::capacitor::size [dict get $inputs cap]]
+    } on error message {
+        return -code error "--cap [tresd::units::format [dict get $inputs cap] F]: $message"
+    }
+    set mim [dict get $capacitor value]
+
     # GM1 from the cutoff at tt, w_c = g_f gm1 / (k C), less the rise that
     # the delay of GM1's mirrors gives
     set fixed [tresd::transconductor::fixed $tune_max]
     set node  [node_capacitance $sizes $fixed]
     set gain  [tresd::expander::follower_gain $table $sizes tt $standby]
-    set total [expr {[dict get $inputs cap] * [dict get $mim_factor [dict get $caps tt]] + $node}]
-    set delay [tresd::transconductor::delay $table $fixed tt $tune_nominal]
-    set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff]}]
-    for {set step 0} {$step < 20} {incr step} {
-        set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff] / [raise [expr {$ideal * $delay}]]}]
+    set total [expr {$mim * [dict get $mim_factor [dict get $caps tt]] + $node}]
+
+    # The pair's drains load the mirrors, so size twice, the first time
+    # with no pair
+    set gm1 [dict replace $fixed input_p [dict create device pfet w 0.0 l 0.0]]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal]
+        set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff]}]
+        for {set step 0} {$step < 20} {incr step} {
+            set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff] / [raise [expr {$ideal * $delay}]]}]
+        }
+        set gm_needed [expr {$ideal * $replica_ratio * $total / $gain}]
+        try {
+            set gm1 [tresd::transconductor::size $table $gm_needed $tune_nominal $tune_max]
+        } on error message {
+            return -code error "--cutoff [tresd::units::format [dict get $inputs cutoff] Hz]: $message"
+        }
     }
-    set gm_needed [expr {$ideal * $replica_ratio * $total / $gain}]
-    try {
-        set gm1 [tresd::transconductor::size $table $gm_needed $tune_nominal $tune_max]
-    } on error message {
-        return -code error "--cutoff [tresd::units::format [dict get $inputs cutoff] Hz]: $message"
-    }
+    set bias [tresd::bias::size [dict create srd_expander $sizes srd_transconductor $gm1]]
 
     # Headroom of all three cells at the lowest supply and every corner
-    set parts [dict create sizes $sizes replica $replica gm1 $gm1 standby $standby \
+    set parts [dict create sizes $sizes replica $replica gm1 $gm1 bias $bias standby $standby \
                    replica_standby $replica_standby tune $tune_max well [dict get $inputs well]]
     set corners [dict create]
     set margins {}
@@ -196,7 +214,7 @@ proc tresd::design {inputs table caps} {
             slope   [tresd::expander::slope $table $sizes $corner $standby] \
             gain    [tresd::expander::follower_gain $table $sizes $corner $standby] \
             gm1     [tresd::transconductor::gm $table $gm1 $corner $tune_nominal] \
-            cutoff  [cutoff $table $sizes $gm1 $corner $tune_nominal $standby [dict get $inputs cap] [dict get $caps $corner] $node]]
+            cutoff  [cutoff $table $sizes $gm1 $corner $tune_nominal $standby $mim [dict get $caps $corner] $node]]
     }
 
     lassign [tresd::expander::least $margins] corner device cell role margin
@@ -212,15 +230,16 @@ proc tresd::design {inputs table caps} {
         srd_expander        [tresd::expander::supply_current $standby] \
         srd_transresistor   [tresd::transresistor::supply_current $standby $replica_ratio] \
         srd_transconductor  [tresd::transconductor::supply_current $tune_nominal] \
-        references          [expr {$standby + $tune_nominal}]]
+        srd_bias            [tresd::bias::supply_current $standby]]
     set supply_total [tcl::mathop::+ {*}[dict values $supply]]
     if {$supply_total > $supply_limit} {
         return -code error "--standby [tresd::units::format $standby A]: supply current estimate [tresd::units::format $supply_total A] passes the limit of [tresd::units::format $supply_limit A]"
     }
     set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
                                           srd_transresistor [tresd::transresistor::devices] $replica \
-                                          srd_transconductor $tresd::transconductor::devices $gm1] \
-                                    [dict get $inputs cap]]
+                                          srd_transconductor $tresd::transconductor::devices $gm1 \
+                                          srd_bias $tresd::bias::devices $bias] \
+                                    [dict get $capacitor units]]
     set area_total [dict get $area total]
     if {$area_total > $area_limit} {
         return -code error [format "--cap %s: area estimate %.0f um2 passes the limit of %.0f um2" \
@@ -230,10 +249,11 @@ proc tresd::design {inputs table caps} {
     # Prediction over the tuning range at tt, and the window of R9
     set tuning {}
     foreach tune [list $tune_min $tune_nominal $tune_max] {
-        lappend tuning $tune [cutoff $table $sizes $gm1 tt $tune $standby [dict get $inputs cap] [dict get $caps tt] $node]
+        lappend tuning $tune [cutoff $table $sizes $gm1 tt $tune $standby $mim [dict get $caps tt] $node]
     }
 
     return [dict create inputs $inputs sizes $sizes replica $replica gm1_sizes $gm1 corners $corners \
+                bias $bias capacitor $capacitor \
                 least [list $corner $device $cell $role $margin] needed $needed \
                 supply $supply supply_total $supply_total area $area \
                 ratio $replica_ratio node $node gm_needed $gm_needed tuning $tuning \
@@ -241,7 +261,7 @@ proc tresd::design {inputs table caps} {
                 window [window $corners] tuning_nominal $tune_nominal]
 }
 
-# Margins of every device that is not a diode in the three cells, as
+# Margins of every device that is not a diode in the four cells, as
 # device, cell, role and margin, GM1 at the top of the tuning range
 proc tresd::headroom {table parts corner vdd} {
     dict with parts {}
@@ -249,7 +269,8 @@ proc tresd::headroom {table parts corner vdd} {
     concat \
         [lmap entry [tresd::expander::headroom $table $sizes $corner $standby $vdd] {linsert $entry 1 srd_expander}] \
         [lmap entry [tresd::transresistor::margins $table $replica $corner $replica_standby $vdd] {linsert $entry 1 srd_transresistor}] \
-        [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune $vdd $span $well] {linsert $entry 1 srd_transconductor}]
+        [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune $vdd $span $well] {linsert $entry 1 srd_transconductor}] \
+        [lmap entry [tresd::bias::margins $table $bias $corner $standby $vdd] {linsert $entry 1 srd_bias}]
 }
 
 # Lowest supply at which every margin at corner is zero or more. A margin
@@ -363,9 +384,11 @@ proc tresd::report {design} {
     lassign [dict get $design window] window_low window_high
     set line {format "  %-30s %s"}
 
-    lappend lines "tresd size: srd_expander, srd_transresistor, srd_transconductor" ""
+    lappend lines "tresd size: srd_lpf1 with srd_expander, srd_transresistor, srd_transconductor, srd_bias, srd_capacitor" ""
     lappend lines [{*}$line "cutoff target" [tresd::units::format [dict get $inputs cutoff] Hz]]
     lappend lines [{*}$line "capacitor" [tresd::units::format [dict get $inputs cap] F]]
+    lappend lines [{*}$line "MIM array" [format "%d units of %.2f um square, %s" [dict get $design capacitor units] \
+                       [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
     lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
@@ -396,7 +419,7 @@ proc tresd::report {design} {
     }
     lappend lines ""
 
-    foreach {title key} {"Expander roles" sizes "GM2 roles" replica "GM1 roles" gm1_sizes} {
+    foreach {title key} {"Expander roles" sizes "GM2 roles" replica "GM1 roles" gm1_sizes "Bias roles" bias} {
         lappend lines "  $title" ""
         lappend lines [format "  %-18s %8s %8s %4s" role "W (um)" "L (um)" nf]
         dict for {name size} [dict get $design $key] {
@@ -427,6 +450,7 @@ proc tresd::parameters {design} {
         ib_min      $tune_min \
         ib_max      $tune_max \
         cap         [dict get $inputs cap] \
+        cap_mim     [dict get $design capacitor value] \
         fc_target   [dict get $inputs cutoff] \
         vdd_min     $vdd_min \
         vdd_max     $vdd_max \
@@ -457,7 +481,7 @@ proc tresd::sizes_text {cell sizes} {
 }
 
 proc tresd::devices_text {cell devices sizes} {
-    set lines [list "# $cell.devices    Devices as drain gate source body, written by tresd size, do not edit"]
+    set lines [list "# $cell.devices    Devices and nets, as drain gate source body or top and bottom plate, written by tresd size, do not edit"]
     foreach {name role pins} $devices {
         lappend lines [format "%-5s %-17s %-5s %s" $name $role [dict get $sizes $role device] [join $pins]]
     }
@@ -486,10 +510,20 @@ proc tresd::size {args} {
 
     set out        [dict get $options --out]
     set schematics [dict get $options --schematics]
+    set capacitor [dict get $design capacitor]
+    set mim [dict create mim_unit [dict create device mim w [dict get $capacitor side] l [dict get $capacitor side] nf 1]]
     set cells [list \
         srd_expander        $tresd::expander::ports        $tresd::expander::devices        [dict get $design sizes] \
         srd_transresistor   $tresd::transresistor::ports   [tresd::transresistor::devices]  [dict get $design replica] \
-        srd_transconductor  $tresd::transconductor::ports  $tresd::transconductor::devices  [dict get $design gm1_sizes]]
+        srd_transconductor  $tresd::transconductor::ports  $tresd::transconductor::devices  [dict get $design gm1_sizes] \
+        srd_bias            $tresd::bias::ports            $tresd::bias::devices            [dict get $design bias] \
+        srd_capacitor       $tresd::capacitor::ports       [tresd::capacitor::devices [dict get $capacitor units]] $mim]
+    set symbols [dict create]
+    foreach {cell ports devices sizes} $cells {
+        dict set symbols $cell $ports
+    }
+    set top [tresd::schematic::top_text srd_lpf1 $tresd::filter::ports $tresd::filter::instances $symbols]
+
     file mkdir $out $schematics
     write [file join $out srd_lpf1.param]  [parameters $design]
     write [file join $out report.txt]      $report
@@ -497,7 +531,9 @@ proc tresd::size {args} {
         write [file join $out $cell.dict]     [sizes_text $cell $sizes]
         write [file join $out $cell.devices]  [devices_text $cell $devices $sizes]
         tresd::schematic::write [file join $schematics $cell.sch] $cell $ports $devices $sizes
+        write [file join $schematics $cell.sym] [tresd::schematic::symbol_text $cell $ports]
     }
+    write [file join $schematics srd_lpf1.sch] $top
     return [dict replace $design report $report]
 }
 

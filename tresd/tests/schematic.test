@@ -22,7 +22,8 @@ proc netlist {schematic folder} {
 set cells [list \
     srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out fb" \
     srd_transresistor   [tresd::transresistor::devices]  replica    "vdd vss ibias vx vxs vxg sink" \
-    srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out"]
+    srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out" \
+    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bias_r"]
 
 foreach {cell devices key ports} $cells {
     test schematic-netlist-$cell "every device of $cell lands on its planned nets and size" -constraints xschem -body {
@@ -48,6 +49,37 @@ foreach {cell devices key ports} $cells {
         expr {[regexp -all -line {^X} $text] == [llength $devices] / 3}
     } -result 1
 }
+
+test schematic-netlist-srd_capacitor "every MIM unit of srd_capacitor lands on vcap and vss at its size" -constraints xschem -body {
+    set folder [scratch]
+    set design [tresd_size $folder]
+    set side [dict get $design capacitor side]
+    set text [netlist [file join $folder xschem srd_capacitor.sch] $folder]
+    list [regexp -all -line "^XC\\d+ vcap vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side m=1\$" $text] \
+        [regexp -line {^\.subckt srd_capacitor vcap vss$} $text]
+} -result {6 1}
+
+# The top netlist carries each cell's subcircuit once, found through the
+# symbols that tresd writes beside the schematics.
+test schematic-netlist-srd_lpf1 "the top netlist places the five cells on their nets" -constraints xschem -body {
+    set folder [scratch]
+    tresd_size $folder
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set library [file join $folder xschem]
+    exec xschem -n -s -q -x --rcfile $rcfile --tcl "set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$library" \
+        -o $folder [file join $library srd_lpf1.sch] 2>@1
+    set channel [open [file join $folder srd_lpf1.spice]]
+    set text [read $channel]
+    close $channel
+    set missing {}
+    foreach {name cell nets} $tresd::filter::instances {
+        if {![regexp -line "^$name [join $nets] $cell\$" $text]} {
+            lappend missing $name
+        }
+    }
+    list $missing [regexp -line {^\.subckt srd_lpf1 vdd vss iin iout itune ibias$} $text] \
+        [regexp -all -line {^\.subckt } $text] [string match "*IS MISSING*" $text]
+} -result {{} 1 6 0}
 
 test schematic-fingers "a wide role is split into fingers of 20 um at most" -constraints xschem -body {
     set folder [scratch]

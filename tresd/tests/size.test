@@ -38,7 +38,7 @@ foreach case [cases tests/cases/tresd_size.cases] {
             list $code [string match *$pattern* $message] $written
         }
     } -result [expr {$outcome eq "pass"
-        ? {0 {out/report.txt out/srd_expander.devices out/srd_expander.dict out/srd_lpf1.param out/srd_transconductor.devices out/srd_transconductor.dict out/srd_transresistor.devices out/srd_transresistor.dict xschem/srd_expander.sch xschem/srd_transconductor.sch xschem/srd_transresistor.sch}}
+        ? {0 {out/report.txt out/srd_bias.devices out/srd_bias.dict out/srd_capacitor.devices out/srd_capacitor.dict out/srd_expander.devices out/srd_expander.dict out/srd_lpf1.param out/srd_transconductor.devices out/srd_transconductor.dict out/srd_transresistor.devices out/srd_transresistor.dict xschem/srd_bias.sch xschem/srd_bias.sym xschem/srd_capacitor.sch xschem/srd_capacitor.sym xschem/srd_expander.sch xschem/srd_expander.sym xschem/srd_lpf1.sch xschem/srd_transconductor.sch xschem/srd_transconductor.sym xschem/srd_transresistor.sch xschem/srd_transresistor.sym}}
         : {1 1 {}}}]
 }
 
@@ -249,12 +249,12 @@ test size-level-shift-roles "the level-shift pair keeps roles of its own" -body 
             expr {$name in {XM3 XM4} ? $role : [continue]}}]]
 } -result {1 1 {shift_n shift_p}}
 
-test size-supply-estimate "branches on vdd of each cell at its own current, and both references" -body {
+test size-supply-estimate "branches on vdd of each cell at its own current" -body {
     set supply [dict get [tresd_size [scratch] --standby 1.5u] supply]
-    lmap {block unit} {srd_expander 1.5e-6 srd_transresistor 1.5e-6 srd_transconductor 1e-6 references 2.5e-6} {
+    lmap {block unit} {srd_expander 1.5e-6 srd_transresistor 1.5e-6 srd_transconductor 1e-6 srd_bias 1.5e-6} {
         format %.3f [expr {[dict get $supply $block] / $unit}]
     }
-} -result {9.000 8.000 5.000 1.000}
+} -result {9.000 8.000 5.000 2.000}
 
 test size-level-shift-ratio "the level shift and its diodes take a tenth of their pair's W/L" -body {
     set sizes [dict get [tresd_size [scratch]] sizes]

@@ -1,0 +1,104 @@
+# ==============================================================================
+# bias.tcl    Sizing of the reference mirrors srd_bias
+# ==============================================================================
+
+package require Tcl 8.6
+package require tresd::kit
+package require tresd::expander
+
+namespace eval tresd::bias {
+    namespace export size
+
+    # Each role takes the size of the cell role whose diode it faces, so
+    # that both ends of every mirror run at one density. The fit role is
+    # the base role, at the same length.
+    variable bases {
+        reference_p  {cell srd_expander  role mirror_p}
+        reference_n  {cell srd_expander  role mirror_n}
+    }
+
+    # Devices in schematic order, as drain gate source body. The ibias pin
+    # meets a pfet diode from vdd, and an nfet copy draws the current out of
+    # each cell's own diode, so that the expander and GM2 each get a whole
+    # I_SB instead of sharing one pin. The tuning current needs no stage
+    # here: itune is GM1's own diode, since each stage's drain voltage
+    # mismatch added 5 % to 6 % to the tail on the schematic (finding P10).
+    variable devices {
+        XRP   reference_p  {ibias   ibias  vdd  vdd}
+        XRC   reference_p  {rn      ibias  vdd  vdd}
+        XRN   reference_n  {rn      rn     vss  vss}
+        XRE   reference_n  {bias_e  rn     vss  vss}
+        XRR   reference_n  {bias_r  rn     vss  vss}
+    }
+
+    variable ports {
+        vdd     inout
+        vss     inout
+        ibias   in
+        bias_e  out
+        bias_r  out
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+proc tresd::bias::base {role} {
+    variable bases
+    if {![dict exists $bases $role]} {
+        return -code error "role '$role' is not a bias role"
+    }
+    return [dict get $bases $role role]
+}
+
+# cells maps each cell name to its role sizes
+proc tresd::bias::size {cells} {
+    variable bases
+    set sizes [dict create]
+    dict for {name entry} $bases {
+        dict with entry {}
+        if {![dict exists $cells $cell $role]} {
+            return -code error "no size of role $role in $cell"
+        }
+        dict set sizes $name [dict get $cells $cell $role]
+    }
+    return $sizes
+}
+
+# ------------------------------------------------------------------------------
+# Headroom
+# ------------------------------------------------------------------------------
+
+proc tresd::bias::point {table sizes role corner current} {
+    set size [dict get $sizes $role]
+    set at   [tresd::kit::point $table [base $role] $corner $current [dict get $size w] [dict get $size l]]
+    dict set at saturation [expr {2.0 * $current / [dict get $at gm]}]
+    return $at
+}
+
+# The copies' drains sit on the facing cell's pfet diode, V_SG below vdd,
+# and the pfet copies' drains on this cell's nfet diodes.
+proc tresd::bias::margins {table sizes corner standby vdd} {
+    set reference_p [point $table $sizes reference_p $corner $standby]
+    set reference_n [point $table $sizes reference_n $corner $standby]
+    set cell_side [expr {$vdd - [dict get $reference_p vgs]}]
+    list \
+        [list XRC reference_p [expr {$vdd - [dict get $reference_n vgs] - [dict get $reference_p saturation]}]] \
+        [list XRE reference_n [expr {$cell_side - [dict get $reference_n saturation]}]] \
+        [list XRR reference_n [expr {$cell_side - [dict get $reference_n saturation]}]]
+}
+
+# One branch of the standby reference for each device on vdd
+proc tresd::bias::supply_current {standby} {
+    variable devices
+    set branches 0
+    foreach {name role pins} $devices {
+        if {[lindex $pins 2] eq "vdd"} {
+            incr branches
+        }
+    }
+    return [expr {$branches * $standby}]
+}
+
+package provide tresd::bias 0.1

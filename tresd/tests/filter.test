@@ -1,0 +1,139 @@
+# ==============================================================================
+# filter.test    Top cell, reference mirrors and MIM array of tresd
+# ==============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+# ------------------------------------------------------------------------------
+# MIM array
+# ------------------------------------------------------------------------------
+
+test capacitor-default "10 pF takes six units of 28.68 um" -body {
+    set array [tresd::capacitor::size 10e-12]
+    list [dict get $array units] [dict get $array side] [expr {abs([dict get $array value] / 10e-12 - 1.0) < 5e-4}]
+} -result {6 28.68 1}
+
+# 2.0 fF/um2 by 28.68^2 um2 plus 0.19 fF/um by 4 x 28.68 um
+test capacitor-unit-hand "a unit's value is the plate and its four edges" -body {
+    format %.4f [expr {1e15 * [tresd::capacitor::unit 28.68]}]
+} -result 1666.8816
+
+set full [expr {6 * [tresd::capacitor::unit 30.0]}]
+foreach {name capacitance units} [list at $full 6 past [expr {$full * 1.0001}] 7] {
+    test capacitor-units-$name "six full units hold [format %.4g $capacitance] F in $units units" -body {
+        dict get [tresd::capacitor::size $capacitance] units
+    } -result $units
+}
+
+foreach {name value} {zero 0 negative -1e-12 garbled 10pf empty {}} {
+    test capacitor-input-$name "a capacitance of '$value' stops" -body {
+        tresd::capacitor::size $value
+    } -returnCodes error -match glob -result "capacitance '$value' is not a positive number"
+}
+
+test capacitor-small "a unit under the kit's 2 um stops" -body {
+    tresd::capacitor::size 5e-15
+} -returnCodes error -match glob -result "a unit of * um is under the kit's 2.00 um"
+
+test capacitor-devices "one kit capacitor a unit, top plate on vcap" -body {
+    tresd::capacitor::devices 2
+} -result {XC1 mim_unit {vcap vss} XC2 mim_unit {vcap vss}}
+
+test capacitor-prediction "the prediction counts the array's value, not the input" -body {
+    set design [tresd_size [scratch] --cap 10p]
+    set table  [tresd::kit::load kit/fit.tsv]
+    set mim    [dict get $design capacitor value]
+    set expected [tresd::cutoff $table [dict get $design sizes] [dict get $design gm1_sizes] tt 1e-6 1e-6 $mim nominal [dict get $design node]]
+    expr {abs([dict get $design corners tt cutoff] / $expected - 1.0) < 1e-9}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Reference mirrors
+# ------------------------------------------------------------------------------
+
+test bias-sizes "the reference roles copy the expander's mirror roles" -body {
+    set design [tresd_size [scratch]]
+    list [expr {[dict get $design bias reference_p] eq [dict get $design sizes mirror_p]}] \
+         [expr {[dict get $design bias reference_n] eq [dict get $design sizes mirror_n]}]
+} -result {1 1}
+
+test bias-missing-role "a cell without the base role stops" -body {
+    tresd::bias::size [dict create srd_expander [dict create mirror_p {device pfet w 16.0 l 4.0 nf 1}]]
+} -returnCodes error -result "no size of role mirror_n in srd_expander"
+
+test bias-supply "two branches of I_SB on vdd" -body {
+    format %.3f [expr {[tresd::bias::supply_current 1.5e-6] / 1.5e-6}]
+} -result 2.000
+
+test bias-each-cell "the expander and GM2 each take a copy of their own" -body {
+    set drains {}
+    foreach {name role pins} $tresd::bias::devices {
+        if {[lindex $pins 1] eq "rn" && [lindex $pins 0] ne "rn"} {
+            lappend drains [lindex $pins 0]
+        }
+    }
+    set drains
+} -result {bias_e bias_r}
+
+test bias-margins "the copies hold at least 0.5 V of margin at slow_cold and 3.0 V" -body {
+    set design [tresd_size [scratch]]
+    set table  [tresd::kit::load kit/fit.tsv]
+    set least 10.0
+    foreach entry [tresd::bias::margins $table [dict get $design bias] slow_cold 1e-6 3.0] {
+        set least [expr {min($least, [lindex $entry end])}]
+    }
+    expr {$least > 0.5}
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+proc nets_of {instance} {
+    foreach {name cell nets} $tresd::filter::instances {
+        if {$name eq $instance} {
+            return $nets
+        }
+    }
+    error "no instance $instance"
+}
+
+test filter-ports "each instance gives a net to every port of its cell" -body {
+    set ports [dict create \
+        srd_bias            $tresd::bias::ports \
+        srd_expander        $tresd::expander::ports \
+        srd_transresistor   $tresd::transresistor::ports \
+        srd_transconductor  $tresd::transconductor::ports \
+        srd_capacitor       $tresd::capacitor::ports]
+    lmap {name cell nets} $tresd::filter::instances {
+        expr {[llength $nets] == [dict size [dict get $ports $cell]]}
+    }
+} -result {1 1 1 1 1}
+
+test filter-top-ports "every port of srd_lpf1 reaches an instance" -body {
+    set reached [concat {*}[lmap {name cell nets} $tresd::filter::instances {set nets}]]
+    lmap port [dict keys $tresd::filter::ports] {expr {$port in $reached}}
+} -result {1 1 1 1 1 1}
+
+test filter-loop "GM1 takes vxg on inp and vg on inn and drives vcap" -body {
+    lrange [nets_of XT] 3 5
+} -result {vxg vg vcap}
+
+test filter-shared-sink "GM2's follower sink takes the expander's n5" -body {
+    list [lindex [nets_of XE] 6] [lindex [nets_of XR] 6]
+} -result {n5 n5}
+
+test filter-copy-tied "the expander's output copy is tied to vdd, not left open" -body {
+    lindex [nets_of XE] end
+} -result vdd
+
+test filter-tuning-direct "itune meets GM1's own diode" -body {
+    lindex [nets_of XT] 2
+} -result itune
+
+test filter-net-count "a top schematic with a short net list stops" -body {
+    tresd::schematic::top_text top {vdd inout} {X1 srd_capacitor {vcap}} \
+        [dict create srd_capacitor $tresd::capacitor::ports]
+} -returnCodes error -result "instance X1 has 1 nets for the 2 ports of srd_capacitor"
+
+cleanupTests

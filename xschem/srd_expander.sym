@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -20 -80 120 {}
+L 4 80 -20 80 120 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+L 7 -100 0 -80 0 {}
+T {vdd} -75 -5 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+L 7 -100 20 -80 20 {}
+T {vss} -75 15 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=ibias dir=in}
+L 7 -100 40 -80 40 {}
+T {ibias} -75 35 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vcap dir=in}
+L 7 -100 60 -80 60 {}
+T {vcap} -75 55 0 0 0.15 0.15 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vin dir=out}
+L 7 100 0 80 0 {}
+T {vin} 75 -5 0 1 0.15 0.15 {}
+B 5 97.5 17.5 102.5 22.5 {name=vg dir=out}
+L 7 100 20 80 20 {}
+T {vg} 75 15 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=n5 dir=out}
+L 7 100 40 80 40 {}
+T {n5} 75 35 0 1 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=gp dir=out}
+L 7 100 60 80 60 {}
+T {gp} 75 55 0 1 0.15 0.15 {}
+B 5 97.5 77.5 102.5 82.5 {name=out dir=out}
+L 7 100 80 80 80 {}
+T {out} 75 75 0 1 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=fb dir=out}
+L 7 100 100 80 100 {}
+T {fb} 75 95 0 1 0.15 0.15 {}
+T {@symname} -80 -40 0 0 0.2 0.2 {}
+T {@name} -80 125 0 0 0.2 0.2 {}
