@@ -59,11 +59,19 @@ build/netlist/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl build/tresd/%.dict build/tresd/%.devices
+define draw
 	@mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1 \
-	    || { tail -20 build/gds/$*.log; exit 1; }
-	@test -s $@ || { tail -20 build/gds/$*.log; echo "magic wrote no GDS of $*"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$(basename $(@F)).log 2>&1 \
+	    || { tail -20 build/gds/$(basename $(@F)).log; exit 1; }
+	@test -s $@ || { tail -20 build/gds/$(basename $(@F)).log; echo "magic wrote no GDS of $(basename $(@F))"; exit 1; }
+endef
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl build/tresd/%.dict build/tresd/%.devices
+	$(draw)
+
+# The top cell reads the cells' .mag from build/mag, written beside their GDS.
+build/gds/$(TOP).gds: layout/$(TOP).tcl layout/common.tcl $(CELLS:%=build/gds/%.gds)
+	$(draw)
 
 # ------------------------------------------------------------------------------
 # Expander law from the extracted netlist (committed table, held by rebuilt)

@@ -30,6 +30,7 @@ namespace eval layout {
     variable generators {
         nfet  sky130::sky130_fd_pr__nfet_g5v0d10v5
         pfet  sky130::sky130_fd_pr__pfet_g5v0d10v5
+        mim   sky130::sky130_fd_pr__cap_mim_m3_1
     }
 
     variable top     ""
@@ -325,9 +326,10 @@ proc layout::terminals {size} {
     return $offsets
 }
 
-proc layout::place {cell name x y} {
+# Orientations are Magic's: h mirrors left to right, v top to bottom.
+proc layout::place {cell name x y {orientation 0}} {
     box values [internal $x] [internal $y] [internal $x] [internal $y]
-    getcell $cell child 0 0
+    getcell $cell $orientation child 0 0
     identify $name
 }
 

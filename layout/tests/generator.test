@@ -196,4 +196,95 @@ foreach {name broken_sizes broken_devices pattern} [list \
     } -result {1 0 1}
 }
 
+# ------------------------------------------------------------------------------
+# srd_bias
+# ------------------------------------------------------------------------------
+
+set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
+reference_n  {w 6.25  l 4.00  nf 1}
+tune_p       {w 80.00  l 4.00  nf 4}
+tune_n       {w 8.00  l 8.00  nf 1}
+}
+
+set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
+XRC  reference_p  pfet  rn ibias vdd vdd
+XRN  reference_n  nfet  rn rn vss vss
+XRE  reference_n  nfet  bias_e rn vss vss
+XRR  reference_n  nfet  bias_r rn vss vss
+XUP  tune_p       pfet  itune itune vdd vdd
+XUC  tune_p       pfet  un itune vdd vdd
+XUN  tune_n       nfet  un un vss vss
+XUO  tune_n       nfet  tune un vss vss
+}
+
+test generator-bias-good "the bias mirrors draw" -constraints magic -body {
+    lrange [generate srd_bias $bias_sizes $bias_devices] 0 1
+} -result {0 1}
+
+test generator-bias-device-extra "a tenth mirror device stops with no GDS" -constraints magic -body {
+    lassign [generate srd_bias $bias_sizes "$bias_devices\nXRS  reference_n  nfet  spare rn vss vss\n"] code written message
+    list $code $written [string match "*the rows place*" $message]
+} -result {1 0 1}
+
+# ------------------------------------------------------------------------------
+# srd_capacitor
+# ------------------------------------------------------------------------------
+
+set cap_sizes "mim_unit  {w 28.68  l 28.68  nf 1}\n"
+set cap_devices [join [lmap unit {1 2 3 4 5 6} {string cat "XC$unit  mim_unit  mim  vcap vss"}] \n]
+
+test generator-capacitor-good "six units draw" -constraints magic -body {
+    lrange [generate srd_capacitor $cap_sizes $cap_devices] 0 1
+} -result {0 1}
+
+foreach {name broken_sizes broken_devices pattern} [list \
+    unit-missing    "other_unit  {w 28.68  l 28.68  nf 1}\n"  $cap_devices  "*has no role mim_unit*" \
+    plates-swapped  $cap_sizes  [string map {"XC4  mim_unit  mim  vcap vss" "XC4  mim_unit  mim  vss vcap"} $cap_devices] "*joins vss and vcap*" \
+    side-too-long   [string map {"l 28.68" "l 31.00"} $cap_sizes]  $cap_devices  "*outside the kit's*" \
+] {
+    test generator-capacitor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
+        lassign [generate srd_capacitor $broken_sizes $broken_devices] code written message
+        list $code $written [string match $pattern $message]
+    } -result {1 0 1}
+}
+
+# ------------------------------------------------------------------------------
+# srd_lpf1
+# ------------------------------------------------------------------------------
+
+testConstraint sizes [file readable [file join $root build tresd srd_expander.dict]]
+
+# Draws the cells from tresd's sizes into a fresh folder, leaving out the
+# cells named, then the top cell from their .mag.
+proc generate_top {leave_out} {
+    global root
+    set folder [file join [temporaryDirectory] case-[incr ::case]]
+    file delete -force $folder
+    file mkdir $folder
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    foreach cell {srd_expander srd_transresistor srd_transconductor srd_bias srd_capacitor} {
+        if {$cell ni $leave_out} {
+            exec env LAYOUT_SIZES=[file join $root build tresd $cell.dict] LAYOUT_GDS=$folder \
+                LAYOUT_MAG=[file join $folder mag] \
+                magic -dnull -noconsole -rcfile $rcfile [file join $root layout $cell.tcl] < /dev/null >& /dev/null
+        }
+    }
+    set code [catch {
+        exec env LAYOUT_GDS=$folder LAYOUT_MAG=[file join $folder mag] \
+            magic -dnull -noconsole -rcfile $rcfile [file join $root layout srd_lpf1.tcl] < /dev/null 2>@1
+    } output]
+    set message ""
+    regexp -line {^srd_lpf1: .*$} $output message
+    return [list $code [file exists [file join $folder srd_lpf1.gds]] $message]
+}
+
+test generator-top-good "the top cell places and routes tresd's cells" -constraints {magic sizes} -body {
+    lrange [generate_top {}] 0 1
+} -result {0 1}
+
+test generator-top-cell-missing "a missing cell stops the top with no GDS" -constraints {magic sizes} -body {
+    lassign [generate_top srd_bias] code written message
+    list $code $written [string match "*subcell srd_bias has no layout*" $message]
+} -result {1 0 1}
+
 cleanupTests

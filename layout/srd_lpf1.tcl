@@ -1,0 +1,446 @@
+# ==============================================================================
+# srd_lpf1.tcl    Layout of the first-order filter, cells placed and routed
+# ==============================================================================
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Three rows: the expander on top, GM1 and the bias mirrors upside down in
+# the middle so that they share each neighbour's rail, and GM2 below.  GM1
+# sits under the expander's right end, beside the capacitor, which stands
+# to the right of all three.  Power straps run down the left side.
+namespace eval filter {
+    variable cell  srd_lpf1
+    variable ports {vdd vss iin iout itune ibias}
+
+    # Instance, cell, orientation and the ports routed here
+    variable blocks {
+        XE  srd_expander        0  {vdd vss ibias vcap vg n5 out}
+        XB  srd_bias            v  {vdd vss ibias itune bias_e bias_r tune}
+        XT  srd_transconductor  v  {vdd vss itune inp inn out}
+        XR  srd_transresistor   0  {vdd vss ibias vx vxg sink}
+        XC  srd_capacitor       0  {vcap vss}
+    }
+
+    # Lengths in um
+    variable rules {
+        cell_gap      2.00
+        strap_width   1.00
+        strap_gap     0.50
+        via1_size     0.26
+        via2_size     0.28
+        via2_overlap  0.05
+        via3_size     0.32
+        via_pitch     0.60
+        pad2          0.38
+        pad3          0.50
+        wire3         0.40
+        wire4         0.60
+        pair_pitch    1.00
+        landing       1.00
+        track_margin  0.30
+    }
+}
+
+proc filter::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+# Extent and port rectangles of one cell in its own um, from its .mag
+proc filter::read_block {name folder wanted} {
+    set path [file join $folder $name.mag]
+    if {![file readable $path]} {
+        error "subcell $name has no layout at $path"
+    }
+    load $name
+    select top cell
+    set extent [lmap value [box values] {layout::micron $value}]
+
+    set ports [dict create]
+    foreach port $wanted {
+        if {[goto $port] eq ""} {
+            error "subcell $name has no port $port"
+        }
+        dict set ports $port [lmap value [box values] {layout::micron $value}]
+    }
+    return [dict create cell $name extent $extent ports $ports]
+}
+
+proc filter::turn {orientation x y} {
+    switch -- $orientation {
+        0 { return [list $x $y] }
+        v { return [list $x [expr {-$y}]] }
+        h { return [list [expr {-$x}] $y] }
+        default { error "orientation $orientation is not handled" }
+    }
+}
+
+proc filter::turn_rect {orientation rect} {
+    lassign $rect x1 y1 x2 y2
+    lassign [turn $orientation $x1 $y1] a b
+    lassign [turn $orientation $x2 $y2] c d
+    return [list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
+}
+
+# Origin that puts the turned cell's lower left corner at x y
+proc filter::origin {block x y} {
+    lassign [turn_rect [dict get $block orientation] [dict get $block extent]] left bottom
+    return [list [expr {$x - $left}] [expr {$y - $bottom}]]
+}
+
+proc filter::size {block} {
+    lassign [dict get $block extent] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# Port or extent of a placed block, in the top cell's um
+proc filter::at {placed instance {port ""}} {
+    set block [dict get $placed $instance]
+    if {$port eq ""} {
+        set rect [dict get $block extent]
+    } else {
+        set rect [dict get $block ports $port]
+    }
+    lassign [turn_rect [dict get $block orientation] $rect] x1 y1 x2 y2
+    lassign [dict get $block origin] x y
+    return [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
+}
+
+proc filter::middle {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+proc filter::vias {layer x1 y1 x2 y2 size} {
+    set pitch [rule via_pitch]
+    set columns [expr {max(1, int((($x2 - $x1) - $size) / $pitch) + 1)}]
+    set rows    [expr {max(1, int((($y2 - $y1) - $size) / $pitch) + 1)}]
+    set left    [expr {($x1 + $x2 - ($columns - 1) * $pitch) / 2.0}]
+    set bottom  [expr {($y1 + $y2 - ($rows - 1) * $pitch) / 2.0}]
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            layout::square $layer [expr {$left + $column * $pitch}] [expr {$bottom + $row * $pitch}] $size
+        }
+    }
+}
+
+# Via2 from a metal2 track up to a metal3 pad.  The patch widens the track
+# under the via to the kit's metal2 overlap along it.
+proc filter::to_metal3 {x y} {
+    set size [rule via2_size]
+    set reach [expr {$size / 2.0 + [rule via2_overlap]}]
+    layout::rect metal2 [expr {$x - $reach}] [expr {$y - $size / 2.0}] [expr {$x + $reach}] [expr {$y + $size / 2.0}]
+    layout::square via2 $x $y $size
+    layout::square metal3 $x $y [rule pad2]
+}
+
+proc filter::to_metal4 {x y} {
+    layout::square metal3 $x $y [rule pad3]
+    layout::square via3 $x $y [rule via3_size]
+    layout::square metal4 $x $y [rule pad3]
+}
+
+# Manhattan path through points, corners filled
+proc filter::segments {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        layout::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Metal3 from one track to another through the given corners
+proc filter::connect {points} {
+    to_metal3 {*}[lrange $points 0 1]
+    to_metal3 {*}[lrange $points end-1 end]
+    segments metal3 [rule wire3] $points
+}
+
+# x on a track, at least track_margin inside its ends
+proc filter::within {rect x what} {
+    lassign $rect x1 - x2
+    if {$x < $x1 + [rule track_margin] || $x > $x2 - [rule track_margin]} {
+        error "$what: x $x lies off its track, $x1 to $x2"
+    }
+    return $x
+}
+
+proc filter::port_label {net layer x1 y1 x2 y2} {
+    variable ports
+    layout::label_port $net [expr {[lsearch -exact $ports $net] + 1}] $layer $x1 $y1 $x2 $y2
+}
+
+proc filter::track_y {rect} {
+    return [lindex [middle $rect] 1]
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+
+proc filter::floor_plan {blocks} {
+    set gap [rule cell_gap]
+    lassign [size [dict get $blocks XE]] expander_width expander_height
+    lassign [size [dict get $blocks XB]] bias_width bias_height
+    lassign [size [dict get $blocks XT]] gm1_width gm1_height
+    lassign [size [dict get $blocks XR]] gm2_width gm2_height
+    lassign [size [dict get $blocks XC]] cap_width cap_height
+
+    set middle_y [expr {$gm2_height + $gap}]
+    set top_y    [expr {$middle_y + max($bias_height, $gm1_height) + $gap}]
+    set height   [expr {$top_y + $expander_height}]
+    set gm1_x    [expr {$expander_width - $gm1_width}]
+    if {$gm1_x < $bias_width + $gap} {
+        error "the middle row, [format %.2f [expr {$bias_width + $gap + $gm1_width}]] um, is wider than the expander"
+    }
+    set cap_x [expr {max($expander_width, $gm2_width) + $gap}]
+    set cap_y [expr {($height - $cap_height) / 2.0}]
+
+    set corners [dict create \
+        XE [list 0 $top_y]  XB [list 0 $middle_y]  XT [list $gm1_x $middle_y] \
+        XR [list 0 0]       XC [list $cap_x $cap_y]]
+    set placed [dict create]
+    dict for {instance block} $blocks {
+        dict set block origin [origin $block {*}[dict get $corners $instance]]
+        dict set placed $instance $block
+    }
+    return $placed
+}
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+# Rails that face each other merged across the row gaps, the capacitor's
+# sheet tied to the upper vss band, and a metal2 strap for each supply on
+# the left.  Returns the left edge.
+proc filter::power {placed} {
+    set expander_vdd [at $placed XE vdd]
+    set expander_vss [at $placed XE vss]
+    set gm2_vdd      [at $placed XR vdd]
+    set gm2_vss      [at $placed XR vss]
+    lassign [at $placed XE] - - expander_right
+    lassign [at $placed XR] - - gm2_right
+    lassign [at $placed XT] - - gm1_right
+
+    # Bands between the rows
+    set vss_low  -inf
+    set vdd_high -inf
+    foreach instance {XB XT} {
+        lassign [at $placed $instance] x1 - x2
+        lassign [at $placed $instance vss] - y1
+        lassign [at $placed $instance vdd] - - - y2
+        layout::rect metal1 $x1 $y1 $x2 [lindex $expander_vss 3]
+        layout::rect metal1 $x1 [lindex $gm2_vdd 1] $x2 $y2
+        set vss_low  [expr {max($vss_low, $y1)}]
+        set vdd_high [expr {max($vdd_high, $y2)}]
+    }
+    set vss_band [list 0 $vss_low $expander_right [lindex $expander_vss 3]]
+    set vdd_band [list 0 [lindex $gm2_vdd 1] [expr {max($gm2_right, $gm1_right)}] $vdd_high]
+    layout::rect metal1 {*}$vss_band
+    layout::rect metal1 {*}$vdd_band
+
+    # Capacitor's bottom plate
+    lassign [at $placed XC vss] x1 y1 x2 y2
+    lassign $vss_band - band_low - band_high
+    if {$band_low < $y1 || $band_high > $y2} {
+        error "the vss band at $band_low to $band_high um misses the capacitor's sheet"
+    }
+    set inset [rule track_margin]
+    layout::rect metal1 $expander_right $band_low [expr {$x2 - $inset}] $band_high
+    layout::rect metal2 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high
+    vias via1 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high [rule via1_size]
+    vias via2 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high [rule via2_size]
+
+    # Straps
+    set width  [rule strap_width]
+    set vss_x2 [expr {-[rule strap_gap]}]
+    set vss_x1 [expr {$vss_x2 - $width}]
+    set vdd_x2 [expr {$vss_x1 - [rule strap_gap]}]
+    set vdd_x1 [expr {$vdd_x2 - $width}]
+    set bias_vss [at $placed XB vss]
+    set taps [list \
+        vdd  [lindex $gm2_vdd 1]       $vdd_high \
+        vdd  [lindex $expander_vdd 1]  [lindex $expander_vdd 3] \
+        vss  [lindex $bias_vss 1]      [lindex $expander_vss 3] \
+        vss  [lindex $gm2_vss 1]       [lindex $gm2_vss 3]]
+    foreach {net low high} $taps {
+        layout::rect metal1 $vdd_x1 $low 0 $high
+        vias via1 [set ${net}_x1] $low [set ${net}_x2] $high [rule via1_size]
+    }
+    layout::rect metal2 $vdd_x1 [lindex $gm2_vdd 1] $vdd_x2 [lindex $expander_vdd 3]
+    layout::rect metal2 $vss_x1 [lindex $gm2_vss 1] $vss_x2 [lindex $expander_vss 3]
+
+    port_label vdd metal1 $vdd_x1 [lindex $expander_vdd 1] 0 [lindex $expander_vdd 3]
+    port_label vss metal1 $vdd_x1 [lindex $gm2_vss 1] 0 [lindex $gm2_vss 3]
+    return $vdd_x1
+}
+
+# ------------------------------------------------------------------------------
+# Signals
+# ------------------------------------------------------------------------------
+
+# Capacitor node: metal4 from the expander's follower gates and from GM1's
+# output straight onto the capacitor's spine, clear of every other wire.
+proc filter::capacitor_node {placed} {
+    lassign [at $placed XC vcap] spine_x1 spine_y1 spine_x2 spine_y2
+    foreach {instance port} {XE vcap XT out} {
+        set track [at $placed $instance $port]
+        set x [expr {[lindex $track 2] - [rule landing]}]
+        set y [track_y $track]
+        if {$y < $spine_y1 + [rule landing] || $y > $spine_y2 - [rule landing]} {
+            error "the capacitor's spine misses $instance's $port at y $y"
+        }
+        to_metal3 $x $y
+        to_metal4 $x $y
+        segments metal4 [rule wire4] [list $x $y [expr {($spine_x1 + $spine_x2) / 2.0}] $y]
+    }
+}
+
+# GM1's inputs as two neighbouring columns at one pitch, vxg up from GM2
+# and vg down from the expander.
+proc filter::gm1_inputs {placed} {
+    set inp [at $placed XT inp]
+    set inn [at $placed XT inn]
+    set centre [lindex [middle $inp] 0]
+    set vxg_x [expr {$centre - [rule pair_pitch] / 2.0}]
+    set vg_x  [expr {$centre + [rule pair_pitch] / 2.0}]
+
+    set source [at $placed XR vxg]
+    within $source $vxg_x "vxg from GM2"
+    within $inp    $vxg_x "vxg into GM1"
+    connect [list $vxg_x [track_y $source] $vxg_x [track_y $inp]]
+
+    set source [at $placed XE vg]
+    within $source $vg_x "vg from the expander"
+    within $inn    $vg_x "vg into GM1"
+    connect [list $vg_x [track_y $source] $vg_x [track_y $inn]]
+    return [list $vxg_x $vg_x]
+}
+
+# Bias currents: one column for n5, L shapes for the mirror outputs, the
+# horizontal runs in the row gaps and along the bias cell's channel.
+proc filter::bias_nets {placed taken} {
+    set sink [at $placed XR sink]
+    set x [within [at $placed XE n5] [lindex [middle $sink] 0] "n5 from the expander"]
+    foreach other $taken {
+        if {abs($other - $x) < [rule pair_pitch]} {
+            error "n5 at x $x runs into GM1's inputs"
+        }
+    }
+    connect [list $x [track_y [at $placed XE n5]] $x [track_y $sink]]
+
+    lassign [at $placed XE] - expander_bottom
+    lassign [at $placed XT] - - - middle_top
+    lassign [at $placed XB] - middle_bottom - bias_top
+    lassign [at $placed XR] - - - gm2_top
+    set upper_gap [expr {(max($bias_top, $middle_top) + $expander_bottom) / 2.0}]
+    set lower_gap [expr {($gm2_top + $middle_bottom) / 2.0}]
+
+    foreach {from to gap} [list bias_e XE $upper_gap  bias_r XR $lower_gap] {
+        lassign [middle [at $placed XB $from]] x1 y1
+        set target [at $placed $to ibias]
+        lassign [middle $target] x2 y2
+        connect [list $x1 $y1 $x1 $gap $x2 $gap $x2 $y2]
+    }
+
+    lassign [middle [at $placed XB tune]] x1 y1
+    set target [at $placed XT itune]
+    set x2 [within $target [expr {[lindex $target 0] + [rule landing]}] "tune into GM1"]
+    connect [list $x1 $y1 $x2 $y1 $x2 [track_y $target]]
+}
+
+# Ports: iin down through GM2's lower row, iout up through the expander's
+# upper row, the bias inputs out to the left edge.
+proc filter::pins {placed left} {
+    set bottom [lindex [at $placed XR] 1]
+    set top    [lindex [at $placed XE] 3]
+    set half   [expr {[rule wire3] / 2.0}]
+
+    set track [at $placed XR vx]
+    set x [expr {[lindex $track 0] + [rule landing]}]
+    to_metal3 $x [track_y $track]
+    segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$bottom + $half}]]
+    port_label iin metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + 1}]
+
+    set track [at $placed XE out]
+    set x [expr {[lindex $track 0] + [rule landing]}]
+    to_metal3 $x [track_y $track]
+    segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$top - $half}]]
+    port_label iout metal3 [expr {$x - $half}] [expr {$top - 1}] [expr {$x + $half}] $top
+
+    # Take itune out on metal4: on metal3 it would pass 0.1 um from the
+    # ibias run on the neighbouring track.
+    set track [at $placed XB itune]
+    set x [expr {[lindex $track 0] + [rule landing]}]
+    set y [track_y $track]
+    set half [expr {[rule wire4] / 2.0}]
+    to_metal3 $x $y
+    to_metal4 $x $y
+    segments metal4 [rule wire4] [list $x $y [expr {$left + $half}] $y]
+    port_label itune metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
+
+    set track [at $placed XB ibias]
+    set x [expr {[lindex $track 0] + [rule landing]}]
+    set y [track_y $track]
+    set half [expr {[rule wire3] / 2.0}]
+    to_metal3 $x $y
+    segments metal3 [rule wire3] [list $x $y [expr {$left + $half}] $y]
+    port_label ibias metal3 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
+}
+
+# ------------------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------------------
+
+# LAYOUT_MAG names the folder of the cells' .mag, where the top's is
+# written too, and LAYOUT_GDS the GDS folder.
+proc filter::draw {} {
+    variable cell
+    variable blocks
+    set gds_folder [layout::setting LAYOUT_GDS build/gds]
+    set mag_folder [layout::setting LAYOUT_MAG build/mag]
+    file delete [file join $gds_folder $cell.gds]
+
+    addpath $mag_folder
+    units internal
+    snap internal
+    set read [dict create]
+    foreach {instance name orientation wanted} $blocks {
+        set block [read_block $name $mag_folder $wanted]
+        dict set block orientation $orientation
+        dict set read $instance $block
+    }
+    set placed [floor_plan $read]
+
+    layout::begin $cell
+    dict for {instance block} $placed {
+        lassign [dict get $block origin] x y
+        layout::place [dict get $block cell] $instance $x $y [dict get $block orientation]
+    }
+
+    set left [power $placed]
+    capacitor_node $placed
+    bias_nets $placed [gm1_inputs $placed]
+    pins $placed $left
+
+    puts [layout::size_report $cell]
+    file mkdir $gds_folder
+    load $cell
+    gds write [file join $gds_folder $cell.gds]
+    save [file join $mag_folder $cell]
+}
+
+if {[catch filter::draw message]} {
+    puts stderr "srd_lpf1: $message"
+    exit 1
+}
+exit 0
