@@ -1,19 +1,19 @@
 # ==============================================================================
-# srd_bias.tcl    Layout of the reference and tuning mirrors
+# srd_bias.tcl    Layout of the standby reference mirrors
 # ==============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Mirror halves side by side, the diode beside its copy, and the standby
-# sink XRN between its two copies XRE and XRR.
+# The diode beside its copy, and the sink XRN between its two copies XRE
+# and XRR.
 namespace eval bias {
     variable cell  srd_bias
 
-    variable upper_order {XRP XRC XUC XUP}
-    variable lower_order {XRE XRN XRR XUN XUO}
+    variable upper_order {XRP XRC}
+    variable lower_order {XRE XRN XRR}
 
-    variable ports  {vdd vss ibias itune bias_e bias_r tune}
-    variable probes {rn un}
+    variable ports  {vdd vss ibias bias_e bias_r}
+    variable probes {rn}
 }
 
 if {[catch {layout::two_rows $bias::cell $bias::upper_order $bias::lower_order \

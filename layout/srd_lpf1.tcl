@@ -14,8 +14,8 @@ namespace eval filter {
 
     # Instance, cell, orientation and the ports routed here
     variable blocks {
-        XE  srd_expander        0  {vdd vss ibias vcap vg n5 out}
-        XB  srd_bias            v  {vdd vss ibias itune bias_e bias_r tune}
+        XE  srd_expander        0  {vdd vss ibias vcap vg n5 out fb}
+        XB  srd_bias            v  {vdd vss ibias bias_e bias_r}
         XT  srd_transconductor  v  {vdd vss itune inp inn out}
         XR  srd_transresistor   0  {vdd vss ibias vx vxg sink}
         XC  srd_capacitor       0  {vcap vss}
@@ -351,11 +351,29 @@ proc filter::bias_nets {placed taken} {
         lassign [middle $target] x2 y2
         connect [list $x1 $y1 $x1 $gap $x2 $gap $x2 $y2]
     }
+}
 
-    lassign [middle [at $placed XB tune]] x1 y1
-    set target [at $placed XT itune]
-    set x2 [within $target [expr {[lindex $target 0] + [rule landing]}] "tune into GM1"]
-    connect [list $x1 $y1 $x2 $y1 $x2 [track_y $target]]
+# The expander's output copy up to its own vdd rail.  Left open, its drain
+# swings from rail to rail and loads vin and gp through XF1's and XF2's
+# Miller capacitance.
+proc filter::copy_tie {placed taken} {
+    set track [at $placed XE fb]
+    set x [within $track [expr {[lindex $track 2] - [rule landing]}] "fb of the expander"]
+    foreach other $taken {
+        if {abs($other - $x) < [rule pair_pitch]} {
+            error "fb at x $x runs into another column at x $other"
+        }
+    }
+    lassign [at $placed XE vdd] - rail_y1 - rail_y2
+    set rail_y [expr {($rail_y1 + $rail_y2) / 2.0}]
+    to_metal3 $x [track_y $track]
+    segments metal3 [rule wire3] [list $x [track_y $track] $x $rail_y]
+
+    set reach [expr {[rule via_pitch] / 2.0}]
+    layout::rect metal2 [expr {$x - $reach}] $rail_y1 [expr {$x + $reach}] $rail_y2
+    vias via1 [expr {$x - $reach}] $rail_y1 [expr {$x + $reach}] $rail_y2 [rule via1_size]
+    layout::square via2 $x $rail_y [rule via2_size]
+    layout::square metal3 $x $rail_y [rule pad3]
 }
 
 # Ports: iin down through GM2's lower row, iout up through the expander's
@@ -377,9 +395,9 @@ proc filter::pins {placed left} {
     segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$top - $half}]]
     port_label iout metal3 [expr {$x - $half}] [expr {$top - 1}] [expr {$x + $half}] $top
 
-    # Take itune out on metal4: on metal3 it would pass 0.1 um from the
-    # ibias run on the neighbouring track.
-    set track [at $placed XB itune]
+    # Take itune from GM1's own diode out on metal4, over the bias cell and
+    # clear of its metal3 runs.
+    set track [at $placed XT itune]
     set x [expr {[lindex $track 0] + [rule landing]}]
     set y [track_y $track]
     set half [expr {[rule wire4] / 2.0}]
@@ -388,13 +406,15 @@ proc filter::pins {placed left} {
     segments metal4 [rule wire4] [list $x $y [expr {$left + $half}] $y]
     port_label itune metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
 
+    # ibias leaves on metal4 too, since bias_e's column rises through its
+    # track's row to the left of the landing.
     set track [at $placed XB ibias]
     set x [expr {[lindex $track 0] + [rule landing]}]
     set y [track_y $track]
-    set half [expr {[rule wire3] / 2.0}]
     to_metal3 $x $y
-    segments metal3 [rule wire3] [list $x $y [expr {$left + $half}] $y]
-    port_label ibias metal3 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
+    to_metal4 $x $y
+    segments metal4 [rule wire4] [list $x $y [expr {$left + $half}] $y]
+    port_label ibias metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
 }
 
 # ------------------------------------------------------------------------------
@@ -409,6 +429,10 @@ proc filter::draw {} {
     set gds_folder [layout::setting LAYOUT_GDS build/gds]
     set mag_folder [layout::setting LAYOUT_MAG build/mag]
     file delete [file join $gds_folder $cell.gds]
+
+    # Drop the last run's .mag, which the search path would load under the
+    # new paint.
+    file delete [file join $mag_folder $cell.mag]
 
     addpath $mag_folder
     units internal
@@ -429,7 +453,10 @@ proc filter::draw {} {
 
     set left [power $placed]
     capacitor_node $placed
-    bias_nets $placed [gm1_inputs $placed]
+    set columns [gm1_inputs $placed]
+    bias_nets $placed $columns
+    set out [at $placed XE out]
+    copy_tie $placed [list {*}$columns [expr {[lindex $out 0] + [rule landing]}]]
     pins $placed $left
 
     puts [layout::size_report $cell]

@@ -202,8 +202,6 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
-tune_p       {w 80.00  l 4.00  nf 4}
-tune_n       {w 8.00  l 8.00  nf 1}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
@@ -211,17 +209,13 @@ XRC  reference_p  pfet  rn ibias vdd vdd
 XRN  reference_n  nfet  rn rn vss vss
 XRE  reference_n  nfet  bias_e rn vss vss
 XRR  reference_n  nfet  bias_r rn vss vss
-XUP  tune_p       pfet  itune itune vdd vdd
-XUC  tune_p       pfet  un itune vdd vdd
-XUN  tune_n       nfet  un un vss vss
-XUO  tune_n       nfet  tune un vss vss
 }
 
 test generator-bias-good "the bias mirrors draw" -constraints magic -body {
     lrange [generate srd_bias $bias_sizes $bias_devices] 0 1
 } -result {0 1}
 
-test generator-bias-device-extra "a tenth mirror device stops with no GDS" -constraints magic -body {
+test generator-bias-device-extra "a sixth mirror device stops with no GDS" -constraints magic -body {
     lassign [generate srd_bias $bias_sizes "$bias_devices\nXRS  reference_n  nfet  spare rn vss vss\n"] code written message
     list $code $written [string match "*the rows place*" $message]
 } -result {1 0 1}
