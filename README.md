@@ -17,15 +17,28 @@ The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100
 
     bin/tresd size --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby 1u
 
-tresd sizes the three cells below and writes their schematics, role sizes and device lists into build/tresd and xschem/, with the predicted cutoff and the estimates of supply current and area in build/tresd/report.txt.
+tresd sizes the five cells below and writes their schematics, symbols, role sizes and device lists into build/tresd and xschem/, with the predicted cutoff and the estimates of supply current and area in build/tresd/report.txt. It also writes the top schematic xschem/srd_lpf1.sch, which places the five cells, and the parameter file build/tresd/srd_lpf1.param that the benches read.
 
 | cell | function | devices |
 |---|---|---|
 | srd_expander | class-AB expander with its input follower and a second follower into GM1 | 21 |
 | srd_transresistor | GM2, a diode-connected replica of the expander without its output copy | 19 |
 | srd_transconductor | GM1, a pfet pair in a well tied to its common source, with a mirror output from vdd | 13 |
+| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy each for the expander and GM2 | 5 |
+| srd_capacitor | the MIM array, six cap_mim_m3_1 units of 28.68 um square for 10 pF | 6 |
 
-The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM with the followers' gates and GM1's drains. A small rise for the delay of GM1's mirrors is added. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
+The top cell srd_lpf1 has the ports below. Signal currents are positive into the pin, and both references are drawn out of their pins.
+
+| port | function |
+|---|---|
+| vdd | supply, 3.0 to 3.6 V |
+| vss | ground and the only substrate tie |
+| iin | signal current into GM2's node vx |
+| iout | filtered current from the expander's output pair, the load holds the pin at vdd/2 |
+| itune | tuning current I_B, 100 nA to 10 uA, drawn from GM1's own pfet diode |
+| ibias | standby current I_SB, 1 uA, drawn from the pfet diode of srd_bias |
+
+The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates and GM1's drains. A small rise for the delay of GM1's mirrors, counted from their gates and drains, is added. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
 tresd stops with a message and writes nothing in the cases below.
 
@@ -36,7 +49,7 @@ tresd stops with a message and writes nothing in the cases below.
 | a device is under the kit's 0.42 um width or the layout's 0.7 um length | the role |
 | a level-shift device is under 0.84 um, so that the level-shift fault would halve it below the kit's width | the role |
 | GM1 cannot reach the gm1 that the cutoff needs within the fitted range | the cutoff |
-| a device of any of the three cells leaves saturation at the lowest supply at any corner, with I_B at the top of the tuning range | the device, its role and cell, and the corner |
+| a device of any of the four transistor cells leaves saturation at the lowest supply at any corner, with I_B at the top of the tuning range | the device, its role and cell, and the corner |
 | the supply current estimate passes 40 uA | the standby current |
 | the area estimate passes 50,000 um2 | the capacitor |
 | the limits file lacks a corner of the kit table | the limits file |
