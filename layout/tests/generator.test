@@ -248,9 +248,13 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 testConstraint sizes [file readable [file join $root build tresd srd_expander.dict]]
 
+# A metal3 square far off the floor plan, in an old top .mag
+set stray_mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal3 >>\nrect 200000 200000 200200 200200\n<< end >>\n"
+
 # Draws the cells from tresd's sizes into a fresh folder, leaving out the
-# cells named, then the top cell from their .mag.
-proc generate_top {leave_out} {
+# cells named, then the top cell from their .mag, over an old top .mag
+# when one is given.
+proc generate_top {leave_out {old_top ""}} {
     global root
     set folder [file join [temporaryDirectory] case-[incr ::case]]
     file delete -force $folder
@@ -263,18 +267,34 @@ proc generate_top {leave_out} {
                 magic -dnull -noconsole -rcfile $rcfile [file join $root layout $cell.tcl] < /dev/null >& /dev/null
         }
     }
+    if {$old_top ne ""} {
+        set channel [open [file join $folder mag srd_lpf1.mag] w]
+        puts -nonewline $channel $old_top
+        close $channel
+    }
     set code [catch {
         exec env LAYOUT_GDS=$folder LAYOUT_MAG=[file join $folder mag] \
             magic -dnull -noconsole -rcfile $rcfile [file join $root layout srd_lpf1.tcl] < /dev/null 2>@1
     } output]
     set message ""
     regexp -line {^srd_lpf1: .*$} $output message
+    set ::top_mag [file join $folder mag srd_lpf1.mag]
     return [list $code [file exists [file join $folder srd_lpf1.gds]] $message]
 }
 
 test generator-top-good "the top cell places and routes tresd's cells" -constraints {magic sizes} -body {
     lrange [generate_top {}] 0 1
 } -result {0 1}
+
+# Magic finds an old srd_lpf1.mag on the search path and loads it under the
+# new paint, which once shorted ibias to the expander's bias pin.
+test generator-top-old-paint "a rerun leaves none of the last run's paint" -constraints {magic sizes} -body {
+    lassign [generate_top {} $stray_mag] code written
+    set channel [open $::top_mag]
+    set text [read $channel]
+    close $channel
+    list $code $written [string match "*rect 200000 200000 200200 200200*" $text]
+} -result {0 1 0}
 
 test generator-top-cell-missing "a missing cell stops the top with no GDS" -constraints {magic sizes} -body {
     lassign [generate_top srd_bias] code written message
