@@ -9,9 +9,9 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander, the transconductor GM1 and the transresistor GM2 were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the issue that builds it.
+This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2 and the top cell srd_lpf1 were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it.
 
-Figures named "after extraction" come from the cell benches in the sign-off run of ``make test`` on the default design at the commit that added GM1's delay to its cell bench. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -31,17 +31,17 @@ The findings are listed below in the review's order.
      - The cross-coupled GM1 of the reference's equation 11 gives twice the cutoff of equation 21, so the default design lands at +100 % of tresd's prediction.
      - high
      - GM1 is a pfet pair with I_B in each device, and tresd uses the one equation w_c = g_f gm1 / (k C) with the gm1 of the pair drawn, the follower gain g_f, k = 1 (see P7) and C the MIM with the followers' gates and GM1's drains.
-     - Partly built. A tresd test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.96 kHz against tresd's 200.01 kHz with 0.3 pF on GM2's node ("Ideal loop study", section 3). A second tresd test closes the three schematics into the loop with an ideal 10 pF and holds its cutoff inside tresd's window (see P6). The response bench at tt comes with the top cell.
+     - Partly built. A tresd test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.96 kHz against tresd's 200.01 kHz with 0.3 pF on GM2's node ("Ideal loop study", section 3). A second tresd test closes the three schematics into the loop with an ideal 10 pF and holds its cutoff inside tresd's window (see P6). The response bench reads 196.04 kHz at tt after extraction, -1.99 % against tresd's 200.01 kHz, in the row cutoff_typical. A bench test holds its cutoff search within 0.1 % of a first-order stand-in of known pole and gain.
    * - R2
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high
      - The kit generator fits the effective beta = gm^2 / (2 I_D), the threshold, V_GS and the body transconductance of every device role at its length, drain voltage and body bias, over a current sweep at tt and at every locked corner. tresd interpolates at each device's own density.
-     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold, and GM1's gm1 at 1 uA within 3 % of a one-pfet run at tt. The project row transconductor_gm_error holds gm1 at 1 uA within 3 % of tresd at tt after extraction, where it reads +0.88 %, and stretch rows print -2.0 % (slow_cold) to +2.3 % (fast_cold) at the other corners, -3.3 % to +3.8 % at 100 nA and -0.8 % to +1.1 % at 10 uA. tresd counts the followers' gates on the capacitor node at 0.75 fF per um2 of gate, and a tresd test holds that within 15 % of an AC run.
+     - Built. Every role is fitted at its width in the default design. The kit test compares the table's gm with a one-device ngspice operating point off the fitted grid, within 2 % (pair_p at tt, pair_n at slow_cold, shift_p at slow_cold, follow_n at fast_hot). The tresd prediction test holds the expander's f'(0) within 3 % of ngspice at tt and slow_cold, and GM1's gm1 at 1 uA within 3 % of a one-pfet run at tt. The project row transconductor_gm_error holds gm1 at 1 uA within 3 % of tresd at tt after extraction, where it reads +0.88 %, and stretch rows print -2.0 % (slow_cold) to +2.3 % (fast_cold) at the other corners, -3.3 % to +3.8 % at 100 nA and -0.8 % to +1.2 % at 10 uA. tresd counts the followers' gates on the capacitor node at 0.75 fF per um2 of gate, and a tresd test holds that within 15 % of an AC run.
    * - R3
      - At slow_cold, 3.0 V and I_B = 10 uA, GM1 at W/L = 4 with its well at vdd leaves 0.985 V for the capacitor node against the expander's 1.009 V gate drive.
      - high
      - GM1 sits in its own n-well tied to the common source, and tresd checks headroom with V_SG at the drawn body bias and the lowest supply.
-     - Built. tresd checks every device of the three cells that is not a diode at the lowest supply and every corner, GM1 at the top of the tuning range with its inputs and output over their spans, and stops 5 mV below the need. The project row transconductor_margin holds GM1's least margin at 10 uA, inputs at 0.6 and 1.25 V and output at 1.6 and 2.7 V, at zero or more at every corner after extraction, where it reads 88.2 mV (slow_hot) to 444.5 mV. The tresd case at 14 uA and 2.9 V passes with the well at the source and stops with it at vdd, naming XT1 at slow_cold. The tuning bench comes with the top cell.
+     - Built. tresd checks every device of the three cells that is not a diode at the lowest supply and every corner, GM1 at the top of the tuning range with its inputs and output over their spans, and stops 5 mV below the need. The project row transconductor_margin holds GM1's least margin at 10 uA, inputs at 0.6 and 1.25 V and output at 1.6 and 2.7 V, at zero or more at every corner after extraction, where it reads 88.2 mV (slow_hot) to 444.4 mV. The tresd case at 14 uA and 2.9 V passes with the well at the source and stops with it at vdd, naming XT1 at slow_cold. The tuning bench comes with the tuning row.
    * - R4
      - A distortion bench that probes the expander pair by device name reads nothing on the extracted netlist, which voids every THD run and the level-shift fault.
      - high
@@ -56,7 +56,7 @@ The findings are listed below in the review's order.
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
      - tresd prints the supply and area estimates beside the limits and refuses a design that passes either. k stays at 1 (see P7), so GM1's width alone reaches the cutoff. The default design is 200 kHz with 10 pF.
-     - Built. The estimates are 24 uA (9 I_SB for the expander, 8 I_SB for GM2, 5 I_B for GM1 and both references) and 30,050 um2, within 7 % of the three cells as drawn for the cells' part. tresd cases stop at a standby of 1.89 uA and pass at 1.88 uA, and stop at 32.5 pF and pass at 32.4 pF with the cutoff scaled to keep k C. The supply and area rows come with the top cell.
+     - Built. The estimates are 24 uA (9 I_SB for the expander, 8 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 35,794 um2. tresd cases stop at a standby of 1.85 uA and pass at 1.84 uA, and stop at 31 pF and pass at 30.9 pF with the cutoff scaled to keep k C, where the array grows from 17 to 18 units. The area row reads 33,909 um2 for srd_lpf1 as drawn, 278.01 by 121.97 um. The supply row comes with the supply bench.
    * - R7
      - A single supply value passes a check fixed at 3.0 V, and a reversed tuning range checks headroom at the wrong end.
      - medium
@@ -71,7 +71,7 @@ The findings are listed below in the review's order.
      - At fast_cold the pfet GM1 at L = 1 um moves the cutoff +37.5 % with an exact prediction, so a typical error of +5 % passes the 40 % bar.
      - high
      - GM1 is drawn at L = 2 um or longer, and tresd's typical error is held inside the asymmetric window that its chosen size leaves.
-     - Partly built. tresd prints the window that its predicted spread leaves, -16.8 % to +5.0 % for the default design, and a tresd test holds the cutoff of the three schematics closed into the loop at tt inside it (+3.8 %, see P6). GM1's pair is drawn 4 um long, not 2 um, for its offset (see P8). The response bench on the schematic at fast_cold and slow_hot comes with the top cell.
+     - Built. tresd prints the window that its predicted spread leaves, -16.8 % to +5.0 % for the default design, and a tresd test holds the cutoff of the three schematics closed into the loop at tt inside it (+3.4 %, see P6). GM1's pair is drawn 4 um long, not 2 um, for its offset (see P8). Before the layout was drawn, the response bench on the schematic of srd_lpf1 read +41.2 % at fast_cold and -26.8 % at slow_hot, with +3.5 % at tt. After extraction the row cutoff_corners reads +32.7 % at fast_cold and -30.2 % at slow_hot, inside +-40 % at every corner (see P13).
    * - R10
      - With the level shift and its diodes at the pair's W/L, M4 cuts off near -3.7 I_SB, M3 then pins vin, and the largest f' over +-8 I_SB is 115 to 247 times f'(0).
      - high
@@ -86,7 +86,7 @@ The findings are listed below in the review's order.
      - tresd refuses the rebuild of the level-shift fault, whose halved widths fail the headroom check.
      - high
      - The fault's patch halves the widths where tresd writes them, after its checks. tresd refuses a level-shift width under 0.84 um, so that the halved device stays at 0.42 um or more.
-     - Partly built. tresd cases at 0.83 um stop and at 0.84 um pass, for both level-shift roles and from the command line. The fault entries come with the distortion rows.
+     - Partly built. tresd cases at 0.83 um stop and at 0.84 um pass, for both level-shift roles and from the command line. The level-shift fault entries come with the distortion rows. The fault beta_double rebuilds the copy with ``make views`` from tresd onwards, and the sign-off catches it in cutoff_typical at -32.4 %.
    * - R13
      - A GM2 that copies only the output pair misses the level shift's share of f'(v) and moves the slow_cold cutoff by about -44 %.
      - high
@@ -106,7 +106,7 @@ The findings are listed below in the review's order.
      - An offset of GM1 reaches the input times f'(v), and 2 mV gives 4.4 % to 10.1 % of THD with the expander as first drawn.
      - high
      - The long level shift keeps f'(v) flat enough over +-4 I_SB. GM1 is drawn long and in common centroid, and its offset is printed by its cell bench.
-     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.79 mV, see P8). The thd_mismatch row comes with the distortion rows.
+     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.56 mV, see P8). The thd_mismatch row comes with the distortion rows.
    * - R17
      - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
      - high
@@ -176,7 +176,7 @@ The findings below were made while GM1 and GM2 were sized, drawn and closed into
      - With GM1's inputs at the expanders' vin, as the plan draws them, the loop on the schematic cut off at 235.2 kHz at tt against tresd's 200 kHz (+17.6 %) and at 321.7 kHz at fast_cold (+61 % against the typical prediction). Two lags raise it. The level shift's gp node loads vin above its pole, which delays vin by 6 degrees at 250 kHz, and GM1's mirrors delay its output by 3.5 degrees at 200 kHz. A lag of phi radians at the crossing raises a first-order loop's 3 dB point by about phi.
      - high
      - Each of the expander and GM2 gets a second follower XMG over its sink XNG, whose source (vg, vxg) feeds GM1 alone and lags 0.4 degrees. tresd adds the rise from GM1's mirror delay, tau = (tau_a + tau_b + tau_c) / 2 from the kit's gm and the gate area, by solving r^2 x^4 + (1 - 2 r) x^2 = 1 with r = w_c tau. On the schematic the loop then cuts off at 207.5 kHz at tt (+3.8 %), 281.7 kHz at fast_cold and 147.5 kHz at slow_hot. tresd's per-corner predictions are 200.0, 266.7 and 144.2 kHz.
-     - The tresd test of the schematic loop at tt against the window, and GM1's cell bench, which prints its delay beside tresd's. Not fixed: fast_cold lands at +40.9 % of the typical prediction on the schematic, past the 40 % of cutoff_corners, because tresd still predicts 3.8 % low at tt and 5.6 % low at fast_cold. GM1's delay reads 52.7 ns on the schematic at tt against tresd's 45.6 ns, and 58.0 ns after extraction (+26 % to +30 % at every corner, the stretch row transconductor_delay_error). The response bench with the top cell decides it after extraction.
+     - The tresd test of the schematic loop at tt against the window, and GM1's cell bench, which prints its delay beside tresd's. Not fixed: fast_cold lands at +40.9 % of the typical prediction on the schematic, past the 40 % of cutoff_corners, because tresd still predicts 3.8 % low at tt and 5.6 % low at fast_cold. GM1's delay reads 52.7 ns on the schematic at tt against tresd's 45.6 ns, and 58.0 ns after extraction. tresd now counts the junctions on GM1's inner nodes too and predicts 48.5 ns, so the stretch row transconductor_delay_error reads +18.6 % to +21.6 % at every corner. The top cell's response bench passes cutoff_corners after extraction (see P13).
    * - P7
      - The plan writes GM2 as giving v_x = (I_in - I_out) / f'(v) with k set by a replica ratio. A replica of the whole expander does this as a diode-connected copy at node x fed by I_in, which settles at f_R^-1(I_in), so v_x - v equals (I_in - I_out) / f'(v) to first order only. A copy scaled by k then gives a DC gain of 1 / k.
      - high
@@ -185,8 +185,8 @@ The findings below were made while GM1 and GM2 were sized, drawn and closed into
    * - P8
      - GM1 with its pair 2 um long (halves 10.78/2, 43 um2 a side) gave an input offset of sigma 3.6 mV on 30 seeds of the schematic at tt, mean -1.35 mV and worst 7.7 mV, against a 3-sigma budget of 5 mV shared with the followers.
      - high
-     - The pair is drawn 4 um long (halves 16.38/4 in the default design) with the output mirror 80/4 and the loads 8/8, which gave 2.1 mV on the schematic. The cost is spread. At 1 uA the pfet's gm moves +18 % and -19 % at fast_cold and slow_hot when 4 um long, against +13.6 % and -16.8 % when 2 um long, and tresd's window narrows to -16.8 % to +5.0 %.
-     - The stretch row transconductor_offset_mismatch, sigma 2.79 mV on 30 samples after extraction (2.44 mV with halves of 16.58 um, before the gate capacitance of P6 was corrected). Not met: 3 sigma is 8.4 mV, and in the ideal loop -5 mV gives -33.6 dB at tt and -31.4 dB at slow_cold. The thd_mismatch rows decide it.
+     - The pair is drawn 4 um long (halves 16.07/4 in the default design) with the output mirror 80/4 and the loads 8/8, which gave 2.1 mV on the schematic. The cost is spread. At 1 uA the pfet's gm moves +18 % and -19 % at fast_cold and slow_hot when 4 um long, against +13.6 % and -16.8 % when 2 um long, and tresd's window narrows to -16.8 % to +5.0 %.
+     - The stretch row transconductor_offset_mismatch, sigma 2.56 mV on 30 samples after extraction with halves of 16.07 um (2.79 mV with halves of 16.38 um, and 2.44 mV with halves of 16.58 um, as tresd's delay model changed). Not met: 3 sigma is 7.7 mV, and in the ideal loop -5 mV gives -33.6 dB at tt and -31.4 dB at slow_cold. The thd_mismatch rows decide it.
    * - P9
      - With each cell's follower sink mirrored from its own XM5, the followers into GM1 differed by sigma 2.91 mV on 30 samples after extraction, five times the followers' own mismatch, because the two cells' bias chains differ by the spread of P5.
      - high
@@ -222,7 +222,7 @@ The sizes of the default design are listed below, from tresd's report. GM2's rol
      - Fingers
    * - input_p
      - XIA1, XIA2, XIB1, XIB2
-     - 16.38
+     - 16.07
      - 4
      - 1
    * - tail_p
@@ -241,3 +241,102 @@ The sizes of the default design are listed below, from tresd's report. GM2's rol
      - 8
      - 1
 
+
+7. Findings of the top cell build
+=================================
+
+The findings below were made while srd_bias, srd_capacitor and srd_lpf1 were built. The response bench ran on the schematic netlist of srd_lpf1 at every corner before the layout was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P10
+     - With the expander's output copy fb left open in the top cell, its drain swings from rail to rail, and the Miller capacitance of XF1 and XF2 loads vin and gp. On the schematic the cutoff read 134.9 kHz at tt, -32.6 % against tresd. With fb held at a supply it read 218.3 kHz.
+     - high
+     - fb is tied to vdd in the top schematic and layout. XF1 then carries the nfet half's current from vdd, and XF2 sits at zero V_SD.
+     - A tresd test holds fb on vdd in the top's connections, and the response rows after extraction.
+   * - P11
+     - The first srd_bias copied itune through a pfet diode, a pfet copy, an nfet diode and an nfet copy into GM1's own diode. Each stage's drain voltage differs from its diode's, and on the schematic at tt GM1's tail carried 1.075 uA per side for 1 uA on the pin, +7.5 %. With that chain the cutoff read +9.2 % at tt on the schematic, past tresd's window.
+     - high
+     - itune meets GM1's diode XTB directly, and srd_bias mirrors the standby reference alone. With the chain removed the cutoff read +3.9 % at tt on the schematic. The standby copies XRE and XRR still carry 1.046 uA each on the schematic at tt, +4.6 %, which moves the expander and GM2 together.
+     - A tresd test holds itune on GM1's tuning port. The tuning bench will read the tail over the range.
+   * - P12
+     - The top generator loaded the last run's srd_lpf1.mag from its search path and drew the new wiring over it. An old metal3 route of ibias then shorted the top's ibias to the expander's bias pin, which LVS found as a merged net.
+     - high
+     - The generator deletes the old .mag before it starts.
+     - A layout test runs the top generator over a .mag that holds a stray metal3 square and checks that the square is gone. The test fails with the deletion taken out.
+   * - P13
+     - On the schematic the cutoff reads +3.5 % at tt and +41.2 % at fast_cold against tresd's typical prediction, so fast_cold fails cutoff_corners there. In a local AC run of the schematic loop at tt, with the pair then at 16.39 um, the loop's 3 dB point sat 9.1 % above g_f gm1 / C as measured in the same run, where tresd added 5.7 %. GM1's phase at 200 kHz equalled 49.7 ns of delay against tresd's 45.6 ns of that time, the follower into GM1 lagged 0.4 degrees and the capacitor node's admittance 0.26 degrees. These account for under half of the excess, and the rest is not explained.
+     - medium
+     - None in tresd yet. After extraction the capacitor node carries about 0.6 pF more than tresd counts, from the array's wiring and Magic's extraction of the MIM units, and the cutoff falls by 4.6 % to 6.0 % at every corner. The two omissions nearly cancel, so the rows pass by a balance of errors rather than by a model that covers both.
+     - cutoff_typical reads -1.99 % and cutoff_corners +32.7 % (fast_cold) to -30.2 % (slow_hot) after extraction. The spread after extraction, fast_cold over tt, is 1.354. A tresd that counted the capacitance alone would move the typical error to about +3.5 % and fast_cold to about +41 %. One that counted both terms exactly would leave about 0 % and +35 %.
+
+8. Top cell design notes
+========================
+
+srd_lpf1 holds the five cells in three rows beside the capacitor. The expander runs along the top, GM2 along the bottom, and srd_bias and GM1 share the middle row upside down, so that each shares a supply band with its neighbours. The MIM array stands to the right of all three rows. vdd and vss run down the left edge on metal2 straps, and the reference pins leave there on metal4. The capacitor node runs on metal4 from the expander's vcap track and GM1's output straight onto the array's spine. GM1's inputs vg and vxg rise and fall as neighbouring metal3 columns 1 um apart, 37.0 and 48.3 um long with 31.8 and 30.0 fF of wiring.
+
+srd_capacitor is six cap_mim_m3_1 units of 28.68 um square in three rows of two, the right column mirrored, for 10.001 pF at cap_nom. The units share one metal3 bottom plate on vss, so that the bottom plate's capacitance to the substrate lands on ground, and metal4 joins the top plates to vcap.
+
+srd_bias holds the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that draw I_SB out of the expander's and GM2's own pfet diodes. No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. The supply-ramp test of the start-up issue keeps such a run.
+
+The response bench holds iout at vdd / 2, draws both references from their pins and drives iin with an AC current. It reads the DC gain from the slope over a tenth of the standby and the cutoff 3 dB under the gain at 10 Hz. The table below gives its figures before the layout and after extraction, against tresd's 200.01 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - Corner
+     - Schematic (kHz)
+     - Error (%)
+     - Extracted (kHz)
+     - Error (%)
+     - tresd at the corner (kHz)
+   * - tt
+     - 207.05
+     - +3.52
+     - 196.04
+     - -1.99
+     - 200.01
+   * - slow_hot
+     - 146.48
+     - -26.76
+     - 139.59
+     - -30.21
+     - 144.21
+   * - fast_cold
+     - 282.46
+     - +41.23
+     - 265.44
+     - +32.72
+     - 266.66
+   * - slow_cold
+     - 209.89
+     - +4.94
+     - 199.73
+     - -0.14
+     - 211.42
+   * - fast_hot
+     - 188.87
+     - -5.57
+     - 177.66
+     - -11.18
+     - 181.47
+   * - slow_fast
+     - 204.45
+     - +2.22
+     - 193.55
+     - -3.23
+     - 199.05
+   * - fast_slow
+     - 209.68
+     - +4.84
+     - 198.55
+     - -0.73
+     - 200.97
