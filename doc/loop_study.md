@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-This report was written by `tclsh benches/loop_study.tcl` on 2026-12-23 03:57 UTC from the tree 67e24fb, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 20 s of wall time.
+This report was written by `tclsh benches/loop_study.tcl` on 2026-12-23 05:47 UTC from the tree 54fd9a3, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 22 s of wall time.
 
 ## 2. Loop
 
@@ -12,14 +12,14 @@ The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in
 |------------------------------|-------------------------------|
 | standby current I_SB         | 1 uA                          |
 | f'(0) of the square law      | 25.53 uS                      |
-| gm1 at tt                    | 16.343 uS                     |
+| gm1 at tt                    | 16.289 uS                     |
 | follower gain g_f at tt      | 0.7742                        |
 | capacitor node, MIM and node | 10.644 pF                     |
-| GM1 delay                    | 45.61 ns                      |
+| GM1 delay                    | 48.52 ns                      |
 | GM2 node capacitance         | 0.30 pF, not written by tresd |
 | tresd's cutoff fc_tt         | 200.01 kHz                    |
 
-Each sine has a peak of 4 I_SB at one tenth of the loop's cutoff, 19.996 kHz. It runs 2 periods to settle and 8 periods are measured, at 1000 steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl). The measured law of benches/expander_law.tsv is interpolated between its rows by cubic Hermite on current and slope, with knots no more than 0.25 mV apart. Past -10 and +10 I_SB it goes on as the square law of the one device left, meeting the end row in current and slope.
+Each sine has a peak of 4 I_SB at one tenth of the loop's cutoff, 19.999 kHz. It runs 2 periods to settle and 8 periods are measured, at 1000 steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl). The measured law of benches/expander_law.tsv is interpolated between its rows by cubic Hermite on current and slope, with knots no more than 0.25 mV apart. Past -10 and +10 I_SB it goes on as the square law of the one device left, meeting the end row in current and slope.
 
 ## 3. Cutoff
 
@@ -27,9 +27,9 @@ The loop's cutoff is where |I_out/I_in| falls to 1/sqrt(2) of its value at 1 Hz.
 
 | law         | GM2 node | cutoff (kHz) | DC gain  | against fc_tt | within 2 % |
 |-------------|----------|--------------|----------|---------------|------------|
-| square      | 0.30 pF  | 199.964      | 1.000000 | -0.022 %      | yes        |
-| square      | 0.00 pF  | 200.008      | 1.000000 | +0.000 %      | yes        |
-| table at tt | 0.30 pF  | 199.963      | 1.000000 | -0.022 %      | yes        |
+| square      | 0.30 pF  | 199.988      | 1.000000 | -0.009 %      | yes        |
+| square      | 0.00 pF  | 200.032      | 1.000000 | +0.013 %      | yes        |
+| table at tt | 0.30 pF  | 199.987      | 1.000000 | -0.009 %      | yes        |
 
 ## 4. Standby ratio
 
@@ -46,12 +46,12 @@ The expander's law is scaled about its standby point as r f(u / sqrt(r)), with G
 | 0.5   | -39.1           | -20.4          | -0.138 to 0.239 | no            | fails           |
 | 0.53  | -40.6           | -21.7          | -0.134 to 0.232 | no            | fails           |
 | 0.8   | -59.4           | -32.8          | -0.109 to 0.189 | no            | passes          |
-| 1     | -172.2          | -52.1          | -0.098 to 0.169 | no            | passes          |
-| 1.25  | -172.1          | -37.0          | -0.087 to 0.151 | no            | passes          |
-| 1.6   | -172.1          | -30.8          | -0.077 to 0.133 | no            | passes          |
-| 2     | -172.1          | -27.9          | -0.069 to 0.119 | no            | fails           |
-| 3     | -172.2          | -24.9          | -0.056 to 0.097 | no            | fails           |
-| 9     | -171.9          | -21.3          | -0.033 to 0.056 | no            | fails           |
+| 1     | -166.8          | -52.1          | -0.098 to 0.169 | no            | passes          |
+| 1.25  | -166.8          | -37.0          | -0.087 to 0.151 | no            | passes          |
+| 1.6   | -166.8          | -30.8          | -0.077 to 0.133 | no            | passes          |
+| 2     | -166.8          | -27.9          | -0.069 to 0.119 | no            | fails           |
+| 3     | -166.9          | -24.9          | -0.056 to 0.097 | no            | fails           |
+| 9     | -166.8          | -21.3          | -0.033 to 0.056 | no            | fails           |
 
 ## 5. Offset
 
@@ -62,7 +62,7 @@ The table below gives the THD of the table law at each corner against the combin
 | -10                 | out    | -27.9          | -29.8          | -25.9          | -25.5          | -29.6          |
 | -5                  | in     | -33.6          | -35.4          | -31.8          | -31.4          | -35.3          |
 | -2                  | in     | -40.5          | -42.0          | -38.9          | -38.5          | -41.9          |
-| 0                   | in     | -52.1          | -52.0          | -52.2          | -51.8          | -51.9          |
+| 0                   | in     | -52.1          | -52.0          | -52.2          | -51.8          | -52.0          |
 | 2                   | in     | -44.5          | -46.7          | -42.3          | -41.9          | -46.5          |
 | 5                   | in     | -35.5          | -37.7          | -33.5          | -33.1          | -37.5          |
 | 10                  | out    | -29.2          | -31.3          | -27.4          | -27.0          | -31.1          |
