@@ -31,7 +31,7 @@ The findings are listed below in the review's order.
      - The cross-coupled GM1 of the reference's equation 11 gives twice the cutoff of equation 21, so the default design lands at +100 % of tresd's prediction.
      - high
      - GM1 is a pfet pair with I_B in each device, and tresd uses the one equation w_c = g_f gm1 / (k C) with the gm1 of the pair drawn, the follower gain g_f, k = 1 (see P7) and C the MIM with the followers' gates and GM1's drains.
-     - Partly built. A tresd test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.99 kHz against tresd's 200.01 kHz with 0.3 pF on GM2's node ("Ideal loop study", section 3). A second tresd test closes the three schematics into the loop with an ideal 10 pF and holds its cutoff inside tresd's window (see P6). The response bench reads 196.04 kHz at tt after extraction, -1.99 % against tresd's 200.01 kHz, in the row cutoff_typical. A bench test holds its cutoff search within 0.1 % of a first-order stand-in of known pole and gain.
+     - Built. A tresd test holds fc_tt within 2 % of the ideal-element loop deck tests/cases/ideal_loop.sp at tt, with the square law and with the measured law, and a prediction at half the cutoff fails it. The loop reads 199.99 kHz against tresd's 200.01 kHz with 0.3 pF on GM2's node ("Ideal loop study", section 3). A second tresd test closes the three schematics into the loop with an ideal 10 pF and holds its cutoff inside tresd's window (see P6). The response bench reads 196.04 kHz at tt after extraction, -1.99 % against tresd's 200.01 kHz, in the row cutoff_typical. A bench test holds its cutoff search within 0.1 % of a first-order stand-in of known pole and gain.
    * - R2
      - A two-point fit at W = L = 4 um predicts the gm of GM1 10 % to 19 % high at the W/L that headroom forces, which moves slow_hot past the cutoff bar.
      - high

@@ -29,25 +29,29 @@ namespace eval tresd::schematic {
 # Text of one schematic
 # ------------------------------------------------------------------------------
 
-# Connect every terminal through a net label on its pin, so that the drawing
-# needs no wires and the netlist follows from the labels alone.
-proc tresd::schematic::text {cell ports devices sizes} {
-    variable symbols
+# Title and one pin symbol a port, in port order
+proc tresd::schematic::header {cell ports} {
     variable pin_symbols
-    variable pitch_x
-    variable pitch_y
-    variable columns
-
     set lines [list "v {xschem version=3.4.5 file_version=1.2}" \
                    "G {}" "K {}" "V {}" "S {}" "E {}" \
                    "T {$cell, written by tresd size, do not edit} 0 -420 0 0 0.4 0.4 {}"]
-
     set row 0
     dict for {port direction} $ports {
         set y [expr {-320 + 20 * $row}]
         lappend lines "C {[dict get $pin_symbols $direction]} -400 $y 0 0 {name=p[incr row] lab=$port}"
     }
+    return $lines
+}
 
+# Connect every terminal through a net label on its pin, so that the drawing
+# needs no wires and the netlist follows from the labels alone.
+proc tresd::schematic::text {cell ports devices sizes} {
+    variable symbols
+    variable pitch_x
+    variable pitch_y
+    variable columns
+
+    set lines [header $cell $ports]
     set index 0
     set label 0
     foreach {name role nets} $devices {
@@ -138,16 +142,7 @@ proc tresd::schematic::symbol_text {cell ports} {
 # instances holds name, cell and nets in the cell's port order. symbols
 # maps each cell to its ports.
 proc tresd::schematic::top_text {cell ports instances symbols} {
-    variable pin_symbols
-    set lines [list "v {xschem version=3.4.5 file_version=1.2}" \
-                   "G {}" "K {}" "V {}" "S {}" "E {}" \
-                   "T {$cell, written by tresd size, do not edit} 0 -420 0 0 0.4 0.4 {}"]
-    set row 0
-    dict for {port direction} $ports {
-        set y [expr {-320 + 20 * $row}]
-        lappend lines "C {[dict get $pin_symbols $direction]} -400 $y 0 0 {name=p[incr row] lab=$port}"
-    }
-
+    set lines [header $cell $ports]
     set label 0
     set index 0
     foreach {name child nets} $instances {
