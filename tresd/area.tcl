@@ -13,9 +13,10 @@ namespace eval tresd::area {
     variable finger_pitch   1.5
     variable ring_length    4.0
 
-    # Channel, rails and wells of a drawn cell over its devices' footprint,
-    # within 7 % of srd_expander, srd_transresistor and srd_transconductor as
-    # drawn (8264, 7837 and 3437 um2)
+    # Channel, rails and wells of a drawn cell over its devices' footprint.
+    # It lands within 3 % of srd_expander and srd_transresistor as drawn
+    # (8272 and 7844 um2) and overstates srd_transconductor (4718 um2) and
+    # srd_bias (537 um2), whose wide fingers share their rings.
     variable cell_factor    1.45
 
     # MIM units of at most 30 um square, on a 32 um pitch (architecture,

@@ -5,7 +5,6 @@
 package require Tcl 8.6
 
 namespace eval tresd::filter {
-    namespace export instances
 
     variable ports {
         vdd    inout
@@ -32,15 +31,6 @@ namespace eval tresd::filter {
         XT  srd_transconductor  {vdd vss itune vxg vg vcap}
         XC  srd_capacitor       {vcap vss}
     }
-}
-
-proc tresd::filter::cells {} {
-    variable instances
-    set cells {}
-    foreach {name cell nets} $instances {
-        lappend cells $cell
-    }
-    return $cells
 }
 
 package provide tresd::filter 0.1

@@ -25,8 +25,8 @@ namespace eval tresd::transconductor {
     # 8/8 nfet and the 80/4 pfet at tt. The pfet runs near weak inversion.
     variable gate_capacitance {nfet 2.1e-15  pfet 1.3e-15}
 
-    # Drain junction per um of width, as tresd counts it on the capacitor
-    # node
+    # Drain junction per um of width, on the inner nodes and on the
+    # capacitor node
     variable drain_capacitance  0.5e-15
 
     # Inner nodes of the mirror paths: the role whose gm drives the node,

@@ -50,7 +50,6 @@ namespace eval tresd {
     # Capacitor-node loading besides the MIM. The follower's gate counts
     # about a quarter of its W L Cox, since its source follows the gate.
     variable follower_capacitance  0.75e-15
-    variable drain_capacitance     0.5e-15
 }
 
 # ------------------------------------------------------------------------------
@@ -181,7 +180,7 @@ proc tresd::design {inputs table caps} {
     set gain  [tresd::expander::follower_gain $table $sizes tt $standby]
     set total [expr {$mim * [dict get $mim_factor [dict get $caps tt]] + $node}]
 
-    # The pair's drains load the mirrors, so size twice, the first time
+    # The pair's drains load the mirrors, so size three times, the first
     # with no pair
     set gm1 [dict replace $fixed input_p [dict create device pfet w 0.0 l 0.0]]
     for {set pass 0} {$pass < 3} {incr pass} {
@@ -199,7 +198,8 @@ proc tresd::design {inputs table caps} {
     }
     set bias [tresd::bias::size [dict create srd_expander $sizes srd_transconductor $gm1]]
 
-    # Headroom of all three cells at the lowest supply and every corner
+    # Headroom of all four transistor cells at the lowest supply and every
+    # corner
     set parts [dict create sizes $sizes replica $replica gm1 $gm1 bias $bias standby $standby \
                    replica_standby $replica_standby tune $tune_max well [dict get $inputs well]]
     set corners [dict create]
@@ -310,11 +310,10 @@ proc tresd::gate_loading {sizes} {
 }
 
 proc tresd::drain_loading {gm1} {
-    variable drain_capacitance
     set drains 0.0
     foreach {name role pins} $tresd::transconductor::devices {
         if {[lindex $pins 0] eq "out"} {
-            set drains [expr {$drains + $drain_capacitance * [dict get $gm1 $role w]}]
+            set drains [expr {$drains + $tresd::transconductor::drain_capacitance * [dict get $gm1 $role w]}]
         }
     }
     return $drains
