@@ -56,7 +56,7 @@ The findings are listed below in the review's order.
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
      - tresd prints the supply and area estimates beside the limits and refuses a design that passes either. k stays at 1 (see P7), so GM1's width alone reaches the cutoff. The default design is 200 kHz with 10 pF.
-     - Built. The estimates are 24 uA (9 I_SB for the expander, 8 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 35,794 um2. tresd cases stop at a standby of 1.85 uA and pass at 1.84 uA, and stop at 31 pF and pass at 30.9 pF with the cutoff scaled to keep k C, where the array grows from 17 to 18 units. The area row reads 33,909 um2 for srd_lpf1 as drawn, 278.01 by 121.97 um. The supply row comes with the supply bench.
+     - Built. The estimates are 24 uA (9 I_SB for the expander, 8 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 35,794 um2. tresd cases stop at a standby of 1.85 uA and pass at 1.84 uA, and stop at 29.2 pF and pass at 29.1 pF with the cutoff scaled to keep k C, where the array grows from 16 units to 18, since 17 make no near-square array. The area row reads 33,909 um2 for srd_lpf1 as drawn, 278.01 by 121.97 um. The supply row comes with the supply bench.
    * - R7
      - A single supply value passes a check fixed at 3.0 V, and a reversed tuning range checks headroom at the wrong end.
      - medium
@@ -282,7 +282,7 @@ The findings below were made while srd_bias, srd_capacitor and srd_lpf1 were bui
 
 srd_lpf1 holds the five cells in three rows beside the capacitor. The expander runs along the top, GM2 along the bottom, and srd_bias and GM1 share the middle row upside down, so that each shares a supply band with its neighbours. The MIM array stands to the right of all three rows. vdd and vss run down the left edge on metal2 straps, and the reference pins leave there on metal4. The capacitor node runs on metal4 from the expander's vcap track and GM1's output straight onto the array's spine. GM1's inputs vg and vxg rise and fall as neighbouring metal3 columns 1 um apart, 37.0 and 48.3 um long with 31.8 and 30.0 fF of wiring.
 
-srd_capacitor is six cap_mim_m3_1 units of 28.68 um square in three rows of two, the right column mirrored, for 10.001 pF at cap_nom. The units share one metal3 bottom plate on vss, so that the bottom plate's capacitance to the substrate lands on ground, and metal4 joins the top plates to vcap.
+srd_capacitor is six cap_mim_m3_1 units of 28.68 um square in three rows of two, the right column mirrored, for 10.001 pF at cap_nom. The units share one metal3 bottom plate on vss, so that the bottom plate's capacitance to the substrate lands on ground, and metal4 joins the top plates to vcap. tresd takes the fewest units that form an array with at most twice as many rows as columns, by a rule that the layout generator sources from tresd, so that a need of 5, 7, 10 or 17 units grows to 6, 8, 12 or 18. Before that rule, tresd wrote counts such as 5 that the generator refused.
 
 srd_bias holds the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that draw I_SB out of the expander's and GM2's own pfet diodes. No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. The supply-ramp test of the start-up issue keeps such a run.
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tresd capacitor.tcl]
 
 # Units in a grid of more rows than columns, the right half mirrored so that
 # each unit's bottom-plate contact faces the middle and its top plate the
@@ -68,20 +69,14 @@ proc capacitor::check_size {role size} {
     }
 }
 
-# Rows and columns of the factor pair nearest to square, more rows than
-# columns.  A count that leaves a long strip is refused.
+# The array's rows and columns by tresd's own rule, so that every count
+# tresd writes can be drawn
 proc capacitor::layout_grid {count} {
-    set columns 1
-    for {set trial 1} {$trial * $trial <= $count} {incr trial} {
-        if {$count % $trial == 0} {
-            set columns $trial
-        }
+    set grid [tresd::capacitor::grid $count]
+    if {$grid eq ""} {
+        error "$count units make no near-square array"
     }
-    set rows [expr {$count / $columns}]
-    if {$rows > 2 * $columns && $count > 3} {
-        error "$count units make no near-square array, only $rows by $columns"
-    }
-    return [list $rows $columns]
+    return $grid
 }
 
 proc capacitor::draw {} {

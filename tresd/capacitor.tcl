@@ -29,8 +29,26 @@ proc tresd::capacitor::unit {side} {
     expr {$area_density * $side * $side + 4.0 * $edge_density * $side}
 }
 
-# Fewest square units of at most side_max that make up capacitance, each
-# side rounded to the grid. Returns units, side and the array's value.
+# Rows and columns of the factor pair of count nearest to square, or an
+# empty list where that leaves more than twice as many rows as columns.
+# The layout generator draws the array by the same rule.
+proc tresd::capacitor::grid {count} {
+    set columns 1
+    for {set trial 1} {$trial * $trial <= $count} {incr trial} {
+        if {$count % $trial == 0} {
+            set columns $trial
+        }
+    }
+    set rows [expr {$count / $columns}]
+    if {$rows > 2 * $columns && $count > 3} {
+        return {}
+    }
+    list $rows $columns
+}
+
+# Fewest square units of at most side_max that make up capacitance and
+# form a near-square array, each side rounded to the grid. Returns units,
+# side and the array's value.
 proc tresd::capacitor::size {capacitance} {
     variable area_density
     variable edge_density
@@ -41,6 +59,9 @@ proc tresd::capacitor::size {capacitance} {
         return -code error "capacitance '$capacitance' is not a positive number"
     }
     set units [expr {int(ceil($capacitance / [unit $side_max] - 1e-9))}]
+    while {[grid $units] eq ""} {
+        incr units
+    }
     set share [expr {$capacitance / $units}]
 
     # a s^2 + 4 e s = share

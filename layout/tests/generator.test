@@ -235,6 +235,7 @@ foreach {name broken_sizes broken_devices pattern} [list \
     unit-missing    "other_unit  {w 28.68  l 28.68  nf 1}\n"  $cap_devices  "*has no role mim_unit*" \
     plates-swapped  $cap_sizes  [string map {"XC4  mim_unit  mim  vcap vss" "XC4  mim_unit  mim  vss vcap"} $cap_devices] "*joins vss and vcap*" \
     side-too-long   [string map {"l 28.68" "l 31.00"} $cap_sizes]  $cap_devices  "*outside the kit's*" \
+    five-units      $cap_sizes  [join [lrange [split $cap_devices \n] 0 4] \n]  "*5 units make no near-square array*" \
 ] {
     test generator-capacitor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
         lassign [generate srd_capacitor $broken_sizes $broken_devices] code written message

@@ -19,11 +19,25 @@ test capacitor-unit-hand "a unit's value is the plate and its four edges" -body 
 } -result 1666.8816
 
 set full [expr {6 * [tresd::capacitor::unit 30.0]}]
-foreach {name capacitance units} [list at $full 6 past [expr {$full * 1.0001}] 7] {
-    test capacitor-units-$name "six full units hold [format %.4g $capacitance] F in $units units" -body {
+# Just past six full units the need is seven, which has no near-square
+# array, so the array takes eight.
+foreach {name capacitance units} [list at $full 6 past [expr {$full * 1.0001}] 8] {
+    test capacitor-units-$name "[format %.4g $capacitance] F takes $units units" -body {
         dict get [tresd::capacitor::size $capacitance] units
     } -result $units
 }
+
+# 5 and 7 units have no near-square array, and 10 units would stand 5 by 2
+foreach {needed units} {5 6 7 8 10 12 9 9} {
+    test capacitor-grid-$needed "a need of $needed full units takes $units" -body {
+        set capacitance [expr {($needed - 0.5) * [tresd::capacitor::unit 30.0]}]
+        dict get [tresd::capacitor::size $capacitance] units
+    } -result $units
+}
+
+test capacitor-grid-rule "the array's rows and columns, and a strip refused" -body {
+    list [tresd::capacitor::grid 6] [tresd::capacitor::grid 9] [tresd::capacitor::grid 3] [tresd::capacitor::grid 10]
+} -result {{3 2} {3 3} {3 1} {}}
 
 foreach {name value} {zero 0 negative -1e-12 garbled 10pf empty {}} {
     test capacitor-input-$name "a capacitance of '$value' stops" -body {
