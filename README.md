@@ -80,12 +80,12 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23, each from a fresh clone of main once GM1 and GM2 were drawn. `make` and `.ci/run` ran with the committed tables, `make fit` ran with JOBS=2 and `make law` ran after `make`. Both regenerated tables equalled the committed ones. `make loop` ran on the tree of that commit.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` and `.ci/run` ran from a fresh clone of main once the top cell was drawn (commit b6784c1), with the committed tables. `make fit` ran with JOBS=2 and `make law` after `make`, both once GM1 and GM2 were drawn, and both regenerated tables equalled the committed ones. `make loop` ran on the tree of the top cell's design review (commit 54fd9a3).
 
 | command | wall time |
 |---|---|
-| `make` | 5 min 48 s |
-| `.ci/run` with an empty HOME | 8 min 25 s |
+| `make` | 6 min 56 s |
+| `.ci/run` with an empty HOME | 9 min 51 s |
 | `make fit` | 39 s |
 | `make law` | 1 min 40 s |
 | `make loop` | 22 s |
