@@ -99,9 +99,10 @@ The repository holds the folders below.
 | bin/ | the tresd command |
 | tresd/ | the tresd Tcl packages and their tests |
 | kit/ | the device-fit generator, its roles and the table it writes |
-| xschem/ | schematics written by tresd |
+| xschem/ | schematics and cell symbols written by tresd, the top schematic srd_lpf1 among them |
 | layout/ | Magic Tcl generators and their tests |
-| benches/ | sign-off decks, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, and their tests |
+| benches/ | sign-off decks of the cells and of the filter's response, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, and their tests |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table, ideal loop study |
-| tests/cases/ | inputs written for the tests, a behavioural stand-in for the expander and the ideal loop deck among them |
+| tests/cases/ | inputs written for the tests, behavioural stand-ins for the expander and for srd_lpf1 and the ideal loop deck among them |
+| tests/faults/ | deliberate test bugs, patches that the sign-off's fault entries apply to a copy |
