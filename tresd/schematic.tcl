@@ -119,7 +119,7 @@ proc tresd::schematic::symbol_text {cell ports} {
     set bottom [expr {$height}]
     set lines [list "v {xschem version=3.4.5 file_version=1.2}" \
                    "G {}" \
-                   "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
+                   "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\nnote=\"$cell, written by tresd size, do not edit\"\n}" \
                    "V {}" "S {}" "E {}" \
                    "L 4 -$box_half $top $box_half $top {}" \
                    "L 4 -$box_half $bottom $box_half $bottom {}" \

@@ -3,6 +3,7 @@ G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+note="srd_bias, written by tresd size, do not edit"
 }
 V {}
 S {}
