@@ -161,6 +161,30 @@ test prediction-gm1 "gm1 at 1 uA within 3 % of one pfet run in ngspice at tt" -c
     }
 } -result within
 
+# The phase of the output current behind a differential input at 200 kHz,
+# as the cell bench reads it. tresd counts the mirrors' gates and drains
+# and no wiring, and read 8 % short of the schematic when this was written.
+test prediction-delay "GM1's delay within 25 % of an AC run of its schematic at tt" -constraints {ngspice xschem} -body {
+    set figures [run_deck $folder delay [list \
+        "* GM1's delay" \
+        ".lib $library tt" \
+        ".include [file join $folder srd_transconductor.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "it itune 0 1u" \
+        "vcm cm 0 0.9" "vd diff 0 dc 0 ac 1" \
+        "ep inp 0 vol = {v(cm) + v(diff) / 2}" "en inn 0 vol = {v(cm) - v(diff) / 2}" \
+        "vo out 0 2.1" \
+        "xdut vdd vss itune inp inn out srd_transconductor" \
+        ".control" "set num_threads = 1" "ac lin 1 200k 200k" \
+        "let delay = -cph(i(vo)) / (2 * pi * 200e3)" "print delay" ".endc" ".end"] {delay}]
+    set predicted [tresd::transconductor::delay $table [dict get $design gm1_sizes] tt 1e-6]
+    set error [expr {$predicted / [dict get $figures delay] - 1.0}]
+    if {abs($error) > 0.25} {
+        format "tresd %.4g s, ngspice %.4g s, error %.1f %%" $predicted [dict get $figures delay] [expr {100 * $error}]
+    } else {
+        concat within
+    }
+} -result within
+
 test prediction-node "the followers' loading of the capacitor node within 15 % of an AC run at tt" -constraints {ngspice xschem} -body {
     set figures [run_deck $folder node [list \
         "* capacitor node loading" \
