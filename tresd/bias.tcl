@@ -9,26 +9,28 @@ package require tresd::expander
 namespace eval tresd::bias {
     namespace export size
 
-    # Each role takes the size of the cell role whose diode it faces, so
-    # that both ends of every mirror run at one density. The fit role is
-    # the base role, at the same length.
+    # Each reference role takes the size of the cell role whose diode it
+    # faces, so that both ends of every mirror run at one density. The fit
+    # role is the base role, at the same length.
     variable bases {
         reference_p  {cell srd_expander  role mirror_p}
         reference_n  {cell srd_expander  role mirror_n}
     }
 
     # Devices in schematic order, as drain gate source body. The ibias pin
-    # meets a pfet diode from vdd, and an nfet copy draws the current out of
-    # each cell's own diode, so that the expander and GM2 each get a whole
-    # I_SB instead of sharing one pin. The tuning current needs no stage
-    # here: itune is GM1's own diode, since each stage's drain voltage
-    # mismatch added 5 % to 6 % to the tail on the schematic (finding P10).
+    # meets a pfet diode from vdd, and one nfet copy draws I_SB out of the
+    # expander's diode XPB, whose chain serves GM2 too. The tuning current
+    # needs no stage here: itune is GM1's own diode, since each stage's
+    # drain voltage mismatch added 5 % to 6 % to the tail on the schematic
+    # (finding P10). XDN and XDP hold the level-shift bias nodes bn and bp
+    # of the shared chain to their rails (review R25).
     variable devices {
         XRP   reference_p  {ibias   ibias  vdd  vdd}
         XRC   reference_p  {rn      ibias  vdd  vdd}
         XRN   reference_n  {rn      rn     vss  vss}
         XRE   reference_n  {bias_e  rn     vss  vss}
-        XRR   reference_n  {bias_r  rn     vss  vss}
+        XDN   decouple_n   {vss     bn     vss  vss}
+        XDP   decouple_p   {vdd     bp     vdd  vdd}
     }
 
     variable ports {
@@ -36,8 +38,32 @@ namespace eval tresd::bias {
         vss     inout
         ibias   in
         bias_e  out
-        bias_r  out
+        bn      inout
+        bp      inout
     }
+
+    # Decoupling of bn and bp. GM2's level shift hangs its gates on both
+    # nodes, and with no decoupling the cutoff rose 26.5 % above its figure
+    # with 1 nF on every shared node at tt on the schematic. With 7, 8, 10
+    # and 20 pF on bn and bp alone it stood +1.1, +0.8, +0.4 and +0.4 %
+    # off, and +0.6, +0.4, +0.2 and +0.5 % at fast_cold. n5 and p6 are held
+    # by their diodes and the gates on them. A chain at twice the standby
+    # gave +1.7 % with 10 pF, so it stays at I_SB. Each gate puts the pole
+    # of the node with the larger diode conductance at pole_ratio times
+    # the cutoff or lower, which asks 7.7 pF of the default design.
+    variable pole_ratio         0.4
+
+    # Gate capacitance of the 5 V devices in strong inversion, from an AC
+    # run of a 10/10 nfet at V_GS = 2.0 V (2.89 fF/um2) and pfet at
+    # V_SG = 2.2 V (2.81 fF/um2)
+    variable gate_capacitance   2.85e-15
+
+    # Gate drawn as fingers of one width and length
+    variable decoupling_length  20.0
+    variable decoupling_finger  16.0
+
+    # Least V_GS over the threshold that keeps a decoupling gate inverted
+    variable inversion_min      0.3
 }
 
 # ------------------------------------------------------------------------------
@@ -52,8 +78,9 @@ proc tresd::bias::base {role} {
     return [dict get $bases $role role]
 }
 
-# cells maps each cell name to its role sizes
-proc tresd::bias::size {cells} {
+# cells maps each cell name to its role sizes. conductance is the larger
+# small-signal conductance of bn and bp in S, cutoff the cutoff in Hz.
+proc tresd::bias::size {cells conductance cutoff} {
     variable bases
     set sizes [dict create]
     dict for {name entry} $bases {
@@ -63,7 +90,33 @@ proc tresd::bias::size {cells} {
         }
         dict set sizes $name [dict get $cells $cell $role]
     }
+    set decoupling [decoupling $conductance $cutoff]
+    dict set sizes decouple_n [dict merge {device nfet} $decoupling]
+    dict set sizes decouple_p [dict merge {device pfet} $decoupling]
     return $sizes
+}
+
+# Fingers of the decoupling gate that hold a node of the given conductance
+proc tresd::bias::decoupling {conductance cutoff} {
+    variable pole_ratio
+    variable gate_capacitance
+    variable decoupling_length
+    variable decoupling_finger
+    foreach {name value} [list conductance $conductance cutoff $cutoff] {
+        if {![string is double -strict $value] || !($value > 0) || $value > 1e30} {
+            return -code error "$name '$value' is not a positive number"
+        }
+    }
+    set needed [expr {$conductance / (2 * acos(-1) * $pole_ratio * $cutoff)}]
+    set area [expr {$needed / $gate_capacitance}]
+    set fingers [expr {int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9))}]
+    return [dict create w [expr {$fingers * $decoupling_finger}] l $decoupling_length nf $fingers]
+}
+
+# Capacitance of a decoupling gate of the given size, in F
+proc tresd::bias::capacitance {size} {
+    variable gate_capacitance
+    return [expr {$gate_capacitance * [dict get $size w] * [dict get $size l]}]
 }
 
 # ------------------------------------------------------------------------------
@@ -77,24 +130,33 @@ proc tresd::bias::point {table sizes role corner current} {
     return $at
 }
 
-# The copies' drains sit on the facing cell's pfet diode, V_SG below vdd,
-# and the pfet copies' drains on this cell's nfet diodes.
-proc tresd::bias::margins {table sizes corner standby vdd} {
+# The copy's drain sits on the expander's pfet diode, V_SG below vdd, and
+# the pfet copy's drain on this cell's nfet diode. A decoupling gate's
+# margin is its overdrive less inversion_min, on the expander's bn and bp
+# and the threshold of the long level-shift diodes at the corner.
+proc tresd::bias::margins {table sizes expander corner standby vdd} {
+    variable inversion_min
     set reference_p [point $table $sizes reference_p $corner $standby]
     set reference_n [point $table $sizes reference_n $corner $standby]
     set cell_side [expr {$vdd - [dict get $reference_p vgs]}]
+    set nodes [tresd::expander::voltages $table $expander $corner $standby $vdd]
+    set stack_n [tresd::expander::point $table $expander stack_n $corner $standby]
+    set stack_p [tresd::expander::point $table $expander stack_p $corner $standby]
     list \
         [list XRC reference_p [expr {$vdd - [dict get $reference_n vgs] - [dict get $reference_p saturation]}]] \
         [list XRE reference_n [expr {$cell_side - [dict get $reference_n saturation]}]] \
-        [list XRR reference_n [expr {$cell_side - [dict get $reference_n saturation]}]]
+        [list XDN decouple_n  [expr {[dict get $nodes bn] - [dict get $stack_n vth] - $inversion_min}]] \
+        [list XDP decouple_p  [expr {$vdd - [dict get $nodes bp] - [dict get $stack_p vth] - $inversion_min}]]
 }
 
-# One branch of the standby reference for each device on vdd
+# One branch of the standby reference for each device that conducts from
+# vdd, the decoupling gate left out
 proc tresd::bias::supply_current {standby} {
     variable devices
     set branches 0
     foreach {name role pins} $devices {
-        if {[lindex $pins 2] eq "vdd"} {
+        lassign $pins drain gate source
+        if {$source eq "vdd" && $drain ne "vdd"} {
             incr branches
         }
     }

@@ -31,11 +31,15 @@ namespace eval tresd::expander {
     # capacitor node into vin, so that the capacitor sees a gate (review R15).
     # XMG follows it again into vg for GM1 alone. On vin the level shift's
     # gp node adds a lag of 6 degrees at the cutoff, which raised the
-    # loop's bandwidth by 9 % on the schematic (finding P6). n5 leaves the
-    # cell so that GM2's copy of XNG sinks what this XNG sinks (finding P9).
-    # XPT1 and XPT2 copy XM6 at its own V_SD, so that the level-shift pair
-    # carries what the two reference branches carry. The narrow level shift
-    # multiplies any difference by gm1 / gm3 in the standby current.
+    # loop's bandwidth by 9 % on the schematic (finding P6). XPT1 and XPT2
+    # copy XM6 at its own V_SD, so that the level-shift pair carries what
+    # the two reference branches carry. The narrow level shift multiplies
+    # any difference by gm1 / gm3 in the standby current.
+    #
+    # The reference chain XPB to XNS serves GM2 as well, through the ports
+    # n5, bn, bp and p6, so that its errors move both cells' slopes
+    # together and drop out of the DC gain (review R19). The output copy
+    # XF1 and XF2 is not drawn, since nothing in the filter uses it (R21).
     variable devices {
         XPB   mirror_p  {ibias ibias vdd  vdd}
         XPS   mirror_p  {bn    ibias vdd  vdd}
@@ -56,9 +60,11 @@ namespace eval tresd::expander {
         XNB2  mirror_n  {vin   n5    vss  vss}
         XM1   pair_n    {out   vin   vss  vss}
         XM2   pair_p    {out   gp    vdd  vdd}
-        XF1   pair_n    {fb    vin   vss  vss}
-        XF2   pair_p    {fb    gp    vdd  vdd}
     }
+
+    # The chain that GM2 shares, and its nodes
+    variable chain        {XPB XPS XM7 XM5 XM6 XM8 XNS}
+    variable chain_nodes  {n5 bn bp p6}
 
     variable ports {
         vdd    inout
@@ -70,7 +76,9 @@ namespace eval tresd::expander {
         n5     out
         gp     out
         out    out
-        fb     out
+        bn     out
+        bp     out
+        p6     out
     }
 
     # The layout generator draws no gate under 0.7 um, where its gate
@@ -181,7 +189,7 @@ proc tresd::expander::point {table sizes role corner standby} {
 
 # Node voltages at standby. Both translinear loops balance with each device
 # at the standby current, so vin sits at XM5's V_GS and gp at XM6's V_SG,
-# and the load holds out and fb at half the supply.
+# and the load holds out at half the supply.
 proc tresd::expander::voltages {table sizes corner standby vdd} {
     foreach role {pair_n pair_p stack_n stack_p mirror_p follow_n} {
         set vgs($role) [dict get [point $table $sizes $role $corner $standby] vgs]
@@ -200,8 +208,7 @@ proc tresd::expander::voltages {table sizes corner standby vdd} {
         vg     $n5 \
         vcap   [expr {$n5 + $vgs(follow_n)}] \
         gp     [expr {$vdd - $vgs(pair_p)}] \
-        out    [expr {$vdd / 2.0}] \
-        fb     [expr {$vdd / 2.0}]]
+        out    [expr {$vdd / 2.0}]]
 }
 
 # Saturation margin of every device that is not a diode, as |V_DS| less
@@ -270,6 +277,17 @@ proc tresd::expander::slope {table sizes corner standby} {
     set follow  [expr {([dict get $shift_n gm] + [dict get $shift_n gmb]) / [dict get $shift_p gm]}]
     set gain    [follower_gain $table $sizes $corner $standby]
     return [expr {$gain * ([dict get $pair_n gm] + $follow * [dict get $pair_p gm])}]
+}
+
+# Small-signal conductance of the chain's nodes bn and bp to their rails,
+# each a long diode over a pair diode
+proc tresd::expander::hold_conductance {table sizes corner standby} {
+    foreach role {stack_n pair_n stack_p pair_p} {
+        set gm($role) [dict get [point $table $sizes $role $corner $standby] gm]
+    }
+    dict create \
+        bn [expr {1.0 / (1.0 / $gm(stack_n) + 1.0 / $gm(pair_n))}] \
+        bp [expr {1.0 / (1.0 / $gm(stack_p) + 1.0 / $gm(pair_p))}]
 }
 
 # One standby branch for each device with a drain or source on vdd

@@ -9,47 +9,40 @@ package require tresd::expander
 namespace eval tresd::transresistor {
     namespace export size
 
-    # GM2 is the expander without its output copy, with its capacitor port
-    # and output joined at vx. vx then settles where the copy sinks the
-    # current fed into it, vxs follows it as vin follows vcap, and vxg
-    # follows it for GM1 as vg does. XNG takes its gate from the expander's
-    # n5 at the port sink, because the two cells' own bias chains differ by
-    # 8 % (sigma over mean) and gave the followers into GM1 an offset of
-    # 2.9 mV sigma after extraction (finding P9).
-    variable dropped  {XF1 XF2}
+    # GM2 is the expander's signal path on the expander's own reference
+    # chain, with its capacitor port and output joined at vx. vx then
+    # settles where the pair sinks the current fed into it, vxs follows it
+    # as vin follows vcap, and vxg follows it for GM1 as vg does. Every
+    # device of the chain stays in the expander, so that a mismatch of the
+    # chain moves both cells alike (review R19).
     variable renamed  {vcap vx  out vx  vin vxs  vg vxg}
-    variable shared   {XNG {n5 sink}}
     variable prefix   replica_
 
     variable ports {
         vdd    inout
         vss    inout
-        ibias  in
         vx     inout
         vxs    out
         vxg    out
-        sink   in
+        n5     in
+        bn     in
+        bp     in
+        p6     in
     }
 }
 
-# Devices of the expander with the copy dropped, nets renamed and roles
+# Devices of the expander less its reference chain, nets renamed and roles
 # given the replica prefix
 proc tresd::transresistor::devices {} {
-    variable dropped
     variable renamed
-    variable shared
     variable prefix
     set devices {}
     foreach {name role pins} $tresd::expander::devices {
-        if {$name in $dropped} {
+        if {$name in $tresd::expander::chain} {
             continue
         }
-        set map $renamed
-        if {[dict exists $shared $name]} {
-            set map [dict merge $renamed [dict get $shared $name]]
-        }
         lappend devices $name $prefix$role [lmap net $pins {
-            expr {[dict exists $map $net] ? [dict get $map $net] : $net}
+            expr {[dict exists $renamed $net] ? [dict get $renamed $net] : $net}
         }]
     }
     return $devices
@@ -65,11 +58,19 @@ proc tresd::transresistor::base {role} {
     return [string range $role [string length $prefix] end]
 }
 
-# Replica sizes at ratio times the expander's widths, at its lengths
+# Replica sizes at ratio times the expander's widths, at its lengths, for
+# the roles that the signal path uses
 proc tresd::transresistor::size {expander ratio} {
     variable prefix
+    set used {}
+    foreach {name role pins} [devices] {
+        lappend used [base $role]
+    }
     set sizes [dict create]
     dict for {role size} $expander {
+        if {$role ni $used} {
+            continue
+        }
         dict set sizes $prefix$role [dict create device [dict get $size device] \
             w [tresd::expander::snap [expr {$ratio * [dict get $size w]}]] l [dict get $size l]]
     }
@@ -86,27 +87,26 @@ proc tresd::transresistor::as_expander {sizes} {
     return $mapped
 }
 
-# Node voltages at standby, vx and vxs standing where the expander's vcap
-# and vin stand
-proc tresd::transresistor::voltages {table sizes corner standby vdd} {
-    set expander [tresd::expander::voltages $table [as_expander $sizes] $corner $standby $vdd]
+# Node voltages at standby, on the chain of the expander whose role sizes
+# are given, with vx and vxs standing where its vcap and vin stand
+proc tresd::transresistor::voltages {table expander corner standby vdd} {
+    set expander [tresd::expander::voltages $table $expander $corner $standby $vdd]
     dict set expander vx  [dict get $expander vcap]
     dict set expander vxs [dict get $expander vin]
     dict set expander vxg [dict get $expander vin]
-    dict set expander sink [dict get $expander n5]
-    return [dict remove $expander vcap vin out fb]
+    return [dict remove $expander vcap vin out]
 }
 
 # Margins by the expander's rule, on the expander's roles, given back under
-# the replica's
-proc tresd::transresistor::margins {table sizes corner standby vdd} {
+# the replica's. The node voltages come from the expander's chain.
+proc tresd::transresistor::margins {table sizes expander corner standby vdd} {
     variable prefix
     set list {}
     foreach {name role pins} [devices] {
         lappend list $name [base $role] $pins
     }
     set margins [tresd::expander::margins $table [as_expander $sizes] $corner $standby \
-                     [voltages $table $sizes $corner $standby $vdd] $list]
+                     [voltages $table $expander $corner $standby $vdd] $list]
     lmap entry $margins {lreplace $entry 1 1 $prefix[lindex $entry 1]}
 }
 

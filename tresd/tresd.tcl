@@ -196,7 +196,8 @@ proc tresd::design {inputs table caps} {
             return -code error "--cutoff [tresd::units::format [dict get $inputs cutoff] Hz]: $message"
         }
     }
-    set bias [tresd::bias::size [dict create srd_expander $sizes srd_transconductor $gm1]]
+    set hold [tcl::mathfunc::max {*}[dict values [tresd::expander::hold_conductance $table $sizes tt $standby]]]
+    set bias [tresd::bias::size [dict create srd_expander $sizes srd_transconductor $gm1] $hold [dict get $inputs cutoff]]
 
     # Headroom of all four transistor cells at the lowest supply and every
     # corner
@@ -268,9 +269,9 @@ proc tresd::headroom {table parts corner vdd} {
     set span [span $table $sizes $corner $standby]
     concat \
         [lmap entry [tresd::expander::headroom $table $sizes $corner $standby $vdd] {linsert $entry 1 srd_expander}] \
-        [lmap entry [tresd::transresistor::margins $table $replica $corner $replica_standby $vdd] {linsert $entry 1 srd_transresistor}] \
+        [lmap entry [tresd::transresistor::margins $table $replica $sizes $corner $replica_standby $vdd] {linsert $entry 1 srd_transresistor}] \
         [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune $vdd $span $well] {linsert $entry 1 srd_transconductor}] \
-        [lmap entry [tresd::bias::margins $table $bias $corner $standby $vdd] {linsert $entry 1 srd_bias}]
+        [lmap entry [tresd::bias::margins $table $bias $sizes $corner $standby $vdd] {linsert $entry 1 srd_bias}]
 }
 
 # Lowest supply at which every margin at corner is zero or more. A margin
@@ -389,6 +390,7 @@ proc tresd::report {design} {
     lappend lines [{*}$line "MIM array" [format "%d units of %.2f um square, %s" [dict get $design capacitor units] \
                        [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
     lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
+    lappend lines [{*}$line "decoupling of bn and bp" [format "%s each" [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F]]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]
@@ -458,6 +460,7 @@ proc tresd::parameters {design} {
         gain_tt     [dict get $design corners tt gain] \
         ratio       [dict get $design ratio] \
         cap_node    [dict get $design node] \
+        cap_shared  [tresd::bias::capacitance [dict get $design bias decouple_n]] \
         gm1_delay   [dict get $design delay] \
         fc_tt       [dict get $design corners tt cutoff] \
         fc_ib_min   [lindex [dict get $design tuning] 1] \

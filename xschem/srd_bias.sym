@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -20 -80 60 {}
-L 4 80 -20 80 60 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -20 -80 100 {}
+L 4 80 -20 80 100 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -24,8 +24,11 @@ T {ibias} -75 35 0 0 0.15 0.15 {}
 B 5 97.5 -2.5 102.5 2.5 {name=bias_e dir=out}
 L 7 100 0 80 0 {}
 T {bias_e} 75 -5 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=bias_r dir=out}
-L 7 100 20 80 20 {}
-T {bias_r} 75 15 0 1 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=bn dir=inout}
+L 7 -100 60 -80 60 {}
+T {bn} -75 55 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=bp dir=inout}
+L 7 -100 80 -80 80 {}
+T {bp} -75 75 0 0 0.15 0.15 {}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 65 0 0 0.2 0.2 {}
+T {@name} -80 105 0 0 0.2 0.2 {}

@@ -14,7 +14,9 @@ C {opin.sym} -400 -220 0 0 {name=p6 lab=vg}
 C {opin.sym} -400 -200 0 0 {name=p7 lab=n5}
 C {opin.sym} -400 -180 0 0 {name=p8 lab=gp}
 C {opin.sym} -400 -160 0 0 {name=p9 lab=out}
-C {opin.sym} -400 -140 0 0 {name=p10 lab=fb}
+C {opin.sym} -400 -140 0 0 {name=p10 lab=bn}
+C {opin.sym} -400 -120 0 0 {name=p11 lab=bp}
+C {opin.sym} -400 -100 0 0 {name=p12 lab=p6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=PB L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -110,13 +112,3 @@ C {lab_pin.sym} 20 630 0 1 {name=l73 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 600 0 0 {name=l74 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 570 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 600 0 0 {name=F1 L=4.0 W=6.25 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 280 570 0 1 {name=l77 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 240 600 0 0 {name=l78 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 280 630 0 1 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 280 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 600 0 0 {name=F2 L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 540 630 0 1 {name=l81 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 500 600 0 0 {name=l82 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 540 570 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 600 0 1 {name=l84 sig_type=std_logic lab=vdd}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -39,8 +39,14 @@ T {gp} 75 55 0 1 0.15 0.15 {}
 B 5 97.5 77.5 102.5 82.5 {name=out dir=out}
 L 7 100 80 80 80 {}
 T {out} 75 75 0 1 0.15 0.15 {}
-B 5 97.5 97.5 102.5 102.5 {name=fb dir=out}
+B 5 97.5 97.5 102.5 102.5 {name=bn dir=out}
 L 7 100 100 80 100 {}
-T {fb} 75 95 0 1 0.15 0.15 {}
+T {bn} 75 95 0 1 0.15 0.15 {}
+B 5 97.5 117.5 102.5 122.5 {name=bp dir=out}
+L 7 100 120 80 120 {}
+T {bp} 75 115 0 1 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=p6 dir=out}
+L 7 100 140 80 140 {}
+T {p6} 75 135 0 1 0.15 0.15 {}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 125 0 0 0.2 0.2 {}
+T {@name} -80 165 0 0 0.2 0.2 {}
