@@ -15,14 +15,26 @@ test generator-tool "magic is installed" -body {
     expr {[auto_execok magic] ne ""}
 } -result 1
 
+# Folder of the next case
+# Empties a folder that an interrupted run left, whose GDS would pass for
+# this run's.
+proc case_folder {} {
+    set name case-[incr ::case]
+    file delete -force [file join [temporaryDirectory] $name]
+    return [makeDirectory $name]
+}
+
+# Removes the last case folder with its GDS and .mag
+proc discard_case {} {
+    removeDirectory case-$::case
+}
+
 # Runs the generator of a cell on a sizes file and its devices file, and
 # gives the exit code, whether a GDS was written and the generator's own
 # message.
 proc generate {cell sizes devices} {
     global root
-    set folder [file join [temporaryDirectory] case-[incr ::case]]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [case_folder]
     foreach {name text} [list $cell.dict $sizes $cell.devices $devices] {
         if {$text ne "none"} {
             set channel [open [file join $folder $name] w]
@@ -82,7 +94,7 @@ XF2   pair_p    pfet  fb gp vdd vdd
 
 test generator-good "the default sizes draw" -constraints magic -body {
     lrange [generate srd_expander $sizes $devices] 0 1
-} -result {0 1}
+} -cleanup discard_case -result {0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
     sizes-missing    none                                           $devices  "*sizes file*missing*" \
@@ -100,7 +112,7 @@ foreach {name broken_sizes broken_devices pattern} [list \
     test generator-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
         lassign [generate srd_expander $broken_sizes $broken_devices] code written message
         list $code $written [string match $pattern $message]
-    } -result {1 0 1}
+    } -cleanup discard_case -result {1 0 1}
 }
 
 # ------------------------------------------------------------------------------
@@ -142,7 +154,7 @@ XM2   replica_pair_p    pfet  vx gp vdd vdd
 
 test generator-transresistor-good "the replica's sizes draw" -constraints magic -body {
     lrange [generate srd_transresistor $replica_sizes $replica_devices] 0 1
-} -result {0 1}
+} -cleanup discard_case -result {0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
     sizes-missing   none  $replica_devices  "*sizes file*missing*" \
@@ -152,7 +164,7 @@ foreach {name broken_sizes broken_devices pattern} [list \
     test generator-transresistor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
         lassign [generate srd_transresistor $broken_sizes $broken_devices] code written message
         list $code $written [string match $pattern $message]
-    } -result {1 0 1}
+    } -cleanup discard_case -result {1 0 1}
 }
 
 # ------------------------------------------------------------------------------
@@ -182,7 +194,7 @@ XPO   output_p  pfet  out dc vdd vdd
 
 test generator-transconductor-good "the transconductor's sizes draw" -constraints magic -body {
     lrange [generate srd_transconductor $gm_sizes $gm_devices] 0 1
-} -result {0 1}
+} -cleanup discard_case -result {0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
     devices-missing  $gm_sizes  none  "*devices file*missing*" \
@@ -193,7 +205,7 @@ foreach {name broken_sizes broken_devices pattern} [list \
     test generator-transconductor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
         lassign [generate srd_transconductor $broken_sizes $broken_devices] code written message
         list $code $written [string match $pattern $message]
-    } -result {1 0 1}
+    } -cleanup discard_case -result {1 0 1}
 }
 
 # ------------------------------------------------------------------------------
@@ -213,12 +225,12 @@ XRR  reference_n  nfet  bias_r rn vss vss
 
 test generator-bias-good "the bias mirrors draw" -constraints magic -body {
     lrange [generate srd_bias $bias_sizes $bias_devices] 0 1
-} -result {0 1}
+} -cleanup discard_case -result {0 1}
 
 test generator-bias-device-extra "a sixth mirror device stops with no GDS" -constraints magic -body {
     lassign [generate srd_bias $bias_sizes "$bias_devices\nXRS  reference_n  nfet  spare rn vss vss\n"] code written message
     list $code $written [string match "*the rows place*" $message]
-} -result {1 0 1}
+} -cleanup discard_case -result {1 0 1}
 
 # ------------------------------------------------------------------------------
 # srd_capacitor
@@ -229,7 +241,7 @@ set cap_devices [join [lmap unit {1 2 3 4 5 6} {string cat "XC$unit  mim_unit  m
 
 test generator-capacitor-good "six units draw" -constraints magic -body {
     lrange [generate srd_capacitor $cap_sizes $cap_devices] 0 1
-} -result {0 1}
+} -cleanup discard_case -result {0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
     unit-missing    "other_unit  {w 28.68  l 28.68  nf 1}\n"  $cap_devices  "*has no role mim_unit*" \
@@ -240,7 +252,7 @@ foreach {name broken_sizes broken_devices pattern} [list \
     test generator-capacitor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
         lassign [generate srd_capacitor $broken_sizes $broken_devices] code written message
         list $code $written [string match $pattern $message]
-    } -result {1 0 1}
+    } -cleanup discard_case -result {1 0 1}
 }
 
 # ------------------------------------------------------------------------------
@@ -257,9 +269,7 @@ set stray_mag "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< metal3 >>\nrec
 # when one is given.
 proc generate_top {leave_out {old_top ""}} {
     global root
-    set folder [file join [temporaryDirectory] case-[incr ::case]]
-    file delete -force $folder
-    file mkdir $folder
+    set folder [case_folder]
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     foreach cell {srd_expander srd_transresistor srd_transconductor srd_bias srd_capacitor} {
         if {$cell ni $leave_out} {
@@ -285,7 +295,7 @@ proc generate_top {leave_out {old_top ""}} {
 
 test generator-top-good "the top cell places and routes tresd's cells" -constraints {magic sizes} -body {
     lrange [generate_top {}] 0 1
-} -result {0 1}
+} -cleanup discard_case -result {0 1}
 
 # Magic finds an old srd_lpf1.mag on the search path and loads it under the
 # new paint, which once shorted ibias to the expander's bias pin.
@@ -295,11 +305,11 @@ test generator-top-old-paint "a rerun leaves none of the last run's paint" -cons
     set text [read $channel]
     close $channel
     list $code $written [string match "*rect 200000 200000 200200 200200*" $text]
-} -result {0 1 0}
+} -cleanup discard_case -result {0 1 0}
 
 test generator-top-cell-missing "a missing cell stops the top with no GDS" -constraints {magic sizes} -body {
     lassign [generate_top srd_bias] code written message
     list $code $written [string match "*subcell srd_bias has no layout*" $message]
-} -result {1 0 1}
+} -cleanup discard_case -result {1 0 1}
 
 cleanupTests
