@@ -6,17 +6,16 @@
 vdd   vdd    0  {vdd}
 vss   vss    0  0
 ibe   ibe    0  {isb}
-ibr   ibr    0  {isb}
 vcap  vcap   0  2.0
 vout  out    0  {vdd/2}
-vfb   fb     0  {vdd/2}
 
 * GM2's node follows the expander's capacitor port, so both see one v
 evx   vx     0  vcap 0 1
 vsx   vx     vxd  0
 
-xexp vdd vss ibe vcap vin vg n5 gp out fb srd_expander
-xrep vdd vss ibr vxd vxs vxg n5 srd_transresistor
+* GM2 runs on the expander's reference chain, as in srd_lpf1
+xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 srd_expander
+xrep vdd vss vxd vxs vxg n5 bn bp p6 srd_transresistor
 
 * standby current as a node, for the control script
 bisb  nisb   0  v = {isb}

@@ -8,9 +8,8 @@ vss   vss    0  0
 ib    ibias  0  {isb}
 vcap  vcap   0  2.0
 vout  out    0  {vdd/2}
-vfb   fb     0  {vdd/2}
 
-xdut vdd vss ibias vcap vin vg n5 gp out fb srd_expander
+xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander
 
 * standby current as a node, for the control script
 bisb  nisb   0  v = {isb}
@@ -67,25 +66,24 @@ let v_vin   = v(vin)
 let v_vg    = v(vg)
 let v_ibias = v(ibias)
 let v_gp    = v(gp)
-let v_bn    = v(xdut.bn)
+let v_bn    = v(bn)
 let v_n5    = v(n5)
-let v_p6    = v(xdut.p6)
-let v_bp    = v(xdut.bp)
+let v_p6    = v(p6)
+let v_bp    = v(bp)
 let v_out   = v(out)
-let v_fb    = v(fb)
 let idd_ua  = -1e6 * i(vdd)
-print v_vdd v_vcap v_vin v_vg v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out v_fb idd_ua
+print v_vdd v_vcap v_vin v_vg v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out idd_ua
 
-* The copy's pfet has no drain voltage with fb at vdd, so the pin reads
-* the nfet half alone, and the pfet half with fb at vss.
-alter vfb dc = $&v_vdd
+* The pair's pfet has no drain voltage with out at vdd, so the pin reads
+* the nfet half alone, and the pfet half with out at vss.
+alter vout dc = $&v_vdd
 op
-let isb_n_ua      = -1e6 * i(vfb)
+let isb_n_ua      = -1e6 * i(vout)
 let isb_error_pct = 100 * (isb_n_ua / (1e6 * v(nisb)) - 1)
 print isb_n_ua isb_error_pct
-alter vfb dc = 0
+alter vout dc = 0
 op
-let isb_p_ua = 1e6 * i(vfb)
+let isb_p_ua = 1e6 * i(vout)
 print isb_p_ua
 .endc
 

@@ -48,10 +48,11 @@ namespace eval tresd::bias {
     # and 20 pF on bn and bp alone it stood +1.1, +0.8, +0.4 and +0.4 %
     # off, and +0.6, +0.4, +0.2 and +0.5 % at fast_cold. n5 and p6 are held
     # by their diodes and the gates on them. A chain at twice the standby
-    # gave +1.7 % with 10 pF, so it stays at I_SB. Each gate puts the pole
-    # of the node with the larger diode conductance at pole_ratio times
-    # the cutoff or lower, which asks 7.7 pF of the default design.
-    variable pole_ratio         0.4
+    # gave +1.7 % with 10 pF, so it stays at I_SB. Above the node's pole the
+    # hold is a divider of the level shift's gate against the decoupling, so
+    # each gate takes hold_ratio times the larger of GM2's XM3 and XM4, which
+    # asks 7.9 pF of the default design.
+    variable hold_ratio         27.0
 
     # Gate capacitance of the 5 V devices in strong inversion, from an AC
     # run of a 10/10 nfet at V_GS = 2.0 V (2.89 fF/um2) and pfet at
@@ -78,9 +79,8 @@ proc tresd::bias::base {role} {
     return [dict get $bases $role role]
 }
 
-# cells maps each cell name to its role sizes. conductance is the larger
-# small-signal conductance of bn and bp in S, cutoff the cutoff in Hz.
-proc tresd::bias::size {cells conductance cutoff} {
+# cells maps each cell name to its role sizes
+proc tresd::bias::size {cells} {
     variable bases
     set sizes [dict create]
     dict for {name entry} $bases {
@@ -90,30 +90,35 @@ proc tresd::bias::size {cells conductance cutoff} {
         }
         dict set sizes $name [dict get $cells $cell $role]
     }
-    set decoupling [decoupling $conductance $cutoff]
+    set gates {}
+    foreach role {replica_shift_n replica_shift_p} {
+        if {![dict exists $cells srd_transresistor $role]} {
+            return -code error "no size of role $role in srd_transresistor"
+        }
+        lappend gates [capacitance [dict get $cells srd_transresistor $role]]
+    }
+    set decoupling [decoupling [tcl::mathfunc::max {*}$gates]]
     dict set sizes decouple_n [dict merge {device nfet} $decoupling]
     dict set sizes decouple_p [dict merge {device pfet} $decoupling]
     return $sizes
 }
 
-# Fingers of the decoupling gate that hold a node of the given conductance
-proc tresd::bias::decoupling {conductance cutoff} {
-    variable pole_ratio
+# Fingers of the decoupling gate against a level-shift gate of the given
+# capacitance
+proc tresd::bias::decoupling {gate} {
+    variable hold_ratio
     variable gate_capacitance
     variable decoupling_length
     variable decoupling_finger
-    foreach {name value} [list conductance $conductance cutoff $cutoff] {
-        if {![string is double -strict $value] || !($value > 0) || $value > 1e30} {
-            return -code error "$name '$value' is not a positive number"
-        }
+    if {![string is double -strict $gate] || !($gate > 0) || $gate > 1e30} {
+        return -code error "gate capacitance '$gate' is not a positive number"
     }
-    set needed [expr {$conductance / (2 * acos(-1) * $pole_ratio * $cutoff)}]
-    set area [expr {$needed / $gate_capacitance}]
+    set area [expr {$hold_ratio * $gate / $gate_capacitance}]
     set fingers [expr {int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9))}]
     return [dict create w [expr {$fingers * $decoupling_finger}] l $decoupling_length nf $fingers]
 }
 
-# Capacitance of a decoupling gate of the given size, in F
+# Gate capacitance of a device of the given size in strong inversion, in F
 proc tresd::bias::capacitance {size} {
     variable gate_capacitance
     return [expr {$gate_capacitance * [dict get $size w] * [dict get $size l]}]

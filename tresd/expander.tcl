@@ -279,17 +279,6 @@ proc tresd::expander::slope {table sizes corner standby} {
     return [expr {$gain * ([dict get $pair_n gm] + $follow * [dict get $pair_p gm])}]
 }
 
-# Small-signal conductance of the chain's nodes bn and bp to their rails,
-# each a long diode over a pair diode
-proc tresd::expander::hold_conductance {table sizes corner standby} {
-    foreach role {stack_n pair_n stack_p pair_p} {
-        set gm($role) [dict get [point $table $sizes $role $corner $standby] gm]
-    }
-    dict create \
-        bn [expr {1.0 / (1.0 / $gm(stack_n) + 1.0 / $gm(pair_n))}] \
-        bp [expr {1.0 / (1.0 / $gm(stack_p) + 1.0 / $gm(pair_p))}]
-}
-
 # One standby branch for each device with a drain or source on vdd
 proc tresd::expander::supply_current {standby} {
     variable devices

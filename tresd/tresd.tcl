@@ -196,8 +196,7 @@ proc tresd::design {inputs table caps} {
             return -code error "--cutoff [tresd::units::format [dict get $inputs cutoff] Hz]: $message"
         }
     }
-    set hold [tcl::mathfunc::max {*}[dict values [tresd::expander::hold_conductance $table $sizes tt $standby]]]
-    set bias [tresd::bias::size [dict create srd_expander $sizes srd_transconductor $gm1] $hold [dict get $inputs cutoff]]
+    set bias [tresd::bias::size [dict create srd_expander $sizes srd_transresistor $replica srd_transconductor $gm1]]
 
     # Headroom of all four transistor cells at the lowest supply and every
     # corner

@@ -18,9 +18,9 @@ set sizes [dict create \
     mirror_n {w 4.00  l 4.00}   mirror_p {w 9.90  l 4.00} \
     follow_n {w 16.00 l 16.00}  sink_n   {w 16.00 l 16.00}]
 
-# node voltages of a tt standby, out and fb at vdd/2
+# node voltages of a tt standby, out at vdd/2
 set standing {vss 0.0 vdd 3.3 vcap 2.148 vin 0.930 vg 0.930 ibias 2.241 gp 2.241 bn 2.489 n5 0.930
-              p6 2.241 bp 0.649 out 1.65 fb 1.65}
+              p6 2.241 bp 0.649 out 1.65}
 
 proc log_file {text} {
     set path [file join [temporaryDirectory] run.log]
@@ -99,9 +99,9 @@ test margins-low-bp "bp near vss makes the current source XNS the least" -body {
     lrange [margins::smallest $table $sizes tt 1e-6 [dict replace $standing bp 0.1]] 0 1
 } -result {XNS mirror_n}
 
-test margins-low-fb "fb near vss makes XF1 the least, whatever out holds" -body {
-    lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.35 fb 0.3]] 0
-} -result XF1
+test margins-high-bn "bn near vdd makes the chain's current source XPS the least" -body {
+    lrange [margins::smallest $table $sizes tt 1e-6 [dict replace $standing bn 3.2]] 0 1
+} -result {XPS mirror_p}
 
 # gm of pair_n at tt and 1 uA in the fit is 12.03 uS, so 2 I / gm is 166.2 mV
 # and XM1 at 0.3 V keeps 133.8 mV.

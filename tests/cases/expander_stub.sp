@@ -6,12 +6,11 @@
 * law 2  steepest at +8 I_SB       1u (exp(x/0.08) - exp(-x/0.2))
 * law 3  steepest inside the range  25u x + 2u tanh((x - 0.05)/0.02)
 * law 4  never reaches 8 I_SB       6u tanh(x/0.1)
-* with x = v(vcap) - 2.0 V, current into out and fb
+* with x = v(vcap) - 2.0 V, current into out
 
-.subckt srd_expander vdd vss ibias vcap vin vg n5 gp out fb
+.subckt srd_expander vdd vss ibias vcap vin vg n5 gp out bn bp p6
 .param x0 = 2.0
 bout  out  vss  i = law_current(v(vcap) - x0)
-bfb   fb   vss  i = law_current(v(vcap) - x0)
 rdd   vdd  vss  1meg
 rib   ibias vss 1meg
 rin   vin  vss  1meg

@@ -79,7 +79,7 @@ test bias-supply "two branches of I_SB on vdd" -body {
     format %.3f [expr {[tresd::bias::supply_current 1.5e-6] / 1.5e-6}]
 } -result 2.000
 
-test bias-each-cell "the expander and GM2 each take a copy of their own" -body {
+test bias-one-copy "one copy of ibias feeds the shared chain" -body {
     set drains {}
     foreach {name role pins} $tresd::bias::devices {
         if {[lindex $pins 1] eq "rn" && [lindex $pins 0] ne "rn"} {
@@ -87,17 +87,90 @@ test bias-each-cell "the expander and GM2 each take a copy of their own" -body {
         }
     }
     set drains
-} -result {bias_e bias_r}
+} -result {bias_e}
 
 test bias-margins "the copies hold at least 0.5 V of margin at slow_cold and 3.0 V" -body {
     set design [tresd_size [scratch]]
     set table  [tresd::kit::load kit/fit.tsv]
     set least 10.0
-    foreach entry [tresd::bias::margins $table [dict get $design bias] slow_cold 1e-6 3.0] {
+    foreach entry [tresd::bias::margins $table [dict get $design bias] [dict get $design sizes] slow_cold 1e-6 3.0] {
         set least [expr {min($least, [lindex $entry end])}]
     }
     expr {$least > 0.5}
 } -result 1
+
+# ------------------------------------------------------------------------------
+# Decoupling of the shared chain
+# ------------------------------------------------------------------------------
+
+test bias-decoupling-nodes "XDN holds bn to vss and XDP holds bp to vdd, drain, source and body on the rail" -body {
+    set found {}
+    foreach {name role pins} $tresd::bias::devices {
+        if {$name in {XDN XDP}} {
+            lappend found $name [list {*}$pins]
+        }
+    }
+    set found
+} -result {XDN {vss bn vss vss} XDP {vdd bp vdd vdd}}
+
+test bias-decoupling-hold "the gate holds 27 times the level-shift gate, rounded up to whole fingers" -body {
+    set size [tresd::bias::decoupling 300e-15]
+    set needed [expr {27.0 * 300e-15}]
+    set drawn [tresd::bias::capacitance $size]
+    set finger [expr {$tresd::bias::gate_capacitance * 16.0 * 20.0}]
+    list [dict get $size l] [expr {$drawn >= $needed}] [expr {$drawn - $needed < $finger}]
+} -result {20.0 1 1}
+
+test bias-decoupling-scales "twice the level-shift gate takes about twice the decoupling" -body {
+    set low  [dict get [tresd::bias::decoupling 300e-15] nf]
+    set high [dict get [tresd::bias::decoupling 600e-15] nf]
+    expr {$high >= 2 * $low - 1 && $high <= 2 * $low}
+} -result 1
+
+test bias-decoupling-larger "the larger of XM3 and XM4 sets the gate, in either order" -body {
+    set small {device nfet w 2.5 l 16.0 nf 1}
+    set large {device pfet w 6.42 l 16.0 nf 1}
+    set mirrors [dict create mirror_p {device pfet w 16.0 l 4.0 nf 1} mirror_n {device nfet w 6.25 l 4.0 nf 1}]
+    lmap {n p} [list $small $large $large $small] {
+        set cells [dict create srd_expander $mirrors \
+                       srd_transresistor [dict create replica_shift_n $n replica_shift_p $p]]
+        dict get [tresd::bias::size $cells] decouple_n nf
+    }
+} -result {9 9}
+
+test bias-decoupling-missing "a GM2 without its level shift stops" -body {
+    set mirrors [dict create mirror_p {device pfet w 16.0 l 4.0 nf 1} mirror_n {device nfet w 6.25 l 4.0 nf 1}]
+    tresd::bias::size [dict create srd_expander $mirrors srd_transresistor [dict create replica_shift_n {device nfet w 2.5 l 16.0 nf 1}]]
+} -returnCodes error -result "no size of role replica_shift_p in srd_transresistor"
+
+test bias-decoupling-garbled "a gate capacitance that is no number stops" -body {
+    tresd::bias::decoupling 300fF
+} -returnCodes error -result "gate capacitance '300fF' is not a positive number"
+
+test bias-decoupling-zero "a zero gate capacitance stops" -body {
+    tresd::bias::decoupling 0
+} -returnCodes error -result "gate capacitance '0' is not a positive number"
+
+test bias-decoupling-default "the default design holds bn and bp with 8.21 pF each" -body {
+    set design [tresd_size [scratch]]
+    format %.2f [expr {1e12 * [tresd::bias::capacitance [dict get $design bias decouple_n]]}]
+} -result 8.21
+
+test bias-decoupling-supply "the decoupling gates draw no supply branch" -body {
+    format %.3f [expr {[tresd::bias::supply_current 1e-6] / 1e-6}]
+} -result 2.000
+
+test bias-decoupling-inverted "the decoupling gates stay inverted at slow_cold and 3.0 V, and their margin is listed" -body {
+    set design [tresd_size [scratch]]
+    set table  [tresd::kit::load kit/fit.tsv]
+    set found {}
+    foreach entry [tresd::bias::margins $table [dict get $design bias] [dict get $design sizes] slow_cold 1e-6 3.0] {
+        if {[lindex $entry 0] in {XDN XDP}} {
+            lappend found [lindex $entry 0] [expr {[lindex $entry end] > 0}]
+        }
+    }
+    set found
+} -result {XDN 1 XDP 1}
 
 # ------------------------------------------------------------------------------
 # Top cell
@@ -133,13 +206,14 @@ test filter-loop "GM1 takes vxg on inp and vg on inn and drives vcap" -body {
     lrange [nets_of XT] 3 5
 } -result {vxg vg vcap}
 
-test filter-shared-sink "GM2's follower sink takes the expander's n5" -body {
-    list [lindex [nets_of XE] 6] [lindex [nets_of XR] 6]
-} -result {n5 n5}
+test filter-shared-chain "GM2 takes n5, bn, bp and p6 from the expander, and srd_bias holds bn and bp" -body {
+    list [lrange [nets_of XE] end-2 end] [lindex [nets_of XE] 6] [lrange [nets_of XR] end-3 end] [lrange [nets_of XB] end-1 end]
+} -result {{bn bp p6} n5 {n5 bn bp p6} {bn bp}}
 
-test filter-copy-tied "the expander's output copy is tied to vdd, not left open" -body {
-    lindex [nets_of XE] end
-} -result vdd
+test filter-no-copy "the expander has no output copy and no fb port" -body {
+    list [dict exists $tresd::expander::ports fb] \
+         [lmap {name role pins} $tresd::expander::devices {expr {[string match XF* $name] ? $name : [continue]}}]
+} -result {0 {}}
 
 test filter-tuning-direct "itune meets GM1's own diode" -body {
     lindex [nets_of XT] 2

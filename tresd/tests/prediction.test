@@ -22,8 +22,7 @@ proc expander_deck {folder netlist corner temperature vdd} {
         "ib   ibias 0 1u" \
         "vcap vcap  0 2.0" \
         "vout out   0 [expr {$vdd / 2.0}]" \
-        "vfb  fb    0 [expr {$vdd / 2.0}]" \
-        "xdut vdd vss ibias vcap vin vg n5 gp out fb srd_expander" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander" \
         ".control" \
         "set num_threads = 1" \
         "dc vcap 1.0 3.0 0.5m" \
@@ -32,11 +31,11 @@ proc expander_deck {folder netlist corner temperature vdd} {
         "meas dc vcap0 when iout = 0" \
         "meas dc slope0 find slope at = vcap0" \
         "alter vcap dc = \$&vcap0" \
-        "alter vfb dc = $vdd" \
+        "alter vout dc = $vdd" \
         "op" \
-        "let standby = -i(vfb)" \
-        "let bn = v(xdut.bn)" \
-        "let bp = v(xdut.bp)" \
+        "let standby = -i(vout)" \
+        "let bn = v(bn)" \
+        "let bp = v(bp)" \
         "let vcap = v(vcap)" \
         "print standby bn bp vcap" \
         ".endc" \
@@ -55,7 +54,7 @@ proc expander_deck {folder netlist corner temperature vdd} {
 
 proc netlists {folder} {
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    foreach cell {srd_expander srd_transresistor srd_transconductor} {
+    foreach cell {srd_expander srd_transresistor srd_transconductor srd_bias} {
         exec xschem -n -s -q -x --rcfile $rcfile --tcl {set top_subckt 1; set lvs_netlist 1} \
             -o $folder [file join $folder xschem $cell.sch] 2>@1
     }
@@ -191,8 +190,8 @@ test prediction-node "the followers' loading of the capacitor node within 15 % o
         ".lib $library tt" \
         ".include [file join $folder srd_expander.spice]" \
         "vdd  vdd   0 3.3" "vss  vss   0 0" "ib   ibias 0 1u" \
-        "vcap vcap  0 dc 2.07 ac 1" "vout out 0 1.65" "vfb fb 0 1.65" \
-        "xdut vdd vss ibias vcap vin vg n5 gp out fb srd_expander" \
+        "vcap vcap  0 dc 2.07 ac 1" "vout out 0 1.65" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander" \
         ".control" "set num_threads = 1" "ac lin 1 10k 10k" \
         "let node = -imag(i(vcap)) / (2 * pi * 10e3)" "print node" ".endc" ".end"] {node}]
     set predicted [tresd::gate_loading [dict get $design sizes]]
@@ -204,10 +203,39 @@ test prediction-node "the followers' loading of the capacitor node within 15 % o
     }
 } -result within
 
-# The three schematics closed into the filter's loop with an ideal 10 pF in
-# place of the MIM array, which is not drawn yet. The cutoff's error against
-# tresd must sit inside the window that tresd's spread over the corners
-# leaves (review R9).
+# Both decoupling gates driven at tresd's own bn and bp at tt, each against
+# its rail, through an AC run at the default cutoff
+test prediction-decoupling "the decoupling gates' capacitance within 5 % of an AC run at tt" -constraints {ngspice xschem} -body {
+    set table [tresd::kit::load kit/fit.tsv]
+    set nodes [tresd::expander::voltages $table [dict get $design sizes] tt 1e-6 3.3]
+    set figures [run_deck $folder decoupling [list \
+        "* decoupling gates" \
+        ".lib $library tt" \
+        ".include [file join $folder srd_bias.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "ve bias_e 0 2.2" \
+        "vbn bn 0 dc [format %.4f [dict get $nodes bn]] ac 1" \
+        "vbp bp 0 dc [format %.4f [dict get $nodes bp]] ac 1" \
+        "xbias vdd vss ibias bias_e bn bp srd_bias" \
+        ".control" "set num_threads = 1" "ac lin 1 200k 200k" \
+        "let hold_n = -imag(i(vbn)) / (2 * pi * 200e3)" \
+        "let hold_p = -imag(i(vbp)) / (2 * pi * 200e3)" \
+        "print hold_n hold_p" ".endc" ".end"] {hold_n hold_p}]
+    set predicted [tresd::bias::capacitance [dict get $design bias decouple_n]]
+    set wrong {}
+    foreach name {hold_n hold_p} {
+        set error [expr {$predicted / [dict get $figures $name] - 1.0}]
+        puts [format "    %s: tresd %.4g F, ngspice %.4g F, error %+.1f %%" $name $predicted [dict get $figures $name] [expr {100 * $error}]]
+        if {abs($error) > 0.05} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+# The four transistor schematics closed into the filter's loop with an
+# ideal capacitor of the input's value in place of the MIM array. The
+# cutoff's error against tresd must sit inside the window that tresd's
+# spread over the corners leaves (review R9).
 test prediction-window "the cutoff of the schematic loop at tt lies inside tresd's window" -constraints {ngspice xschem} -body {
     set figures [run_deck $folder window [list \
         "* schematic loop" \
@@ -215,12 +243,14 @@ test prediction-window "the cutoff of the schematic loop at tt lies inside tresd
         ".include [file join $folder srd_expander.spice]" \
         ".include [file join $folder srd_transresistor.spice]" \
         ".include [file join $folder srd_transconductor.spice]" \
-        "vdd vdd 0 3.3" "vss vss 0 0" "ibe ibe 0 1u" "ibr ibr 0 1u" "it itune 0 1u" \
-        "xexp vdd vss ibe vcap vin vg n5 gp out fb srd_expander" \
-        "xrep vdd vss ibr vx vxs vxg n5 srd_transresistor" \
+        ".include [file join $folder srd_bias.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "it itune 0 1u" \
+        "xbias vdd vss ibias ibe bn bp srd_bias" \
+        "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 srd_expander" \
+        "xrep vdd vss vx vxs vxg n5 bn bp p6 srd_transresistor" \
         "xgm1 vdd vss itune vxg vg vcap srd_transconductor" \
         "cmim vcap 0 [dict get $design inputs cap]" \
-        "iin 0 vx dc 0 ac 1" "vout out 0 1.65" "vfb fb 0 1.65" \
+        "iin 0 vx dc 0 ac 1" "vout out 0 1.65" \
         ".control" "set num_threads = 1" "ac dec 40 1k 10meg" \
         "let gain = db(-i(vout))" "meas ac low find gain at = 1k" "let edge = low - 3" \
         "meas ac cutoff when gain = edge" "print cutoff" ".endc" ".end"] {cutoff}]

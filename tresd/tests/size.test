@@ -254,7 +254,7 @@ test size-supply-estimate "branches on vdd of each cell at its own current" -bod
     lmap {block unit} {srd_expander 1.5e-6 srd_transresistor 1.5e-6 srd_transconductor 1e-6 srd_bias 1.5e-6} {
         format %.3f [expr {[dict get $supply $block] / $unit}]
     }
-} -result {9.000 8.000 5.000 2.000}
+} -result {8.000 5.000 5.000 2.000}
 
 test size-level-shift-ratio "the level shift and its diodes take a tenth of their pair's W/L" -body {
     set sizes [dict get [tresd_size [scratch]] sizes]
@@ -298,13 +298,43 @@ test size-gm1-length "a GM1 pair under the layout's 0.7 um stops" -body {
     tresd::expander::check_limits [dict create input_p [dict create device pfet w 16.0 l 0.69]]
 } -returnCodes error -result "input_p length 0.69 um is under the 0.70 um that the layout draws"
 
-test size-replica-devices "GM2 holds the expander's devices less the output copy, each on a replica role" -body {
-    set expander [lmap {name role pins} $tresd::expander::devices {set name}]
-    set replica  [lmap {name role pins} [tresd::transresistor::devices] {set name}]
-    set roles    [lsort -unique [lmap {name role pins} [tresd::transresistor::devices] {set role}]]
-    list [expr {$replica eq [lsearch -all -inline -not -regexp $expander {^XF[12]$}]}] \
-         [lsearch -all -inline -not -glob $roles replica_*]
-} -result {1 {}}
+test size-replica-devices "GM2 holds the expander's signal path alone, each device on a replica role" -body {
+    set replica [lmap {name role pins} [tresd::transresistor::devices] {set name}]
+    set roles   [lsort -unique [lmap {name role pins} [tresd::transresistor::devices] {set role}]]
+    list $replica [lsearch -all -inline -not -glob $roles replica_*]
+} -result {{XMF XNF XMG XNG XPT1 XPT2 XM3 XM4 XNB1 XNB2 XM1 XM2} {}}
+
+test size-replica-no-chain "GM2 has no reference device of its own, no diode and no role of the chain" -body {
+    set found {}
+    foreach {name role pins} [tresd::transresistor::devices] {
+        lassign $pins drain gate
+        if {$name in $tresd::expander::chain || $drain eq $gate} {
+            lappend found $name
+        }
+    }
+    set design [tresd_size [scratch]]
+    list $found [lsort [dict keys [dict get $design replica]]]
+} -result {{} {replica_follow_n replica_mirror_n replica_mirror_p replica_pair_n replica_pair_p replica_shift_n replica_shift_p replica_sink_n}}
+
+test size-replica-chain-gates "every gate of GM2 that is no signal node lies on a node of the expander's chain" -body {
+    set gates {}
+    foreach {name role pins} [tresd::transresistor::devices] {
+        set gate [lindex $pins 1]
+        if {$gate ni {vx vxs gp}} {
+            lappend gates $gate
+        }
+    }
+    list [lsort -unique $gates] [lsort $tresd::expander::chain_nodes]
+} -result {{bn bp n5 p6} {bn bp n5 p6}}
+
+test size-shared-headroom "the chain's current sources and the decoupling gates are checked at the lowest supply" -body {
+    set design [tresd_size [scratch]]
+    set table  [tresd::kit::load kit/fit.tsv]
+    set parts [dict create sizes [dict get $design sizes] replica [dict get $design replica] gm1 [dict get $design gm1_sizes] \
+                   bias [dict get $design bias] standby 1e-6 replica_standby 1e-6 tune 1e-5 well source]
+    set names [lmap entry [tresd::headroom $table $parts slow_cold 3.0] {lindex $entry 0}]
+    lmap name {XPS XNS XDN XDP} {expr {$name in $names}}
+} -result {1 1 1 1}
 
 test size-replica-apart "GM2's roles are written apart from the expander's, at the same sizes" -body {
     set folder [scratch]
@@ -316,11 +346,11 @@ test size-replica-apart "GM2's roles are written apart from the expander's, at t
          [expr {[dict get $design replica replica_shift_p] eq [dict get $design sizes shift_p]}]
 } -result {0 1 1}
 
-test size-replica-sink "GM2's second follower sinks from the expander's n5 at the port sink" -body {
+test size-replica-sink "GM2's second follower sinks from the expander's n5" -body {
     lindex [lmap {name role pins} [tresd::transresistor::devices] {
         expr {$name eq "XNG" ? $pins : [continue]}
     }] 0
-} -result {vxg sink vss vss}
+} -result {vxg n5 vss vss}
 
 test size-replica-ratio "k is the replica ratio, 1" -body {
     dict get [tresd_size [scratch]] ratio
