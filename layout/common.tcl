@@ -424,11 +424,11 @@ proc layout::row_height {centres cells} {
 }
 
 # Sort the terminals of a row facing a channel on one side and a rail on the
-# other (toward is +1 where the channel lies above).  Drains and gates go to
-# the channel, sources on the rail to it; a source off the rail goes to the
-# channel and ties the ring if it is the body, and a body on the rail ties
-# the ring to it.  Offsets are from the row's centre line; feeds are the
-# source strips on the rail.
+# other (toward is +1 where the channel lies above).  Gates go to the
+# channel, and drains and sources to the rail where they lie on it, to the
+# channel elsewhere; a source off the rail ties the ring if it is the body,
+# and a body on the rail ties the ring to it.  Offsets are from the row's
+# centre line; feeds are the strips on the rail.
 proc layout::row_terminals {table sizes cells centres rail toward} {
     set pins  {}
     set rails {}
@@ -443,8 +443,17 @@ proc layout::row_terminals {table sizes cells centres rail toward} {
         set source  [dict get $device source]
         set body    [dict get $device body]
 
+        # A gate capacitor has its drain on the rail as well.
+        set drain [dict get $device drain]
         foreach offset [dict get $offsets drain] {
-            lappend pins [list [dict get $device drain] [expr {$x + $offset}] 0]
+            set strip [expr {$x + $offset}]
+            if {$drain eq $rail} {
+                lappend rails [list $strip 0]
+                lappend ties  [list $strip [expr {-$ring}]]
+                lappend feeds $strip
+            } else {
+                lappend pins [list $drain $strip 0]
+            }
         }
         foreach offset [dict get $offsets gate] {
             lappend pins [list [dict get $device gate] [expr {$x + $offset}] $edge]
@@ -476,7 +485,7 @@ proc layout::row_terminals {table sizes cells centres rail toward} {
 }
 
 # Pin that takes a row's rail into the channel where the other row's pins
-# need it: the source strip on the rail nearest to them, whose stub then
+# need it: the strip on the rail nearest to them, whose stub then
 # runs on from the rail through the device to a track.
 proc layout::rail_pins {terminals rail pins} {
     set wanted {}
@@ -498,7 +507,7 @@ proc layout::rail_pins {terminals rail pins} {
         }
     }
     if {$nearest eq ""} {
-        error "the channel needs $rail, but no source strip lies on the $rail rail"
+        error "the channel needs $rail, but no strip lies on the $rail rail"
     }
     return [list [list $rail $nearest 0]]
 }

@@ -302,4 +302,50 @@ test generator-top-cell-missing "a missing cell stops the top with no GDS" -cons
     list $code $written [string match "*subcell srd_bias has no layout*" $message]
 } -result {1 0 1}
 
+# ------------------------------------------------------------------------------
+# Gate capacitors
+# ------------------------------------------------------------------------------
+
+# Sorts the terminals of one lower row, a diode and a gate capacitor with
+# its drain, source and body on vss, and gives the nets that reach the
+# channel and the count of strips stubbed to the rail.
+proc rail_row {} {
+    global root
+    set folder [file join [temporaryDirectory] rail-row]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder rail_row.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @common [file join $root layout common.tcl]] {
+        source @common
+        set table {
+            XRN {role reference_n kind nfet drain rn gate rn source vss body vss}
+            XDN {role decouple_n  kind nfet drain vss gate bn source vss body vss}
+        }
+        set sizes {
+            reference_n {w 6.25 l 4.00 nf 1}
+            decouple_n  {w 12.00 l 2.00 nf 3}
+        }
+        layout::begin rail_row
+        set cells [layout::row_cells $table $sizes {XRN XDN}]
+        set centres [layout::row_centres {XRN XDN} $cells 0]
+        set terminals [layout::row_terminals $table $sizes $cells $centres vss 1]
+        set nets [lsort -unique [lmap pin [dict get $terminals pins] {lindex $pin 0}]]
+        puts "rail_row: $nets [llength [dict get $terminals rails]] [llength [dict get $terminals ties]]"
+        exit 0
+    }]
+    close $channel
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null 2>@1} output
+    file delete -force $folder
+    set result ""
+    regexp -line {^rail_row: (.*)$} $output - result
+    return $result
+}
+
+# Five strips on vss, the diode's source and all four of the capacitor's
+test generator-capacitor-drain-rail "a gate capacitor's drains go to the rail, not the channel" -constraints magic -body {
+    rail_row
+} -result {bn rn 5 5}
+
 cleanupTests
