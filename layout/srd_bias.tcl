@@ -4,15 +4,15 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# The diode beside its copy, and the sink XRN between its two copies XRE
-# and XRR.
+# Each diode beside its copy, and the gate capacitors of bp and bn at the
+# ends of the rows on their own rails.
 namespace eval bias {
     variable cell  srd_bias
 
-    variable upper_order {XRP XRC}
-    variable lower_order {XRE XRN XRR}
+    variable upper_order {XRP XRC XDP}
+    variable lower_order {XRE XRN XDN}
 
-    variable ports  {vdd vss ibias bias_e bias_r}
+    variable ports  {vdd vss ibias bias_e bn bp}
     variable probes {rn}
 }
 

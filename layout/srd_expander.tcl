@@ -8,14 +8,14 @@ namespace eval expander {
     variable cell  srd_expander
 
     # Matched groups side by side in one orientation, and XM8 and XM4 in
-    # wells of their own tied to their sources.  Keep XF1 and XF2 off the
-    # followers and sinks, so that srd_transresistor, which lacks them,
-    # gives its copies the same neighbours.
-    variable upper_order {XPB XPS XPT1 XPT2 XF2 XM2 XM6 well XM8 well XM4}
-    variable lower_order {XM7 XM3 XNB1 XNB2 XF1 XM1 XMF XNF XMG XNG XM5 XNS}
+    # wells of their own tied to their sources.  The reference chain sits at
+    # the row ends, so that srd_transresistor, which lacks it, gives the
+    # signal path the same order.
+    variable upper_order {XPB XPS XPT1 XPT2 XM2 XM6 well XM8 well XM4}
+    variable lower_order {XM7 XM3 XNB1 XNB2 XM1 XMF XNF XMG XNG XM5 XNS}
 
-    variable ports  {vdd vss ibias vcap vin vg n5 gp out fb}
-    variable probes {bn p6 bp}
+    variable ports  {vdd vss ibias vcap vin vg n5 gp out bn bp p6}
+    variable probes {}
 }
 
 if {[catch {layout::two_rows $expander::cell $expander::upper_order $expander::lower_order \

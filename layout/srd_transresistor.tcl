@@ -4,16 +4,17 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# The expander's rows less XF1 and XF2, so that the followers and sinks keep
-# the neighbours of the expander's copies they are matched against.
+# The expander's rows less the reference chain, which GM2 shares, so that
+# the signal path keeps the order of the expander's copies it is matched
+# against.
 namespace eval transresistor {
     variable cell  srd_transresistor
 
-    variable upper_order {XPB XPS XPT1 XPT2 XM2 XM6 well XM8 well XM4}
-    variable lower_order {XM7 XM3 XNB1 XNB2 XM1 XMF XNF XMG XNG XM5 XNS}
+    variable upper_order {XPT1 XPT2 XM2 well XM4}
+    variable lower_order {XM3 XNB1 XNB2 XM1 XMF XNF XMG XNG}
 
-    variable ports  {vdd vss ibias vx vxs vxg sink}
-    variable probes {bn n5 p6 bp gp}
+    variable ports  {vdd vss vx vxs vxg n5 bn bp p6}
+    variable probes {gp}
 }
 
 if {[catch {layout::two_rows $transresistor::cell $transresistor::upper_order $transresistor::lower_order \

@@ -76,8 +76,6 @@ XNB1  mirror_n  nfet  vin n5 vss vss
 XNB2  mirror_n  nfet  vin n5 vss vss
 XM1   pair_n    nfet  out vin vss vss
 XM2   pair_p    pfet  out gp vdd vdd
-XF1   pair_n    nfet  fb vin vss vss
-XF2   pair_p    pfet  fb gp vdd vdd
 }
 
 test generator-good "the default sizes draw" -constraints magic -body {
@@ -119,17 +117,10 @@ replica_follow_n  {w 25.00  l 16.00  nf 2}
 replica_sink_n    {w 25.00  l 16.00  nf 2}
 }
 
-set replica_devices {XPB   replica_mirror_p  pfet  ibias ibias vdd vdd
-XPS   replica_mirror_p  pfet  bn ibias vdd vdd
-XM7   replica_stack_n   nfet  bn bn n5 vss
-XM5   replica_pair_n    nfet  n5 n5 vss vss
-XM6   replica_pair_p    pfet  p6 p6 vdd vdd
-XM8   replica_stack_p   pfet  bp bp p6 p6
-XNS   replica_mirror_n  nfet  bp n5 vss vss
-XMF   replica_follow_n  nfet  vdd vx vxs vss
+set replica_devices {XMF   replica_follow_n  nfet  vdd vx vxs vss
 XNF   replica_sink_n    nfet  vxs n5 vss vss
 XMG   replica_follow_n  nfet  vdd vx vxg vss
-XNG   replica_sink_n    nfet  vxg sink vss vss
+XNG   replica_sink_n    nfet  vxg n5 vss vss
 XPT1  replica_mirror_p  pfet  gp p6 vdd vdd
 XPT2  replica_mirror_p  pfet  gp p6 vdd vdd
 XM3   replica_shift_n   nfet  gp bn vxs vss
@@ -202,20 +193,23 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
+decouple_n   {w 144.00  l 20.00  nf 9}
+decouple_p   {w 144.00  l 20.00  nf 9}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
 XRC  reference_p  pfet  rn ibias vdd vdd
 XRN  reference_n  nfet  rn rn vss vss
 XRE  reference_n  nfet  bias_e rn vss vss
-XRR  reference_n  nfet  bias_r rn vss vss
+XDN  decouple_n   nfet  vss bn vss vss
+XDP  decouple_p   pfet  vdd bp vdd vdd
 }
 
 test generator-bias-good "the bias mirrors draw" -constraints magic -body {
     lrange [generate srd_bias $bias_sizes $bias_devices] 0 1
 } -result {0 1}
 
-test generator-bias-device-extra "a sixth mirror device stops with no GDS" -constraints magic -body {
+test generator-bias-device-extra "an extra mirror device stops with no GDS" -constraints magic -body {
     lassign [generate srd_bias $bias_sizes "$bias_devices\nXRS  reference_n  nfet  spare rn vss vss\n"] code written message
     list $code $written [string match "*the rows place*" $message]
 } -result {1 0 1}
