@@ -4,26 +4,28 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Three rows: the expander on top, GM1 and the bias mirrors upside down in
-# the middle so that they share each neighbour's rail, and GM2 below.  GM1
-# sits under the expander's right end, beside the capacitor, which stands
-# to the right of all three.  Power straps run down the left side.
+# Four rows: srd_bias upside down on top, sharing the expander's vdd, the
+# expander, GM1 upside down under the expander's right end, sharing its
+# vss, and GM2 at the bottom.  The capacitor stands to the right of all
+# four, and power straps run down the left side.  The columns of the shared
+# bias nodes cross GM1's row to the left of its inputs.
 namespace eval filter {
     variable cell  srd_lpf1
     variable ports {vdd vss iin iout itune ibias}
 
     # Instance, cell, orientation and the ports routed here
     variable blocks {
-        XE  srd_expander        0  {vdd vss ibias vcap vg n5 out fb}
-        XB  srd_bias            v  {vdd vss ibias bias_e bias_r}
+        XB  srd_bias            v  {vdd vss ibias bias_e bn bp}
+        XE  srd_expander        0  {vdd vss ibias vcap vg n5 out bn bp p6}
         XT  srd_transconductor  v  {vdd vss itune inp inn out}
-        XR  srd_transresistor   0  {vdd vss ibias vx vxg sink}
+        XR  srd_transresistor   0  {vdd vss vx vxg n5 bn bp p6}
         XC  srd_capacitor       0  {vcap vss}
     }
 
     # Lengths in um
     variable rules {
         cell_gap      2.00
+        row_gap       0.50
         strap_width   1.00
         strap_gap     0.50
         via1_size     0.26
@@ -40,7 +42,6 @@ namespace eval filter {
         track_margin  0.30
     }
 }
-
 proc filter::rule {name} {
     variable rules
     return [dict get $rules $name]
@@ -182,31 +183,49 @@ proc filter::track_y {rect} {
     return [lindex [middle $rect] 1]
 }
 
+# Middle of a track that holds a single pin, too short for a margin
+proc filter::pin_x {rect} {
+    return [lindex [middle $rect] 0]
+}
+
+# A column pair_pitch clear of every column already taken
+proc filter::apart {x taken what} {
+    foreach other $taken {
+        if {abs($other - $x) < [rule pair_pitch]} {
+            error "$what at x $x runs into another column at x $other"
+        }
+    }
+    return $x
+}
+
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
 
 proc filter::floor_plan {blocks} {
     set gap [rule cell_gap]
-    lassign [size [dict get $blocks XE]] expander_width expander_height
     lassign [size [dict get $blocks XB]] bias_width bias_height
+    lassign [size [dict get $blocks XE]] expander_width expander_height
     lassign [size [dict get $blocks XT]] gm1_width gm1_height
     lassign [size [dict get $blocks XR]] gm2_width gm2_height
     lassign [size [dict get $blocks XC]] cap_width cap_height
 
-    set middle_y [expr {$gm2_height + $gap}]
-    set top_y    [expr {$middle_y + max($bias_height, $gm1_height) + $gap}]
-    set height   [expr {$top_y + $expander_height}]
-    set gm1_x    [expr {$expander_width - $gm1_width}]
-    if {$gm1_x < $bias_width + $gap} {
-        error "the middle row, [format %.2f [expr {$bias_width + $gap + $gm1_width}]] um, is wider than the expander"
+    # Rows row_gap apart keep the facing wells hv nwell's 2.0 um apart.
+    set rows       [rule row_gap]
+    set gm1_y      [expr {$gm2_height + $rows}]
+    set expander_y [expr {$gm1_y + $gm1_height + $rows}]
+    set bias_y     [expr {$expander_y + $expander_height + $rows}]
+    set height     [expr {$bias_y + $bias_height}]
+    set gm1_x      [expr {$expander_width - $gm1_width}]
+    if {$gm1_x < 0} {
+        error "GM1, [format %.2f $gm1_width] um, is wider than the expander"
     }
-    set cap_x [expr {max($expander_width, $gm2_width) + $gap}]
+    set cap_x [expr {max($expander_width, $bias_width, $gm2_width) + $gap}]
     set cap_y [expr {($height - $cap_height) / 2.0}]
 
     set corners [dict create \
-        XE [list 0 $top_y]  XB [list 0 $middle_y]  XT [list $gm1_x $middle_y] \
-        XR [list 0 0]       XC [list $cap_x $cap_y]]
+        XB [list 0 $bias_y]  XE [list 0 $expander_y]  XT [list $gm1_x $gm1_y] \
+        XR [list 0 0]        XC [list $cap_x $cap_y]]
     set placed [dict create]
     dict for {instance block} $blocks {
         dict set block origin [origin $block {*}[dict get $corners $instance]]
@@ -215,38 +234,41 @@ proc filter::floor_plan {blocks} {
     return $placed
 }
 
+# Middle of the gap between two rows, the first the lower
+proc filter::gap_y {placed lower upper} {
+    lassign [at $placed $lower] - - - top
+    lassign [at $placed $upper] - bottom
+    return [expr {($top + $bottom) / 2.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------
 
 # Rails that face each other merged across the row gaps, the capacitor's
-# sheet tied to the upper vss band, and a metal2 strap for each supply on
-# the left.  Returns the left edge.
+# sheet tied to the vss band between the expander and GM1, and a metal2
+# strap for each supply on the left.  Returns the left edge.
 proc filter::power {placed} {
+    set bias_vdd     [at $placed XB vdd]
+    set bias_vss     [at $placed XB vss]
     set expander_vdd [at $placed XE vdd]
     set expander_vss [at $placed XE vss]
+    set gm1_vdd      [at $placed XT vdd]
+    set gm1_vss      [at $placed XT vss]
     set gm2_vdd      [at $placed XR vdd]
     set gm2_vss      [at $placed XR vss]
+    lassign [at $placed XB] - - bias_right
     lassign [at $placed XE] - - expander_right
+    lassign [at $placed XT] gm1_left - gm1_right
     lassign [at $placed XR] - - gm2_right
-    lassign [at $placed XT] - - gm1_right
 
     # Bands between the rows
-    set vss_low  -inf
-    set vdd_high -inf
-    foreach instance {XB XT} {
-        lassign [at $placed $instance] x1 - x2
-        lassign [at $placed $instance vss] - y1
-        lassign [at $placed $instance vdd] - - - y2
-        layout::rect metal1 $x1 $y1 $x2 [lindex $expander_vss 3]
-        layout::rect metal1 $x1 [lindex $gm2_vdd 1] $x2 $y2
-        set vss_low  [expr {max($vss_low, $y1)}]
-        set vdd_high [expr {max($vdd_high, $y2)}]
+    set upper_vdd [list 0 [lindex $expander_vdd 1] [expr {max($bias_right, $expander_right)}] [lindex $bias_vdd 3]]
+    set vss_band  [list 0 [lindex $gm1_vss 1] $expander_right [lindex $expander_vss 3]]
+    set lower_vdd [list 0 [lindex $gm2_vdd 1] [expr {max($gm1_right, $gm2_right)}] [lindex $gm1_vdd 3]]
+    foreach band [list $upper_vdd $vss_band $lower_vdd] {
+        layout::rect metal1 {*}$band
     }
-    set vss_band [list 0 $vss_low $expander_right [lindex $expander_vss 3]]
-    set vdd_band [list 0 [lindex $gm2_vdd 1] [expr {max($gm2_right, $gm1_right)}] $vdd_high]
-    layout::rect metal1 {*}$vss_band
-    layout::rect metal1 {*}$vdd_band
 
     # Capacitor's bottom plate
     lassign [at $placed XC vss] x1 y1 x2 y2
@@ -266,18 +288,18 @@ proc filter::power {placed} {
     set vss_x1 [expr {$vss_x2 - $width}]
     set vdd_x2 [expr {$vss_x1 - [rule strap_gap]}]
     set vdd_x1 [expr {$vdd_x2 - $width}]
-    set bias_vss [at $placed XB vss]
     set taps [list \
-        vdd  [lindex $gm2_vdd 1]       $vdd_high \
-        vdd  [lindex $expander_vdd 1]  [lindex $expander_vdd 3] \
-        vss  [lindex $bias_vss 1]      [lindex $expander_vss 3] \
-        vss  [lindex $gm2_vss 1]       [lindex $gm2_vss 3]]
+        vss  [lindex $bias_vss 1]   [lindex $bias_vss 3] \
+        vdd  [lindex $upper_vdd 1]  [lindex $upper_vdd 3] \
+        vss  [lindex $vss_band 1]   [lindex $vss_band 3] \
+        vdd  [lindex $lower_vdd 1]  [lindex $lower_vdd 3] \
+        vss  [lindex $gm2_vss 1]    [lindex $gm2_vss 3]]
     foreach {net low high} $taps {
         layout::rect metal1 $vdd_x1 $low 0 $high
         vias via1 [set ${net}_x1] $low [set ${net}_x2] $high [rule via1_size]
     }
-    layout::rect metal2 $vdd_x1 [lindex $gm2_vdd 1] $vdd_x2 [lindex $expander_vdd 3]
-    layout::rect metal2 $vss_x1 [lindex $gm2_vss 1] $vss_x2 [lindex $expander_vss 3]
+    layout::rect metal2 $vdd_x1 [lindex $lower_vdd 1] $vdd_x2 [lindex $upper_vdd 3]
+    layout::rect metal2 $vss_x1 [lindex $gm2_vss 1] $vss_x2 [lindex $bias_vss 3]
 
     port_label vdd metal1 $vdd_x1 [lindex $expander_vdd 1] 0 [lindex $expander_vdd 3]
     port_label vss metal1 $vdd_x1 [lindex $gm2_vss 1] 0 [lindex $gm2_vss 3]
@@ -326,90 +348,116 @@ proc filter::gm1_inputs {placed} {
     return [list $vxg_x $vg_x]
 }
 
-# Bias currents: one column for n5, L shapes for the mirror outputs, the
-# horizontal runs in the row gaps and along the bias cell's channel.
-proc filter::bias_nets {placed taken} {
-    set sink [at $placed XR sink]
-    set x [within [at $placed XE n5] [lindex [middle $sink] 0] "n5 from the expander"]
-    foreach other $taken {
-        if {abs($other - $x) < [rule pair_pitch]} {
-            error "n5 at x $x runs into GM1's inputs"
-        }
-    }
-    connect [list $x [track_y [at $placed XE n5]] $x [track_y $sink]]
-
-    lassign [at $placed XE] - expander_bottom
-    lassign [at $placed XT] - - - middle_top
-    lassign [at $placed XB] - middle_bottom - bias_top
-    lassign [at $placed XR] - - - gm2_top
-    set upper_gap [expr {(max($bias_top, $middle_top) + $expander_bottom) / 2.0}]
-    set lower_gap [expr {($gm2_top + $middle_bottom) / 2.0}]
-
-    foreach {from to gap} [list bias_e XE $upper_gap  bias_r XR $lower_gap] {
-        lassign [middle [at $placed XB $from]] x1 y1
-        set target [at $placed $to ibias]
-        lassign [middle $target] x2 y2
-        connect [list $x1 $y1 $x1 $gap $x2 $gap $x2 $y2]
-    }
+# Metal3 from one track to another through a jog in the row gap at y
+proc filter::jog {from x_from to x_to y} {
+    connect [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]
 }
 
-# The expander's output copy up to its own vdd rail.  Left open, its drain
-# swings from rail to rail and loads vin and gp through XF1's and XF2's
-# Miller capacitance.
-proc filter::copy_tie {placed taken} {
-    set track [at $placed XE fb]
-    set x [within $track [expr {[lindex $track 2] - [rule landing]}] "fb of the expander"]
-    foreach other $taken {
-        if {abs($other - $x) < [rule pair_pitch]} {
-            error "fb at x $x runs into another column at x $other"
-        }
-    }
-    lassign [at $placed XE vdd] - rail_y1 - rail_y2
-    set rail_y [expr {($rail_y1 + $rail_y2) / 2.0}]
-    to_metal3 $x [track_y $track]
-    segments metal3 [rule wire3] [list $x [track_y $track] $x $rail_y]
+# Shared nodes of the reference chain, down from the expander to GM2 left
+# of GM1 or over its tail, and up into srd_bias.  Returns the columns.
+proc filter::bias_nets {placed taken} {
+    set margin [rule landing]
+    set lower_gap  [gap_y $placed XR XT]
+    set middle_gap [gap_y $placed XT XE]
 
-    set reach [expr {[rule via_pitch] / 2.0}]
-    layout::rect metal2 [expr {$x - $reach}] $rail_y1 [expr {$x + $reach}] $rail_y2
-    vias via1 [expr {$x - $reach}] $rail_y1 [expr {$x + $reach}] $rail_y2 [rule via1_size]
-    layout::square via2 $x $rail_y [rule via2_size]
-    layout::square metal3 $x $rail_y [rule pad3]
+    # n5 at the left end of both tracks
+    set from [at $placed XE n5]
+    set to   [at $placed XR n5]
+    set x [expr {max([lindex $from 0], [lindex $to 0]) + $margin}]
+    within $from $x "n5 from the expander"
+    within $to   $x "n5 into GM2"
+    lappend taken [apart $x $taken n5]
+    connect [list $x [track_y $from] $x [track_y $to]]
+
+    # bn straight down onto GM2's single gate, and up at the right end
+    set from [at $placed XE bn]
+    set to   [at $placed XR bn]
+    set x [within $from [pin_x $to] "bn from the expander"]
+    lappend taken [apart $x $taken "bn to GM2"]
+    connect [list $x [track_y $from] $x [track_y $to]]
+
+    set to [at $placed XB bn]
+    set x [expr {min([lindex $from 2], [lindex $to 2]) - $margin}]
+    within $from $x "bn from the expander"
+    within $to   $x "bn into srd_bias"
+    lappend taken [apart $x $taken "bn to srd_bias"]
+    connect [list $x [track_y $from] $x [track_y $to]]
+
+    # p6 and bp jog in the row gaps, since their tracks do not overlap
+    set from [at $placed XE p6]
+    set to   [at $placed XR p6]
+    set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 from the expander"]
+    set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "p6 into GM2"]
+    lappend taken [apart $x_from $taken p6] [apart $x_to $taken p6]
+    jog $from $x_from $to $x_to $lower_gap
+
+    set from [at $placed XE bp]
+    set to   [at $placed XR bp]
+    set x_from [within $from [expr {[lindex $from 0] + $margin}] "bp from the expander"]
+    set x_to   [pin_x $to]
+    lappend taken [apart $x_from $taken bp] [apart $x_to $taken "bp to GM2"]
+    jog $from $x_from $to $x_to $middle_gap
+
+    set to [at $placed XB bp]
+    within $to $x_from "bp into srd_bias"
+    connect [list $x_from [track_y $from] $x_from [track_y $to]]
+    return $taken
+}
+
+# Standby feed from srd_bias into the expander's ibias.  Its run along the
+# upper row gap is on metal4, crossing iout's column.
+proc filter::standby_feed {placed taken} {
+    set from [at $placed XB bias_e]
+    set to   [at $placed XE ibias]
+    set x_from [pin_x $from]
+    set x_to   [within $to [expr {[lindex $to 0] + [rule landing]}] "ibias of the expander"]
+    lappend taken [apart $x_from $taken bias_e] [apart $x_to $taken bias_e]
+    set y [gap_y $placed XE XB]
+
+    to_metal3 $x_from [track_y $from]
+    to_metal3 $x_to   [track_y $to]
+    segments metal3 [rule wire3] [list $x_from [track_y $from] $x_from $y]
+    segments metal3 [rule wire3] [list $x_to [track_y $to] $x_to $y]
+    to_metal4 $x_from $y
+    to_metal4 $x_to   $y
+    segments metal4 [rule wire4] [list $x_from $y $x_to $y]
+    return $taken
 }
 
 # Ports: iin down through GM2's lower row, iout up through the expander's
-# upper row, the bias inputs out to the left edge.
-proc filter::pins {placed left} {
+# upper row and srd_bias, itune and ibias out to the left edge on metal4.
+proc filter::pins {placed left taken} {
     set bottom [lindex [at $placed XR] 1]
-    set top    [lindex [at $placed XE] 3]
+    set top    [lindex [at $placed XB] 3]
     set half   [expr {[rule wire3] / 2.0}]
 
     set track [at $placed XR vx]
-    set x [expr {[lindex $track 0] + [rule landing]}]
+    set x [apart [expr {[lindex $track 0] + [rule landing]}] $taken iin]
     to_metal3 $x [track_y $track]
     segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$bottom + $half}]]
     port_label iin metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + 1}]
 
     set track [at $placed XE out]
-    set x [expr {[lindex $track 0] + [rule landing]}]
+    set x [apart [expr {[lindex $track 0] + [rule landing]}] $taken iout]
     to_metal3 $x [track_y $track]
     segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$top - $half}]]
     port_label iout metal3 [expr {$x - $half}] [expr {$top - 1}] [expr {$x + $half}] $top
 
-    # Take itune from GM1's own diode out on metal4, over the bias cell and
-    # clear of its metal3 runs.
+    # Take itune from GM1's own diode out on metal4, across the bias
+    # columns in the room left of GM1.
+    set half [expr {[rule wire4] / 2.0}]
     set track [at $placed XT itune]
     set x [expr {[lindex $track 0] + [rule landing]}]
     set y [track_y $track]
-    set half [expr {[rule wire4] / 2.0}]
     to_metal3 $x $y
     to_metal4 $x $y
     segments metal4 [rule wire4] [list $x $y [expr {$left + $half}] $y]
     port_label itune metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
 
-    # ibias leaves on metal4 too, since bias_e's column rises through its
-    # track's row to the left of the landing.
+    # ibias lands at its track's right end, clear of bias_e's column at the
+    # left end of the next track.
     set track [at $placed XB ibias]
-    set x [expr {[lindex $track 0] + [rule landing]}]
+    set x [within $track [expr {[lindex $track 2] - [rule landing]}] "ibias of srd_bias"]
     set y [track_y $track]
     to_metal3 $x $y
     to_metal4 $x $y
@@ -454,10 +502,9 @@ proc filter::draw {} {
     set left [power $placed]
     capacitor_node $placed
     set columns [gm1_inputs $placed]
-    bias_nets $placed $columns
-    set out [at $placed XE out]
-    copy_tie $placed [list {*}$columns [expr {[lindex $out 0] + [rule landing]}]]
-    pins $placed $left
+    set columns [bias_nets $placed $columns]
+    set columns [standby_feed $placed $columns]
+    pins $placed $left $columns
 
     puts [layout::size_report $cell]
     file mkdir $gds_folder
