@@ -88,8 +88,6 @@ XNB1  mirror_n  nfet  vin n5 vss vss
 XNB2  mirror_n  nfet  vin n5 vss vss
 XM1   pair_n    nfet  out vin vss vss
 XM2   pair_p    pfet  out gp vdd vdd
-XF1   pair_n    nfet  fb vin vss vss
-XF2   pair_p    pfet  fb gp vdd vdd
 }
 
 test generator-good "the default sizes draw" -constraints magic -body {
@@ -131,17 +129,10 @@ replica_follow_n  {w 25.00  l 16.00  nf 2}
 replica_sink_n    {w 25.00  l 16.00  nf 2}
 }
 
-set replica_devices {XPB   replica_mirror_p  pfet  ibias ibias vdd vdd
-XPS   replica_mirror_p  pfet  bn ibias vdd vdd
-XM7   replica_stack_n   nfet  bn bn n5 vss
-XM5   replica_pair_n    nfet  n5 n5 vss vss
-XM6   replica_pair_p    pfet  p6 p6 vdd vdd
-XM8   replica_stack_p   pfet  bp bp p6 p6
-XNS   replica_mirror_n  nfet  bp n5 vss vss
-XMF   replica_follow_n  nfet  vdd vx vxs vss
+set replica_devices {XMF   replica_follow_n  nfet  vdd vx vxs vss
 XNF   replica_sink_n    nfet  vxs n5 vss vss
 XMG   replica_follow_n  nfet  vdd vx vxg vss
-XNG   replica_sink_n    nfet  vxg sink vss vss
+XNG   replica_sink_n    nfet  vxg n5 vss vss
 XPT1  replica_mirror_p  pfet  gp p6 vdd vdd
 XPT2  replica_mirror_p  pfet  gp p6 vdd vdd
 XM3   replica_shift_n   nfet  gp bn vxs vss
@@ -214,20 +205,23 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
+decouple_n   {w 144.00  l 20.00  nf 9}
+decouple_p   {w 144.00  l 20.00  nf 9}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
 XRC  reference_p  pfet  rn ibias vdd vdd
 XRN  reference_n  nfet  rn rn vss vss
 XRE  reference_n  nfet  bias_e rn vss vss
-XRR  reference_n  nfet  bias_r rn vss vss
+XDN  decouple_n   nfet  vss bn vss vss
+XDP  decouple_p   pfet  vdd bp vdd vdd
 }
 
 test generator-bias-good "the bias mirrors draw" -constraints magic -body {
     lrange [generate srd_bias $bias_sizes $bias_devices] 0 1
 } -cleanup discard_case -result {0 1}
 
-test generator-bias-device-extra "a sixth mirror device stops with no GDS" -constraints magic -body {
+test generator-bias-device-extra "an extra mirror device stops with no GDS" -constraints magic -body {
     lassign [generate srd_bias $bias_sizes "$bias_devices\nXRS  reference_n  nfet  spare rn vss vss\n"] code written message
     list $code $written [string match "*the rows place*" $message]
 } -cleanup discard_case -result {1 0 1}
@@ -311,5 +305,51 @@ test generator-top-cell-missing "a missing cell stops the top with no GDS" -cons
     lassign [generate_top srd_bias] code written message
     list $code $written [string match "*subcell srd_bias has no layout*" $message]
 } -cleanup discard_case -result {1 0 1}
+
+# ------------------------------------------------------------------------------
+# Gate capacitors
+# ------------------------------------------------------------------------------
+
+# Sorts the terminals of one lower row, a diode and a gate capacitor with
+# its drain, source and body on vss, and gives the nets that reach the
+# channel and the count of strips stubbed to the rail.
+proc rail_row {} {
+    global root
+    set folder [file join [temporaryDirectory] rail-row]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder rail_row.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @common [file join $root layout common.tcl]] {
+        source @common
+        set table {
+            XRN {role reference_n kind nfet drain rn gate rn source vss body vss}
+            XDN {role decouple_n  kind nfet drain vss gate bn source vss body vss}
+        }
+        set sizes {
+            reference_n {w 6.25 l 4.00 nf 1}
+            decouple_n  {w 12.00 l 2.00 nf 3}
+        }
+        layout::begin rail_row
+        set cells [layout::row_cells $table $sizes {XRN XDN}]
+        set centres [layout::row_centres {XRN XDN} $cells 0]
+        set terminals [layout::row_terminals $table $sizes $cells $centres vss 1]
+        set nets [lsort -unique [lmap pin [dict get $terminals pins] {lindex $pin 0}]]
+        puts "rail_row: $nets [llength [dict get $terminals rails]] [llength [dict get $terminals ties]]"
+        exit 0
+    }]
+    close $channel
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null 2>@1} output
+    file delete -force $folder
+    set result ""
+    regexp -line {^rail_row: (.*)$} $output - result
+    return $result
+}
+
+# Five strips on vss, the diode's source and all four of the capacitor's
+test generator-capacitor-drain-rail "a gate capacitor's drains go to the rail, not the channel" -constraints magic -body {
+    rail_row
+} -result {bn rn 5 5}
 
 cleanupTests
