@@ -14,9 +14,11 @@ namespace eval tresd::area {
     variable ring_length    4.0
 
     # Channel, rails and wells of a drawn cell over its devices' footprint.
-    # It lands within 3 % of srd_expander and srd_transresistor as drawn
-    # (8272 and 7844 um2) and overstates srd_transconductor (4718 um2) and
-    # srd_bias (537 um2), whose wide fingers share their rings.
+    # It landed within 3 % of srd_expander and srd_transresistor as first
+    # drawn (8272 and 7844 um2) and overstates srd_transconductor (4718
+    # um2), whose wide fingers share their rings. A gate capacitor brings no
+    # pin into the channel, so its footprint counts once. srd_bias with its
+    # two 144/20 gates is then estimated at 9186 um2 against 7883 um2 drawn.
     variable cell_factor    1.45
 
     # MIM units of at most 30 um square, on a 32 um pitch (architecture,
@@ -38,11 +40,17 @@ proc tresd::area::device {size} {
 
 proc tresd::area::cell {devices sizes} {
     variable cell_factor
-    set total 0.0
+    set routed 0.0
+    set gates  0.0
     foreach {name role pins} $devices {
-        set total [expr {$total + [device [dict get $sizes $role]]}]
+        lassign $pins drain gate source body
+        if {$drain eq $source && $source eq $body} {
+            set gates [expr {$gates + [device [dict get $sizes $role]]}]
+        } else {
+            set routed [expr {$routed + [device [dict get $sizes $role]]}]
+        }
     }
-    return [expr {$cell_factor * $total}]
+    return [expr {$cell_factor * $routed + $gates}]
 }
 
 proc tresd::area::capacitor {units} {
