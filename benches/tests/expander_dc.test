@@ -23,8 +23,9 @@ test bench-tool "ngspice is installed" -body {
 # and a parameter file of isb or none, and return its figures by name.
 proc bench {netlist {isb 1e-6}} {
     global root
-    set folder [file join [temporaryDirectory] bench-[incr ::bench_run]]
-    file delete -force $folder
+    set name bench-[incr ::bench_run]
+    file delete -force [file join [temporaryDirectory] $name]
+    set folder [makeDirectory $name]
     file mkdir [file join $folder build tresd]
     if {$isb ne ""} {
         write [file join $folder build tresd srd_lpf1.param] ".param isb        = $isb\n"
@@ -37,6 +38,7 @@ proc bench {netlist {isb 1e-6}} {
     cd $folder
     catch {exec ngspice -b run.sp 2>@1} output
     cd $here
+    removeDirectory $name
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
@@ -207,6 +209,6 @@ test bench-second-simulation "f' at +8 I_SB on the schematic within 3 % of an AC
     puts [format "    f' at +8 I_SB: bench %.4f uS, AC %.4f uS, error %+.3f %%" \
               [dict get $swept fprime_pos8_us] [expr {1e6 * $gm}] [expr {100 * $error}]]
     expr {abs($error) < 0.03}
-} -result 1
+} -cleanup {removeDirectory bench-ac} -result 1
 
 cleanupTests

@@ -22,9 +22,9 @@ proc write {path text} {
 # an empty library unless library is none.
 proc generate {inputs} {
     global root
-    set folder [file join [temporaryDirectory] law-[incr ::law_run]]
-    file delete -force $folder
-    file mkdir $folder
+    set name law-[incr ::law_run]
+    file delete -force [file join [temporaryDirectory] $name]
+    set folder [makeDirectory $name]
     set library [file join $root tests cases models_none.lib]
     if {[dict exists $inputs library]} {
         set library [file join $folder none.lib]
@@ -51,6 +51,7 @@ proc generate {inputs} {
         }
         close $channel
     }
+    removeDirectory $name
     list $code $rows $message
 }
 

@@ -36,8 +36,9 @@ proc write {path text} {
 # file that predicts predicted Hz, or none. Returns the figures by name.
 proc bench {pole gain predicted} {
     global root
-    set folder [file join [temporaryDirectory] response-[incr ::response_run]]
-    file delete -force $folder
+    set name response-[incr ::response_run]
+    file delete -force [file join [temporaryDirectory] $name]
+    set folder [makeDirectory $name]
     file mkdir [file join $folder build tresd]
     if {$predicted ne "none"} {
         write [file join $folder build tresd srd_lpf1.param] \
@@ -53,6 +54,7 @@ proc bench {pole gain predicted} {
     cd $folder
     catch {exec ngspice -b run.sp 2>@1} output
     cd $here
+    removeDirectory $name
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {

@@ -235,16 +235,18 @@ test kit-ngspice-4 {follow_n at fast_hot, 1.3 uA, W = 25, L = 16: table gm withi
 # Run the generator on a roles file; it must stop before any ngspice run.
 proc generate {roles} {
     global root
-    set folder [file join [temporaryDirectory] roles-[incr ::roles_case]]
-    file delete -force $folder
-    file mkdir $folder
+    set name roles-[incr ::roles_case]
+    file delete -force [file join [temporaryDirectory] $name]
+    set folder [makeDirectory $name]
     set path [file join $folder roles.tcl]
     set f [open $path w]
     puts $f $roles
     close $f
     set code [catch {exec tclsh [file join $root kit fit.tcl] -roles $path \
         -out [file join $folder fit.tsv] -build [file join $folder build] 2>@1} message]
-    list $code [file exists [file join $folder fit.tsv]] $message
+    set written [file exists [file join $folder fit.tsv]]
+    removeDirectory $name
+    list $code $written $message
 }
 
 set roles_good {role pair_n nfet 4.0 4.0 1.5 0.0
@@ -282,6 +284,6 @@ test kit-roles-own-currents "a role's own currents replace the common list in th
     lmap role {pair_n shift_n} {
         lmap row [dict get $table grid $role tt] {format %.3g [expr {[lindex $row 0] * [dict get $table roles $role w]}]}
     }
-} -result {{2.5e-08 1e-06 5e-05} {1e-08 1e-06}}
+} -cleanup {removeDirectory roles-own} -result {{2.5e-08 1e-06 5e-05} {1e-08 1e-06}}
 
 cleanupTests

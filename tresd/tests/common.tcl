@@ -6,6 +6,7 @@ package require tcltest 2
 namespace import -force tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+configure -tmpdir [file join $root build tests tresd] {*}$argv
 set auto_path [linsert $auto_path 0 [file join $root tresd]]
 package require tresd
 cd $root
@@ -13,11 +14,11 @@ cd $root
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 testConstraint xschem  [expr {[auto_execok xschem] ne ""}]
 
+# Folders of a test file, removed by its cleanupTests
 proc scratch {} {
-    set folder [file join $::root build tests tresd-[pid]-[incr ::scratch_count]]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    set name tresd-[pid]-[incr ::scratch_count]
+    file delete -force [file join [temporaryDirectory] $name]
+    return [makeDirectory $name]
 }
 
 proc tresd_size {folder args} {
