@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
 | `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test` and prints `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` puts 1 mV in series with each gate of the schematic netlist of srd_lpf1 in turn, one ngspice run a device, and rewrites the committed report `doc/sensitivity.md` of DC-gain and output-offset sensitivities, with the DC-gain sigma that they predict.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
@@ -21,10 +21,10 @@ tresd sizes the five cells below and writes their schematics, symbols, role size
 
 | cell | function | devices |
 |---|---|---|
-| srd_expander | class-AB expander with its input follower and a second follower into GM1 | 21 |
-| srd_transresistor | GM2, a diode-connected replica of the expander without its output copy | 19 |
+| srd_expander | class-AB expander with its input follower, a second follower into GM1 and the reference chain that GM2 shares | 19 |
+| srd_transresistor | GM2, a diode-connected replica of the expander's signal path on the expander's reference chain | 12 |
 | srd_transconductor | GM1, a pfet pair in a well tied to its common source, with a mirror output from vdd | 13 |
-| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy each for the expander and GM2 | 5 |
+| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy into the expander, with the gate capacitors XDN and XDP that hold the chain's nodes bn and bp | 6 |
 | srd_capacitor | the MIM array, six cap_mim_m3_1 units of 28.68 um square for 10 pF | 6 |
 
 The top cell srd_lpf1 has the ports below. Signal currents are positive into the pin, and both references are drawn out of their pins.
@@ -39,6 +39,8 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 | ibias | standby current I_SB, 1 uA, drawn from the pfet diode of srd_bias |
 
 The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates and GM1's drains. A small rise for the delay of GM1's mirrors, counted from their gates and drains, is added. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
+
+The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift hangs its gates on the chain's nodes bn and bp, which would carry GM2's signal around the integrator. srd_bias therefore holds each of them to its rail with a 5 V gate of 27 times the larger of GM2's level-shift gates, 8.2 pF in the default design.
 
 tresd stops with a message and writes nothing in the cases below.
 
