@@ -19,7 +19,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit size netlist layout views law loop signoff test unit clean
+.PHONY: all fit size netlist layout views law loop sensitivity signoff test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -92,6 +92,13 @@ law: build/law/expander_law.tsv
 
 loop: $(SIZES) benches/expander_law.tsv
 	tclsh benches/loop_study.tcl -param build/tresd/srd_lpf1.param -law benches/expander_law.tsv -out doc/loop_study.md
+
+# ------------------------------------------------------------------------------
+# Gate-offset sensitivity of the schematic (committed report)
+# ------------------------------------------------------------------------------
+
+sensitivity: $(SIZES) $(NETLISTS)
+	tclsh benches/sensitivity.tcl -jobs $(JOBS) -out doc/sensitivity.md
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

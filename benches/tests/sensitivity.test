@@ -1,0 +1,417 @@
+# ==============================================================================
+# sensitivity.test    Gate-offset sensitivity bench on stand-ins and srd_lpf1
+# ==============================================================================
+
+package require Tcl 8.6
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+configure {*}$argv
+source [file join $root benches sensitivity.tcl]
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+testConstraint pdk [expr {[info exists env(PDK_ROOT)]
+    && [file isfile [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]}]
+
+set cases [file join $root tests cases]
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc folder {name} {
+    set folder [file join [temporaryDirectory] sensitivity-$name-[incr ::sensitivity_run]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Copy of the stand-ins' devices folder, with the text of one file changed
+# or the file left out when its text is none
+proc devices {folder args} {
+    global cases
+    set copy [file join $folder devices]
+    file copy [file join $cases sensitivity_devices] $copy
+    foreach {name text} $args {
+        if {$text eq "none"} {
+            file delete [file join $copy $name]
+        } else {
+            write [file join $copy $name] $text
+        }
+    }
+    return $copy
+}
+
+# Run the bench on the stand-ins with the options given over them.
+# Returns the exit code, the message and the report, empty when none.
+proc bench {folder args} {
+    global root cases
+    set options [dict create \
+        -netlist [file join $cases sensitivity_lpf1.spice] \
+        -gm1     [file join $cases sensitivity_gm1.spice] \
+        -param   [file join $cases sensitivity.param] \
+        -devices [file join $cases sensitivity_devices] \
+        -library [file join $cases sensitivity_fets.lib] \
+        -jobs    1 \
+        -build   [file join $folder build] \
+        -out     [file join $folder sensitivity.md]]
+    set options [dict merge $options $args]
+    set code [catch {exec tclsh [file join $root benches sensitivity.tcl] {*}$options 2>@1} message]
+    regsub {\nchild process exited abnormally$} $message {} message
+    set out [dict get $options -out]
+    set report [expr {[file exists $out] ? [slurp $out] : ""}]
+    list $code $message $report
+}
+
+# Rows of the first table under a heading, split into trimmed cells
+proc rows {report heading} {
+    set start [string first "$heading\n" $report]
+    if {$start < 0} {return {}}
+    set rows {}
+    set seen 0
+    foreach line [split [string range $report $start end] \n] {
+        if {[string match |* $line]} {
+            set seen 1
+            lappend rows [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        } elseif {$seen} {
+            break
+        }
+    }
+    lrange $rows 2 end
+}
+
+proc row {device w l gain} {
+    dict create cell c device $device role r w $w l $l gain $gain
+}
+
+# ------------------------------------------------------------------------------
+# Matching estimate
+# ------------------------------------------------------------------------------
+
+test sensitivity-sigma-eq "sigma_eq is 9.9 mV um over the root of the gate area" -body {
+    sensitivity::sigma_eq 16 4
+} -result 1.2375
+
+# 9.9 / sqrt(64) = 1.2375 mV and 9.9 / sqrt(4) = 4.95 mV, so the two terms
+# are 0.2475 and -0.495 dB and sigma is sqrt(0.06125625 + 0.245025) dB.
+test sensitivity-sigma-two "sigma of two devices as worked by hand" -body {
+    set sigma [sensitivity::sigma [list [row A 16 4 0.2] [row B 4 1 -0.1]] gain]
+    expr {abs($sigma - 0.553426824) < 1e-8}
+} -result 1
+
+test sensitivity-rank-first "the greater sensitivity ranks first, given first" -body {
+    set ranked [sensitivity::rank [sensitivity::shares [list [row A 16 4 0.3] [row B 16 4 0.1]] gain]]
+    lmap row $ranked {list [dict get $row device] [format %.3f [dict get $row share]]}
+} -result {{A 0.900} {B 0.100}}
+
+test sensitivity-rank-second "the greater sensitivity ranks first, given second" -body {
+    set ranked [sensitivity::rank [sensitivity::shares [list [row B 16 4 0.1] [row A 16 4 0.3]] gain]]
+    lmap row $ranked {list [dict get $row device] [format %.3f [dict get $row share]]}
+} -result {{A 0.900} {B 0.100}}
+
+test sensitivity-rank-sign "a negative sensitivity ranks by its size" -body {
+    set ranked [sensitivity::rank [sensitivity::shares [list [row B 16 4 0.1] [row A 16 4 -0.3]] gain]]
+    lmap row $ranked {dict get $row device}
+} -result {A B}
+
+test sensitivity-rank-area "a smaller gate ranks first at equal sensitivity" -body {
+    set ranked [sensitivity::rank [sensitivity::shares [list [row B 16 4 0.1] [row A 4 4 0.1]] gain]]
+    lmap row $ranked {dict get $row device}
+} -result {A B}
+
+test sensitivity-shares-none "no share exists when no device moves the gain" -body {
+    sensitivity::shares [list [row A 16 4 0.0] [row B 16 4 0.0]] gain
+} -returnCodes error -result "no device moves gain"
+
+test sensitivity-shares-least "one device that moves the gain at all takes the whole share" -body {
+    set rows [sensitivity::shares [list [row A 16 4 0.0] [row B 16 4 1e-9]] gain]
+    lmap row $rows {dict get $row share}
+} -result {0.0 1.0}
+
+test sensitivity-size-zero "a device of no width has no equivalent offset" -body {
+    sensitivity::sigma_eq 0 4
+} -returnCodes error -result "W 0 is not a positive size"
+
+test sensitivity-size-least "a device of 1 nm width has one" -body {
+    expr {abs([sensitivity::sigma_eq 1e-3 4] - 156.5327) < 1e-4}
+} -result 1
+
+test sensitivity-gain-zero "a slope of zero has no DC gain in dB" -body {
+    sensitivity::gain_db 0
+} -returnCodes error -result "DC gain slope 0 has no level in dB"
+
+test sensitivity-gain-least "a slope of 1e-30 has one" -body {
+    sensitivity::gain_db 1e-30
+} -result -600.0
+
+# ------------------------------------------------------------------------------
+# Netlist and roles
+# ------------------------------------------------------------------------------
+
+test sensitivity-netlist "every 5 V transistor under the top, with a continued line" -body {
+    set netlist [sensitivity::transistors [file join $cases sensitivity_lpf1.spice] srd_lpf1]
+    list [dict get $netlist ports] [lmap device [dict get $netlist devices] {
+        list [dict get $device cell] [dict get $device device] [dict get $device kind] \
+            [dict get $device gate] [dict get $device w] [dict get $device l]
+    }]
+} -result {{vdd vss iin iout itune ibias} {{stub_sink XN nfet gate 1.0 1.0} {stub_source XP pfet gate 2.0 1.0}}}
+
+test sensitivity-netlist-multiple "W counts the multiple" -body {
+    set folder [folder multiple]
+    set text [string map {"W=2.0 nf=1 m=1" "W=2.0 nf=1 m=3"} [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    set netlist [sensitivity::transistors [file join $folder lpf1.spice] srd_lpf1]
+    dict get [lindex [dict get $netlist devices] 1] w
+} -result 6.0
+
+test sensitivity-netlist-width "a transistor of no width stops the bench" -body {
+    set folder [folder width]
+    set text [string map {"W=2.0 nf=1" "W=0.0 nf=1"} [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    sensitivity::transistors [file join $folder lpf1.spice] srd_lpf1
+} -returnCodes error -match glob -result "*device XP has W=0.0, not a positive size in um"
+
+test sensitivity-netlist-twice "a cell placed twice stops the bench" -body {
+    set folder [folder twice]
+    set text [string map {"XS vdd vss iin iout stub_sink" "XS vdd vss iin iout stub_sink\nXS2 vdd vss iin iout stub_sink"} \
+        [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    sensitivity::transistors [file join $folder lpf1.spice] srd_lpf1
+} -returnCodes error -match glob -result "*.subckt stub_sink holds XN and stands 2 times in srd_lpf1"
+
+test sensitivity-netlist-nodes "a transistor of three nodes stops the bench" -body {
+    set folder [folder nodes]
+    set text [string map {"XN iout gate vss vss" "XN iout gate vss"} [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    sensitivity::transistors [file join $folder lpf1.spice] srd_lpf1
+} -returnCodes error -match glob -result "*device XN of stub_sink has 3 nodes, not drain gate source body"
+
+test sensitivity-shifted "the step sits between the gate and its net, in its own cell only" -body {
+    set netlist [sensitivity::transistors [file join $cases sensitivity_lpf1.spice] srd_lpf1]
+    set text [sensitivity::shifted $netlist [lindex [dict get $netlist devices] 0] 1e-3]
+    regexp -all -inline -line {^(?:XN|XP|vsensitivity) .*$} $text
+} -result {{XN iout sensitivity_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 L=1.0 W=1.0 nf=1 m=1} {vsensitivity sensitivity_gate gate dc 1.000000e-03} {XP iout gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1.0 W=2.0 nf=1 m=1}}
+
+test sensitivity-roles-garbled "a garbled line of a .devices file stops the bench" -body {
+    set folder [folder garbled]
+    write [file join $folder cell.devices] "XN    sink_n      nfet  iout gate vss\n"
+    sensitivity::roles [file join $folder cell.devices]
+} -returnCodes error -match glob -result "*cell.devices:1: garbled line: XN    sink_n      nfet  iout gate vss"
+
+# ------------------------------------------------------------------------------
+# Logs
+# ------------------------------------------------------------------------------
+
+proc log {text} {
+    set folder [folder log]
+    write [file join $folder run.log] $text
+    return $folder
+}
+
+set good "points = 1.100000000000e+01\ninput = 0.0\nslope = 9.9e-01\noffset = 4.4e-09\n"
+
+test sensitivity-log "a log gives its four figures" -body {
+    sensitivity::measure [log $good] 11
+} -result {points 1.100000000000e+01 input 0.0 slope 9.9e-01 offset 4.4e-09}
+
+test sensitivity-log-garbled "a garbled figure stops the bench" -body {
+    sensitivity::measure [log [string map {9.9e-01 9.9e-01x} $good]] 11
+} -returnCodes error -match glob -result "garbled line 'slope = 9.9e-01x' in *run.log"
+
+test sensitivity-log-missing "a log with no slope stops the bench" -body {
+    sensitivity::measure [log [string map {"slope = 9.9e-01\n" ""} $good]] 11
+} -returnCodes error -match glob -result "no slope in *run.log"
+
+test sensitivity-log-points "a sweep of ten points stops the bench" -body {
+    sensitivity::measure [log [string map {1.100000000000e+01 1.0e+01} $good]] 11
+} -returnCodes error -match glob -result "1.0e+01 points in the sweep, not 11, in *"
+
+test sensitivity-log-input "a middle point 2 pA from zero stops the bench" -body {
+    sensitivity::measure [log [string map {"input = 0.0" "input = 2e-12"} $good]] 11
+} -returnCodes error -match glob -result "the middle point lies at 2e-12, not at zero input, *"
+
+test sensitivity-log-input-least "a middle point 0.5 pA from zero passes" -body {
+    dict get [sensitivity::measure [log [string map {"input = 0.0" "input = 5e-13"} $good]] 11] input
+} -result 5e-13
+
+test sensitivity-log-error "an error line of ngspice stops the bench" -body {
+    sensitivity::measure [log "Error: unknown subckt\n$good"] 11
+} -returnCodes error -match glob -result "ngspice: Error: unknown subckt, see *"
+
+# ------------------------------------------------------------------------------
+# Whole bench on the stand-ins
+# ------------------------------------------------------------------------------
+
+test sensitivity-stub "figures of the stand-ins as worked in their netlists, one run at a time" -constraints ngspice -body {
+    lassign [bench [folder stub]] code message report
+    list $code [lrange [split $report \n] 0 2] \
+        [lmap row [rows $report "### 2.1 tt"] {lrange $row 1 end}] \
+        [rows $report "## 3. Predicted DC-gain sigma"] \
+        [lmap row [rows $report "### 4.2 slow_cold"] {concat [lindex $row 0] [lrange $row end-1 end]}]
+} -match glob -result {0 {{# srd_lpf1 gate-offset sensitivity} {} {This report is generated by benches/sensitivity.tcl through `make sensitivity` and must not be edited by hand. It was run on the tree *.}} {{XP source_p 2.00 1.00 7.00 -0.0087 499.50 {66.7 %}} {XN sink_n 1.00 1.00 9.90 0.0043 500.25 {33.3 %}}} {{tt 0.074 {XP of stub_source, 66.7 %}} {slow_cold 0.074 {XP of stub_source, 66.7 %}}} {{XIP 2.0011 {100.0 %}} {XIN 0.0000 {0.0 %}}}}
+
+test sensitivity-stop-jobs "no runs at once stops the bench" -body {
+    lassign [bench [folder jobs] -jobs 0] code message report
+    list $code $message $report
+} -result {1 {sensitivity.tcl: -jobs 0 is not a count of one or more} {}}
+
+foreach {name pattern changes} [list \
+    netlist        "*netlist *nothere.spice does not exist"  {-netlist nothere.spice} \
+    gm1            "*netlist *nogm1.spice does not exist"    {-gm1 nogm1.spice} \
+    param          "*nothere.param does not exist"           {-param nothere.param} \
+    library        "*model library *nokit.lib does not exist" {-library nokit.lib} \
+    corner         "*has no corner nocorner"                 {-corners "tt nocorner"} \
+    corners        "*no corner is named in -corners"         {-corners ""} \
+] {
+    test sensitivity-stop-$name "the bench stops with no report ($name)" -body {
+        lassign [bench [folder $name] {*}$changes] code message report
+        list $code [string match $pattern $message] $report
+    } -result {1 1 {}}
+}
+
+foreach {name pattern file text} [list \
+    device-missing "*device XN of stub_sink in *sensitivity_lpf1.spice is missing from stub_sink.devices" \
+        stub_sink.devices "XM    sink_n      nfet  iout gate vss vss\n" \
+    device-extra   "*stub_sink.devices names XQ, missing from stub_sink in *sensitivity_lpf1.spice" \
+        stub_sink.devices "XN    sink_n      nfet  iout gate vss vss\nXQ    sink_n      nfet  iout gate vss vss\n" \
+    device-kind    "*device XN of stub_sink is a nfet in *sensitivity_lpf1.spice and a pfet in stub_sink.devices" \
+        stub_sink.devices "XN    sink_n      pfet  iout gate vss vss\n" \
+    device-garbled "*stub_sink.devices:2: garbled line: XN sink_n" \
+        stub_sink.devices "# stub_sink.devices\nXN sink_n\n" \
+    device-file    "*devices file *stub_source.devices does not exist" \
+        stub_source.devices none \
+    gm1-missing    "*device XIN of srd_transconductor in *sensitivity_gm1.spice is missing from srd_transconductor.devices" \
+        srd_transconductor.devices "XIP   input_p     nfet  out inp vss vss\n" \
+] {
+    test sensitivity-stop-$name "the bench stops with no report ($name)" -body {
+        set folder [folder $name]
+        lassign [bench $folder -devices [devices $folder $file $text]] code message report
+        list $code [string match $pattern $message] $report
+    } -result {1 1 {}}
+}
+
+test sensitivity-stop-port "a top without ibias stops the bench" -body {
+    set folder [folder port]
+    set text [string map {"itune ibias" "itune" "rbias  ibias  vss  1meg\n" ""} \
+        [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    lassign [bench $folder -netlist [file join $folder lpf1.spice]] code message report
+    list $code $message $report
+} -result {1 {sensitivity.tcl: srd_lpf1 has no port ibias} {}}
+
+test sensitivity-stop-models "ngspice that finds no devices stops the bench" -constraints ngspice -body {
+    lassign [bench [folder models] -library [file join $cases models_none.lib]] code message report
+    list $code [string match "*ngspice*, see *run.log" $message] $report
+} -result {1 1 {}}
+
+# A stand-in for ngspice, first on PATH, that writes the log given
+proc fake {folder log} {
+    set tool [file join $folder tools]
+    file mkdir $tool
+    write [file join $tool ngspice] "#!/usr/bin/env tclsh\nset channel \[open \[lindex \$argv 2\] w\]\nputs -nonewline \$channel [list $log]\nclose \$channel\n"
+    file attributes [file join $tool ngspice] -permissions 0755
+    return $tool
+}
+
+proc faked {name log} {
+    global env
+    set folder [folder $name]
+    set path $env(PATH)
+    set env(PATH) [fake $folder $log]:$path
+    try {
+        bench $folder
+    } finally {
+        set env(PATH) $path
+    }
+}
+
+test sensitivity-stop-silent "a run that prints no gain stops the bench" -body {
+    lassign [faked silent ""] code message report
+    list $code [string match "*no points in *run.log" $message] $report
+} -result {1 1 {}}
+
+test sensitivity-stop-output "a garbled line of a run stops the bench" -body {
+    lassign [faked output "points = 11\ninput = 0\nslope = 1.0.0\noffset = 0\n"] code message report
+    list $code [string match "*garbled line 'slope = 1.0.0' in *run.log" $message] $report
+} -result {1 1 {}}
+
+# ------------------------------------------------------------------------------
+# srd_lpf1 against a second simulation
+# ------------------------------------------------------------------------------
+
+# The expander's level-shift feed keeps its own devices when the reference
+# chain is shared, so its sensitivity stays large. The second deck steps
+# its gate by 10 mV with ngspice's default tolerances.
+proc second {folder netlist library bias vdd} {
+    set lines [sensitivity::lines $netlist]
+    set cell ""
+    set lines [lmap line $lines {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} {set line}
+        if {$cell eq "srd_expander" && [regexp {^XPT1\s+(\S+)\s+(\S+)\s+(.*)$} $line -> drain gate rest]} {
+            set line "XPT1 $drain stepped $rest\nvstep stepped $gate dc 0"
+        }
+        if {[regexp -nocase {^(x\S+)\s.*\ssrd_expander\s*$} $line -> name]} {set expander $name}
+        set line
+    }]
+    write [file join $folder netlist.spice] [join $lines \n]\n
+    set isb [dict get $bias isb]
+    write [file join $folder step.sp] [join [list "* XPT1 of srd_expander stepped by 10 mV" \
+        ".lib $library tt" ".temp 27" ".include [file join $folder netlist.spice]" \
+        "vdd vdd 0 $vdd" "vss vss 0 0" "vload iout 0 [expr {$vdd / 2.0}]" "iin 0 iin dc 0" \
+        "itune itune 0 [dict get $bias ib_nom]" "ibias ibias 0 $isb" \
+        "xdut vdd vss iin iout itune ibias srd_lpf1" \
+        ".control" "set num_threads = 1" \
+        "dc iin [expr {-$isb / 2}] [expr {$isb / 2}] [expr {$isb / 10}]" \
+        "let zero = -deriv(i(vload))" "meas dc slope_zero find zero at = 0" "set zero = \$&slope_zero" \
+        "alter v.xdut.[string tolower $expander].vstep dc = 10m" \
+        "dc iin [expr {-$isb / 2}] [expr {$isb / 2}] [expr {$isb / 10}]" \
+        "let step = -deriv(i(vload))" "meas dc slope_step find step at = 0" \
+        "echo \"slopes \$zero \$&slope_step\"" ".endc" ".end" ""] \n]
+    write [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b step.sp 2>@1} output
+    cd $here
+    if {![regexp -line {^slopes (\S+) (\S+)$} $output -> zero step]} {
+        return -code error "the second deck printed no slopes: $output"
+    }
+    expr {([sensitivity::gain_db $step] - [sensitivity::gain_db $zero]) / 10.0}
+}
+
+test sensitivity-step "XPT1 of srd_expander at tt, 1 mV against a 10 mV step within 15 %" -constraints {ngspice pdk} -body {
+    set folder  [folder step]
+    set netlist [file join $root build netlist srd_lpf1.spice]
+    set param   [file join $root build tresd srd_lpf1.param]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set corner  [lindex [sensitivity::select [file join $root signoff srd_lpf1.limits.toml] tt] 0]
+    set bias    [dict create isb [parameters::value $param isb] ib_nom [parameters::value $param ib_nom]]
+    set filter  [sensitivity::assign [sensitivity::transistors $netlist srd_lpf1] [file join $root build tresd] $netlist]
+    set device  [lmap device [dict get $filter devices] {
+        expr {[dict get $device cell] eq "srd_expander" && [dict get $device device] eq "XPT1" ? $device : [continue]}
+    }]
+    dict set filter devices $device
+    set runs [sensitivity::plan [file join $folder build] [list $corner] $library $bias [dict create filter $filter]]
+    sensitivity::execute $runs 2
+    set measured [dict create]
+    foreach run $runs {
+        dict set measured [dict get $run label] [sensitivity::measure [dict get $run folder] 11]
+    }
+    set figure [dict get [lindex [sensitivity::filter_rows [dict get $measured nominal] $measured $device] 0] gain]
+    set check [second $folder $netlist $library $bias [dict get $corner vdd]]
+    if {abs($figure) < 0.01 || abs($check / $figure - 1) > 0.15} {
+        return "1 mV gives $figure dB per mV, 10 mV gives $check"
+    }
+    return ok
+} -result ok
+
+cleanupTests
