@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-This report was written by `tclsh benches/loop_study.tcl` on 2026-12-23 05:47 UTC from the tree 54fd9a3, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 22 s of wall time.
+This report was written by `tclsh benches/loop_study.tcl` on 2026-12-23 09:26 UTC from the tree 9c5dcf0, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 27 s of wall time.
 
 ## 2. Loop
 
