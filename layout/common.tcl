@@ -444,30 +444,25 @@ proc layout::row_terminals {table sizes cells centres rail toward} {
         set body    [dict get $device body]
 
         # A gate capacitor has its drain on the rail as well.
-        set drain [dict get $device drain]
-        foreach offset [dict get $offsets drain] {
-            set strip [expr {$x + $offset}]
-            if {$drain eq $rail} {
-                lappend rails [list $strip 0]
-                lappend ties  [list $strip [expr {-$ring}]]
-                lappend feeds $strip
-            } else {
-                lappend pins [list $drain $strip 0]
+        foreach kind {drain gate source} {
+            if {$kind eq "gate"} {
+                foreach offset [dict get $offsets gate] {
+                    lappend pins [list [dict get $device gate] [expr {$x + $offset}] $edge]
+                }
+                continue
             }
-        }
-        foreach offset [dict get $offsets gate] {
-            lappend pins [list [dict get $device gate] [expr {$x + $offset}] $edge]
-        }
-        foreach offset [dict get $offsets source] {
-            set strip [expr {$x + $offset}]
-            if {$source eq $rail} {
-                lappend rails [list $strip 0]
-                lappend ties  [list $strip [expr {-$ring}]]
-                lappend feeds $strip
-            } else {
-                lappend pins [list $source $strip 0]
-                if {$source eq $body} {
-                    lappend ties [list $strip $ring]
+            set net [dict get $device $kind]
+            foreach offset [dict get $offsets $kind] {
+                set strip [expr {$x + $offset}]
+                if {$net eq $rail} {
+                    lappend rails [list $strip 0]
+                    lappend ties  [list $strip [expr {-$ring}]]
+                    lappend feeds $strip
+                } else {
+                    lappend pins [list $net $strip 0]
+                    if {$kind eq "source" && $net eq $body} {
+                        lappend ties [list $strip $ring]
+                    }
                 }
             }
         }
