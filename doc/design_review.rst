@@ -9,9 +9,9 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This document carries the eighteen findings of "Design review of the tresd plan", sections 1 to 3, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2 and the top cell srd_lpf1 were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it.
+This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. The findings R28 to R32 of section 7 of that review, on the range of specifications, are not carried yet.
 
-Figures named "after extraction" come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 5db67a6, with one reference chain. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -46,7 +46,7 @@ The findings are listed below in the review's order.
      - A distortion bench that probes the expander pair by device name reads nothing on the extracted netlist, which voids every THD run and the level-shift fault.
      - high
      - The input peak is four times the nominal standby from tresd's parameter file. The standby is read only at the expander's pins by its DC bench.
-     - Partly built. The expander DC bench reads the standby at the fb pin on the extracted netlist and probes no device by name. The distortion bench comes with the distortion rows.
+     - Partly built. The expander DC bench reads the standby at its out pin, held at vdd and then at vss (see R27), on the extracted netlist and probes no device by name. The distortion bench comes with the distortion rows.
    * - R5
      - Halving the expander's level-shift width moves its standby against GM2's, yet the ideal loop keeps THD at -43 dB to -55 dB, so row thd cannot be failed by this fault.
      - high
@@ -56,7 +56,7 @@ The findings are listed below in the review's order.
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
      - tresd prints the supply and area estimates beside the limits and refuses a design that passes either. k stays at 1 (see P7), so GM1's width alone reaches the cutoff. The default design is 200 kHz with 10 pF.
-     - Built. The estimates are 24 uA (9 I_SB for the expander, 8 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 35,794 um2. tresd cases stop at a standby of 1.85 uA and pass at 1.84 uA, and stop at 29.2 pF and pass at 29.1 pF with the cutoff scaled to keep k C, where the array grows from 16 units to 18, since 17 make no near-square array. The area row reads 33,909 um2 for srd_lpf1 as drawn, 278.01 by 121.97 um. The supply row comes with the supply bench.
+     - Built. With one reference chain the estimates are 20 uA (8 I_SB for the expander, 5 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 42,906 um2. tresd cases stop at a standby of 1.35 uA and pass at 1.34 uA on the area, stop at 2.34 uA on the supply, and stop at 16.45 pF and pass at 16.4 pF with the cutoff scaled to keep k C, where the array grows from 9 units to 12 (see P16). The area row reads 43,206 um2 for srd_lpf1 as drawn, 272.35 by 158.64 um. The supply row comes with the supply bench.
    * - R7
      - A single supply value passes a check fixed at 3.0 V, and a reversed tuning range checks headroom at the wrong end.
      - medium
@@ -117,6 +117,51 @@ The findings are listed below in the review's order.
      - high
      - tresd sizes the follower and its sink at the pair's W/L and 16 um long, 25/16 at the default standby, so that each holds at least 16 by 16 um of gate.
      - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The followers into GM1, XMG of the expander and of GM2, sit in the same row order, orientation and neighbours in both cells, and GM2's sink takes the expander's n5 (see P9). The stretch row follower_offset_mismatch prints their spread on 30 samples after extraction, sigma 0.61 mV. The placement is not common centroid across the two cells, and the models' mismatch does not see placement. In the ideal loop the worst THD within the 5 mV budget is -31.4 dB at slow_cold, 1.4 dB inside the limit, not the 6 dB that the plan gives. The slow_cold THD mismatch row comes with the distortion rows.
+   * - R19
+     - Each of the expander and GM2 set its standby with a reference chain of its own, which srd_bias fed through two copies of ibias. The DC gain is the ratio of the two cells' slopes, so it saw every device of both chains, and 30 samples after extraction at tt ran from -2.37 to +3.40 dB (sigma 1.36 dB), 15 outside 1 dB.
+     - high
+     - The chain XPB, XPS, XM7, XM5, XM6, XM8 and XNS stays in the expander and serves GM2 through the ports n5, bn, bp and p6. GM2 keeps only its signal path (XMF, XNF, XMG, XNG, XPT1, XPT2, XM3, XM4, XNB1, XNB2, XM1 and XM2), and srd_bias keeps one copy of ibias, XRE into XPB. The chain sits in the expander, beside the translinear partners of the expander's own pair and level shift, and the expander's bench and law table then still measure a whole cell. GM2's own pair and level shift lie two rows below it, across GM1's row, wherever the chain sits.
+     - Partly built. After extraction the 30 samples at tt run from -1.70 to +1.32 dB, sigma 0.78 dB, 7 outside 1 dB, so dc_gain_mismatch stays open. The stretch row dc_gain_mismatch_sigma prints the sigma in every run. The gate-offset bench (``make sensitivity``, doc/sensitivity.md) predicts SIGMA_TT dB at tt and SIGMA_SC dB at slow_cold by the estimate of the plan's section 1.3. tresd tests hold that GM2 has no device of the chain, no diode and no chain role, and that each of its gates off the signal path lies on n5, bn, bp or p6. The signal path and GM1's loads are not yet sized for matching (see R20).
+   * - R20
+     - GM1's offset has sigma 2.56 mV after extraction, 7.7 mV for 3 sigma against the 5 mV budget that it shares with the followers. Its four 8/8 loads give most of it.
+     - high
+     - Not fixed yet. The loads are to be drawn longer and at a lower gm / I_D than the pair, within GM1's headroom.
+     - Not built. doc/sensitivity.md gives each of GM1's devices in mV per mV at its input, from GM1's cell netlist, with GM1's predicted offset sigma. The stretch row transconductor_offset_mismatch prints 2.56 mV after extraction.
+   * - R21
+     - The expander's output copy XF1 and XF2 fed nothing in srd_lpf1. Tied to vdd, XF1 drew the nfet half's current from vdd, I_SB at standby and more with signal.
+     - medium
+     - The copy and the port fb are not drawn. The supply estimate drops its branch.
+     - Built. A tresd test holds that the expander has no device XF1 or XF2 and no port fb, and LVS matches srd_expander with 19 devices. tresd's supply estimate at I_B = 1 uA falls from 24 uA to 20 uA (8 I_SB for the expander, 5 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias). The supply row comes with the supply bench.
+   * - R22
+     - The plan's entry level_shift_half_cutoff held the level-shift fault against cutoff_typical, which a standby ratio between the expander and GM2 cannot move.
+     - medium
+     - The entry is withdrawn. level_shift_half is held against row 4 alone.
+     - Not built. The fault comes with the distortion rows, and signoff/pending names it alone.
+   * - R23
+     - tresd leaves out about 0.6 pF of layout on the capacitor node and predicts GM1's delay about 19 % short, and the two omissions nearly cancel at tt.
+     - medium
+     - Not fixed yet.
+     - Not built. cutoff_corners prints every corner's error against tresd's typical prediction. With one chain the cutoff reads +1.2 % at tt and +37.2 % at fast_cold after extraction (section 10), 2.8 points inside the bar, against +32.7 % before.
+   * - R24
+     - Every bench adds CI time, and a 2-core machine must end within 60 minutes.
+     - medium
+     - ``.ci/run`` prints its own user and system CPU time, its children included, before the pending list. The budget is 100 minutes.
+     - Built. The closing figures of each change name the time of its run.
+   * - R25
+     - A shared chain is a path around the integrator. GM2's level shift and mirrors hang their gates on bn, bp, p6 and n5, and with no decoupling the cutoff on the schematic read 264.1 kHz at tt and 373.7 kHz at fast_cold, against 208.7 and 285.7 kHz with 1 nF on every shared node.
+     - high
+     - srd_bias holds bn with the nfet XDN and bp with the pfet XDP, each a 5 V gate of 144/20 in 9 fingers, 8.21 pF in strong inversion, to its own rail. tresd sizes each at 27 times the larger of GM2's gates XM3 and XM4 (see P14) and counts both in its area estimate. n5 and p6 are held by their diodes and by the gates on them. The chain stays at I_SB, since twice the current did worse (see P15).
+     - Built. On the schematic the cutoff lies within 1.3 % of its figure with 1 nF on every shared node at every corner (section 10). After extraction cutoff_typical reads +1.2 % and cutoff_corners -28.0 % (slow_hot) to +37.2 % (fast_cold). Without the two gates the extracted cutoff would read +24.8 % at tt and +73.9 % at fast_cold. A tresd test holds both gates' capacitance within 5 % of an AC run at tresd's own bn and bp at tt (-1.3 % and +1.2 %), and tests hold the gates' nets, their sizing rule and their inversion margin at slow_cold and 3.0 V.
+   * - R26
+     - Doubling W and L of XPT1, XPT2, XM3 and XM4 put them in other model bins than XM6, XM7 and XM8, and the standby rose 32 % at tt.
+     - medium
+     - No device was enlarged in this change. tresd holds every translinear pair and standby mirror of the expander at one length.
+     - Built for the present sizes. A tresd test holds XM1 with XM5, XM2 with XM6, XM3 with XM7, XM4 with XM8, XPB with XPS, XM6 with XPT1 and XPT2, and XM5 with XNS, XNB1 and XNB2 at one length each. The follower sinks XNF and XNG are 16 um long on XM5's 4 um gate. They only bias the followers, and both cells' sinks share that error.
+   * - R27
+     - Without the output copy the expander and compressor benches would lose their standby readout at fb.
+     - low
+     - The expander bench reads the nfet half with out held at vdd and the pfet half with out held at vss.
+     - Built. After extraction expander_standby_n reads 0.990 to 1.034 uA and expander_standby_p 1.021 to 1.068 uA over the corners, 1.017 and 1.047 uA at tt, as read at fb before.
 
 3. Findings of the expander build
 =================================
@@ -260,7 +305,7 @@ The findings below were made while srd_bias, srd_capacitor and srd_lpf1 were bui
      - With the expander's output copy fb left open in the top cell, its drain swings from rail to rail, and the Miller capacitance of XF1 and XF2 loads vin and gp. On the schematic the cutoff read 134.9 kHz at tt, -32.6 % against tresd. With fb held at a supply it read 218.3 kHz.
      - high
      - fb is tied to vdd in the top schematic and layout. XF1 then carries the nfet half's current from vdd, and XF2 sits at zero V_SD.
-     - A tresd test holds fb on vdd in the top's connections, and the response rows after extraction.
+     - Superseded by R21. The copy is no longer drawn, and a tresd test holds that the expander has no fb port.
    * - P11
      - The first srd_bias copied itune through a pfet diode, a pfet copy, an nfet diode and an nfet copy into GM1's own diode. Each stage's drain voltage differs from its diode's, and on the schematic at tt GM1's tail carried 1.075 uA per side for 1 uA on the pin, +7.5 %. With that chain the cutoff read +9.2 % at tt on the schematic, past tresd's window.
      - high
@@ -280,11 +325,11 @@ The findings below were made while srd_bias, srd_capacitor and srd_lpf1 were bui
 8. Top cell design notes
 ========================
 
-srd_lpf1 holds the five cells in three rows beside the capacitor. The expander runs along the top, GM2 along the bottom, and srd_bias and GM1 share the middle row upside down, so that each shares a supply band with its neighbours. The MIM array stands to the right of all three rows. vdd and vss run down the left edge on metal2 straps, and the reference pins leave there on metal4. The capacitor node runs on metal4 from the expander's vcap track and GM1's output straight onto the array's spine. GM1's inputs vg and vxg rise and fall as neighbouring metal3 columns 1 um apart, 37.0 and 48.3 um long with 31.8 and 30.0 fF of wiring.
+As first drawn, srd_lpf1 held the five cells in three rows beside the capacitor. The expander ran along the top, GM2 along the bottom, and srd_bias and GM1 shared the middle row upside down, so that each shared a supply band with its neighbours. The MIM array stood to the right of all three rows, as it still does beside the four rows of section 10. vdd and vss run down the left edge on metal2 straps, and the reference pins leave there on metal4. The capacitor node runs on metal4 from the expander's vcap track and GM1's output straight onto the array's spine. GM1's inputs vg and vxg rise and fall as neighbouring metal3 columns 1 um apart, 37.0 and 48.3 um long with 31.8 and 30.0 fF of wiring.
 
 srd_capacitor is six cap_mim_m3_1 units of 28.68 um square in three rows of two, the right column mirrored, for 10.001 pF at cap_nom. The units share one metal3 bottom plate on vss, so that the bottom plate's capacitance to the substrate lands on ground, and metal4 joins the top plates to vcap. tresd takes the fewest units that form an array with at most twice as many rows as columns, by a rule that the layout generator sources from tresd, so that a need of 5, 7, 10 or 17 units grows to 6, 8, 12 or 18. Before that rule, tresd wrote counts such as 5 that the generator refused.
 
-srd_bias holds the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that draw I_SB out of the expander's and GM2's own pfet diodes. No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. The supply-ramp test of the start-up issue keeps such a run.
+srd_bias held the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that drew I_SB out of the expander's and GM2's own pfet diodes. With one reference chain XRR is gone (section 10). No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. The supply-ramp test of the start-up issue keeps such a run.
 
 The response bench holds iout at vdd / 2, draws both references from their pins and drives iin with an AC current. It reads the DC gain from the slope over a tenth of the standby and the cutoff 3 dB under the gain at 10 Hz. The table below gives its figures before the layout and after extraction, against tresd's 200.01 kHz.
 
@@ -340,3 +385,103 @@ The response bench holds iout at vdd / 2, draws both references from their pins 
      - 198.55
      - -0.73
      - 200.97
+
+9. Findings of the shared chain
+===============================
+
+The findings below were made while the reference chain was shared and its nodes decoupled. The response bench ran on the schematic netlist of srd_lpf1 before the layout was drawn, with the decoupling as ideal capacitors and then as the drawn 5 V gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P14
+     - Ideal capacitors from every shared node to its rail left the cutoff on the schematic at tt, against 208.69 kHz with 1 nF, at +26.5 % with none, +6.6 % with 2 pF and -3.9 % with 10 pF. The error changes sign, so a figure of 10 pF a node misses the 2 % bar from below. On bn and bp alone, with n5 and p6 left to their diodes, 5, 7, 8, 10, 12 and 20 pF gave +2.6, +1.1, +0.8, +0.4, +0.3 and +0.4 %, and 1 nF gave +1.6 % (fast_cold +1.8, +0.6, +0.4, +0.2, +0.1, +0.5 and +1.9 %).
+     - high
+     - Only bn and bp are decoupled, each at 27 times the larger of GM2's level-shift gates, 8.21 pF drawn. With n5 and p6 also held by 1 nF, the drawn gates leave -0.41 % at tt and -0.19 % at fast_cold, so they hold bn and bp without help from an error of the other nodes.
+     - The table of section 10 and the cutoff rows after extraction. The rule was run on the default design alone. Another standby or cutoff was not run.
+   * - P15
+     - A chain at k I_SB, its diodes k times wider at one length, lowers the shared nodes' impedance by about k. With no decoupling the cutoff at tt stood +12.8 %, +5.9 % and +2.9 % off at k = 2, 4 and 8, for 2, 6 and 14 uA more supply. With 10 pF on bn and bp alone, k = 2, 3 and 4 gave +1.7, +2.5 and +2.7 %, worse than +0.4 % at k = 1.
+     - medium
+     - The chain stays at I_SB.
+     - The figures above, from ideal capacitors on the schematic at tt.
+   * - P16
+     - With the gate capacitors srd_bias grew from 536 to 7,883 um2 and the top from 33,909 to 43,206 um2. At the default standby and cutoff tresd's area estimate now passes the limit above 16.4 pF, where the MIM array grows from 9 units to 12, and above a standby of 1.34 uA. Before the change these bounds were 29.1 pF and 1.84 uA, the latter set by the supply.
+     - medium
+     - None in this change. The decoupling scales with GM2's level shift, so the standby moves it and the capacitor does not.
+     - tresd cases at 16.4 and 16.45 pF and at 1.34 and 1.35 uA, and the area row.
+
+10. Shared chain design notes
+=============================
+
+The expander holds the reference chain. XPB takes I_SB from srd_bias's copy XRE, XPS feeds the nfet stack XM7 and XM5, and XNS feeds the pfet stack XM8 and XM6. GM2's level-shift feed XPT1 and XPT2 copies XM6 at p6, its sinks XNB1, XNB2, XNF and XNG copy XM5 at n5, and its level shift XM3 and XM4 takes its gates from bn and bp. srd_bias draws on top of the expander, upside down so that their vdd rails meet, and its two gate capacitors run along the whole row. The top is 272.35 by 158.64 um, 43,206 um2, against tresd's estimate of 42,906 um2.
+
+The table below gives the cutoff on the schematic before the layout was drawn, with no decoupling, with the drawn gates XDN and XDP, and with 1 nF on each of bn, n5, bp and p6, and the cutoff after extraction with the drawn gates and with the gates deleted from the extracted netlist. tresd predicts 200.01 kHz at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Schematic, none (kHz)
+     - Schematic, drawn (kHz)
+     - Schematic, 1 nF (kHz)
+     - Drawn against 1 nF (%)
+     - Extracted, none (kHz)
+     - Extracted, drawn (kHz)
+   * - tt
+     - 264.10
+     - 210.20
+     - 208.69
+     - +0.72
+     - 249.62
+     - 202.40
+   * - slow_hot
+     - 178.35
+     - 148.93
+     - 147.12
+     - +1.23
+     - 170.76
+     - 144.03
+   * - fast_cold
+     - 373.73
+     - 286.61
+     - 285.68
+     - +0.33
+     - 347.77
+     - 274.49
+   * - slow_cold
+     - 259.67
+     - 213.45
+     - 211.66
+     - +0.85
+     - 247.54
+     - 205.94
+   * - fast_hot
+     - 244.55
+     - 191.80
+     - 190.31
+     - +0.78
+     - 229.32
+     - 183.80
+   * - slow_fast
+     - 263.55
+     - 207.73
+     - 206.21
+     - +0.74
+     - 248.67
+     - 200.09
+   * - fast_slow
+     - 264.91
+     - 212.73
+     - 211.23
+     - +0.71
+     - 250.76
+     - 204.75
+
+After extraction the errors against tresd's typical prediction are +1.20 % (tt), -27.99 % (slow_hot), +37.24 % (fast_cold), +2.97 % (slow_cold), -8.10 % (fast_hot), +0.04 % (slow_fast) and +2.37 % (fast_slow). The DC gain reads -0.089 dB (fast_hot) to +0.148 dB (slow_cold) at the corners. The extracted runs without the gates reuse the sign-off's decks with the gates' fingers deleted from the netlist and are local runs.
