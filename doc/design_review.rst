@@ -121,7 +121,7 @@ The findings are listed below in the review's order.
      - Each of the expander and GM2 set its standby with a reference chain of its own, which srd_bias fed through two copies of ibias. The DC gain is the ratio of the two cells' slopes, so it saw every device of both chains, and 30 samples after extraction at tt ran from -2.37 to +3.40 dB (sigma 1.36 dB), 15 outside 1 dB.
      - high
      - The chain XPB, XPS, XM7, XM5, XM6, XM8 and XNS stays in the expander and serves GM2 through the ports n5, bn, bp and p6. GM2 keeps only its signal path (XMF, XNF, XMG, XNG, XPT1, XPT2, XM3, XM4, XNB1, XNB2, XM1 and XM2), and srd_bias keeps one copy of ibias, XRE into XPB. The chain sits in the expander, beside the translinear partners of the expander's own pair and level shift, and the expander's bench and law table then still measure a whole cell. GM2's own pair and level shift lie two rows below it, across GM1's row, wherever the chain sits.
-     - Partly built. After extraction the 30 samples at tt run from -1.70 to +1.32 dB, sigma 0.78 dB, 7 outside 1 dB, so dc_gain_mismatch stays open. The stretch row dc_gain_mismatch_sigma prints the sigma in every run. The gate-offset bench (``make sensitivity``, doc/sensitivity.md) predicts SIGMA_TT dB at tt and SIGMA_SC dB at slow_cold by the estimate of the plan's section 1.3. tresd tests hold that GM2 has no device of the chain, no diode and no chain role, and that each of its gates off the signal path lies on n5, bn, bp or p6. The signal path and GM1's loads are not yet sized for matching (see R20).
+     - Partly built. After extraction the 30 samples at tt run from -1.70 to +1.32 dB, sigma 0.78 dB, 7 outside 1 dB, so dc_gain_mismatch stays open. The stretch row dc_gain_mismatch_sigma prints the sigma in every run. The gate-offset bench (``make sensitivity``, doc/sensitivity.md) predicts 0.620 dB at tt and 0.761 dB at slow_cold by the estimate of the plan's section 1.3, against 1.353 dB at tt with two chains. The chain's devices drop out of it (XM6 reads -0.0009 dB per mV against -0.373 and +0.390 dB per mV in the two cells before), and XPT1 and XPT2 of both cells now carry 72 % of the variance. A bench test holds XPT1's 0.2154 dB per mV at 1 mV against 0.2182 dB per mV from a 10 mV step. tresd tests hold that GM2 has no device of the chain, no diode and no chain role, and that each of its gates off the signal path lies on n5, bn, bp or p6. The signal path and GM1's loads are not yet sized for matching (see R20).
    * - R20
      - GM1's offset has sigma 2.56 mV after extraction, 7.7 mV for 3 sigma against the 5 mV budget that it shares with the followers. Its four 8/8 loads give most of it.
      - high
@@ -226,7 +226,7 @@ The findings below were made while GM1 and GM2 were sized, drawn and closed into
      - The plan writes GM2 as giving v_x = (I_in - I_out) / f'(v) with k set by a replica ratio. A replica of the whole expander does this as a diode-connected copy at node x fed by I_in, which settles at f_R^-1(I_in), so v_x - v equals (I_in - I_out) / f'(v) to first order only. A copy scaled by k then gives a DC gain of 1 / k.
      - high
      - k = 1, and GM1's width alone reaches the cutoff. tresd prints k with the supply and area estimates. The static transfer is f(f_R^-1(I_in)), so a standby ratio between the expander and GM2 bends it rather than moving the cutoff. The level-shift fault, near a ratio of 0.08, then gives about -8 dB in the ideal loop, and the DC gain follows the ratio of the two cells' f'(0).
-     - "Ideal loop study", section 4, and the tresd test that k is 1. The DC gain rows and the fault entries come with their issues.
+     - "Ideal loop study", section 4, and the tresd test that k is 1. The DC gain rows are run with the response bench, and the fault entries come with the distortion rows.
    * - P8
      - GM1 with its pair 2 um long (halves 10.78/2, 43 um2 a side) gave an input offset of sigma 3.6 mV on 30 seeds of the schematic at tt, mean -1.35 mV and worst 7.7 mV, against a 3-sigma budget of 5 mV shared with the followers.
      - high
@@ -329,7 +329,7 @@ As first drawn, srd_lpf1 held the five cells in three rows beside the capacitor.
 
 srd_capacitor is six cap_mim_m3_1 units of 28.68 um square in three rows of two, the right column mirrored, for 10.001 pF at cap_nom. The units share one metal3 bottom plate on vss, so that the bottom plate's capacitance to the substrate lands on ground, and metal4 joins the top plates to vcap. tresd takes the fewest units that form an array with at most twice as many rows as columns, by a rule that the layout generator sources from tresd, so that a need of 5, 7, 10 or 17 units grows to 6, 8, 12 or 18. Before that rule, tresd wrote counts such as 5 that the generator refused.
 
-srd_bias held the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that drew I_SB out of the expander's and GM2's own pfet diodes. With one reference chain XRR is gone (section 10). No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. The supply-ramp test of the start-up issue keeps such a run.
+srd_bias held the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that drew I_SB out of the expander's and GM2's own pfet diodes. With one reference chain XRR is gone (section 10). No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. No test keeps such a run yet.
 
 The response bench holds iout at vdd / 2, draws both references from their pins and drives iin with an AC current. It reads the DC gain from the slope over a tenth of the standby and the cutoff 3 dB under the gain at 10 Hz. The table below gives its figures before the layout and after extraction, against tresd's 200.01 kHz.
 
