@@ -29,11 +29,11 @@ proc write {path text} {
     close $channel
 }
 
+# Made through tcltest, so that cleanupTests removes it with its runs
 proc folder {name} {
-    set folder [file join [temporaryDirectory] sensitivity-$name-[incr ::sensitivity_run]]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
+    set name sensitivity-$name-[incr ::sensitivity_run]
+    file delete -force [file join [temporaryDirectory] $name]
+    return [makeDirectory $name]
 }
 
 # Copy of the stand-ins' devices folder, with the text of one file changed
