@@ -104,7 +104,7 @@ test sensitivity-sigma-eq "sigma_eq is 9.9 mV um over the root of the gate area"
 
 # 9.9 / sqrt(64) = 1.2375 mV and 9.9 / sqrt(4) = 4.95 mV, so the two terms
 # are 0.2475 and -0.495 dB and sigma is sqrt(0.06125625 + 0.245025) dB.
-test sensitivity-sigma-two "sigma of two devices as worked by hand" -body {
+test sensitivity-sigma-two "sigma of two devices against the calculation above" -body {
     set sigma [sensitivity::sigma [list [row A 16 4 0.2] [row B 4 1 -0.1]] gain]
     expr {abs($sigma - 0.553426824) < 1e-8}
 } -result 1
