@@ -23,7 +23,8 @@ namespace eval tresd::bias {
     # needs no stage here: itune is GM1's own diode, since each stage's
     # drain voltage mismatch added 5 % to 6 % to the tail on the schematic
     # (finding P10). XDN and XDP hold the level-shift bias nodes bn and bp
-    # of the shared chain to their rails (review R25).
+    # of the shared chain to their rails, and XHN and XHP its diode nodes
+    # n5 and p6 (review R25).
     variable devices {
         XRP   reference_p  {ibias   ibias  vdd  vdd}
         XRC   reference_p  {rn      ibias  vdd  vdd}
@@ -31,6 +32,8 @@ namespace eval tresd::bias {
         XRE   reference_n  {bias_e  rn     vss  vss}
         XDN   decouple_n   {vss     bn     vss  vss}
         XDP   decouple_p   {vdd     bp     vdd  vdd}
+        XHN   hold_n       {vss     n5     vss  vss}
+        XHP   hold_p       {vdd     p6     vdd  vdd}
     }
 
     variable ports {
@@ -40,6 +43,8 @@ namespace eval tresd::bias {
         bias_e  out
         bn      inout
         bp      inout
+        n5      inout
+        p6      inout
     }
 
     # Decoupling of bn and bp. GM2's level shift hangs its gates on both
@@ -65,6 +70,15 @@ namespace eval tresd::bias {
 
     # Least V_GS over the threshold that keeps a decoupling gate inverted
     variable inversion_min      0.3
+
+    # Hold of n5 and p6. After extraction, wiring beside GM2's signal nodes
+    # put the cutoff 2.1 % to 2.7 % above its figure with 1 nF on every
+    # shared node, at every corner. 2, 3 and 4 pF on both nodes left at
+    # most 1.7, 0.7 and 1.4 %, and 8 pF, whose pole falls near the
+    # cutoff, -3.6 %. Each gate puts its diode node's pole at hold_ratio
+    # times the cutoff or lower. Both gates sit in weak or moderate
+    # inversion, so no inversion margin applies to them.
+    variable hold_ratio_pole    5.0
 }
 
 # ------------------------------------------------------------------------------
@@ -116,6 +130,27 @@ proc tresd::bias::decoupling {gate} {
     set area [expr {$hold_ratio * $gate / $gate_capacitance}]
     set fingers [expr {int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9))}]
     return [dict create w [expr {$fingers * $decoupling_finger}] l $decoupling_length nf $fingers]
+}
+
+# Gates of XHN and XHP against the conductance of the diodes XM5 and XM6
+# at tt, for a cutoff in Hz
+proc tresd::bias::hold {table expander standby cutoff} {
+    variable hold_ratio_pole
+    variable gate_capacitance
+    variable decoupling_length
+    variable decoupling_finger
+    if {![string is double -strict $cutoff] || !($cutoff > 0) || $cutoff > 1e30} {
+        return -code error "cutoff '$cutoff' is not a positive number"
+    }
+    set sizes [dict create]
+    foreach {role diode device} {hold_n pair_n nfet  hold_p pair_p pfet} {
+        set conductance [dict get [tresd::expander::point $table $expander $diode tt $standby] gm]
+        set area [expr {$conductance / (2 * acos(-1) * $hold_ratio_pole * $cutoff * $gate_capacitance)}]
+        set fingers [expr {max(1, int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9)))}]
+        dict set sizes $role [dict create device $device w [expr {$fingers * $decoupling_finger}] \
+                                  l $decoupling_length nf $fingers]
+    }
+    return $sizes
 }
 
 # Gate capacitance of a device of the given size in strong inversion, in F

@@ -197,6 +197,7 @@ proc tresd::design {inputs table caps} {
         }
     }
     set bias [tresd::bias::size [dict create srd_expander $sizes srd_transresistor $replica srd_transconductor $gm1]]
+    set bias [dict merge $bias [tresd::bias::hold $table $sizes $standby [dict get $inputs cutoff]]]
 
     # Headroom of all four transistor cells at the lowest supply and every
     # corner
@@ -390,6 +391,7 @@ proc tresd::report {design} {
                        [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
     lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
     lappend lines [{*}$line "decoupling of bn and bp" [format "%s each" [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F]]]
+    lappend lines [{*}$line "hold of n5 and p6" [format "%s each" [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_n]] F]]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]

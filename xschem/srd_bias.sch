@@ -11,6 +11,8 @@ C {ipin.sym} -400 -280 0 0 {name=p3 lab=ibias}
 C {opin.sym} -400 -260 0 0 {name=p4 lab=bias_e}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=bn}
 C {iopin.sym} -400 -220 0 0 {name=p6 lab=bp}
+C {iopin.sym} -400 -200 0 0 {name=p7 lab=n5}
+C {iopin.sym} -400 -180 0 0 {name=p8 lab=p6}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=RP L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -41,3 +43,13 @@ C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=HN L=20.0 W=48.0 nf=3 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 200 0 0 {name=HP L=20.0 W=48.0 nf=3 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 230 0 1 {name=l29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 280 170 0 1 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
