@@ -75,10 +75,14 @@ namespace eval tresd::bias {
     # put the cutoff 2.1 % to 2.7 % above its figure with 1 nF on every
     # shared node, at every corner. 2, 3 and 4 pF on both nodes left at
     # most 1.7, 0.7 and 1.4 %, and 8 pF, whose pole falls near the
-    # cutoff, -3.6 %. Each gate puts its diode node's pole at hold_ratio
-    # times the cutoff or lower. Both gates sit in weak or moderate
-    # inversion, so no inversion margin applies to them.
+    # cutoff, -3.6 %. Each gate puts its diode node's pole at
+    # hold_ratio_pole times the cutoff or lower. Both gates sit in moderate
+    # inversion, so no inversion margin applies to them, and each counts
+    # its capacitance from AC runs of a 48/20 gate at tresd's n5 and p6 at
+    # the five extreme corners and tt, 2.70 to 2.80 fF/um2 for XHN and
+    # 1.88 to 1.92 fF/um2 for XHP.
     variable hold_ratio_pole    5.0
+    variable hold_capacitance   {hold_n 2.76e-15  hold_p 1.90e-15}
 }
 
 # ------------------------------------------------------------------------------
@@ -136,7 +140,7 @@ proc tresd::bias::decoupling {gate} {
 # at tt, for a cutoff in Hz
 proc tresd::bias::hold {table expander standby cutoff} {
     variable hold_ratio_pole
-    variable gate_capacitance
+    variable hold_capacitance
     variable decoupling_length
     variable decoupling_finger
     if {![string is double -strict $cutoff] || !($cutoff > 0) || $cutoff > 1e30} {
@@ -145,7 +149,7 @@ proc tresd::bias::hold {table expander standby cutoff} {
     set sizes [dict create]
     foreach {role diode device} {hold_n pair_n nfet  hold_p pair_p pfet} {
         set conductance [dict get [tresd::expander::point $table $expander $diode tt $standby] gm]
-        set area [expr {$conductance / (2 * acos(-1) * $hold_ratio_pole * $cutoff * $gate_capacitance)}]
+        set area [expr {$conductance / (2 * acos(-1) * $hold_ratio_pole * $cutoff * [dict get $hold_capacitance $role])}]
         set fingers [expr {max(1, int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9)))}]
         dict set sizes $role [dict create device $device w [expr {$fingers * $decoupling_finger}] \
                                   l $decoupling_length nf $fingers]
@@ -153,10 +157,16 @@ proc tresd::bias::hold {table expander standby cutoff} {
     return $sizes
 }
 
-# Gate capacitance of a device of the given size in strong inversion, in F
-proc tresd::bias::capacitance {size} {
+# Gate capacitance of a device of the given size in strong inversion, or
+# of a hold role at its node, in F
+proc tresd::bias::capacitance {size {role ""}} {
     variable gate_capacitance
-    return [expr {$gate_capacitance * [dict get $size w] * [dict get $size l]}]
+    variable hold_capacitance
+    set density $gate_capacitance
+    if {[dict exists $hold_capacitance $role]} {
+        set density [dict get $hold_capacitance $role]
+    }
+    return [expr {$density * [dict get $size w] * [dict get $size l]}]
 }
 
 # ------------------------------------------------------------------------------

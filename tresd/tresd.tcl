@@ -391,7 +391,9 @@ proc tresd::report {design} {
                        [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
     lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
     lappend lines [{*}$line "decoupling of bn and bp" [format "%s each" [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F]]]
-    lappend lines [{*}$line "hold of n5 and p6" [format "%s each" [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_n]] F]]]
+    lappend lines [{*}$line "hold of n5 and p6" [format "%s and %s" \
+                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_n] hold_n] F] \
+                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_p] hold_p] F]]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]

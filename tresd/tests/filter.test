@@ -151,6 +151,48 @@ test bias-decoupling-zero "a zero gate capacitance stops" -body {
     tresd::bias::decoupling 0
 } -returnCodes error -result "gate capacitance '0' is not a positive number"
 
+test bias-hold-nodes "XHN holds n5 to vss and XHP holds p6 to vdd, drain, source and body on the rail" -body {
+    set found {}
+    foreach {name role pins} $tresd::bias::devices {
+        if {$name in {XHN XHP}} {
+            lappend found $name [list {*}$pins]
+        }
+    }
+    set found
+} -result {XHN {vss n5 vss vss} XHP {vdd p6 vdd vdd}}
+
+test bias-hold-pole "each hold puts its diode node's pole at five times the cutoff or lower, within one finger" -body {
+    set table  [tresd::kit::load kit/fit.tsv]
+    set design [tresd_size [scratch]]
+    set holds  [tresd::bias::hold $table [dict get $design sizes] 1e-6 200e3]
+    lmap {role diode} {hold_n pair_n hold_p pair_p} {
+        set conductance [dict get [tresd::expander::point $table [dict get $design sizes] $diode tt 1e-6] gm]
+        set needed [expr {$conductance / (2 * acos(-1) * 5.0 * 200e3)}]
+        set drawn  [tresd::bias::capacitance [dict get $holds $role] $role]
+        set finger [expr {[dict get $tresd::bias::hold_capacitance $role] * 16.0 * 20.0}]
+        expr {$drawn >= $needed && $drawn - $needed < $finger}
+    }
+} -result {1 1}
+
+test bias-hold-cutoff "half the cutoff takes about twice the hold" -body {
+    set table  [tresd::kit::load kit/fit.tsv]
+    set sizes  [dict get [tresd_size [scratch]] sizes]
+    set high [dict get [tresd::bias::hold $table $sizes 1e-6 200e3] hold_n nf]
+    set low  [dict get [tresd::bias::hold $table $sizes 1e-6 100e3] hold_n nf]
+    expr {$low >= 2 * $high - 1 && $low <= 2 * $high}
+} -result 1
+
+test bias-hold-garbled "a cutoff that is no number stops" -body {
+    tresd::bias::hold {} {} 1e-6 200kHz
+} -returnCodes error -result "cutoff '200kHz' is not a positive number"
+
+test bias-hold-default "the default design holds n5 with 2.65 pF and p6 with 2.43 pF" -body {
+    set design [tresd_size [scratch]]
+    lmap role {hold_n hold_p} {
+        format %.2f [expr {1e12 * [tresd::bias::capacitance [dict get $design bias $role] $role]}]
+    }
+} -result {2.65 2.43}
+
 test bias-decoupling-default "the default design holds bn and bp with 8.21 pF each" -body {
     set design [tresd_size [scratch]]
     format %.2f [expr {1e12 * [tresd::bias::capacitance [dict get $design bias decouple_n]]}]
@@ -206,9 +248,9 @@ test filter-loop "GM1 takes vxg on inp and vg on inn and drives vcap" -body {
     lrange [nets_of XT] 3 5
 } -result {vxg vg vcap}
 
-test filter-shared-chain "GM2 takes n5, bn, bp and p6 from the expander, and srd_bias holds bn and bp" -body {
-    list [lrange [nets_of XE] end-2 end] [lindex [nets_of XE] 6] [lrange [nets_of XR] end-3 end] [lrange [nets_of XB] end-1 end]
-} -result {{bn bp p6} n5 {n5 bn bp p6} {bn bp}}
+test filter-shared-chain "GM2 takes n5, bn, bp and p6 from the expander, and srd_bias holds all four" -body {
+    list [lrange [nets_of XE] end-2 end] [lindex [nets_of XE] 6] [lrange [nets_of XR] end-3 end] [lrange [nets_of XB] end-3 end]
+} -result {{bn bp p6} n5 {n5 bn bp p6} {bn bp n5 p6}}
 
 test filter-no-copy "the expander has no output copy and no fb port" -body {
     list [dict exists $tresd::expander::ports fb] \

@@ -203,9 +203,9 @@ test prediction-node "the followers' loading of the capacitor node within 15 % o
     }
 } -result within
 
-# Both decoupling gates driven at tresd's own bn and bp at tt, each against
-# its rail, through an AC run at the default cutoff
-test prediction-decoupling "the decoupling gates' capacitance within 5 % of an AC run at tt" -constraints {ngspice xschem} -body {
+# The four gates of srd_bias driven at tresd's own bn, bp, n5 and p6 at tt,
+# each against its rail, through an AC run at the default cutoff
+test prediction-decoupling "the gates' capacitance within 5 % of an AC run at tt" -constraints {ngspice xschem} -body {
     set table [tresd::kit::load kit/fit.tsv]
     set nodes [tresd::expander::voltages $table [dict get $design sizes] tt 1e-6 3.3]
     set figures [run_deck $folder decoupling [list \
@@ -215,14 +215,18 @@ test prediction-decoupling "the decoupling gates' capacitance within 5 % of an A
         "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "ve bias_e 0 2.2" \
         "vbn bn 0 dc [format %.4f [dict get $nodes bn]] ac 1" \
         "vbp bp 0 dc [format %.4f [dict get $nodes bp]] ac 1" \
-        "xbias vdd vss ibias bias_e bn bp srd_bias" \
+        "vn5 n5 0 dc [format %.4f [dict get $nodes n5]] ac 1" \
+        "vp6 p6 0 dc [format %.4f [dict get $nodes p6]] ac 1" \
+        "xbias vdd vss ibias bias_e bn bp n5 p6 srd_bias" \
         ".control" "set num_threads = 1" "ac lin 1 200k 200k" \
-        "let hold_n = -imag(i(vbn)) / (2 * pi * 200e3)" \
-        "let hold_p = -imag(i(vbp)) / (2 * pi * 200e3)" \
-        "print hold_n hold_p" ".endc" ".end"] {hold_n hold_p}]
-    set predicted [tresd::bias::capacitance [dict get $design bias decouple_n]]
+        "let gate_bn = -imag(i(vbn)) / (2 * pi * 200e3)" \
+        "let gate_bp = -imag(i(vbp)) / (2 * pi * 200e3)" \
+        "let gate_n5 = -imag(i(vn5)) / (2 * pi * 200e3)" \
+        "let gate_p6 = -imag(i(vp6)) / (2 * pi * 200e3)" \
+        "print gate_bn gate_bp gate_n5 gate_p6" ".endc" ".end"] {gate_bn gate_bp gate_n5 gate_p6}]
     set wrong {}
-    foreach name {hold_n hold_p} {
+    foreach {name role} {gate_bn decouple_n gate_bp decouple_p gate_n5 hold_n gate_p6 hold_p} {
+        set predicted [tresd::bias::capacitance [dict get $design bias $role] $role]
         set error [expr {$predicted / [dict get $figures $name] - 1.0}]
         puts [format "    %s: tresd %.4g F, ngspice %.4g F, error %+.1f %%" $name $predicted [dict get $figures $name] [expr {100 * $error}]]
         if {abs($error) > 0.05} {
@@ -245,7 +249,7 @@ test prediction-window "the cutoff of the schematic loop at tt lies inside tresd
         ".include [file join $folder srd_transconductor.spice]" \
         ".include [file join $folder srd_bias.spice]" \
         "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "it itune 0 1u" \
-        "xbias vdd vss ibias ibe bn bp srd_bias" \
+        "xbias vdd vss ibias ibe bn bp n5 p6 srd_bias" \
         "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 srd_expander" \
         "xrep vdd vss vx vxs vxg n5 bn bp p6 srd_transresistor" \
         "xgm1 vdd vss itune vxg vg vcap srd_transconductor" \

@@ -23,7 +23,7 @@ set cells [list \
     srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out bn bp p6" \
     srd_transresistor   [tresd::transresistor::devices]  replica    "vdd vss vx vxs vxg n5 bn bp p6" \
     srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out" \
-    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bn bp"]
+    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bn bp n5 p6"]
 
 foreach {cell devices key ports} $cells {
     test schematic-netlist-$cell "every device of $cell lands on its planned nets and size" -constraints xschem -body {
