@@ -207,6 +207,8 @@ set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
 decouple_n   {w 144.00  l 20.00  nf 9}
 decouple_p   {w 144.00  l 20.00  nf 9}
+hold_n       {w 48.00  l 20.00  nf 3}
+hold_p       {w 48.00  l 20.00  nf 3}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
@@ -215,6 +217,8 @@ XRN  reference_n  nfet  rn rn vss vss
 XRE  reference_n  nfet  bias_e rn vss vss
 XDN  decouple_n   nfet  vss bn vss vss
 XDP  decouple_p   pfet  vdd bp vdd vdd
+XHN  hold_n       nfet  vss n5 vss vss
+XHP  hold_p       pfet  vdd p6 vdd vdd
 }
 
 test generator-bias-good "the bias mirrors draw" -constraints magic -body {
