@@ -6,16 +6,17 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Four rows: srd_bias upside down on top, sharing the expander's vdd, the
 # expander, GM1 upside down under the expander's right end, sharing its
-# vss, and GM2 at the bottom.  The capacitor stands to the right of all
-# four, and power straps run down the left side.  The columns of the shared
-# bias nodes cross GM1's row to the left of its inputs.
+# vss, and GM2 at the bottom.  The capacitor stands to the right of the
+# lower three rows, under srd_bias's row where it fits there, and power
+# straps run down the left side.  The columns of the shared bias nodes cross
+# GM1's row to the left of its inputs.
 namespace eval filter {
     variable cell  srd_lpf1
     variable ports {vdd vss iin iout itune ibias}
 
     # Instance, cell, orientation and the ports routed here
     variable blocks {
-        XB  srd_bias            v  {vdd vss ibias bias_e bn bp}
+        XB  srd_bias            v  {vdd vss ibias bias_e bn bp n5 p6}
         XE  srd_expander        0  {vdd vss ibias vcap vg n5 out bn bp p6}
         XT  srd_transconductor  v  {vdd vss itune inp inn out}
         XR  srd_transresistor   0  {vdd vss vx vxg n5 bn bp p6}
@@ -220,8 +221,16 @@ proc filter::floor_plan {blocks} {
     if {$gm1_x < 0} {
         error "GM1, [format %.2f $gm1_width] um, is wider than the expander"
     }
-    set cap_x [expr {max($expander_width, $bias_width, $gm2_width) + $gap}]
-    set cap_y [expr {($height - $cap_height) / 2.0}]
+
+    # Lower the capacitor cell_gap under srd_bias's row where it fits, so
+    # that srd_bias may reach over it without widening the top.
+    set cap_y [expr {min(($height - $cap_height) / 2.0, $bias_y - $gap - $cap_height)}]
+    if {$cap_y >= 0} {
+        set cap_x [expr {max($expander_width, $gm2_width) + $gap}]
+    } else {
+        set cap_x [expr {max($expander_width, $bias_width, $gm2_width) + $gap}]
+        set cap_y [expr {($height - $cap_height) / 2.0}]
+    }
 
     set corners [dict create \
         XB [list 0 $bias_y]  XE [list 0 $expander_y]  XT [list $gm1_x $gm1_y] \
@@ -404,6 +413,32 @@ proc filter::bias_nets {placed taken} {
     return $taken
 }
 
+# n5 and p6 up from the right ends of the expander's tracks into srd_bias's
+# gate capacitors, which lie further right.  n5 jogs in the upper row gap
+# and p6 a pitch higher, over n5's column, to a column left of n5's.
+proc filter::bias_holds {placed taken} {
+    set margin [rule landing]
+    set y [gap_y $placed XE XB]
+
+    set from [at $placed XE n5]
+    set to   [at $placed XB n5]
+    set n5_from [within $from [expr {[lindex $from 2] - $margin}] "n5 from the expander"]
+    set n5_to   [within $to   [expr {[lindex $to 2] - $margin}] "n5 into srd_bias"]
+    lappend taken [apart $n5_from $taken n5] [apart $n5_to $taken "n5 to srd_bias"]
+    jog $from $n5_from $to $n5_to $y
+
+    set from [at $placed XE p6]
+    set to   [at $placed XB p6]
+    set p6_from [within $from [expr {[lindex $from 2] - $margin}] "p6 from the expander"]
+    set p6_to   [within $to   [expr {[lindex $to 0] + $margin}] "p6 into srd_bias"]
+    if {$p6_from >= $n5_from || $p6_to >= $n5_to} {
+        error "p6's columns at x $p6_from and $p6_to do not both lie left of n5's at x $n5_from and $n5_to"
+    }
+    lappend taken [apart $p6_from $taken p6] [apart $p6_to $taken "p6 to srd_bias"]
+    jog $from $p6_from $to $p6_to [expr {$y + [rule pair_pitch]}]
+    return $taken
+}
+
 # Standby feed from srd_bias into the expander's ibias.  Its run along the
 # upper row gap is on metal4, crossing iout's column.
 proc filter::standby_feed {placed taken} {
@@ -503,6 +538,7 @@ proc filter::draw {} {
     capacitor_node $placed
     set columns [gm1_inputs $placed]
     set columns [bias_nets $placed $columns]
+    set columns [bias_holds $placed $columns]
     set columns [standby_feed $placed $columns]
     pins $placed $left $columns
 
