@@ -11,7 +11,7 @@ tresd design review, findings and cover
 
 This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. The findings R28 to R32 of section 7 of that review, on the range of specifications, are not carried yet.
 
-Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 5db67a6, with one reference chain. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -56,7 +56,7 @@ The findings are listed below in the review's order.
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
      - tresd prints the supply and area estimates beside the limits and refuses a design that passes either. k stays at 1 (see P7), so GM1's width alone reaches the cutoff. The default design is 200 kHz with 10 pF.
-     - Built. With one reference chain the estimates are 20 uA (8 I_SB for the expander, 5 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 42,906 um2. tresd cases stop at a standby of 1.35 uA and pass at 1.34 uA on the area, stop at 2.34 uA on the supply, and stop at 16.45 pF and pass at 16.4 pF with the cutoff scaled to keep k C, where the array grows from 9 units to 12 (see P16). The area row reads 43,206 um2 for srd_lpf1 as drawn, 272.35 by 158.64 um. The supply row comes with the supply bench.
+     - Built. With one reference chain the estimates are 20 uA (8 I_SB for the expander, 5 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 46,900 um2. tresd cases stop at a standby of 1.13 uA and pass at 1.12 uA on the area, stop at 2.34 uA on the supply, and stop at 11.95 pF and pass at 11.9 pF with the cutoff scaled to keep k C, where the hold of p6 takes one more finger (see P16). The area row reads 44,702 um2 for srd_lpf1 as drawn, 281.78 by 158.64 um. The supply row comes with the supply bench.
    * - R7
      - A single supply value passes a check fixed at 3.0 V, and a reversed tuning range checks headroom at the wrong end.
      - medium
@@ -121,7 +121,7 @@ The findings are listed below in the review's order.
      - Each of the expander and GM2 set its standby with a reference chain of its own, which srd_bias fed through two copies of ibias. The DC gain is the ratio of the two cells' slopes, so it saw every device of both chains, and 30 samples after extraction at tt ran from -2.37 to +3.40 dB (sigma 1.36 dB), 15 outside 1 dB.
      - high
      - The chain XPB, XPS, XM7, XM5, XM6, XM8 and XNS stays in the expander and serves GM2 through the ports n5, bn, bp and p6. GM2 keeps only its signal path (XMF, XNF, XMG, XNG, XPT1, XPT2, XM3, XM4, XNB1, XNB2, XM1 and XM2), and srd_bias keeps one copy of ibias, XRE into XPB. The chain sits in the expander, beside the translinear partners of the expander's own pair and level shift, and the expander's bench and law table then still measure a whole cell. GM2's own pair and level shift lie two rows below it, across GM1's row, wherever the chain sits.
-     - Partly built. After extraction the 30 samples at tt run from -1.70 to +1.32 dB, sigma 0.78 dB, 7 outside 1 dB, so dc_gain_mismatch stays open. The stretch row dc_gain_mismatch_sigma prints the sigma in every run. The gate-offset bench (``make sensitivity``, doc/sensitivity.md) predicts 0.620 dB at tt and 0.761 dB at slow_cold by the estimate of the plan's section 1.3, against 1.353 dB at tt with two chains. The chain's devices drop out of it (XM6 reads -0.0009 dB per mV against -0.373 and +0.390 dB per mV in the two cells before), and XPT1 and XPT2 of both cells now carry 72 % of the variance. A bench test holds XPT1's 0.2154 dB per mV at 1 mV against 0.2182 dB per mV from a 10 mV step. tresd tests hold that GM2 has no device of the chain, no diode and no chain role, and that each of its gates off the signal path lies on n5, bn, bp or p6. The signal path and GM1's loads are not yet sized for matching (see R20).
+     - Partly built. After extraction the 30 samples at tt run from -1.11 to +1.50 dB, sigma 0.63 dB, 4 outside 1 dB, so dc_gain_mismatch stays open. The first drawn shared chain, with bn and bp held but not n5 and p6, gave -1.70 to +1.32 dB and sigma 0.78 dB on the same seeds. The holds of n5 and p6 move no DC figure, so the two runs likely differ because the added gates take mismatch draws of their own, which was not checked. The stretch row dc_gain_mismatch_sigma prints the sigma in every run. The gate-offset bench (``make sensitivity``, doc/sensitivity.md) predicts 0.620 dB at tt and 0.761 dB at slow_cold by the estimate of the plan's section 1.3, against 1.353 dB at tt with two chains. The chain's devices drop out of it (XM6 reads -0.0009 dB per mV against -0.373 and +0.390 dB per mV in the two cells before), and XPT1 and XPT2 of both cells now carry 72 % of the variance. A bench test holds XPT1's 0.2154 dB per mV at 1 mV against 0.2182 dB per mV from a 10 mV step. tresd tests hold that GM2 has no device of the chain, no diode and no chain role, and that each of its gates off the signal path lies on n5, bn, bp or p6. The signal path and GM1's loads are not yet sized for matching (see R20).
    * - R20
      - GM1's offset has sigma 2.56 mV after extraction, 7.7 mV for 3 sigma against the 5 mV budget that it shares with the followers. Its four 8/8 loads give most of it.
      - high
@@ -141,7 +141,7 @@ The findings are listed below in the review's order.
      - tresd leaves out about 0.6 pF of layout on the capacitor node and predicts GM1's delay about 19 % short, and the two omissions nearly cancel at tt.
      - medium
      - Not fixed yet.
-     - Not built. cutoff_corners prints every corner's error against tresd's typical prediction. With one chain the cutoff reads +1.2 % at tt and +37.2 % at fast_cold after extraction (section 10), 2.8 points inside the bar, against +32.7 % before.
+     - Not built. cutoff_corners prints every corner's error against tresd's typical prediction. With one chain and its four nodes held the cutoff reads -0.8 % at tt and +34.1 % at fast_cold after extraction (section 10), 5.9 points inside the bar, against +32.7 % before.
    * - R24
      - Every bench adds CI time, and a 2-core machine must end within 60 minutes.
      - medium
@@ -150,8 +150,8 @@ The findings are listed below in the review's order.
    * - R25
      - A shared chain is a path around the integrator. GM2's level shift and mirrors hang their gates on bn, bp, p6 and n5, and with no decoupling the cutoff on the schematic read 264.1 kHz at tt and 373.7 kHz at fast_cold, against 208.7 and 285.7 kHz with 1 nF on every shared node.
      - high
-     - srd_bias holds bn with the nfet XDN and bp with the pfet XDP, each a 5 V gate of 144/20 in 9 fingers, 8.21 pF in strong inversion, to its own rail. tresd sizes each at 27 times the larger of GM2's gates XM3 and XM4 (see P14) and counts both in its area estimate. n5 and p6 are held by their diodes and by the gates on them. The chain stays at I_SB, since twice the current did worse (see P15).
-     - Built. On the schematic the cutoff lies within 1.3 % of its figure with 1 nF on every shared node at every corner (section 10). After extraction cutoff_typical reads +1.2 % and cutoff_corners -28.0 % (slow_hot) to +37.2 % (fast_cold). Without the two gates the extracted cutoff would read +24.8 % at tt and +73.9 % at fast_cold. A tresd test holds both gates' capacitance within 5 % of an AC run at tresd's own bn and bp at tt (-1.3 % and +1.2 %), and tests hold the gates' nets, their sizing rule and their inversion margin at slow_cold and 3.0 V.
+     - srd_bias holds every shared node to its own rail with a 5 V gate. bn takes the nfet XDN and bp the pfet XDP, each 144/20 in 9 fingers, 8.21 pF in strong inversion, at 27 times the larger of GM2's gates XM3 and XM4 (see P14). n5 takes the nfet XHN, 48/20 in 3 fingers, 2.65 pF, and p6 the pfet XHP, 64/20 in 4 fingers, 2.43 pF, each putting its diode node's pole at five times the cutoff or lower (see P17). tresd counts all four in its area estimate. The chain stays at I_SB, since twice the current did worse (see P15).
+     - Built. The cutoff lies within 1.4 % of its figure with 1 nF on every shared node at every corner, on the schematic and after extraction (section 10). After extraction cutoff_typical reads -0.8 % and cutoff_corners -29.1 % (slow_hot) to +34.1 % (fast_cold). Without the four gates the extracted cutoff would read +24.7 % at tt and +73.5 % at fast_cold. A tresd test holds each gate's capacitance within 5 % of an AC run at tresd's own bn, bp, n5 and p6 at tt (-1.3, +1.2, -0.1 and 0.0 %), and tests hold the gates' nets, their sizing rules and the inversion margin of XDN and XDP at slow_cold and 3.0 V.
    * - R26
      - Doubling W and L of XPT1, XPT2, XM3 and XM4 put them in other model bins than XM6, XM7 and XM8, and the standby rose 32 % at tt.
      - medium
@@ -403,7 +403,7 @@ The findings below were made while the reference chain was shared and its nodes 
    * - P14
      - Ideal capacitors from every shared node to its rail left the cutoff on the schematic at tt, against 208.69 kHz with 1 nF, at +26.5 % with none, +6.6 % with 2 pF and -3.9 % with 10 pF. The error changes sign, so a figure of 10 pF a node misses the 2 % bar from below. On bn and bp alone, with n5 and p6 left to their diodes, 5, 7, 8, 10, 12 and 20 pF gave +2.6, +1.1, +0.8, +0.4, +0.3 and +0.4 %, and 1 nF gave +1.6 % (fast_cold +1.8, +0.6, +0.4, +0.2, +0.1, +0.5 and +1.9 %).
      - high
-     - Only bn and bp are decoupled, each at 27 times the larger of GM2's level-shift gates, 8.21 pF drawn. With n5 and p6 also held by 1 nF, the drawn gates leave -0.41 % at tt and -0.19 % at fast_cold, so they hold bn and bp without help from an error of the other nodes.
+     - bn and bp each take 27 times the larger of GM2's level-shift gates, 8.21 pF drawn. With n5 and p6 held by 1 nF, these gates leave -0.41 % at tt and -0.19 % at fast_cold on the schematic, so they hold bn and bp without help from an error of the other nodes. n5 and p6 take holds of their own (see P17).
      - The table of section 10 and the cutoff rows after extraction. The rule was run on the default design alone. Another standby or cutoff was not run.
    * - P15
      - A chain at k I_SB, its diodes k times wider at one length, lowers the shared nodes' impedance by about k. With no decoupling the cutoff at tt stood +12.8 %, +5.9 % and +2.9 % off at k = 2, 4 and 8, for 2, 6 and 14 uA more supply. With 10 pF on bn and bp alone, k = 2, 3 and 4 gave +1.7, +2.5 and +2.7 %, worse than +0.4 % at k = 1.
@@ -411,77 +411,90 @@ The findings below were made while the reference chain was shared and its nodes 
      - The chain stays at I_SB.
      - The figures above, from ideal capacitors on the schematic at tt.
    * - P16
-     - With the gate capacitors srd_bias grew from 536 to 7,883 um2 and the top from 33,909 to 43,206 um2. At the default standby and cutoff tresd's area estimate now passes the limit above 16.4 pF, where the MIM array grows from 9 units to 12, and above a standby of 1.34 uA. Before the change these bounds were 29.1 pF and 1.84 uA, the latter set by the supply.
+     - With the four gate capacitors srd_bias grew from 536 to 11,199 um2 and the top from 33,909 to 44,702 um2. tresd's area estimate of 46,900 um2 passes the limit above 11.9 pF with the cutoff scaled to keep k C, where the hold of p6 takes a fifth finger, and above a standby of 1.12 uA. Before the change these bounds were 29.1 pF and 1.84 uA, the latter set by the supply. The estimate overstates the drawn top by 4.9 %, most of it in srd_transconductor (6,891 against 4,718 um2).
      - medium
-     - None in this change. The decoupling scales with GM2's level shift, so the standby moves it and the capacitor does not.
-     - tresd cases at 16.4 and 16.45 pF and at 1.34 and 1.35 uA, and the area row.
+     - None in this change. The decoupling of bn and bp scales with GM2's level shift, and the holds of n5 and p6 with the diodes' conductance over the cutoff.
+     - tresd cases at 11.9 and 11.95 pF and at 1.12 and 1.13 uA, and the area row.
+   * - P17
+     - With bn and bp held and n5 and p6 left to their diodes, the extracted cutoff stood +2.1 % to +2.7 % above its figure with 1 nF on every shared node, at every corner (+2.3 % at tt, +2.1 % at fast_cold), past the 2 % bar. On the schematic it had stood +0.3 % to +1.2 %. The extraction adds wiring capacitance from n5 to GM2's vx, gp, vxg and vxs (9.4, 7.9, 6.4 and 4.9 fF inside GM2) and to vcap and vin in the expander, and from p6 to gp.
+     - high
+     - XHN holds n5 and XHP holds p6, each sized to put its diode node's pole at five times the cutoff or lower. On the extracted netlist 2, 3 and 4 pF on both nodes left at most +1.7, +0.7 and -1.4 %, 3 pF on p6 alone +1.2 %, and 8 pF on both, whose pole falls near the cutoff, -3.6 %. XHP sits at V_SG of about 1.1 V in moderate inversion and gives 1.90 fF/um2, so tresd counts each hold at its own density.
+     - The table of section 10, and the tresd test of the four gates against an AC run.
 
 10. Shared chain design notes
 =============================
 
-The expander holds the reference chain. XPB takes I_SB from srd_bias's copy XRE, XPS feeds the nfet stack XM7 and XM5, and XNS feeds the pfet stack XM8 and XM6. GM2's level-shift feed XPT1 and XPT2 copies XM6 at p6, its sinks XNB1, XNB2, XNF and XNG copy XM5 at n5, and its level shift XM3 and XM4 takes its gates from bn and bp. srd_bias draws on top of the expander, upside down so that their vdd rails meet, and its two gate capacitors run along the whole row. The top is 272.35 by 158.64 um, 43,206 um2, against tresd's estimate of 42,906 um2.
+The expander holds the reference chain. XPB takes I_SB from srd_bias's copy XRE, XPS feeds the nfet stack XM7 and XM5, and XNS feeds the pfet stack XM8 and XM6. GM2's level-shift feed XPT1 and XPT2 copies XM6 at p6, its sinks XNB1, XNB2, XNF and XNG copy XM5 at n5, and its level shift XM3 and XM4 takes its gates from bn and bp. srd_bias draws on top of the expander, upside down so that their vdd rails meet, and its four gate capacitors run along both rows and over the MIM array's column, which sits lowered beneath it. The top is 281.78 by 158.64 um, 44,702 um2, against tresd's estimate of 46,900 um2.
 
-The table below gives the cutoff on the schematic before the layout was drawn, with no decoupling, with the drawn gates XDN and XDP, and with 1 nF on each of bn, n5, bp and p6, and the cutoff after extraction with the drawn gates and with the gates deleted from the extracted netlist. tresd predicts 200.01 kHz at tt.
+The table below gives the cutoff on the schematic before the layout was drawn and after extraction, each with no gate capacitor, with the four drawn gates, and with 1 nF on each of bn, n5, bp and p6 in their place. The runs without the gates and with 1 nF reuse the sign-off's decks with the netlist changed, and are local runs. tresd predicts 200.01 kHz at tt.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 16 12 12 12 12 12 12 12
 
    * - Corner
      - Schematic, none (kHz)
      - Schematic, drawn (kHz)
      - Schematic, 1 nF (kHz)
-     - Drawn against 1 nF (%)
      - Extracted, none (kHz)
      - Extracted, drawn (kHz)
+     - Extracted, 1 nF (kHz)
+     - Drawn against 1 nF, schematic and extracted (%)
    * - tt
      - 264.10
-     - 210.20
+     - 207.12
      - 208.69
-     - +0.72
-     - 249.62
-     - 202.40
+     - 249.34
+     - 198.43
+     - 197.79
+     - -0.75, +0.32
    * - slow_hot
      - 178.35
-     - 148.93
+     - 147.16
      - 147.12
-     - +1.23
-     - 170.76
-     - 144.03
+     - 170.67
+     - 141.74
+     - 140.28
+     - +0.03, +1.04
    * - fast_cold
      - 373.73
-     - 286.61
+     - 281.71
      - 285.68
-     - +0.33
-     - 347.77
-     - 274.49
+     - 347.10
+     - 268.13
+     - 268.79
+     - -1.39, -0.25
    * - slow_cold
      - 259.67
-     - 213.45
+     - 210.62
      - 211.66
-     - +0.85
-     - 247.54
-     - 205.94
+     - 247.32
+     - 202.44
+     - 201.64
+     - -0.49, +0.40
    * - fast_hot
      - 244.55
-     - 191.80
+     - 188.65
      - 190.31
-     - +0.78
-     - 229.32
-     - 183.80
+     - 229.04
+     - 179.79
+     - 179.17
+     - -0.87, +0.35
    * - slow_fast
      - 263.55
-     - 207.73
+     - 204.59
      - 206.21
-     - +0.74
-     - 248.67
-     - 200.09
+     - 248.36
+     - 196.06
+     - 195.42
+     - -0.79, +0.33
    * - fast_slow
      - 264.91
-     - 212.73
+     - 209.70
      - 211.23
-     - +0.71
-     - 250.76
-     - 204.75
+     - 250.49
+     - 200.84
+     - 200.21
+     - -0.72, +0.31
 
-After extraction the errors against tresd's typical prediction are +1.20 % (tt), -27.99 % (slow_hot), +37.24 % (fast_cold), +2.97 % (slow_cold), -8.10 % (fast_hot), +0.04 % (slow_fast) and +2.37 % (fast_slow). The DC gain reads -0.089 dB (fast_hot) to +0.148 dB (slow_cold) at the corners. The extracted runs without the gates reuse the sign-off's decks with the gates' fingers deleted from the netlist and are local runs.
+After extraction the errors against tresd's typical prediction are -0.79 % (tt), -29.13 % (slow_hot), +34.06 % (fast_cold), +1.22 % (slow_cold), -10.11 % (fast_hot), -1.97 % (slow_fast) and +0.42 % (fast_slow). The DC gain reads -0.089 dB (fast_hot) to +0.148 dB (slow_cold) at the corners. With only bn and bp held, the first drawn shared chain read 202.40 kHz at tt and 274.49 kHz at fast_cold after extraction (see P17).

@@ -18,7 +18,8 @@ namespace eval tresd::area {
     # drawn (8272 and 7844 um2) and overstates srd_transconductor (4718
     # um2), whose wide fingers share their rings. A gate capacitor brings no
     # pin into the channel, so its footprint counts once. srd_bias with its
-    # two 144/20 gates is then estimated at 9186 um2 against 7883 um2 drawn.
+    # four gate capacitors is then estimated at 12513 um2 against 11199 um2
+    # drawn.
     variable cell_factor    1.45
 
     # MIM units of at most 30 um square, on a 32 um pitch (architecture,

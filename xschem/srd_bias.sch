@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 20 230 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 200 0 0 {name=HP L=20.0 W=48.0 nf=3 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 260 200 0 0 {name=HP L=20.0 W=64.0 nf=4 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 230 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=p6}
 C {lab_pin.sym} 280 170 0 1 {name=l31 sig_type=std_logic lab=vdd}

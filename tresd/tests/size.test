@@ -250,8 +250,8 @@ test size-level-shift-roles "the level-shift pair keeps roles of its own" -body 
 } -result {1 1 {shift_n shift_p}}
 
 test size-supply-estimate "branches on vdd of each cell at its own current" -body {
-    set supply [dict get [tresd_size [scratch] --standby 1.3u] supply]
-    lmap {block unit} {srd_expander 1.3e-6 srd_transresistor 1.3e-6 srd_transconductor 1e-6 srd_bias 1.3e-6} {
+    set supply [dict get [tresd_size [scratch] --standby 1.1u] supply]
+    lmap {block unit} {srd_expander 1.1e-6 srd_transresistor 1.1e-6 srd_transconductor 1e-6 srd_bias 1.1e-6} {
         format %.3f [expr {[dict get $supply $block] / $unit}]
     }
 } -result {8.000 5.000 5.000 2.000}
@@ -289,14 +289,14 @@ test size-follower-area "the follower and its sink hold at least 16 by 16 um of 
 
 test size-parameters "the parameter file carries the standby and the nominal tuning current" -body {
     set folder [scratch]
-    tresd_size $folder --standby 1.3u --tuning 100n:10u
+    tresd_size $folder --standby 1.1u --tuning 100n:10u
     set channel [open [file join $folder out srd_lpf1.param]]
     set text [read $channel]
     close $channel
     regexp -line {^\.param isb\s+=\s+(\S+)$} $text -> isb
     regexp -line {^\.param ib_nom\s+=\s+(\S+)$} $text -> nominal
     list [format %.3g $isb] [format %.3g $nominal]
-} -result {1.3e-06 1e-06}
+} -result {1.1e-06 1e-06}
 
 # ------------------------------------------------------------------------------
 # GM1 and GM2

@@ -24,7 +24,7 @@ tresd sizes the five cells below and writes their schematics, symbols, role size
 | srd_expander | class-AB expander with its input follower, a second follower into GM1 and the reference chain that GM2 shares | 19 |
 | srd_transresistor | GM2, a diode-connected replica of the expander's signal path on the expander's reference chain | 12 |
 | srd_transconductor | GM1, a pfet pair in a well tied to its common source, with a mirror output from vdd | 13 |
-| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy into the expander, with the gate capacitors XDN and XDP that hold the chain's nodes bn and bp | 6 |
+| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy into the expander, with the gate capacitors XDN, XDP, XHN and XHP that hold the chain's nodes bn, bp, n5 and p6 | 8 |
 | srd_capacitor | the MIM array, six cap_mim_m3_1 units of 28.68 um square for 10 pF | 6 |
 
 The top cell srd_lpf1 has the ports below. Signal currents are positive into the pin, and both references are drawn out of their pins.
@@ -40,7 +40,7 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 
 The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates and GM1's drains. A small rise for the delay of GM1's mirrors, counted from their gates and drains, is added. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
-The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift hangs its gates on the chain's nodes bn and bp, which would carry GM2's signal around the integrator. srd_bias therefore holds each of them to its rail with a 5 V gate of 27 times the larger of GM2's level-shift gates, 8.2 pF in the default design.
+The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift and mirrors hang their gates on the chain's nodes bn, bp, n5 and p6, which would carry GM2's signal around the integrator. srd_bias therefore holds each node to its own rail with a 5 V gate. bn and bp each take 27 times the larger of GM2's level-shift gates, 8.21 pF in the default design. n5 and p6 each take enough to put the node's pole at five times the cutoff or lower, 2.65 and 2.43 pF.
 
 tresd stops with a message and writes nothing in the cases below.
 
