@@ -82,7 +82,7 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` and `.ci/run` ran from a fresh clone of main once the top cell was drawn (commit b6784c1), with the committed tables. `make fit` ran with JOBS=2 and `make law` after `make`, both once GM1 and GM2 were drawn, and both regenerated tables equalled the committed ones. `make loop` ran on the tree of the top cell's design review (commit 54fd9a3). `make sensitivity` ran with JOBS=3 on commit d6f44fb and took 25 min 42 s of CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` and `.ci/run` ran from a fresh clone of main once the top cell was drawn (commit b6784c1), with the committed tables. `make fit` ran with JOBS=2 and `make law` after `make`, both once GM1 and GM2 were drawn, and both regenerated tables equalled the committed ones. `make loop` ran on the tree of the top cell's design review (commit 54fd9a3). `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
 
 | command | wall time |
 |---|---|
@@ -91,7 +91,7 @@ The times below were measured on the development machine (8 cores) on 2026-12-23
 | `make fit` | 39 s |
 | `make law` | 1 min 40 s |
 | `make loop` | 22 s |
-| `make sensitivity` | 9 min 54 s |
+| `make sensitivity` | 3 min 31 s |
 
 ## 5. Folders
 
