@@ -126,13 +126,17 @@ proc tresd::bias::size {cells} {
 proc tresd::bias::decoupling {gate} {
     variable hold_ratio
     variable gate_capacitance
-    variable decoupling_length
-    variable decoupling_finger
     if {![string is double -strict $gate] || !($gate > 0) || $gate > 1e30} {
         return -code error "gate capacitance '$gate' is not a positive number"
     }
-    set area [expr {$hold_ratio * $gate / $gate_capacitance}]
-    set fingers [expr {int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9))}]
+    return [gate_fingers [expr {$hold_ratio * $gate / $gate_capacitance}]]
+}
+
+# Whole fingers of one width and length that reach a gate area in um2
+proc tresd::bias::gate_fingers {area} {
+    variable decoupling_length
+    variable decoupling_finger
+    set fingers [expr {max(1, int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9)))}]
     return [dict create w [expr {$fingers * $decoupling_finger}] l $decoupling_length nf $fingers]
 }
 
@@ -141,8 +145,6 @@ proc tresd::bias::decoupling {gate} {
 proc tresd::bias::hold {table expander standby cutoff} {
     variable hold_ratio_pole
     variable hold_capacitance
-    variable decoupling_length
-    variable decoupling_finger
     if {![string is double -strict $cutoff] || !($cutoff > 0) || $cutoff > 1e30} {
         return -code error "cutoff '$cutoff' is not a positive number"
     }
@@ -150,9 +152,7 @@ proc tresd::bias::hold {table expander standby cutoff} {
     foreach {role diode device} {hold_n pair_n nfet  hold_p pair_p pfet} {
         set conductance [dict get [tresd::expander::point $table $expander $diode tt $standby] gm]
         set area [expr {$conductance / (2 * acos(-1) * $hold_ratio_pole * $cutoff * [dict get $hold_capacitance $role])}]
-        set fingers [expr {max(1, int(ceil($area / ($decoupling_finger * $decoupling_length) - 1e-9)))}]
-        dict set sizes $role [dict create device $device w [expr {$fingers * $decoupling_finger}] \
-                                  l $decoupling_length nf $fingers]
+        dict set sizes $role [dict merge [dict create device $device] [gate_fingers $area]]
     }
     return $sizes
 }
