@@ -43,6 +43,7 @@ namespace eval filter {
         track_margin  0.30
     }
 }
+
 proc filter::rule {name} {
     variable rules
     return [dict get $rules $name]
