@@ -82,15 +82,17 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` and `.ci/run` ran from a fresh clone of main once the top cell was drawn (commit b6784c1), with the committed tables. `make fit` ran with JOBS=2 and `make law` after `make`, both once GM1 and GM2 were drawn, and both regenerated tables equalled the committed ones. `make loop` ran on the tree of the top cell's design review (commit 54fd9a3). `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the reference chain was shared and its four nodes held (commit 357da25), and printed 29 min 26 s of user and 40 s of system CPU time. `make fit` ran with JOBS=2 once GM1 and GM2 were drawn, and its table equalled the committed one. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+
+The wall times of those runs are listed below.
 
 | command | wall time |
 |---|---|
 | `make` | 6 min 56 s |
-| `.ci/run` with an empty HOME | 9 min 51 s |
+| `.ci/run` with an empty HOME | 10 min 4 s |
 | `make fit` | 39 s |
-| `make law` | 1 min 40 s |
-| `make loop` | 22 s |
+| `make law` | 2 min 29 s |
+| `make loop` | 27 s |
 | `make sensitivity` | 3 min 31 s |
 
 ## 5. Folders
