@@ -9,6 +9,7 @@ package require cmdline
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kit corners.tcl]
 source [file join $root benches margins.tcl]
+source [file join $root benches ngspice.tcl]
 
 namespace eval law {
     variable corners   {tt slow_hot fast_cold slow_cold fast_hot}
@@ -82,10 +83,9 @@ proc law::run {corner netlist library isb folder} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    foreach line [split $text \n] {
-        if {[regexp {Error|error:|[Nn]o convergence|[Ss]ingular matrix|[Tt]imestep too small} $line]} {
-            return -code error "corner $name: ngspice: [string trim $line], see $log"
-        }
+    set fault [ngspice::fault $text]
+    if {$fault ne ""} {
+        return -code error "corner $name: ngspice: $fault, see $log"
     }
     if {![regexp -line {^zero (\S+)$} $text -> zero] || ![string is double -strict $zero]} {
         return -code error "corner $name: no zero crossing of the output current, see $log"

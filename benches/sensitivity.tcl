@@ -9,6 +9,7 @@ package require cmdline
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kit corners.tcl]
 source [file join $root benches parameters.tcl]
+source [file join $root benches ngspice.tcl]
 
 namespace eval sensitivity {
     variable models   {sky130_fd_pr__nfet_g5v0d10v5 nfet  sky130_fd_pr__pfet_g5v0d10v5 pfet}
@@ -461,10 +462,9 @@ proc sensitivity::measure {folder points} {
         return -code error "ngspice wrote no log, see $folder"
     }
     set text [slurp $log]
-    foreach line [split $text \n] {
-        if {[regexp {Error|error:|[Nn]o convergence|[Ss]ingular matrix|[Tt]imestep too small} $line]} {
-            return -code error "ngspice: [string trim $line], see $log"
-        }
+    set fault [ngspice::fault $text]
+    if {$fault ne ""} {
+        return -code error "ngspice: $fault, see $log"
     }
     set figures [dict create]
     foreach name {points input slope offset} {
