@@ -9,7 +9,7 @@ ib    ibias  0  {isb}
 vcap  vcap   0  2.0
 vout  out    0  {vdd/2}
 
-xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander
+xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf srd_expander
 
 * standby current as a node, for the control script
 bisb  nisb   0  v = {isb}
@@ -70,9 +70,11 @@ let v_bn    = v(bn)
 let v_n5    = v(n5)
 let v_p6    = v(p6)
 let v_bp    = v(bp)
+let v_nd    = v(nd)
+let v_pf    = v(pf)
 let v_out   = v(out)
 let idd_ua  = -1e6 * i(vdd)
-print v_vdd v_vcap v_vin v_vg v_ibias v_gp v_bn v_n5 v_p6 v_bp v_out idd_ua
+print v_vdd v_vcap v_vin v_vg v_ibias v_gp v_bn v_n5 v_p6 v_bp v_nd v_pf v_out idd_ua
 
 * The pair's pfet has no drain voltage with out at vdd, so the pin reads
 * the nfet half alone, and the pfet half with out at vss.

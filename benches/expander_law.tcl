@@ -43,7 +43,7 @@ proc law::deck {corner netlist library isb} {
         "ib    ibias  0  $isb" \
         "vcap  vcap   0  2.0" \
         "vout  out    0  [expr {$vdd / 2.0}]" \
-        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         ".control" \
         "set num_threads = 1" \
         "dc vcap 1.0 3.0 0.5m" \

@@ -10,7 +10,7 @@ package require tresd::expander
 source [file join $root benches parameters.tcl]
 
 namespace eval margins {
-    variable nets {vdd vcap vin vg ibias gp bn n5 p6 bp out}
+    variable nets {vdd vcap vin vg ibias gp bn n5 p6 bp nd pf out}
 }
 
 # ------------------------------------------------------------------------------

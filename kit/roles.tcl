@@ -16,12 +16,14 @@ role stack_n   nfet    16.0  2.5    diode  1.0
 role stack_p   pfet    16.0  6.16   diode  0.0
 role mirror_n  nfet    4.0   6.25   0.5    0.0
 role mirror_p  pfet    4.0   15.39  0.7    0.0
+role feed_p    pfet    20.0  4.0    1.0    0.0
+role feed_n    nfet    20.0  5.0    0.8    0.0
 role follow_n  nfet    16.0  25.0   2.0    0.9
 role sink_n    nfet    16.0  25.0   0.9    0.0
-role input_p   pfet    4.0   21.5   0.6    0.0
+role input_p   pfet    8.0   32.0   0.6    0.0
 role tail_p    pfet    4.0   80.0   0.7    0.0
 role output_p  pfet    4.0   80.0   0.6    0.0
-role load_n    nfet    8.0   8.0    diode  0.0
+role load_n    nfet    16.0  8.0    diode  0.0
 
 currents 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 
@@ -32,6 +34,11 @@ role_currents shift_n 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 
 role_currents shift_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 role_currents stack_n 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 role_currents stack_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
+
+# The feed of the level shift runs in strong inversion at the standby
+# current, and no design takes it past 5 uA.
+role_currents feed_p  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
+role_currents feed_n  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 
 # The pair's halves carry I_B / 2, 50 nA at the bottom of the tuning range.
 # The pair is fitted at 0.6 V, under its working |V_DS|, because at 1.0 V

@@ -55,8 +55,9 @@ namespace eval tresd::bias {
     # by their diodes and the gates on them. A chain at twice the standby
     # gave +1.7 % with 10 pF, so it stays at I_SB. Above the node's pole the
     # hold is a divider of the level shift's gate against the decoupling, so
-    # each gate takes hold_ratio times the larger of GM2's XM3 and XM4, which
-    # asks 7.9 pF of the default design.
+    # each gate takes hold_ratio times the level-shift gate on its own node,
+    # GM2's XM3 on bn and XM4 on bp. The default design then asks 3.1 pF of
+    # XDN and 7.9 pF of XDP.
     variable hold_ratio         27.0
 
     # Gate capacitance of the 5 V devices in strong inversion, from an AC
@@ -108,16 +109,13 @@ proc tresd::bias::size {cells} {
         }
         dict set sizes $name [dict get $cells $cell $role]
     }
-    set gates {}
-    foreach role {replica_shift_n replica_shift_p} {
+    foreach {hold role device} {decouple_n replica_shift_n nfet  decouple_p replica_shift_p pfet} {
         if {![dict exists $cells srd_transresistor $role]} {
             return -code error "no size of role $role in srd_transresistor"
         }
-        lappend gates [capacitance [dict get $cells srd_transresistor $role]]
+        set gate [capacitance [dict get $cells srd_transresistor $role]]
+        dict set sizes $hold [dict merge [dict create device $device] [decoupling $gate]]
     }
-    set decoupling [decoupling [tcl::mathfunc::max {*}$gates]]
-    dict set sizes decouple_n [dict merge {device nfet} $decoupling]
-    dict set sizes decouple_p [dict merge {device pfet} $decoupling]
     return $sizes
 }
 

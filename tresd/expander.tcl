@@ -10,7 +10,10 @@ namespace eval tresd::expander {
 
     # pair_n sets the current density and pair_p matches its beta at tt.
     # Every other role takes ratio times the W/L of its base pair at a length
-    # of its own. The level shift and its reference diodes share one tenth,
+    # of its own, or a density of its own where it has no base. The feed of
+    # the level shift runs long and in strong inversion, at a fifth of the
+    # gm / I_D of a copy of XM6, since the level shift multiplies its error
+    # by gm1 / gm3 (review R19). The level shift and its reference diodes share one tenth,
     # which keeps f(v) free of the cliff where M4 cuts off (review R10).
     # At 2.5e-7 A/um the stack XM6, XM8 and XNS needs 3.025 V at slow_cold,
     # so the pairs run at 1.6e-7 A/um, which needs 2.890 V.
@@ -23,6 +26,8 @@ namespace eval tresd::expander {
         stack_p   {device pfet  base pair_p  ratio 0.1  length 16.0  density -}
         mirror_n  {device nfet  base pair_n  ratio 1.0  length 4.0   density -}
         mirror_p  {device pfet  base pair_p  ratio 1.0  length 4.0   density -}
+        feed_p    {device pfet  base -       ratio -    length 20.0  density 2.5e-7}
+        feed_n    {device nfet  base -       ratio -    length 20.0  density 2.0e-7}
         follow_n  {device nfet  base pair_n  ratio 1.0  length 16.0  density -}
         sink_n    {device nfet  base pair_n  ratio 1.0  length 16.0  density -}
     }
@@ -32,9 +37,11 @@ namespace eval tresd::expander {
     # XMG follows it again into vg for GM1 alone. On vin the level shift's
     # gp node adds a lag of 6 degrees at the cutoff, which raised the
     # loop's bandwidth by 9 % on the schematic (finding P6). XPT1 and XPT2
-    # copy XM6 at its own V_SD, so that the level-shift pair carries what
-    # the two reference branches carry. The narrow level shift multiplies
-    # any difference by gm1 / gm3 in the standby current.
+    # feed the level shift from the long pfet diode XPD, and XNB1 and XNB2
+    # draw it off through the long nfet diode XND. Both diodes take their
+    # current from XM6 through XPN, since a chain that took pf from n5 raised
+    # the cutoff by 3.8 % at tt on the schematic and one that takes both
+    # from p6 left it 3.4 % lower.
     #
     # The reference chain XPB to XNS serves GM2 as well, through the ports
     # n5, bn, bp and p6, so that its errors move both cells' slopes
@@ -48,23 +55,27 @@ namespace eval tresd::expander {
         XM6   pair_p    {p6    p6    vdd  vdd}
         XM8   stack_p   {bp    bp    p6   p6}
         XNS   mirror_n  {bp    n5    vss  vss}
+        XPN   mirror_p  {nd    p6    vdd  vdd}
+        XND   feed_n    {nd    nd    vss  vss}
+        XNP   feed_n    {pf    nd    vss  vss}
+        XPD   feed_p    {pf    pf    vdd  vdd}
         XMF   follow_n  {vdd   vcap  vin  vss}
         XNF   sink_n    {vin   n5    vss  vss}
         XMG   follow_n  {vdd   vcap  vg   vss}
         XNG   sink_n    {vg    n5    vss  vss}
-        XPT1  mirror_p  {gp    p6    vdd  vdd}
-        XPT2  mirror_p  {gp    p6    vdd  vdd}
+        XPT1  feed_p    {gp    pf    vdd  vdd}
+        XPT2  feed_p    {gp    pf    vdd  vdd}
         XM3   shift_n   {gp    bn    vin  vss}
         XM4   shift_p   {vin   bp    gp   gp}
-        XNB1  mirror_n  {vin   n5    vss  vss}
-        XNB2  mirror_n  {vin   n5    vss  vss}
+        XNB1  feed_n    {vin   nd    vss  vss}
+        XNB2  feed_n    {vin   nd    vss  vss}
         XM1   pair_n    {out   vin   vss  vss}
         XM2   pair_p    {out   gp    vdd  vdd}
     }
 
     # The chain that GM2 shares, and its nodes
-    variable chain        {XPB XPS XM7 XM5 XM6 XM8 XNS}
-    variable chain_nodes  {n5 bn bp p6}
+    variable chain        {XPB XPS XM7 XM5 XM6 XM8 XNS XPN XND XNP XPD}
+    variable chain_nodes  {n5 bn bp p6 nd pf}
 
     variable ports {
         vdd    inout
@@ -79,6 +90,8 @@ namespace eval tresd::expander {
         bn     out
         bp     out
         p6     out
+        nd     out
+        pf     out
     }
 
     # The layout generator draws no gate under 0.7 um, where its gate
@@ -112,10 +125,14 @@ proc tresd::expander::size {table standby} {
 
     dict for {role entry} $plan {
         set base [dict get $entry base]
+        set length [dict get $entry length]
         if {$base eq "-"} {
+            if {$role ni {pair_n pair_p}} {
+                set width [snap [expr {$standby / [dict get $entry density]}]]
+                dict set sizes $role [dict create device [dict get $entry device] w $width l $length]
+            }
             continue
         }
-        set length [dict get $entry length]
         set scale  [expr {[dict get $entry ratio] * $length / [dict get $sizes $base l]}]
         set width  [snap [expr {[dict get $sizes $base w] * $scale}]]
         dict set sizes $role [dict create device [dict get $entry device] w $width l $length]
@@ -191,7 +208,7 @@ proc tresd::expander::point {table sizes role corner standby} {
 # at the standby current, so vin sits at XM5's V_GS and gp at XM6's V_SG,
 # and the load holds out at half the supply.
 proc tresd::expander::voltages {table sizes corner standby vdd} {
-    foreach role {pair_n pair_p stack_n stack_p mirror_p follow_n} {
+    foreach role {pair_n pair_p stack_n stack_p mirror_p follow_n feed_n feed_p} {
         set vgs($role) [dict get [point $table $sizes $role $corner $standby] vgs]
     }
     set n5 $vgs(pair_n)
@@ -204,6 +221,8 @@ proc tresd::expander::voltages {table sizes corner standby vdd} {
         bn     [expr {$n5 + $vgs(stack_n)}] \
         p6     $p6 \
         bp     [expr {$p6 - $vgs(stack_p)}] \
+        nd     $vgs(feed_n) \
+        pf     [expr {$vdd - $vgs(feed_p)}] \
         vin    $n5 \
         vg     $n5 \
         vcap   [expr {$n5 + $vgs(follow_n)}] \

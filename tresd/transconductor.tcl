@@ -13,12 +13,15 @@ namespace eval tresd::transconductor {
     # that puts the top of the tuning range at its density. The output
     # pfet runs at a low density, because the capacitor node climbs to
     # within 0.5 V of vdd at slow_cold (review R17), and short, because
-    # its gates set the slowest pole of the mirror path (finding P6).
+    # its gates set the slowest pole of the mirror path (finding P6). The
+    # pair at 8 um and the loads at 16 um bring GM1's offset sigma from
+    # 2.13 to 1.37 mV on 30 samples of the schematic at tt, for twice the
+    # delay (review R20).
     variable plan {
-        input_p   {device pfet  length 4.0  density -}
+        input_p   {device pfet  length 8.0  density -}
         tail_p    {device pfet  length 4.0  density 1.25e-7}
         output_p  {device pfet  length 4.0  density 1.25e-7}
-        load_n    {device nfet  length 8.0  density 1.25e-6}
+        load_n    {device nfet  length 16.0 density 8.33e-7}
     }
 
     # Gate capacitance per um2 of gate at 1 uA, from the models' cgg of the

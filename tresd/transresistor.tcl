@@ -28,6 +28,8 @@ namespace eval tresd::transresistor {
         bn     in
         bp     in
         p6     in
+        nd     in
+        pf     in
     }
 }
 

@@ -390,7 +390,9 @@ proc tresd::report {design} {
     lappend lines [{*}$line "MIM array" [format "%d units of %.2f um square, %s" [dict get $design capacitor units] \
                        [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
     lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
-    lappend lines [{*}$line "decoupling of bn and bp" [format "%s each" [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F]]]
+    lappend lines [{*}$line "decoupling of bn and bp" [format "%s and %s" \
+                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F] \
+                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_p]] F]]]
     lappend lines [{*}$line "hold of n5 and p6" [format "%s and %s" \
                        [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_n] hold_n] F] \
                        [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_p] hold_p] F]]]

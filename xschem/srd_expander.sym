@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -20 -80 160 {}
-L 4 80 -20 80 160 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -20 -80 200 {}
+L 4 80 -20 80 200 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -48,5 +48,11 @@ T {bp} 75 115 0 1 0.15 0.15 {}
 B 5 97.5 137.5 102.5 142.5 {name=p6 dir=out}
 L 7 100 140 80 140 {}
 T {p6} 75 135 0 1 0.15 0.15 {}
+B 5 97.5 157.5 102.5 162.5 {name=nd dir=out}
+L 7 100 160 80 160 {}
+T {nd} 75 155 0 1 0.15 0.15 {}
+B 5 97.5 177.5 102.5 182.5 {name=pf dir=out}
+L 7 100 180 80 180 {}
+T {pf} 75 175 0 1 0.15 0.15 {}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 165 0 0 0.2 0.2 {}
+T {@name} -80 205 0 0 0.2 0.2 {}

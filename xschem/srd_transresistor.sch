@@ -14,6 +14,8 @@ C {ipin.sym} -400 -220 0 0 {name=p6 lab=n5}
 C {ipin.sym} -400 -200 0 0 {name=p7 lab=bn}
 C {ipin.sym} -400 -180 0 0 {name=p8 lab=bp}
 C {ipin.sym} -400 -160 0 0 {name=p9 lab=p6}
+C {ipin.sym} -400 -140 0 0 {name=p10 lab=nd}
+C {ipin.sym} -400 -120 0 0 {name=p11 lab=pf}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MF L=16.0 W=25.0 nf=2 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vx}
@@ -34,14 +36,14 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=vxg}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=PT1 L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=PT1 L=20.0 W=4.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l17 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 1060 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=PT2 L=4.0 W=16.04 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 0 0 0 {name=PT2 L=20.0 W=4.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=p6}
+C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=pf}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M3 L=16.0 W=2.5 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -54,14 +56,14 @@ C {lab_pin.sym} 280 230 0 1 {name=l29 sig_type=std_logic lab=vxs}
 C {lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 280 170 0 1 {name=l31 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 280 200 0 1 {name=l32 sig_type=std_logic lab=gp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 200 0 0 {name=NB1 L=4.0 W=6.25 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 200 0 0 {name=NB1 L=20.0 W=5.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 170 0 1 {name=l33 sig_type=std_logic lab=vxs}
-C {lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 500 200 0 0 {name=l34 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 540 230 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 200 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=NB2 L=4.0 W=6.25 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 200 0 0 {name=NB2 L=20.0 W=5.0 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=l37 sig_type=std_logic lab=vxs}
-C {lab_pin.sym} 760 200 0 0 {name=l38 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 760 200 0 0 {name=l38 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 800 230 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 200 0 0 {name=M1 L=4.0 W=6.25 nf=1 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}

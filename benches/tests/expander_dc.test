@@ -197,7 +197,7 @@ test bench-second-simulation "f' at +8 I_SB on the schematic within 3 % of an AC
     write [file join $folder ac.sp] [join [list "* small-signal slope" {*}$header \
         "vdd  vdd   0 3.3" "ib   ibias 0 [read_param [file join $root build tresd srd_lpf1.param] isb]" \
         "vcap vcap  0 dc [format %.9f $vcap] ac 1" "vout out   0 1.65" \
-        "vss  vss   0 0" "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander" \
+        "vss  vss   0 0" "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         ".control" "set num_threads = 1" "ac lin 1 1 1" "let gm = mag(i(vout))" \
         "print gm" ".endc" ".end"] \n]\n
     set here [pwd]
