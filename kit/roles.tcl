@@ -21,9 +21,9 @@ role feed_n    nfet    20.0  5.0    0.8    0.0
 role follow_n  nfet    16.0  25.0   2.0    0.9
 role sink_n    nfet    16.0  25.0   0.9    0.0
 role input_p   pfet    8.0   32.0   0.6    0.0
-role tail_p    pfet    4.0   80.0   0.7    0.0
-role output_p  pfet    4.0   80.0   0.6    0.0
-role load_n    nfet    16.0  8.0    diode  0.0
+role tail_p    pfet    4.0   40.0   0.7    0.0
+role output_p  pfet    6.0   120.0  0.6    0.0
+role load_n    nfet    20.0  15.0   diode  0.0
 
 currents 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 

@@ -56,9 +56,11 @@ namespace eval tresd::bias {
     # gave +1.7 % with 10 pF, so it stays at I_SB. Above the node's pole the
     # hold is a divider of the level shift's gate against the decoupling, so
     # each gate takes hold_ratio times the level-shift gate on its own node,
-    # GM2's XM3 on bn and XM4 on bp. The default design then asks 3.1 pF of
-    # XDN and 7.9 pF of XDP.
-    variable hold_ratio         27.0
+    # GM2's XM3 on bn and XM4 on bp. With the level-shift feed on its own
+    # diodes, a ratio of 18 against 27 moved the schematic's cutoff by -0.9 %
+    # at tt and -1.4 % at fast_cold, and the default design then asks 2.0 pF
+    # of XDN and 5.3 pF of XDP.
+    variable hold_ratio         18.0
 
     # Gate capacitance of the 5 V devices in strong inversion, from an AC
     # run of a 10/10 nfet at V_GS = 2.0 V (2.89 fF/um2) and pfet at

@@ -13,3 +13,4 @@ package ifneeded tresd::area           0.1 [list source [file join $dir area.tcl
 package ifneeded tresd::bias           0.1 [list source [file join $dir bias.tcl]]
 package ifneeded tresd::capacitor      0.1 [list source [file join $dir capacitor.tcl]]
 package ifneeded tresd::filter         0.1 [list source [file join $dir filter.tcl]]
+package ifneeded tresd::matching       0.1 [list source [file join $dir matching.tcl]]

@@ -14,14 +14,16 @@ namespace eval tresd::transconductor {
     # pfet runs at a low density, because the capacitor node climbs to
     # within 0.5 V of vdd at slow_cold (review R17), and short, because
     # its gates set the slowest pole of the mirror path (finding P6). The
-    # pair at 8 um and the loads at 16 um bring GM1's offset sigma from
-    # 2.13 to 1.37 mV on 30 samples of the schematic at tt, for twice the
-    # delay (review R20).
+    # pair at 8 um, the loads at 20 um and the output pfet at 6 um bring
+    # GM1's offset sigma from 2.13 to 1.33 mV on 30 samples of the schematic
+    # at tt, for 3.5 times the delay (review R20). The tail runs at
+    # twice the output pfet's old density, which leaves it 280 mV of margin
+    # at tt.
     variable plan {
         input_p   {device pfet  length 8.0  density -}
-        tail_p    {device pfet  length 4.0  density 1.25e-7}
-        output_p  {device pfet  length 4.0  density 1.25e-7}
-        load_n    {device nfet  length 16.0 density 8.33e-7}
+        tail_p    {device pfet  length 4.0  density 2.5e-7}
+        output_p  {device pfet  length 6.0  density 8.3333e-8}
+        load_n    {device nfet  length 20.0 density 6.6667e-7}
     }
 
     # Gate capacitance per um2 of gate at 1 uA, from the models' cgg of the

@@ -12,6 +12,8 @@ package require tresd::bias
 package require tresd::capacitor
 package require tresd::filter
 package require tresd::area
+package require tresd::matching
+package require tresd::mismatch
 package require tresd::schematic
 source [file join [file dirname [file dirname [file normalize [info script]]]] kit corners.tcl]
 
@@ -27,6 +29,8 @@ namespace eval tresd {
         --vdd         3.0:3.6
         --standby     1u
         --kit         kit/fit.tsv
+        --mismatch    kit/mismatch.tsv
+        --sensitivity benches/sensitivity.tsv
         --limits      signoff/srd_lpf1.limits.toml
         --well        source
         --out         build/tresd
@@ -63,7 +67,7 @@ proc tresd::main {arguments} {
             puts -nonewline [dict get [size {*}[lrange $arguments 1 end]] report]
         }
         "" - help - --help {
-            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--kit kit/fit.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
+            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--kit kit/fit.tsv\] \[--mismatch kit/mismatch.tsv\] \[--sensitivity benches/sensitivity.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
         }
         default {
             return -code error "unknown command '$command', try 'tresd help'"
@@ -146,7 +150,7 @@ proc tresd::path {name} {
 # Design
 # ------------------------------------------------------------------------------
 
-proc tresd::design {inputs table caps} {
+proc tresd::design {inputs table caps mismatch sensitivities} {
     variable supply_limit
     variable area_limit
     variable replica_ratio
@@ -252,14 +256,35 @@ proc tresd::design {inputs table caps} {
     foreach tune [list $tune_min $tune_nominal $tune_max] {
         lappend tuning $tune [cutoff $table $sizes $gm1 tt $tune $standby $mim [dict get $caps tt] $node]
     }
+    set result [dict create inputs $inputs sizes $sizes replica $replica gm1_sizes $gm1 corners $corners \
+                    bias $bias capacitor $capacitor \
+                    least [list $corner $device $cell $role $margin] needed $needed \
+                    supply $supply supply_total $supply_total area $area \
+                    ratio $replica_ratio node $node gm_needed $gm_needed tuning $tuning \
+                    delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal] \
+                    window [window $corners] tuning_nominal $tune_nominal]
 
-    return [dict create inputs $inputs sizes $sizes replica $replica gm1_sizes $gm1 corners $corners \
-                bias $bias capacitor $capacitor \
-                least [list $corner $device $cell $role $margin] needed $needed \
-                supply $supply supply_total $supply_total area $area \
-                ratio $replica_ratio node $node gm_needed $gm_needed tuning $tuning \
-                delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal] \
-                window [window $corners] tuning_nominal $tune_nominal]
+    # Spread under mismatch at tt, against the budgets of plan section 1.3.
+    # A new device list has no sensitivity table yet, so the bench's first
+    # run on it takes a design sized with --sensitivity none.
+    set cells [dict create \
+        srd_expander        [dict create devices $tresd::expander::devices        sizes $sizes] \
+        srd_transresistor   [dict create devices [tresd::transresistor::devices]  sizes $replica] \
+        srd_transconductor  [dict create devices $tresd::transconductor::devices  sizes $gm1] \
+        srd_bias            [dict create devices $tresd::bias::devices            sizes $bias]]
+    if {$sensitivities eq "none"} {
+        return [dict replace $result matching none]
+    }
+    set matching [dict create \
+        gain      [tresd::matching::gain $sensitivities $mismatch $cells] \
+        offset    [tresd::matching::offset $sensitivities $mismatch $cells] \
+        follower  [tresd::matching::follower $table $mismatch $sizes tt $standby]]
+    dict set matching spread [tresd::matching::combined [dict get $matching offset] [dict get $matching follower]]
+    set refusal [tresd::matching::check [dict get $matching gain] [dict get $matching spread]]
+    if {$refusal ne ""} {
+        return -code error "--standby [tresd::units::format $standby A]: $refusal"
+    }
+    return [dict replace $result matching $matching]
 }
 
 # Margins of every device that is not a diode in the four cells, as
@@ -404,6 +429,16 @@ proc tresd::report {design} {
     lappend lines [{*}$line "supply needed" [format "%.3f V, against %.2f V" [dict get $design needed] $vdd_min]]
     lappend lines [{*}$line "least saturation margin" [format "%.1f mV at %s (%s of %s), %s, I_B %s" \
                        [expr {1e3 * $margin}] $device $role $cell $corner [tresd::units::format $tune_max A]]]
+    if {[dict get $design matching] eq "none"} {
+        lappend lines [{*}$line "DC-gain sigma, predicted" "not predicted, sized with --sensitivity none"]
+    } else {
+        lappend lines [{*}$line "DC-gain sigma, predicted" [format "%.3f dB, against %.2f dB" \
+                           [dict get $design matching gain] $tresd::matching::gain_budget]]
+        lappend lines [{*}$line "GM1 offset sigma, predicted" [format "%.2f mV, followers %.2f mV" \
+                           [expr {1e3 * [dict get $design matching offset]}] [expr {1e3 * [dict get $design matching follower]}]]]
+        lappend lines [{*}$line "both as 3 sigma, predicted" [format "%.2f mV, against %.1f mV" \
+                           [expr {1e3 * [dict get $design matching spread]}] [expr {1e3 * $tresd::matching::spread_budget}]]]
+    }
     lappend lines [{*}$line "window of the typical error" [format "%+.1f %% to %+.1f %%" [expr {100 * $window_low}] [expr {100 * $window_high}]]]
     lappend lines ""
 
@@ -472,9 +507,16 @@ proc tresd::parameters {design} {
         fc_ib_max   [lindex [dict get $design tuning] 5] \
         idd_tresd   [dict get $design supply_total] \
         area_tresd  [dict get $design area total]]
+    if {[dict get $design matching] ne "none"} {
+        lappend values \
+            sigma_gain    [dict get $design matching gain] \
+            sigma_gm1     [dict get $design matching offset] \
+            sigma_follow  [dict get $design matching follower] \
+            spread_gm1    [dict get $design matching spread]
+    }
     set lines [list "* srd_lpf1.param    Design values written by tresd size, do not edit"]
     foreach {name value} $values {
-        lappend lines [format ".param %-11s = %.6e" $name $value]
+        lappend lines [format ".param %-12s = %.6e" $name $value]
     }
     return "[join $lines \n]\n"
 }
@@ -512,7 +554,12 @@ proc tresd::size {args} {
     set inputs  [inputs $options]
     set table   [tresd::kit::load [path [dict get $options --kit]]]
     set caps    [capacitor_corners [path [dict get $options --limits]] $table]
-    set design  [design $inputs $table $caps]
+    set mismatch      [tresd::mismatch::load [path [dict get $options --mismatch]]]
+    set sensitivities none
+    if {[dict get $options --sensitivity] ne "none"} {
+        set sensitivities [tresd::matching::load [path [dict get $options --sensitivity]]]
+    }
+    set design  [design $inputs $table $caps $mismatch $sensitivities]
     set report  [report $design]
 
     set out        [dict get $options --out]
