@@ -53,7 +53,8 @@ proc devices {folder args} {
 }
 
 # Run the bench on the stand-ins with the options given over them.
-# Returns the exit code, the message and the report, empty when none.
+# Returns the exit code, the message, the report and the table, each
+# empty when none.
 proc bench {folder args} {
     global root cases
     set options [dict create \
@@ -64,13 +65,15 @@ proc bench {folder args} {
         -library [file join $cases sensitivity_fets.lib] \
         -jobs    1 \
         -build   [file join $folder build] \
-        -out     [file join $folder sensitivity.md]]
+        -out     [file join $folder sensitivity.md] \
+        -table   [file join $folder sensitivity.tsv]]
     set options [dict merge $options $args]
     set code [catch {exec tclsh [file join $root benches sensitivity.tcl] {*}$options 2>@1} message]
     regsub {\nchild process exited abnormally$} $message {} message
     set out [dict get $options -out]
     set report [expr {[file exists $out] ? [slurp $out] : ""}]
-    list $code $message $report
+    set table [dict get $options -table]
+    list $code $message $report [expr {[file exists $table] ? [slurp $table] : ""}]
 }
 
 # Rows of the first table under a heading, split into trimmed cells
@@ -92,6 +95,14 @@ proc rows {report heading} {
 
 proc row {device w l gain} {
     dict create cell c device $device role r w $w l $l gain $gain
+}
+
+# Header and rows of a table as lists of fields, comments left out
+proc fields {text} {
+    set lines [lmap line [split [string trimright $text \n] \n] {
+        expr {[string match #* $line] ? [continue] : [split $line \t]}
+    }]
+    list [lindex $lines 0] [lrange $lines 1 end]
 }
 
 # ------------------------------------------------------------------------------
@@ -174,6 +185,21 @@ test sensitivity-netlist-multiple "W counts the multiple" -body {
     dict get [lindex [dict get $netlist devices] 1] w
 } -result 6.0
 
+test sensitivity-netlist-fingers "nf counts the multiple" -body {
+    set folder [folder fingers]
+    set text [string map {"W=2.0 nf=1 m=1" "W=2.0 nf=2 m=3"} [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    set netlist [sensitivity::transistors [file join $folder lpf1.spice] srd_lpf1]
+    lmap device [dict get $netlist devices] {dict get $device nf}
+} -result {1 6}
+
+test sensitivity-netlist-no-fingers "a transistor of no fingers stops the bench" -body {
+    set folder [folder no-fingers]
+    set text [string map {"W=2.0 nf=1" "W=2.0 nf=0"} [slurp [file join $cases sensitivity_lpf1.spice]]]
+    write [file join $folder lpf1.spice] $text
+    sensitivity::transistors [file join $folder lpf1.spice] srd_lpf1
+} -returnCodes error -match glob -result "*device XP has NF=0, not a count of one or more"
+
 test sensitivity-netlist-width "a transistor of no width stops the bench" -body {
     set folder [folder width]
     set text [string map {"W=2.0 nf=1" "W=0.0 nf=1"} [slurp [file join $cases sensitivity_lpf1.spice]]]
@@ -207,6 +233,112 @@ test sensitivity-roles-garbled "a garbled line of a .devices file stops the benc
     write [file join $folder cell.devices] "XN    sink_n      nfet  iout gate vss\n"
     sensitivity::roles [file join $folder cell.devices]
 } -returnCodes error -match glob -result "*cell.devices:1: garbled line: XN    sink_n      nfet  iout gate vss"
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+proc summary {corner filter gm1} {
+    dict create corner [dict create name $corner] filter $filter gm1 $gm1
+}
+
+proc device {cell device role w l nf key figure} {
+    dict create cell $cell device $device role $role w $w l $l nf $nf $key $figure offset 1.5
+}
+
+# Two corners, each figure with more digits than the table keeps
+set summaries [list \
+    [summary tt \
+        [list [device srd_transresistor XPT1 replica_mirror_p 16.04 4.0 1 gain -0.2099123456] \
+              [device srd_expander XPT1 mirror_p 16.04 4.0 1 gain 0.2154] \
+              [device srd_bias XDN decouple_n 64.0 20.0 4 gain 1.23456789e-7]] \
+        [list [device srd_transconductor XIA1 input_p 25.68 8.0 2 referred 1.0011] \
+              [device srd_transconductor XL1 load_n 12.0 16.0 1 referred -0.312345678]]] \
+    [summary slow_cold \
+        [list [device srd_expander XPT1 mirror_p 16.04 4.0 1 gain 0.1987654321] \
+              [device srd_bias XDN decouple_n 64.0 20.0 4 gain 0.0]] \
+        [list [device srd_transconductor XL1 load_n 12.0 16.0 1 referred -0.29]]]]
+
+# Each row of the summaries against the table's, within 1e-6 of the figure
+proc against {summaries text} {
+    lassign [fields $text] header rows
+    set misses {}
+    set count 0
+    foreach {kind bench key} {gain filter gain  offset gm1 referred} {
+        foreach summary $summaries {
+            set corner [dict get $summary corner name]
+            foreach entry [dict get $summary $bench] {
+                incr count
+                dict with entry {}
+                set found [lmap row $rows {
+                    expr {[lrange $row 0 3] eq [list $kind $corner $cell $device] ? $row : [continue]}
+                }]
+                if {[llength $found] != 1} {
+                    lappend misses "$kind $corner $cell $device: [llength $found] rows"
+                    continue
+                }
+                lassign [lindex $found 0] - - - - name width length fingers figure
+                if {$name ne $role || $width != $w || $length != $l || $fingers != $nf
+                        || abs($figure - [set $key]) > 1e-6 * abs([set $key])} {
+                    lappend misses "$kind $corner $cell $device: [lindex $found 0]"
+                }
+            }
+        }
+    }
+    if {[llength $rows] != $count} {
+        lappend misses "[llength $rows] rows, not $count"
+    }
+    list $header $misses
+}
+
+test sensitivity-table "a written table read back equals the figures" -body {
+    set path [file join [folder table] sensitivity.tsv]
+    sensitivity::tabulate $path abc1234 $summaries
+    against $summaries [slurp $path]
+} -result {{kind corner cell device role w l nf figure} {}}
+
+test sensitivity-table-comments "the table names its generator and its tree in comments first" -body {
+    set path [file join [folder comments] sensitivity.tsv]
+    sensitivity::tabulate $path abc1234-dirty $summaries
+    set lines [split [slurp $path] \n]
+    list [lindex $lines 0] [lindex $lines 1] [llength [lsearch -all [lrange $lines 4 end] #*]]
+} -result {{# This table is generated by benches/sensitivity.tcl through make sensitivity} {# and must not be edited by hand. It was run on the tree abc1234-dirty.} 0}
+
+test sensitivity-table-order "gain rows come first, each corner's rows by cell and device" -body {
+    lassign [fields [sensitivity::listing abc1234 $summaries]] header rows
+    lmap row $rows {join [lrange $row 0 3] /}
+} -result {gain/tt/srd_bias/XDN gain/tt/srd_expander/XPT1 gain/tt/srd_transresistor/XPT1 gain/slow_cold/srd_bias/XDN gain/slow_cold/srd_expander/XPT1 offset/tt/srd_transconductor/XIA1 offset/tt/srd_transconductor/XL1 offset/slow_cold/srd_transconductor/XL1}
+
+# A former table must stay as it was
+foreach {name bench index key value pattern} {
+    gain-missing     filter 1 gain     {}     "gain at tt, XPT1 of srd_expander has no figure"
+    offset-missing   gm1    0 referred {}     "offset at tt, XIA1 of srd_transconductor has no figure"
+    gain-nan         filter 2 gain     NaN    "gain at tt, XDN of srd_bias has the figure NaN, not a finite number"
+    gain-inf         filter 0 gain     Inf    "gain at tt, XPT1 of srd_transresistor has the figure Inf, not a finite number"
+    offset-huge      gm1    1 referred 1e400  "offset at tt, XL1 of srd_transconductor has the figure 1e400, not a finite number"
+    offset-text      gm1    1 referred n/a    "offset at tt, XL1 of srd_transconductor has the figure n/a, not a finite number"
+} {
+    test sensitivity-table-$name "a row with a bad figure writes no table ($name)" -body {
+        set folder [folder table-$name]
+        set path [file join $folder sensitivity.tsv]
+        write $path "former\n"
+        set bad $summaries
+        set rows [dict get [lindex $bad 0] $bench]
+        set row [lindex $rows $index]
+        if {$value eq ""} {dict unset row $key} else {dict set row $key $value}
+        lset rows $index $row
+        lset bad 0 [dict replace [lindex $bad 0] $bench $rows]
+        set code [catch {sensitivity::tabulate $path abc1234 $bad} message]
+        list $code $message [slurp $path] [glob -nocomplain -directory $folder *.tmp]
+    } -result [list 1 $pattern "former\n" {}]
+}
+
+test sensitivity-table-new "a row with a bad figure leaves no table where there was none" -body {
+    set folder [folder table-new]
+    set bad [lreplace $summaries 1 1 [summary slow_cold {} [list [device srd_transconductor XL1 load_n 12.0 16.0 1 referred nan]]]]
+    set code [catch {sensitivity::tabulate [file join $folder sensitivity.tsv] abc1234 $bad} message]
+    list $code $message [glob -nocomplain -directory $folder *]
+} -result {1 {offset at slow_cold, XL1 of srd_transconductor has the figure nan, not a finite number} {}}
 
 # ------------------------------------------------------------------------------
 # Logs
@@ -260,10 +392,20 @@ test sensitivity-stub "figures of the stand-ins as worked in their netlists, one
         [lmap row [rows $report "### 4.2 slow_cold"] {concat [lindex $row 0] [lrange $row end-1 end]}]
 } -match glob -result {0 {{# srd_lpf1 gate-offset sensitivity} {} {This report is generated by benches/sensitivity.tcl through `make sensitivity` and must not be edited by hand. It was run on the tree *.}} {{XP source_p 2.00 1.00 7.00 -0.0087 499.50 {66.7 %}} {XN sink_n 1.00 1.00 9.90 0.0043 500.25 {33.3 %}}} {{tt 0.074 {XP of stub_source, 66.7 %}} {slow_cold 0.074 {XP of stub_source, 66.7 %}}} {{XIP 2.0011 {100.0 %}} {XIN 0.0000 {0.0 %}}}}
 
+# 20 log10(1.0005) = 0.0043 dB and 20 log10(0.999) = -0.0087 dB, as the
+# report gives them
+test sensitivity-stub-table "the stand-ins' table holds the figures of the report" -constraints ngspice -body {
+    lassign [bench [folder stub-table]] code message report table
+    lassign [fields $table] header rows
+    list $code [lindex [split $table \n] 1] [lmap row $rows {
+        concat [lrange $row 0 7] [sensitivity::number %.4f [lindex $row 8]]
+    }]
+} -match glob -result {0 {# and must not be edited by hand. It was run on the tree *.} {{gain tt stub_sink XN sink_n 1 1 1 0.0043} {gain tt stub_source XP source_p 2 1 1 -0.0087} {gain slow_cold stub_sink XN sink_n 1 1 1 0.0043} {gain slow_cold stub_source XP source_p 2 1 1 -0.0087} {offset tt srd_transconductor XIN input_n 4 1 1 0.0000} {offset tt srd_transconductor XIP input_p 1 1 1 2.0011} {offset slow_cold srd_transconductor XIN input_n 4 1 1 0.0000} {offset slow_cold srd_transconductor XIP input_p 1 1 1 2.0011}}}
+
 test sensitivity-stop-jobs "no runs at once stops the bench" -body {
-    lassign [bench [folder jobs] -jobs 0] code message report
-    list $code $message $report
-} -result {1 {sensitivity.tcl: -jobs 0 is not a count of one or more} {}}
+    lassign [bench [folder jobs] -jobs 0] code message report table
+    list $code $message $report $table
+} -result {1 {sensitivity.tcl: -jobs 0 is not a count of one or more} {} {}}
 
 foreach {name pattern changes} [list \
     netlist        "*netlist *nothere.spice does not exist"  {-netlist nothere.spice} \
@@ -273,10 +415,10 @@ foreach {name pattern changes} [list \
     corner         "*has no corner nocorner"                 {-corners "tt nocorner"} \
     corners        "*no corner is named in -corners"         {-corners ""} \
 ] {
-    test sensitivity-stop-$name "the bench stops with no report ($name)" -body {
-        lassign [bench [folder $name] {*}$changes] code message report
-        list $code [string match $pattern $message] $report
-    } -result {1 1 {}}
+    test sensitivity-stop-$name "the bench stops with no report or table ($name)" -body {
+        lassign [bench [folder $name] {*}$changes] code message report table
+        list $code [string match $pattern $message] $report $table
+    } -result {1 1 {} {}}
 }
 
 foreach {name pattern file text} [list \
@@ -293,11 +435,11 @@ foreach {name pattern file text} [list \
     gm1-missing    "*device XIN of srd_transconductor in *sensitivity_gm1.spice is missing from srd_transconductor.devices" \
         srd_transconductor.devices "XIP   input_p     nfet  out inp vss vss\n" \
 ] {
-    test sensitivity-stop-$name "the bench stops with no report ($name)" -body {
+    test sensitivity-stop-$name "the bench stops with no report or table ($name)" -body {
         set folder [folder $name]
-        lassign [bench $folder -devices [devices $folder $file $text]] code message report
-        list $code [string match $pattern $message] $report
-    } -result {1 1 {}}
+        lassign [bench $folder -devices [devices $folder $file $text]] code message report table
+        list $code [string match $pattern $message] $report $table
+    } -result {1 1 {} {}}
 }
 
 test sensitivity-stop-port "a top without ibias stops the bench" -body {
@@ -305,14 +447,14 @@ test sensitivity-stop-port "a top without ibias stops the bench" -body {
     set text [string map {"itune ibias" "itune" "rbias  ibias  vss  1meg\n" ""} \
         [slurp [file join $cases sensitivity_lpf1.spice]]]
     write [file join $folder lpf1.spice] $text
-    lassign [bench $folder -netlist [file join $folder lpf1.spice]] code message report
-    list $code $message $report
-} -result {1 {sensitivity.tcl: srd_lpf1 has no port ibias} {}}
+    lassign [bench $folder -netlist [file join $folder lpf1.spice]] code message report table
+    list $code $message $report $table
+} -result {1 {sensitivity.tcl: srd_lpf1 has no port ibias} {} {}}
 
 test sensitivity-stop-models "ngspice that finds no devices stops the bench" -constraints ngspice -body {
-    lassign [bench [folder models] -library [file join $cases models_none.lib]] code message report
-    list $code [string match "*ngspice*, see *run.log" $message] $report
-} -result {1 1 {}}
+    lassign [bench [folder models] -library [file join $cases models_none.lib]] code message report table
+    list $code [string match "*ngspice*, see *run.log" $message] $report $table
+} -result {1 1 {} {}}
 
 # A stand-in for ngspice, first on PATH, that writes the log given
 proc fake {folder log} {
@@ -336,14 +478,14 @@ proc faked {name log} {
 }
 
 test sensitivity-stop-silent "a run that prints no gain stops the bench" -body {
-    lassign [faked silent ""] code message report
-    list $code [string match "*no points in *run.log" $message] $report
-} -result {1 1 {}}
+    lassign [faked silent ""] code message report table
+    list $code [string match "*no points in *run.log" $message] $report $table
+} -result {1 1 {} {}}
 
 test sensitivity-stop-output "a garbled line of a run stops the bench" -body {
-    lassign [faked output "points = 11\ninput = 0\nslope = 1.0.0\noffset = 0\n"] code message report
-    list $code [string match "*garbled line 'slope = 1.0.0' in *run.log" $message] $report
-} -result {1 1 {}}
+    lassign [faked output "points = 11\ninput = 0\nslope = 1.0.0\noffset = 0\n"] code message report table
+    list $code [string match "*garbled line 'slope = 1.0.0' in *run.log" $message] $report $table
+} -result {1 1 {} {}}
 
 # ------------------------------------------------------------------------------
 # srd_lpf1 against a second simulation
