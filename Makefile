@@ -19,7 +19,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit size netlist layout views law loop sensitivity signoff test unit clean
+.PHONY: all fit size netlist layout views law loop sensitivity signoff prediction test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -94,11 +94,11 @@ loop: $(SIZES) benches/expander_law.tsv
 	tclsh benches/loop_study.tcl -param build/tresd/srd_lpf1.param -law benches/expander_law.tsv -out doc/loop_study.md
 
 # ------------------------------------------------------------------------------
-# Gate-offset sensitivity of the schematic (committed report)
+# Gate-offset sensitivity of the schematic (committed report and table)
 # ------------------------------------------------------------------------------
 
 sensitivity: $(SIZES) $(NETLISTS)
-	tclsh benches/sensitivity.tcl -jobs $(JOBS) -out doc/sensitivity.md
+	tclsh benches/sensitivity.tcl -jobs $(JOBS) -out doc/sensitivity.md -table benches/sensitivity.tsv
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
@@ -110,13 +110,18 @@ views: $(NETLISTS) $(LAYOUTS) $(SIZES) build/law/expander_law.tsv
 signoff: views
 	signoff run signoff/srd_lpf1.toml
 
+# Build nothing for the check, so that a missing report or parameter file
+# fails it instead of starting a sign-off.
+prediction:
+	tclsh benches/prediction.tcl -report build/signoff/$(TOP)/report.json -param build/tresd/$(TOP).param
+
 unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl tresd/tests
 	tclsh tests/run.tcl kit/tests
 	tclsh tests/run.tcl benches/tests
 	tclsh tests/run.tcl layout/tests
 
-test: unit signoff
+test: unit signoff prediction
 
 clean:
 	rm -rf build

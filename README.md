@@ -9,9 +9,9 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | command | what it does |
 |---|---|
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
-| `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off |
+| `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off and the check of the mismatch prediction |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5 or an input is missing.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
@@ -106,7 +106,7 @@ The repository holds the folders below.
 | kit/ | the device-fit generator, its roles and the table it writes |
 | xschem/ | schematics and cell symbols written by tresd, the top schematic srd_lpf1 among them |
 | layout/ | Magic Tcl generators and their tests |
-| benches/ | sign-off decks of the cells and of the filter's response, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench, and their tests |
+| benches/ | sign-off decks of the cells and of the filter's response, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench and its table, the check of the mismatch prediction, and their tests |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table, ideal loop study, gate-offset sensitivity |
 | tests/cases/ | inputs written for the tests, behavioural stand-ins for the expander and for srd_lpf1 and the ideal loop deck among them |
