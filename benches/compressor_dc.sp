@@ -15,7 +15,7 @@ vsx   vx     vxd  0
 
 * GM2 runs on the expander's reference chain, as in srd_lpf1
 xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 nd pf srd_expander
-xrep vdd vss vxd vxs vxg n5 bn bp p6 nd pf srd_transresistor
+xrep vdd vss vxd vxs vxg n5 bn bp nd pf srd_transresistor
 
 * standby current as a node, for the control script
 bisb  nisb   0  v = {isb}

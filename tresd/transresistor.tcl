@@ -27,7 +27,6 @@ namespace eval tresd::transresistor {
         n5     in
         bn     in
         bp     in
-        p6     in
         nd     in
         pf     in
     }

@@ -248,9 +248,9 @@ test filter-loop "GM1 takes vxg on inp and vg on inn and drives vcap" -body {
     lrange [nets_of XT] 3 5
 } -result {vxg vg vcap}
 
-test filter-shared-chain "GM2 takes n5, bn, bp and p6 from the expander, and srd_bias holds all four" -body {
-    list [lrange [nets_of XE] end-2 end] [lindex [nets_of XE] 6] [lrange [nets_of XR] end-3 end] [lrange [nets_of XB] end-3 end]
-} -result {{bn bp p6} n5 {n5 bn bp p6} {bn bp n5 p6}}
+test filter-shared-chain "GM2 takes n5, bn, bp, nd and pf from the expander, and srd_bias holds n5, bn, bp and p6" -body {
+    list [lrange [nets_of XE] end-4 end] [lindex [nets_of XE] 6] [lrange [nets_of XR] end-4 end] [lrange [nets_of XB] end-3 end]
+} -result {{bn bp p6 nd pf} n5 {n5 bn bp nd pf} {bn bp n5 p6}}
 
 test filter-no-copy "the expander has no output copy and no fb port" -body {
     list [dict exists $tresd::expander::ports fb] \

@@ -22,7 +22,7 @@ proc expander_deck {folder netlist corner temperature vdd} {
         "ib   ibias 0 1u" \
         "vcap vcap  0 2.0" \
         "vout out   0 [expr {$vdd / 2.0}]" \
-        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         ".control" \
         "set num_threads = 1" \
         "dc vcap 1.0 3.0 0.5m" \
@@ -191,7 +191,7 @@ test prediction-node "the followers' loading of the capacitor node within 15 % o
         ".include [file join $folder srd_expander.spice]" \
         "vdd  vdd   0 3.3" "vss  vss   0 0" "ib   ibias 0 1u" \
         "vcap vcap  0 dc 2.07 ac 1" "vout out 0 1.65" \
-        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 srd_expander" \
+        "xdut vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         ".control" "set num_threads = 1" "ac lin 1 10k 10k" \
         "let node = -imag(i(vcap)) / (2 * pi * 10e3)" "print node" ".endc" ".end"] {node}]
     set predicted [tresd::gate_loading [dict get $design sizes]]
@@ -250,8 +250,8 @@ test prediction-window "the cutoff of the schematic loop at tt lies inside tresd
         ".include [file join $folder srd_bias.spice]" \
         "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "it itune 0 1u" \
         "xbias vdd vss ibias ibe bn bp n5 p6 srd_bias" \
-        "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 srd_expander" \
-        "xrep vdd vss vx vxs vxg n5 bn bp p6 srd_transresistor" \
+        "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
+        "xrep vdd vss vx vxs vxg n5 bn bp nd pf srd_transresistor" \
         "xgm1 vdd vss itune vxg vg vcap srd_transconductor" \
         "cmim vcap 0 [dict get $design inputs cap]" \
         "iin 0 vx dc 0 ac 1" "vout out 0 1.65" \

@@ -267,18 +267,26 @@ test size-level-shift-ratio "the level shift and its diodes take a tenth of thei
 
 # Each group shares a gate voltage or closes a translinear loop, so its
 # devices must sit in one model bin (review R26). The follower sinks XNF and
-# XNG, 16 um long on XM5's 4 um gate, only bias the followers and are left
-# out.
+# XNG, 16 um long on XM5's 4 um gate, only bias the followers, match each
+# other in both cells and are left out.
 test size-one-length "every translinear pair and standby mirror of the expander sits at one length" -body {
     set sizes [dict get [tresd_size [scratch]] sizes]
     set roles [dict create]
     foreach {name role pins} $tresd::expander::devices {
         dict set roles $name $role
     }
-    lmap group {{XM1 XM5} {XM2 XM6} {XM3 XM7} {XM4 XM8} {XPB XPS} {XM6 XPT1 XPT2} {XM5 XNS XNB1 XNB2}} {
+    lmap group {{XM1 XM5} {XM2 XM6} {XM3 XM7} {XM4 XM8} {XPB XPS} {XM6 XPN} {XPD XPT1 XPT2}
+                {XND XNP XNB1 XNB2} {XM5 XNS}} {
         llength [lsort -unique [lmap name $group {dict get $sizes [dict get $roles $name] l}]]
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
+
+test size-one-length-feed "the level-shift feed copies its own diodes, not XM6 or XM5" -body {
+    lmap {name role pins} $tresd::expander::devices {
+        if {$name ni {XPT1 XPT2 XNB1 XNB2}} continue
+        list $name [lindex $pins 1]
+    }
+} -result {{XPT1 pf} {XPT2 pf} {XNB1 nd} {XNB2 nd}}
 
 test size-follower-area "the follower and its sink hold at least 16 by 16 um of gate each" -body {
     set sizes [dict get [tresd_size [scratch]] sizes]

@@ -21,7 +21,7 @@ tresd sizes the five cells below and writes their schematics, symbols, role size
 
 | cell | function | devices |
 |---|---|---|
-| srd_expander | class-AB expander with its input follower, a second follower into GM1 and the reference chain that GM2 shares | 19 |
+| srd_expander | class-AB expander with its input follower, a second follower into GM1 and the reference chain that GM2 shares | 23 |
 | srd_transresistor | GM2, a diode-connected replica of the expander's signal path on the expander's reference chain | 12 |
 | srd_transconductor | GM1, a pfet pair in a well tied to its common source, with a mirror output from vdd | 13 |
 | srd_bias | the standby reference, a pfet diode on ibias and one nfet copy into the expander, with the gate capacitors XDN, XDP, XHN and XHP that hold the chain's nodes bn, bp, n5 and p6 | 8 |
@@ -40,7 +40,9 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 
 The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates and GM1's drains. A small rise for the delay of GM1's mirrors, counted from their gates and drains, is added. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
-The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift and mirrors hang their gates on the chain's nodes bn, bp, n5 and p6, which would carry GM2's signal around the integrator. srd_bias therefore holds each node to its own rail with a 5 V gate. bn and bp each take 27 times the larger of GM2's level-shift gates, 8.21 pF in the default design. n5 and p6 each take enough to put the node's pole at five times the cutoff or lower, 2.65 and 2.43 pF.
+The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift and mirrors hang their gates on the chain's nodes bn, bp, n5 and p6, which would carry GM2's signal around the integrator. srd_bias therefore holds each node to its own rail with a 5 V gate. bn and bp each take 18 times GM2's level-shift gate on that node, 2.74 and 5.47 pF in the default design. n5 and p6 each take enough to put the node's pole at five times the cutoff or lower, 2.65 and 2.43 pF. The level shift of each cell is fed by XPT1 and XPT2 and drained by XNB1 and XNB2. These copy two long diodes of the chain, XPD on pf and XND on nd, in strong inversion at 20 um, since the narrow level shift multiplies their error into the DC gain.
+
+tresd predicts the spread under mismatch at tt from the committed sensitivity table `benches/sensitivity.tsv` and the kit's mismatch fit `kit/mismatch.tsv`. Each transistor counts its figure times the sigma of its gate offset at the design's own size. tresd prints the predicted DC-gain sigma against a budget of 0.3 dB, and three sigma of GM1's offset with the followers' against 5 mV, and writes them as sigma_gain, sigma_gm1, sigma_follow and spread_gm1 into the parameter file. tresd does not enlarge devices to meet the budgets. The sizes follow the densities and lengths of its plans, and a design past a budget is refused. The table holds the default design's figures, so another design is predicted with the default's sensitivities at its own sizes. A change of the device lists needs a new table, and its first `make sensitivity` sizes with `TRESD_ARGS="--sensitivity none"`, which skips the prediction.
 
 tresd stops with a message and writes nothing in the cases below.
 
@@ -54,6 +56,8 @@ tresd stops with a message and writes nothing in the cases below.
 | a device of any of the four transistor cells leaves saturation at the lowest supply at any corner, with I_B at the top of the tuning range | the device, its role and cell, and the corner |
 | the supply current estimate passes 40 uA | the standby current |
 | the area estimate passes 50,000 um2 | the capacitor |
+| the predicted DC-gain sigma passes 0.3 dB, or three sigma of GM1's offset with the followers' passes 5 mV | the standby current and the figure |
+| the sensitivity table or the mismatch fit is missing or garbled, or names a device that the design lacks | the table |
 | the limits file lacks a corner of the kit table | the limits file |
 
 ## 2. Sign-off
