@@ -29,6 +29,21 @@ proc discard_case {} {
     removeDirectory case-$::case
 }
 
+# Labels of a cell that the last case wrote, as name {layer x1 y1 x2 y2}
+# in the .mag's own units
+proc case_labels {cell} {
+    set channel [open [file join [temporaryDirectory] case-$::case mag $cell.mag]]
+    set text [read $channel]
+    close $channel
+    set labels [dict create]
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "rlabel"} {
+            dict set labels [lindex $line end] [lrange $line 1 5]
+        }
+    }
+    return $labels
+}
+
 # Runs the generator of a cell on a sizes file and its devices file, and
 # gives the exit code, whether a GDS was written and the generator's own
 # message.
@@ -65,6 +80,8 @@ stack_n   {w 2.50  l 16.00  nf 1}
 stack_p   {w 6.42  l 16.00  nf 1}
 mirror_n  {w 6.25  l 4.00  nf 1}
 mirror_p  {w 16.04  l 4.00  nf 1}
+feed_p    {w 4.00  l 20.00  nf 1}
+feed_n    {w 5.00  l 20.00  nf 1}
 follow_n  {w 25.00  l 16.00  nf 2}
 sink_n    {w 25.00  l 16.00  nf 2}
 }
@@ -76,16 +93,20 @@ XM5   pair_n    nfet  n5 n5 vss vss
 XM6   pair_p    pfet  p6 p6 vdd vdd
 XM8   stack_p   pfet  bp bp p6 p6
 XNS   mirror_n  nfet  bp n5 vss vss
+XPN   mirror_p  pfet  nd p6 vdd vdd
+XND   feed_n    nfet  nd nd vss vss
+XNP   feed_n    nfet  pf nd vss vss
+XPD   feed_p    pfet  pf pf vdd vdd
 XMF   follow_n  nfet  vdd vcap vin vss
 XNF   sink_n    nfet  vin n5 vss vss
 XMG   follow_n  nfet  vdd vcap vg vss
 XNG   sink_n    nfet  vg n5 vss vss
-XPT1  mirror_p  pfet  gp p6 vdd vdd
-XPT2  mirror_p  pfet  gp p6 vdd vdd
+XPT1  feed_p    pfet  gp pf vdd vdd
+XPT2  feed_p    pfet  gp pf vdd vdd
 XM3   shift_n   nfet  gp bn vin vss
 XM4   shift_p   pfet  vin bp gp gp
-XNB1  mirror_n  nfet  vin n5 vss vss
-XNB2  mirror_n  nfet  vin n5 vss vss
+XNB1  feed_n    nfet  vin nd vss vss
+XNB2  feed_n    nfet  vin nd vss vss
 XM1   pair_n    nfet  out vin vss vss
 XM2   pair_p    pfet  out gp vdd vdd
 }
@@ -121,10 +142,8 @@ set replica_sizes {replica_pair_n    {w 6.25  l 4.00  nf 1}
 replica_pair_p    {w 16.04  l 4.00  nf 1}
 replica_shift_n   {w 2.50  l 16.00  nf 1}
 replica_shift_p   {w 6.42  l 16.00  nf 1}
-replica_stack_n   {w 2.50  l 16.00  nf 1}
-replica_stack_p   {w 6.42  l 16.00  nf 1}
-replica_mirror_n  {w 6.25  l 4.00  nf 1}
-replica_mirror_p  {w 16.04  l 4.00  nf 1}
+replica_feed_p    {w 4.00  l 20.00  nf 1}
+replica_feed_n    {w 5.00  l 20.00  nf 1}
 replica_follow_n  {w 25.00  l 16.00  nf 2}
 replica_sink_n    {w 25.00  l 16.00  nf 2}
 }
@@ -133,12 +152,12 @@ set replica_devices {XMF   replica_follow_n  nfet  vdd vx vxs vss
 XNF   replica_sink_n    nfet  vxs n5 vss vss
 XMG   replica_follow_n  nfet  vdd vx vxg vss
 XNG   replica_sink_n    nfet  vxg n5 vss vss
-XPT1  replica_mirror_p  pfet  gp p6 vdd vdd
-XPT2  replica_mirror_p  pfet  gp p6 vdd vdd
+XPT1  replica_feed_p    pfet  gp pf vdd vdd
+XPT2  replica_feed_p    pfet  gp pf vdd vdd
 XM3   replica_shift_n   nfet  gp bn vxs vss
 XM4   replica_shift_p   pfet  vxs bp gp gp
-XNB1  replica_mirror_n  nfet  vxs n5 vss vss
-XNB2  replica_mirror_n  nfet  vxs n5 vss vss
+XNB1  replica_feed_n    nfet  vxs nd vss vss
+XNB2  replica_feed_n    nfet  vxs nd vss vss
 XM1   replica_pair_n    nfet  vx vxs vss vss
 XM2   replica_pair_p    pfet  vx gp vdd vdd
 }
@@ -146,6 +165,28 @@ XM2   replica_pair_p    pfet  vx gp vdd vdd
 test generator-transresistor-good "the replica's sizes draw" -constraints magic -body {
     lrange [generate srd_transresistor $replica_sizes $replica_devices] 0 1
 } -cleanup discard_case -result {0 1}
+
+# No device of GM2 uses p6, which the schematic keeps as a port.
+test generator-transresistor-spare "the spare port p6 takes a metal2 pin of its own" -constraints magic -body {
+    set written [lindex [generate srd_transresistor $replica_sizes $replica_devices] 1]
+    list $written [lindex [dict get [case_labels srd_transresistor] p6] 0]
+} -cleanup discard_case -result {1 metal2}
+
+# GM2's pfet row is the shorter, so its vdd rail lies within the vss rail.
+test generator-transresistor-rails "each rail is as long as its own row" -constraints magic -body {
+    generate srd_transresistor $replica_sizes $replica_devices
+    set labels [case_labels srd_transresistor]
+    lassign [dict get $labels vdd] - vdd_left - vdd_right
+    lassign [dict get $labels vss] - vss_left - vss_right
+    list [expr {$vdd_left > $vss_left}] [expr {$vdd_right < $vss_right}]
+} -cleanup discard_case -result {1 1}
+
+test generator-transresistor-spare-used "a spare port that reaches a device stops with no GDS" -constraints magic -body {
+    lassign [generate srd_transresistor $replica_sizes \
+        [string map {"XPT1  replica_feed_p    pfet  gp pf" "XPT1  replica_feed_p    pfet  gp p6"} $replica_devices]] \
+        code written message
+    list $code $written [string match "*spare port p6 reaches a device*" $message]
+} -cleanup discard_case -result {1 0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
     sizes-missing   none  $replica_devices  "*sizes file*missing*" \
@@ -163,9 +204,9 @@ foreach {name broken_sizes broken_devices pattern} [list \
 # ------------------------------------------------------------------------------
 
 set gm_sizes {tail_p    {w 80.00  l 4.00  nf 4}
-output_p  {w 40.00  l 2.00  nf 2}
-load_n    {w 8.00  l 8.00  nf 1}
-input_p   {w 10.78  l 2.00  nf 1}
+output_p  {w 80.00  l 4.00  nf 4}
+load_n    {w 12.00  l 16.00  nf 1}
+input_p   {w 25.68  l 8.00  nf 2}
 }
 
 set gm_devices {XTB   tail_p    pfet  itune itune vdd vdd
@@ -205,10 +246,10 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
-decouple_n   {w 144.00  l 20.00  nf 9}
+decouple_n   {w 64.00  l 20.00  nf 4}
 decouple_p   {w 144.00  l 20.00  nf 9}
 hold_n       {w 48.00  l 20.00  nf 3}
-hold_p       {w 48.00  l 20.00  nf 3}
+hold_p       {w 64.00  l 20.00  nf 4}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
