@@ -4,22 +4,23 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Four rows: srd_bias upside down on top, sharing the expander's vdd, the
-# expander, GM1 upside down under the expander's right end, sharing its
-# vss, and GM2 at the bottom.  The capacitor stands to the right of the
-# lower three rows, under srd_bias's row where it fits there, and power
-# straps run down the left side.  The columns of the shared bias nodes cross
-# GM1's row to the left of its inputs.
+# Four rows, GM2 upside down at the bottom, GM1 on it sharing its vss, the
+# expander upside down sharing GM1's vdd, and srd_bias on top sharing the
+# expander's vss.  The capacitor stands in the bottom right corner beside
+# GM2 and GM1, and rises beside the expander's shorter pfet row.  Power
+# straps run down the left side.  Columns run on metal3 and the runs between
+# them on metal4, so that only wires of one direction share a layer, save
+# the capacitor node's drop onto its spine.
 namespace eval filter {
     variable cell  srd_lpf1
     variable ports {vdd vss iin iout itune ibias}
 
     # Instance, cell, orientation and the ports routed here
     variable blocks {
-        XB  srd_bias            v  {vdd vss ibias bias_e bn bp n5 p6}
-        XE  srd_expander        0  {vdd vss ibias vcap vg n5 out bn bp p6}
-        XT  srd_transconductor  v  {vdd vss itune inp inn out}
-        XR  srd_transresistor   0  {vdd vss vx vxg n5 bn bp p6}
+        XB  srd_bias            0  {vdd vss ibias bias_e bn bp n5 p6}
+        XE  srd_expander        v  {vdd vss ibias vcap vg n5 out bn bp p6 nd pf}
+        XT  srd_transconductor  0  {vdd vss itune inp inn out}
+        XR  srd_transresistor   v  {vdd vss vx vxg n5 bn bp p6 nd pf}
         XC  srd_capacitor       0  {vcap vss}
     }
 
@@ -160,13 +161,6 @@ proc filter::segments {layer width points} {
     }
 }
 
-# Metal3 from one track to another through the given corners
-proc filter::connect {points} {
-    to_metal3 {*}[lrange $points 0 1]
-    to_metal3 {*}[lrange $points end-1 end]
-    segments metal3 [rule wire3] $points
-}
-
 # x on a track, at least track_margin inside its ends
 proc filter::within {rect x what} {
     lassign $rect x1 - x2
@@ -174,6 +168,15 @@ proc filter::within {rect x what} {
         error "$what: x $x lies off its track, $x1 to $x2"
     }
     return $x
+}
+
+# y on a rectangle, at least landing inside its ends
+proc filter::beside {rect y what} {
+    lassign $rect - y1 - y2
+    if {$y < $y1 + [rule landing] || $y > $y2 - [rule landing]} {
+        error "$what: y $y lies off its target, $y1 to $y2"
+    }
+    return $y
 }
 
 proc filter::port_label {net layer x1 y1 x2 y2} {
@@ -190,14 +193,61 @@ proc filter::pin_x {rect} {
     return [lindex [middle $rect] 0]
 }
 
-# A column pair_pitch clear of every column already taken
-proc filter::apart {x taken what} {
-    foreach other $taken {
-        if {abs($other - $x) < [rule pair_pitch]} {
-            error "$what at x $x runs into another column at x $other"
+# ------------------------------------------------------------------------------
+# Claims
+# ------------------------------------------------------------------------------
+
+# Claims are {layer net x1 y1 x2 y2}.  A wire claims half a pair_pitch
+# either side of its centre line, so that wires of two nets on one layer
+# keep a pair_pitch between centres.
+proc filter::claim {claims layer net x1 y1 x2 y2 {widen 1}} {
+    set half [expr {$widen ? [rule pair_pitch] / 2.0 : 0}]
+    set rect [list [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+                   [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+    lassign $rect left bottom right top
+    foreach other $claims {
+        lassign $other other_layer other_net other_left other_bottom other_right other_top
+        if {$other_layer eq $layer && $other_net ne $net
+            && $left < $other_right && $right > $other_left
+            && $bottom < $other_top && $top > $other_bottom} {
+            error "$net on $layer at [format {%.2f %.2f %.2f %.2f} {*}$rect] runs into $other_net"
         }
     }
-    return $x
+    lappend claims [list $layer $net {*}$rect]
+    return $claims
+}
+
+# Wire through points from one track to another, with columns on metal3,
+# runs on metal4 and a via stack at each corner.  The first segment is a
+# column.  Lands are the points where a column meets a further track of the
+# net.
+proc filter::path {claims net points {lands {}}} {
+    to_metal3 {*}[lrange $points 0 1]
+    to_metal3 {*}[lrange $points end-1 end]
+    foreach {x y} $lands {
+        to_metal3 $x $y
+    }
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x1 == $x2} {
+            segments metal3 [rule wire3] [list $x1 $y1 $x2 $y2]
+            set claims [claim $claims metal3 $net $x1 $y1 $x2 $y2]
+        } else {
+            to_metal4 $x1 $y1
+            to_metal4 $x2 $y2
+            segments metal4 [rule wire4] [list $x1 $y1 $x2 $y2]
+            set claims [claim $claims metal4 $net $x1 $y1 $x2 $y2]
+        }
+    }
+    return $claims
+}
+
+# Run on metal4 from a track's via stack to x
+proc filter::run {claims net x y to_x} {
+    to_metal3 $x $y
+    to_metal4 $x $y
+    segments metal4 [rule wire4] [list $x $y $to_x $y]
+    set claims [claim $claims metal3 $net $x $y $x $y]
+    return [claim $claims metal4 $net $x $y $to_x $y]
 }
 
 # ------------------------------------------------------------------------------
@@ -205,7 +255,8 @@ proc filter::apart {x taken what} {
 # ------------------------------------------------------------------------------
 
 proc filter::floor_plan {blocks} {
-    set gap [rule cell_gap]
+    set gap  [rule cell_gap]
+    set rows [rule row_gap]
     lassign [size [dict get $blocks XB]] bias_width bias_height
     lassign [size [dict get $blocks XE]] expander_width expander_height
     lassign [size [dict get $blocks XT]] gm1_width gm1_height
@@ -213,35 +264,58 @@ proc filter::floor_plan {blocks} {
     lassign [size [dict get $blocks XC]] cap_width cap_height
 
     # Rows row_gap apart keep the facing wells hv nwell's 2.0 um apart.
-    set rows       [rule row_gap]
     set gm1_y      [expr {$gm2_height + $rows}]
     set expander_y [expr {$gm1_y + $gm1_height + $rows}]
     set bias_y     [expr {$expander_y + $expander_height + $rows}]
-    set height     [expr {$bias_y + $bias_height}]
-    set gm1_x      [expr {$expander_width - $gm1_width}]
-    if {$gm1_x < 0} {
-        error "GM1, [format %.2f $gm1_width] um, is wider than the expander"
-    }
 
-    # Lower the capacitor cell_gap under srd_bias's row where it fits, so
-    # that srd_bias may reach over it without widening the top.
-    set cap_y [expr {min(($height - $cap_height) / 2.0, $bias_y - $gap - $cap_height)}]
-    if {$cap_y >= 0} {
-        set cap_x [expr {max($expander_width, $gm2_width) + $gap}]
-    } else {
-        set cap_x [expr {max($expander_width, $bias_width, $gm2_width) + $gap}]
-        set cap_y [expr {($height - $cap_height) / 2.0}]
+    # Capacitor under the right end of the wider upper row, GM1 cell_gap left
+    # of it and as far right as it goes
+    set cap_x [expr {max($bias_width, $expander_width) - $cap_width}]
+    set gm1_x [expr {$cap_x - $gap - $gm1_width}]
+    if {$gm1_x < 0} {
+        error "GM1, [format %.2f $gm1_width] um, and the capacitor, [format %.2f $cap_width] um, are wider than the rows above"
+    }
+    if {$gm2_width + $gap > $cap_x} {
+        error "GM2, [format %.2f $gm2_width] um, and the capacitor, [format %.2f $cap_width] um, are wider than the rows above"
     }
 
     set corners [dict create \
         XB [list 0 $bias_y]  XE [list 0 $expander_y]  XT [list $gm1_x $gm1_y] \
-        XR [list 0 0]        XC [list $cap_x $cap_y]]
+        XR [list 0 0]        XC [list $cap_x 0]]
     set placed [dict create]
     dict for {instance block} $blocks {
         dict set block origin [origin $block {*}[dict get $corners $instance]]
         dict set placed $instance $block
     }
+    corner_check $placed
     return $placed
+}
+
+# The capacitor may rise into the expander's row beside its pfet row, whose
+# rail is as long as the row, up to cell_gap under the channel.
+proc filter::corner_check {placed} {
+    set gap [rule cell_gap]
+    lassign [at $placed XC] cap_left - - cap_top
+    lassign [at $placed XE] - expander_bottom
+    if {$cap_top <= $expander_bottom} {
+        return
+    }
+    set channel inf
+    dict for {port rect} [dict get $placed XE ports] {
+        if {$port ni {vdd vss}} {
+            set channel [expr {min($channel, [lindex [at $placed XE $port] 1])}]
+        }
+    }
+    lassign [at $placed XE vdd] - rail_bottom rail_right
+    if {$rail_bottom > $channel} {
+        error "the capacitor rises under the expander's nfet row, not its pfet row"
+    }
+    if {$rail_right + $gap > $cap_left} {
+        error "the capacitor at x [format %.2f $cap_left] rises within cell_gap of the expander's pfet row, which ends at x [format %.2f $rail_right]"
+    }
+    if {$cap_top + $gap > $channel} {
+        error "the capacitor's top at y [format %.2f $cap_top] comes within cell_gap of the expander's channel at y [format %.2f $channel]"
+    }
 }
 
 # Middle of the gap between two rows, the first the lower
@@ -251,43 +325,79 @@ proc filter::gap_y {placed lower upper} {
     return [expr {($top + $bottom) / 2.0}]
 }
 
+# Height over a cell's nfet row, halfway from its vss rail to its channel
+proc filter::over_nfets {placed instance} {
+    lassign [at $placed $instance vss] - rail_bottom - rail_top
+    set low  inf
+    set high -inf
+    dict for {port rect} [dict get $placed $instance ports] {
+        if {$port ni {vdd vss}} {
+            lassign [at $placed $instance $port] - y1 - y2
+            set low  [expr {min($low, $y1)}]
+            set high [expr {max($high, $y2)}]
+        }
+    }
+    if {$rail_top < $low} {
+        return [expr {($rail_top + $low) / 2.0}]
+    }
+    return [expr {($rail_bottom + $high) / 2.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Power
 # ------------------------------------------------------------------------------
 
-# Rails that face each other merged across the row gaps, the capacitor's
-# sheet tied to the vss band between the expander and GM1, and a metal2
-# strap for each supply on the left.  Returns the left edge.
-proc filter::power {placed} {
-    set bias_vdd     [at $placed XB vdd]
-    set bias_vss     [at $placed XB vss]
-    set expander_vdd [at $placed XE vdd]
-    set expander_vss [at $placed XE vss]
-    set gm1_vdd      [at $placed XT vdd]
-    set gm1_vss      [at $placed XT vss]
-    set gm2_vdd      [at $placed XR vdd]
-    set gm2_vss      [at $placed XR vss]
-    lassign [at $placed XB] - - bias_right
-    lassign [at $placed XE] - - expander_right
-    lassign [at $placed XT] gm1_left - gm1_right
-    lassign [at $placed XR] - - gm2_right
+# Band from the left edge over two facing rails and the gap between them
+proc filter::band {first {second ""}} {
+    if {$second eq ""} {
+        set second $first
+    }
+    lassign $first  - low1 right1 high1
+    lassign $second - low2 right2 high2
+    return [list 0 [expr {min($low1, $low2)}] [expr {max($right1, $right2)}] [expr {max($high1, $high2)}]]
+}
 
-    # Bands between the rows
-    set upper_vdd [list 0 [lindex $expander_vdd 1] [expr {max($bias_right, $expander_right)}] [lindex $bias_vdd 3]]
-    set vss_band  [list 0 [lindex $gm1_vss 1] $expander_right [lindex $expander_vss 3]]
-    set lower_vdd [list 0 [lindex $gm2_vdd 1] [expr {max($gm1_right, $gm2_right)}] [lindex $gm1_vdd 3]]
-    foreach band [list $upper_vdd $vss_band $lower_vdd] {
-        layout::rect metal1 {*}$band
+# Bands by name, net and rectangle, over the outer rails alone and over the
+# rails that face each other across the row gaps
+proc filter::bands {placed} {
+    return [list \
+        top    vdd [band [at $placed XB vdd]] \
+        upper  vss [band [at $placed XB vss] [at $placed XE vss]] \
+        middle vdd [band [at $placed XE vdd] [at $placed XT vdd]] \
+        lower  vss [band [at $placed XT vss] [at $placed XR vss]] \
+        bottom vdd [band [at $placed XR vdd]]]
+}
+
+# A band beside the capacitor ends cell_gap short of it.
+proc filter::band_check {bands capacitor} {
+    lassign $capacitor cap_left cap_bottom - cap_top
+    foreach {name net rect} $bands {
+        lassign $rect - low right high
+        if {$high > $cap_bottom && $low < $cap_top && $right + [rule cell_gap] > $cap_left} {
+            error "the $name $net band ends at x [format %.2f $right], within cell_gap of the capacitor at x [format %.2f $cap_left]"
+        }
+    }
+}
+
+# Metal1 bands, the capacitor's sheet tied to the lower vss band at the
+# sheet's left margin, clear of the units, and a metal2 strap for each
+# supply on the left.  Returns the left edge.
+proc filter::power {placed} {
+    set bands [bands $placed]
+    band_check $bands [at $placed XC]
+    foreach {name net rect} $bands {
+        layout::rect metal1 {*}$rect
+        set $name $rect
     }
 
     # Capacitor's bottom plate
+    lassign $lower - band_low band_right band_high
     lassign [at $placed XC vss] x1 y1 x2 y2
-    lassign $vss_band - band_low - band_high
     if {$band_low < $y1 || $band_high > $y2} {
         error "the vss band at $band_low to $band_high um misses the capacitor's sheet"
     }
     set inset [rule track_margin]
-    layout::rect metal1 $expander_right $band_low [expr {$x2 - $inset}] $band_high
+    layout::rect metal1 $band_right $band_low [expr {$x2 - $inset}] $band_high
     layout::rect metal2 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high
     vias via1 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high [rule via1_size]
     vias via2 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high [rule via2_size]
@@ -298,21 +408,23 @@ proc filter::power {placed} {
     set vss_x1 [expr {$vss_x2 - $width}]
     set vdd_x2 [expr {$vss_x1 - [rule strap_gap]}]
     set vdd_x1 [expr {$vdd_x2 - $width}]
-    set taps [list \
-        vss  [lindex $bias_vss 1]   [lindex $bias_vss 3] \
-        vdd  [lindex $upper_vdd 1]  [lindex $upper_vdd 3] \
-        vss  [lindex $vss_band 1]   [lindex $vss_band 3] \
-        vdd  [lindex $lower_vdd 1]  [lindex $lower_vdd 3] \
-        vss  [lindex $gm2_vss 1]    [lindex $gm2_vss 3]]
-    foreach {net low high} $taps {
+    set ends [dict create vdd {inf -inf} vss {inf -inf}]
+    foreach {name net rect} $bands {
+        lassign $rect - low - high
         layout::rect metal1 $vdd_x1 $low 0 $high
         vias via1 [set ${net}_x1] $low [set ${net}_x2] $high [rule via1_size]
+        lassign [dict get $ends $net] bottom top
+        dict set ends $net [list [expr {min($bottom, $low)}] [expr {max($top, $high)}]]
     }
-    layout::rect metal2 $vdd_x1 [lindex $lower_vdd 1] $vdd_x2 [lindex $upper_vdd 3]
-    layout::rect metal2 $vss_x1 [lindex $gm2_vss 1] $vss_x2 [lindex $bias_vss 3]
+    foreach net {vdd vss} {
+        lassign [dict get $ends $net] bottom top
+        layout::rect metal2 [set ${net}_x1] $bottom [set ${net}_x2] $top
+    }
 
-    port_label vdd metal1 $vdd_x1 [lindex $expander_vdd 1] 0 [lindex $expander_vdd 3]
-    port_label vss metal1 $vdd_x1 [lindex $gm2_vss 1] 0 [lindex $gm2_vss 3]
+    lassign $middle - low - high
+    port_label vdd metal1 $vdd_x1 $low 0 $high
+    lassign $lower - low - high
+    port_label vss metal1 $vdd_x1 $low 0 $high
     return $vdd_x1
 }
 
@@ -320,185 +432,159 @@ proc filter::power {placed} {
 # Signals
 # ------------------------------------------------------------------------------
 
-# Capacitor node: metal4 from the expander's follower gates and from GM1's
-# output straight onto the capacitor's spine, clear of every other wire.
-proc filter::capacitor_node {placed} {
-    lassign [at $placed XC vcap] spine_x1 spine_y1 spine_x2 spine_y2
-    foreach {instance port} {XE vcap XT out} {
-        set track [at $placed $instance $port]
-        set x [expr {[lindex $track 2] - [rule landing]}]
-        set y [track_y $track]
-        if {$y < $spine_y1 + [rule landing] || $y > $spine_y2 - [rule landing]} {
-            error "the capacitor's spine misses $instance's $port at y $y"
-        }
-        to_metal3 $x $y
-        to_metal4 $x $y
-        segments metal4 [rule wire4] [list $x $y [expr {($spine_x1 + $spine_x2) / 2.0}] $y]
-    }
+# Capacitor node on metal4, GM1's output across onto the capacitor's spine
+# and the expander's follower gates down onto the spine's top end.  The
+# expander's column keeps to the spine's left edge, clear of vg's column at
+# the left end of its track.
+proc filter::capacitor_node {placed claims} {
+    set spine [at $placed XC vcap]
+    lassign $spine spine_x1 - - spine_top
+    set claims [claim $claims metal4 vcap {*}[at $placed XC] 0]
+    set claims [claim $claims metal3 vss  {*}[at $placed XC] 0]
+
+    set track [at $placed XT out]
+    set x [expr {[lindex $track 2] - [rule landing]}]
+    set y [beside $spine [track_y $track] "GM1's output onto the capacitor's spine"]
+    set claims [run $claims vcap $x $y [pin_x $spine]]
+
+    set track [at $placed XE vcap]
+    set x [within $track [expr {$spine_x1 + [rule wire4] / 2.0}] "vcap from the expander"]
+    set y [track_y $track]
+    to_metal3 $x $y
+    to_metal4 $x $y
+    segments metal4 [rule wire4] [list $x $y $x [expr {$spine_top - [rule wire4] / 2.0}]]
+    set claims [claim $claims metal3 vcap $x $y $x $y]
+    return [claim $claims metal4 vcap $x $y $x $spine_top]
 }
 
 # GM1's inputs as two neighbouring columns at one pitch, vxg up from GM2
-# and vg down from the expander.
-proc filter::gm1_inputs {placed} {
+# over GM1's nfet row, and vg up from the expander's track over its nfet
+# row and down, since the capacitor lies under the track.
+proc filter::gm1_inputs {placed claims} {
+    set margin [rule landing]
     set inp [at $placed XT inp]
     set inn [at $placed XT inn]
     set centre [lindex [middle $inp] 0]
-    set vxg_x [expr {$centre - [rule pair_pitch] / 2.0}]
-    set vg_x  [expr {$centre + [rule pair_pitch] / 2.0}]
+    set vxg_x [within $inp [expr {$centre - [rule pair_pitch] / 2.0}] "vxg into GM1"]
+    set vg_x  [within $inn [expr {$centre + [rule pair_pitch] / 2.0}] "vg into GM1"]
 
-    set source [at $placed XR vxg]
-    within $source $vxg_x "vxg from GM2"
-    within $inp    $vxg_x "vxg into GM1"
-    connect [list $vxg_x [track_y $source] $vxg_x [track_y $inp]]
+    set from [at $placed XR vxg]
+    set x [within $from [expr {[lindex $from 0] + $margin}] "vxg from GM2"]
+    set y [over_nfets $placed XT]
+    set claims [path $claims vxg [list $x [track_y $from] $x $y $vxg_x $y $vxg_x [track_y $inp]]]
 
-    set source [at $placed XE vg]
-    within $source $vg_x "vg from the expander"
-    within $inn    $vg_x "vg into GM1"
-    connect [list $vg_x [track_y $source] $vg_x [track_y $inn]]
-    return [list $vxg_x $vg_x]
+    set from [at $placed XE vg]
+    set x [within $from [expr {[lindex $from 0] + $margin}] "vg from the expander"]
+    set y [over_nfets $placed XE]
+    return [path $claims vg [list $x [track_y $from] $x $y $vg_x $y $vg_x [track_y $inn]]]
 }
 
-# Metal3 from one track to another through a jog in the row gap at y
-proc filter::jog {from x_from to x_to y} {
-    connect [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]
-}
-
-# Shared nodes of the reference chain, down from the expander to GM2 left
-# of GM1 or over its tail, and up into srd_bias.  Returns the columns.
-proc filter::bias_nets {placed taken} {
+# Shared nodes of the reference chain.  n5 runs straight through all three
+# rows, bn, nd and pf straight down from the expander to GM2, and bp
+# jogs over GM2's nfet row to GM2's single gate.
+proc filter::chain_nets {placed claims} {
     set margin [rule landing]
-    set lower_gap  [gap_y $placed XR XT]
-    set middle_gap [gap_y $placed XT XE]
 
-    # n5 at the left end of both tracks
-    set from [at $placed XE n5]
-    set to   [at $placed XR n5]
-    set x [expr {max([lindex $from 0], [lindex $to 0]) + $margin}]
-    within $from $x "n5 from the expander"
-    within $to   $x "n5 into GM2"
-    lappend taken [apart $x $taken n5]
-    connect [list $x [track_y $from] $x [track_y $to]]
+    set top    [at $placed XB n5]
+    set middle [at $placed XE n5]
+    set bottom [at $placed XR n5]
+    set x [expr {max([lindex $top 0], [lindex $middle 0], [lindex $bottom 0]) + $margin}]
+    foreach rect [list $top $middle $bottom] what {"n5 in srd_bias" "n5 from the expander" "n5 into GM2"} {
+        within $rect $x $what
+    }
+    set claims [path $claims n5 [list $x [track_y $top] $x [track_y $bottom]] [list $x [track_y $middle]]]
 
-    # bn straight down onto GM2's single gate, and up at the right end
     set from [at $placed XE bn]
     set to   [at $placed XR bn]
     set x [within $from [pin_x $to] "bn from the expander"]
-    lappend taken [apart $x $taken "bn to GM2"]
-    connect [list $x [track_y $from] $x [track_y $to]]
+    set claims [path $claims bn [list $x [track_y $from] $x [track_y $to]]]
 
-    set to [at $placed XB bn]
-    set x [expr {min([lindex $from 2], [lindex $to 2]) - $margin}]
-    within $from $x "bn from the expander"
-    within $to   $x "bn into srd_bias"
-    lappend taken [apart $x $taken "bn to srd_bias"]
-    connect [list $x [track_y $from] $x [track_y $to]]
+    foreach net {nd pf} {
+        set from [at $placed XE $net]
+        set to   [at $placed XR $net]
+        set x [expr {max([lindex $from 0], [lindex $to 0]) + $margin}]
+        within $from $x "$net from the expander"
+        within $to   $x "$net into GM2"
+        set claims [path $claims $net [list $x [track_y $from] $x [track_y $to]]]
+    }
 
-    # p6 and bp jog in the row gaps, since their tracks do not overlap
-    set from [at $placed XE p6]
-    set to   [at $placed XR p6]
-    set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 from the expander"]
-    set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "p6 into GM2"]
-    lappend taken [apart $x_from $taken p6] [apart $x_to $taken p6]
-    jog $from $x_from $to $x_to $lower_gap
-
-    set from [at $placed XE bp]
-    set to   [at $placed XR bp]
-    set x_from [within $from [expr {[lindex $from 0] + $margin}] "bp from the expander"]
-    set x_to   [pin_x $to]
-    lappend taken [apart $x_from $taken bp] [apart $x_to $taken "bp to GM2"]
-    jog $from $x_from $to $x_to $middle_gap
-
-    set to [at $placed XB bp]
-    within $to $x_from "bp into srd_bias"
-    connect [list $x_from [track_y $from] $x_from [track_y $to]]
-    return $taken
+    set top    [at $placed XB bp]
+    set middle [at $placed XE bp]
+    set to     [at $placed XR bp]
+    set x [expr {[lindex $middle 0] + $margin}]
+    within $top    $x "bp in srd_bias"
+    within $middle $x "bp from the expander"
+    set y [over_nfets $placed XR]
+    set to_x [pin_x $to]
+    return [path $claims bp [list $x [track_y $top] $x $y $to_x $y $to_x [track_y $to]] [list $x [track_y $middle]]]
 }
 
-# n5 and p6 up from the right ends of the expander's tracks into srd_bias's
-# gate capacitors, which lie further right.  n5 jogs in the upper row gap
-# and p6 a pitch higher, over n5's column, to a column left of n5's.
-proc filter::bias_holds {placed taken} {
+# bias_e, bn and p6 jog between srd_bias and the expander in the upper row
+# gap, and p6 goes on over GM2's nfet row to GM2's spare pin, which no
+# device uses.
+proc filter::bias_nets {placed claims} {
     set margin [rule landing]
     set y [gap_y $placed XE XB]
 
-    set from [at $placed XE n5]
-    set to   [at $placed XB n5]
-    set n5_from [within $from [expr {[lindex $from 2] - $margin}] "n5 from the expander"]
-    set n5_to   [within $to   [expr {[lindex $to 2] - $margin}] "n5 into srd_bias"]
-    lappend taken [apart $n5_from $taken n5] [apart $n5_to $taken "n5 to srd_bias"]
-    jog $from $n5_from $to $n5_to $y
-
-    set from [at $placed XE p6]
-    set to   [at $placed XB p6]
-    set p6_from [within $from [expr {[lindex $from 2] - $margin}] "p6 from the expander"]
-    set p6_to   [within $to   [expr {[lindex $to 0] + $margin}] "p6 into srd_bias"]
-    if {$p6_from >= $n5_from || $p6_to >= $n5_to} {
-        error "p6's columns at x $p6_from and $p6_to do not both lie left of n5's at x $n5_from and $n5_to"
-    }
-    lappend taken [apart $p6_from $taken p6] [apart $p6_to $taken "p6 to srd_bias"]
-    jog $from $p6_from $to $p6_to [expr {$y + [rule pair_pitch]}]
-    return $taken
-}
-
-# Standby feed from srd_bias into the expander's ibias.  Its run along the
-# upper row gap is on metal4, crossing iout's column.
-proc filter::standby_feed {placed taken} {
     set from [at $placed XB bias_e]
     set to   [at $placed XE ibias]
     set x_from [pin_x $from]
-    set x_to   [within $to [expr {[lindex $to 0] + [rule landing]}] "ibias of the expander"]
-    lappend taken [apart $x_from $taken bias_e] [apart $x_to $taken bias_e]
-    set y [gap_y $placed XE XB]
+    set x_to   [within $to [expr {[lindex $to 0] + $margin}] "ibias of the expander"]
+    set claims [path $claims bias_e [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
 
-    to_metal3 $x_from [track_y $from]
-    to_metal3 $x_to   [track_y $to]
-    segments metal3 [rule wire3] [list $x_from [track_y $from] $x_from $y]
-    segments metal3 [rule wire3] [list $x_to [track_y $to] $x_to $y]
-    to_metal4 $x_from $y
-    to_metal4 $x_to   $y
-    segments metal4 [rule wire4] [list $x_from $y $x_to $y]
-    return $taken
+    set from [at $placed XB bn]
+    set to   [at $placed XE bn]
+    set x_from [within $from [expr {[lindex $from 0] + $margin}] "bn in srd_bias"]
+    set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "bn to srd_bias"]
+    set claims [path $claims bn [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
+
+    set from [at $placed XB p6]
+    set to   [at $placed XE p6]
+    set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 in srd_bias"]
+    set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "p6 to srd_bias"]
+    set claims [path $claims p6 [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
+
+    set from $to
+    set to   [at $placed XR p6]
+    set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 to GM2"]
+    set x_to   [pin_x $to]
+    set y [over_nfets $placed XR]
+    return [path $claims p6 [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
 }
 
-# Ports: iin down through GM2's lower row, iout up through the expander's
-# upper row and srd_bias, itune and ibias out to the left edge on metal4.
-proc filter::pins {placed left taken} {
+# Ports iin down through GM2's pfet row, iout up through srd_bias, and
+# itune and ibias out to the left edge on metal4
+proc filter::pins {placed left claims} {
     set bottom [lindex [at $placed XR] 1]
     set top    [lindex [at $placed XB] 3]
     set half   [expr {[rule wire3] / 2.0}]
 
     set track [at $placed XR vx]
-    set x [apart [expr {[lindex $track 0] + [rule landing]}] $taken iin]
+    set x [expr {[lindex $track 0] + [rule landing]}]
     to_metal3 $x [track_y $track]
     segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$bottom + $half}]]
+    set claims [claim $claims metal3 iin $x [track_y $track] $x $bottom]
     port_label iin metal3 [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + 1}]
 
     set track [at $placed XE out]
-    set x [apart [expr {[lindex $track 0] + [rule landing]}] $taken iout]
+    set x [expr {[lindex $track 0] + [rule landing]}]
     to_metal3 $x [track_y $track]
     segments metal3 [rule wire3] [list $x [track_y $track] $x [expr {$top - $half}]]
+    set claims [claim $claims metal3 iout $x [track_y $track] $x $top]
     port_label iout metal3 [expr {$x - $half}] [expr {$top - 1}] [expr {$x + $half}] $top
 
-    # Take itune from GM1's own diode out on metal4, across the bias
-    # columns in the room left of GM1.
     set half [expr {[rule wire4] / 2.0}]
     set track [at $placed XT itune]
-    set x [expr {[lindex $track 0] + [rule landing]}]
     set y [track_y $track]
-    to_metal3 $x $y
-    to_metal4 $x $y
-    segments metal4 [rule wire4] [list $x $y [expr {$left + $half}] $y]
+    set claims [run $claims itune [expr {[lindex $track 0] + [rule landing]}] $y [expr {$left + $half}]]
     port_label itune metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
 
-    # ibias lands at its track's right end, clear of bias_e's column at the
-    # left end of the next track.
     set track [at $placed XB ibias]
-    set x [within $track [expr {[lindex $track 2] - [rule landing]}] "ibias of srd_bias"]
     set y [track_y $track]
-    to_metal3 $x $y
-    to_metal4 $x $y
-    segments metal4 [rule wire4] [list $x $y [expr {$left + $half}] $y]
+    set x [within $track [expr {[lindex $track 2] - [rule landing]}] "ibias of srd_bias"]
+    set claims [run $claims ibias $x $y [expr {$left + $half}]]
     port_label ibias metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
+    return $claims
 }
 
 # ------------------------------------------------------------------------------
@@ -535,13 +621,12 @@ proc filter::draw {} {
         layout::place [dict get $block cell] $instance $x $y [dict get $block orientation]
     }
 
-    set left [power $placed]
-    capacitor_node $placed
-    set columns [gm1_inputs $placed]
-    set columns [bias_nets $placed $columns]
-    set columns [bias_holds $placed $columns]
-    set columns [standby_feed $placed $columns]
-    pins $placed $left $columns
+    set left   [power $placed]
+    set claims [capacitor_node $placed {}]
+    set claims [gm1_inputs $placed $claims]
+    set claims [chain_nets $placed $claims]
+    set claims [bias_nets $placed $claims]
+    pins $placed $left $claims
 
     puts [layout::size_report $cell]
     file mkdir $gds_folder
@@ -550,6 +635,10 @@ proc filter::draw {} {
     save [file join $mag_folder $cell]
 }
 
+# The tests source this script with filter::library set, for its procedures.
+if {[info exists filter::library]} {
+    return
+}
 if {[catch filter::draw message]} {
     puts stderr "srd_lpf1: $message"
     exit 1
