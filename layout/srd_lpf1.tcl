@@ -479,44 +479,52 @@ proc filter::gm1_inputs {placed claims} {
     return [path $claims vg [list $x [track_y $from] $x $y $vg_x $y $vg_x [track_y $inn]]]
 }
 
-# Shared nodes of the reference chain.  n5 runs straight through all three
-# rows, bn, nd and pf straight down from the expander to GM2, and bp
-# jogs over GM2's nfet row to GM2's single gate.
-proc filter::chain_nets {placed claims} {
+# x on a track nearest to a wanted x, landing inside its ends, or the
+# middle of a track that holds a single pin
+proc filter::reach {rect x} {
+    lassign $rect x1 - x2
     set margin [rule landing]
-
-    set top    [at $placed XB n5]
-    set middle [at $placed XE n5]
-    set bottom [at $placed XR n5]
-    set x [expr {max([lindex $top 0], [lindex $middle 0], [lindex $bottom 0]) + $margin}]
-    foreach rect [list $top $middle $bottom] what {"n5 in srd_bias" "n5 from the expander" "n5 into GM2"} {
-        within $rect $x $what
+    if {$x2 - $x1 < 2 * $margin} {
+        return [pin_x $rect]
     }
-    set claims [path $claims n5 [list $x [track_y $top] $x [track_y $bottom]] [list $x [track_y $middle]]]
+    return [expr {min(max($x, $x1 + $margin), $x2 - $margin)}]
+}
 
-    set from [at $placed XE bn]
-    set to   [at $placed XR bn]
-    set x [within $from [pin_x $to] "bn from the expander"]
-    set claims [path $claims bn [list $x [track_y $from] $x [track_y $to]]]
-
-    foreach net {nd pf} {
-        set from [at $placed XE $net]
-        set to   [at $placed XR $net]
-        set x [expr {max([lindex $from 0], [lindex $to 0]) + $margin}]
-        within $from $x "$net from the expander"
-        within $to   $x "$net into GM2"
-        set claims [path $claims $net [list $x [track_y $from] $x [track_y $to]]]
+# Node of the chain from the expander's track down to GM2's, straight where
+# the tracks overlap and jogging over GM1's nfet row where they do not
+proc filter::drop {placed claims net} {
+    set from [at $placed XE $net]
+    set to   [at $placed XR $net]
+    set x_to   [reach $to [expr {[lindex $from 0] + [rule landing]}]]
+    set x_from [reach $from $x_to]
+    if {$x_from == $x_to} {
+        return [path $claims $net [list $x_to [track_y $from] $x_to [track_y $to]]]
     }
+    set y [over_nfets $placed XT]
+    return [path $claims $net [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
+}
 
-    set top    [at $placed XB bp]
-    set middle [at $placed XE bp]
-    set to     [at $placed XR bp]
-    set x [expr {[lindex $middle 0] + $margin}]
-    within $top    $x "bp in srd_bias"
-    within $middle $x "bp from the expander"
-    set y [over_nfets $placed XR]
-    set to_x [pin_x $to]
-    return [path $claims bp [list $x [track_y $top] $x $y $to_x $y $to_x [track_y $to]] [list $x [track_y $middle]]]
+# Node of the chain straight down through srd_bias, the expander and GM2
+proc filter::through {placed claims net} {
+    set top    [at $placed XB $net]
+    set middle [at $placed XE $net]
+    set bottom [at $placed XR $net]
+    set x [reach $bottom [expr {max([lindex $top 0], [lindex $middle 0]) + [rule landing]}]]
+    within $top    $x "$net in srd_bias"
+    within $middle $x "$net from the expander"
+    return [path $claims $net [list $x [track_y $top] $x [track_y $bottom]] [list $x [track_y $middle]]]
+}
+
+# Shared nodes of the reference chain.  n5 and bp run straight through all
+# three rows, and bn, nd and pf drop from the expander to GM2.
+proc filter::chain_nets {placed claims} {
+    foreach net {n5 bp} {
+        set claims [through $placed $claims $net]
+    }
+    foreach net {bn nd pf} {
+        set claims [drop $placed $claims $net]
+    }
+    return $claims
 }
 
 # bias_e, bn and p6 jog between srd_bias and the expander in the upper row

@@ -120,6 +120,16 @@ test geometry-beside "y on a spine at its landings stands, just past stops" -bod
         [catch {filter::beside $spine 0.99 c}] [catch {filter::beside $spine 49.01 d} message] $message
 } -result {1.0 49.0 1 1 {d: y 49.01 lies off its target, 0 to 50}}
 
+test geometry-reach "x on a track nearest the wanted x, landing inside its ends" -body {
+    set track {10 5 20 5.26}
+    list [filter::reach $track 15] [filter::reach $track 10.5] [filter::reach $track 25]
+} -result {15 11.0 19.0}
+
+test geometry-reach-pin "a track just under two landings long gives its middle" -body {
+    lmap x [list [filter::reach {10 5 10.31 5.26} 30] [filter::reach {10 5 11.99 5.26} 30] \
+                 [filter::reach {10 5 12 5.26} 30]] {format %.3f $x}
+} -result {10.155 10.995 11.000}
+
 # ------------------------------------------------------------------------------
 # Power bands
 # ------------------------------------------------------------------------------
@@ -208,5 +218,35 @@ test geometry-over-nfets "runs over the nfet row lie halfway from the vss rail t
     dict set placed XR ports {vss {0 0 78 1} vx {0 5 78 5.26} vxg {0 6 78 6.26}}
     rounded [list [filter::over_nfets $placed XT] [filter::over_nfets $placed XR]]
 } -result {13.50 7.00}
+
+# Tracks of the chain's node nd in made-up rows, the expander's and GM2's
+# either overlapping or apart
+proc chain {expander_nd gm2_nd} {
+    set placed [filter::floor_plan [blocks 78 78]]
+    dict set placed XE ports [list vss {0 9 100 10} nd $expander_nd]
+    dict set placed XR ports [list vss {0 9 78 10} nd $gm2_nd]
+    dict set placed XT ports {vss {0 0 78 1} out {0 5 78 5.26}}
+    return $placed
+}
+
+test geometry-drop-straight "overlapping tracks take one column" -body {
+    set claims [filter::drop [chain {20 5 60 5.26} {40 5 70 5.26}] {} nd]
+    list [lsort -unique [lmap claim $claims {lindex $claim 0}]] [rounded [lrange [lindex $claims 0] 2 end]]
+} -result {metal3 {40.50 4.37 41.50 26.37}}
+
+test geometry-drop-jog "tracks apart jog over GM1's nfet row" -body {
+    set ::painted {}
+    set claims [filter::drop [chain {20 5 30 5.26} {40 5 70 5.26}] {} nd]
+    list [lmap claim $claims {lindex $claim 0}] [rounded [lrange [lindex $claims 1] 2 end]]
+} -result {{metal3 metal4 metal3} {28.50 13.00 41.50 14.00}}
+
+test geometry-through-off "a column that misses srd_bias's track stops" -body {
+    set placed [filter::floor_plan [blocks 78 78]]
+    dict set placed XB ports {n5 {60 5 90 5.26}}
+    dict set placed XE ports {vss {0 9 100 10} n5 {0 5 100 5.26}}
+    dict set placed XR ports {vss {0 9 78 10} n5 {20 5 50 5.26}}
+    catch {filter::through $placed {} n5} message
+    set message
+} -result {n5 in srd_bias: x 49.0 lies off its track, 60 to 90}
 
 cleanupTests
