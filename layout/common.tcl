@@ -25,7 +25,6 @@ namespace eval layout {
         channel_min     1.30
         oxide_near      1.05
         oxide_far       1.17
-        spare_pin       1.00
     }
 
     variable generators {
@@ -645,23 +644,16 @@ proc layout::inputs {cell orders} {
 }
 
 # Pfets under the vdd rail, nfets over the vss rail and one metal2 channel
-# between them.  Spares are ports of the schematic that reach no device.
-# LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override build/tresd/CELL.dict,
-# build/gds and build/mag.
-proc layout::two_rows {cell upper_order lower_order ports probes {spares {}}} {
+# between them.  LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override
+# build/tresd/CELL.dict, build/gds and build/mag.
+proc layout::two_rows {cell upper_order lower_order ports probes} {
     set gds_folder [setting LAYOUT_GDS build/gds]
     set mag_folder [setting LAYOUT_MAG build/mag]
     file delete [file join $gds_folder $cell.gds]
 
     lassign [inputs $cell [list $upper_order $lower_order]] table sizes
     begin $cell
-    lassign [draw_rows $table $sizes $upper_order $lower_order] rails tracks corner
-    foreach net $spares {
-        if {[dict exists $rails $net] || [dict exists $tracks $net]} {
-            error "spare port $net reaches a device"
-        }
-    }
-    set pins [spare_pins $corner $spares]
+    lassign [draw_rows $table $sizes $upper_order $lower_order] rails tracks
 
     set index 0
     foreach net $ports {
@@ -669,8 +661,6 @@ proc layout::two_rows {cell upper_order lower_order ports probes {spares {}}} {
             label_port $net [incr index] metal1 {*}[dict get $rails $net]
         } elseif {[dict exists $tracks $net]} {
             label_port $net [incr index] metal2 {*}[dict get $tracks $net]
-        } elseif {[dict exists $pins $net]} {
-            label_port $net [incr index] metal2 {*}[dict get $pins $net]
         } else {
             error "port $net reaches neither a rail nor a track"
         }
@@ -686,31 +676,8 @@ proc layout::two_rows {cell upper_order lower_order ports probes {spares {}}} {
     write $cell $gds_folder $mag_folder
 }
 
-# A metal2 pin for each spare port, left to right across the middle of the
-# free corner {x1 y1 x2 y2}.  Returns the pins by net.
-proc layout::spare_pins {corner nets} {
-    lassign $corner x1 y1 x2 y2
-    set size  [rule spare_pin]
-    set pitch [expr {2 * $size}]
-    if {[llength $nets] && $x1 + [llength $nets] * $pitch > $x2} {
-        error "spare ports [join $nets {, }] need [format %.2f [expr {[llength $nets] * $pitch}]] um beside the shorter row, which leaves [format %.2f [expr {$x2 - $x1}]] um"
-    }
-    set y [expr {($y1 + $y2) / 2.0}]
-    set pins [dict create]
-    set x [expr {$x1 + $pitch / 2.0}]
-    foreach net $nets {
-        set rect [list [expr {$x - $size / 2.0}] [expr {$y - $size / 2.0}] \
-                       [expr {$x + $size / 2.0}] [expr {$y + $size / 2.0}]]
-        rect metal2 {*}$rect
-        dict set pins $net $rect
-        set x [expr {$x + $pitch}]
-    }
-    return $pins
-}
-
 # Places both rows, their rails and the channel.  Returns the rails and the
-# tracks by net, each as {x1 y1 x2 y2}, and the free corner left of the
-# shorter row, between its rail and the channel.
+# tracks by net, each as {x1 y1 x2 y2}.
 proc layout::draw_rows {table sizes upper_order lower_order} {
     set cells [dict merge [row_cells $table $sizes $upper_order] \
                           [row_cells $table $sizes $lower_order]]
@@ -770,11 +737,6 @@ proc layout::draw_rows {table sizes upper_order lower_order} {
         vss [list $lower_left 0      $lower_right $rail]]
     rect metal1 {*}[dict get $rails vdd]
     rect metal1 {*}[dict get $rails vss]
-    if {$upper_right - $upper_left < $lower_right - $lower_left} {
-        set corner [list $lower_left $top $upper_left $vdd_y]
-    } else {
-        set corner [list $upper_left $rail $lower_left $bottom]
-    }
     row_rail $upper_terminals $upper_y [expr {$vdd_y + $rail / 2.0}]
     row_rail $lower_terminals $lower_y [expr {$rail / 2.0}]
 
@@ -788,5 +750,5 @@ proc layout::draw_rows {table sizes upper_order lower_order} {
         lassign $pin net x offset
         lappend pins [list $net $x below [expr {$lower_y + $offset}]]
     }
-    return [list $rails [channel_draw $plan $pins $top] $corner]
+    return [list $rails [channel_draw $plan $pins $top]]
 }

@@ -20,7 +20,7 @@ namespace eval filter {
         XB  srd_bias            0  {vdd vss ibias bias_e bn bp n5 p6}
         XE  srd_expander        v  {vdd vss ibias vcap vg n5 out bn bp p6 nd pf}
         XT  srd_transconductor  0  {vdd vss itune inp inn out}
-        XR  srd_transresistor   v  {vdd vss vx vxg n5 bn bp p6 nd pf}
+        XR  srd_transresistor   v  {vdd vss vx vxg n5 bn bp nd pf}
         XC  srd_capacitor       0  {vcap vss}
     }
 
@@ -504,19 +504,25 @@ proc filter::drop {placed claims net} {
     return [path $claims $net [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
 }
 
-# Node of the chain straight down through srd_bias, the expander and GM2
+# Node of the chain from srd_bias down to the expander, straight where the
+# tracks overlap and jogging over the expander's nfet row where they do
+# not, and on down to GM2
 proc filter::through {placed claims net} {
     set top    [at $placed XB $net]
     set middle [at $placed XE $net]
-    set bottom [at $placed XR $net]
-    set x [reach $bottom [expr {max([lindex $top 0], [lindex $middle 0]) + [rule landing]}]]
-    within $top    $x "$net in srd_bias"
-    within $middle $x "$net from the expander"
-    return [path $claims $net [list $x [track_y $top] $x [track_y $bottom]] [list $x [track_y $middle]]]
+    set x_middle [reach $middle [expr {[lindex $top 0] + [rule landing]}]]
+    set x_top    [reach $top $x_middle]
+    if {$x_top == $x_middle} {
+        set claims [path $claims $net [list $x_top [track_y $top] $x_top [track_y $middle]]]
+    } else {
+        set y [over_nfets $placed XE]
+        set claims [path $claims $net [list $x_top [track_y $top] $x_top $y $x_middle $y $x_middle [track_y $middle]]]
+    }
+    return [drop $placed $claims $net]
 }
 
-# Shared nodes of the reference chain.  n5 and bp run straight through all
-# three rows, and bn, nd and pf drop from the expander to GM2.
+# Shared nodes of the reference chain.  n5 and bp run from srd_bias through
+# the expander to GM2, and bn, nd and pf drop from the expander to GM2.
 proc filter::chain_nets {placed claims} {
     foreach net {n5 bp} {
         set claims [through $placed $claims $net]
@@ -527,9 +533,8 @@ proc filter::chain_nets {placed claims} {
     return $claims
 }
 
-# bias_e, bn and p6 jog between srd_bias and the expander in the upper row
-# gap, and p6 goes on over GM2's nfet row to GM2's spare pin, which no
-# device uses.
+# bias_e and p6 jog between srd_bias and the expander in the upper row gap,
+# and bn over the expander's nfet row, clear of bias_e.
 proc filter::bias_nets {placed claims} {
     set margin [rule landing]
     set y [gap_y $placed XE XB]
@@ -544,19 +549,12 @@ proc filter::bias_nets {placed claims} {
     set to   [at $placed XE bn]
     set x_from [within $from [expr {[lindex $from 0] + $margin}] "bn in srd_bias"]
     set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "bn to srd_bias"]
-    set claims [path $claims bn [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
+    set claims [path $claims bn [list $x_from [track_y $from] $x_from [over_nfets $placed XE] $x_to [over_nfets $placed XE] $x_to [track_y $to]]]
 
     set from [at $placed XB p6]
     set to   [at $placed XE p6]
     set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 in srd_bias"]
     set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "p6 to srd_bias"]
-    set claims [path $claims p6 [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
-
-    set from $to
-    set to   [at $placed XR p6]
-    set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 to GM2"]
-    set x_to   [pin_x $to]
-    set y [over_nfets $placed XR]
     return [path $claims p6 [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
 }
 

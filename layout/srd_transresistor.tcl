@@ -6,21 +6,19 @@ source [file join [file dirname [info script]] common.tcl]
 
 # The expander's rows less the reference chain, which GM2 shares, so that
 # the signal path keeps the order of the expander's copies it is matched
-# against.  Since the mirrors' gates moved to pf, no device uses the port
-# p6, which takes a pin of its own.
+# against.
 namespace eval transresistor {
     variable cell  srd_transresistor
 
     variable upper_order {XPT1 XPT2 XM2 well XM4}
     variable lower_order {XM3 XNB1 XNB2 XM1 XMF XNF XMG XNG}
 
-    variable ports  {vdd vss vx vxs vxg n5 bn bp p6 nd pf}
+    variable ports  {vdd vss vx vxs vxg n5 bn bp nd pf}
     variable probes {gp}
-    variable spares {p6}
 }
 
 if {[catch {layout::two_rows $transresistor::cell $transresistor::upper_order $transresistor::lower_order \
-                $transresistor::ports $transresistor::probes $transresistor::spares} message]} {
+                $transresistor::ports $transresistor::probes} message]} {
     puts stderr "srd_transresistor: $message"
     exit 1
 }

@@ -166,12 +166,6 @@ test generator-transresistor-good "the replica's sizes draw" -constraints magic 
     lrange [generate srd_transresistor $replica_sizes $replica_devices] 0 1
 } -cleanup discard_case -result {0 1}
 
-# No device of GM2 uses p6, which the schematic keeps as a port.
-test generator-transresistor-spare "the spare port p6 takes a metal2 pin of its own" -constraints magic -body {
-    set written [lindex [generate srd_transresistor $replica_sizes $replica_devices] 1]
-    list $written [lindex [dict get [case_labels srd_transresistor] p6] 0]
-} -cleanup discard_case -result {1 metal2}
-
 # GM2's pfet row is the shorter, so its vdd rail lies within the vss rail.
 test generator-transresistor-rails "each rail is as long as its own row" -constraints magic -body {
     generate srd_transresistor $replica_sizes $replica_devices
@@ -180,13 +174,6 @@ test generator-transresistor-rails "each rail is as long as its own row" -constr
     lassign [dict get $labels vss] - vss_left - vss_right
     list [expr {$vdd_left > $vss_left}] [expr {$vdd_right < $vss_right}]
 } -cleanup discard_case -result {1 1}
-
-test generator-transresistor-spare-used "a spare port that reaches a device stops with no GDS" -constraints magic -body {
-    lassign [generate srd_transresistor $replica_sizes \
-        [string map {"XPT1  replica_feed_p    pfet  gp pf" "XPT1  replica_feed_p    pfet  gp p6"} $replica_devices]] \
-        code written message
-    list $code $written [string match "*spare port p6 reaches a device*" $message]
-} -cleanup discard_case -result {1 0 1}
 
 foreach {name broken_sizes broken_devices pattern} [list \
     sizes-missing   none  $replica_devices  "*sizes file*missing*" \

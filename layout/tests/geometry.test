@@ -1,5 +1,5 @@
 # ==============================================================================
-# geometry.test    Floor plan, wire claims and spare pins without Magic
+# geometry.test    Floor plan and wire claims without Magic
 # ==============================================================================
 
 package require Tcl 8.6
@@ -23,36 +23,6 @@ proc paint {layer} {
 proc rounded {values} {
     return [lmap value $values {format %.2f $value}]
 }
-
-# ------------------------------------------------------------------------------
-# Spare pins
-# ------------------------------------------------------------------------------
-
-test geometry-spare-fits "one pin fills a corner of two pin sizes" -body {
-    set ::painted {}
-    set pins [layout::spare_pins {0 0 2.0 4.0} p6]
-    list [rounded [dict get $pins p6]] $::painted
-} -result {{0.50 1.50 1.50 2.50} metal2}
-
-test geometry-spare-narrow "a corner just under two pin sizes stops" -body {
-    set ::painted {}
-    list [catch {layout::spare_pins {0 0 1.99 4.0} p6} message] $message $::painted
-} -match glob -result {1 {spare ports p6 need 2.00 um * leaves 1.99 um} {}}
-
-test geometry-spare-two "two pins left to right in four pin sizes" -body {
-    set pins [layout::spare_pins {10 0 14.0 4.0} {p6 n5}]
-    list [rounded [dict get $pins p6]] [rounded [dict get $pins n5]]
-} -result {{10.50 1.50 11.50 2.50} {12.50 1.50 13.50 2.50}}
-
-test geometry-spare-two-narrow "two pins just past the corner stop" -body {
-    catch {layout::spare_pins {10 0 13.99 4.0} {p6 n5}} message
-    set message
-} -match glob -result {spare ports p6, n5 need 4.00 um *}
-
-test geometry-spare-none "no spare port paints nothing, even without a corner" -body {
-    set ::painted {}
-    list [layout::spare_pins {5 0 5 0} {}] $::painted
-} -result {{} {}}
 
 # ------------------------------------------------------------------------------
 # Claims
