@@ -19,17 +19,20 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit size netlist layout views law loop sensitivity signoff prediction test unit clean
+.PHONY: all fit mismatch size netlist layout views law loop sensitivity signoff prediction test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
 
 # ------------------------------------------------------------------------------
-# Device fit (committed table, slow)
+# Device fit and mismatch fit (committed tables, slow)
 # ------------------------------------------------------------------------------
 
 fit:
-	tclsh kit/fit.tcl -jobs $(JOBS) -out kit/fit.tsv
+	tclsh kit/fit.tcl -jobs $(JOBS) -out kit/fit.tsv -mismatch kit/mismatch.tsv
+
+mismatch:
+	tclsh kit/fit.tcl -jobs $(JOBS) -tables mismatch -mismatch kit/mismatch.tsv
 
 # ------------------------------------------------------------------------------
 # Sizing and schematics

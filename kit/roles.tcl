@@ -45,3 +45,32 @@ role_currents feed_n  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 
 # the models in the kit's hsa mode pass 0.2 % to 0.4 % of its drain
 # current to the body, past the fit's 0.1 % check.
 role_currents input_p 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+
+# Working currents of the mismatch fit, each at the role's l and w_ref.
+# input_p, a half of GM1's pair, carries half of the nominal tuning current.
+#
+# The kit's mismatch section moves vth0 alone in both devices, through
+# delvto with AGAUSS / sqrt(l w mult), and its oxide-thickness line is
+# commented out. Runs of pair_n, pair_p, stack_n, stack_p, follow_n and
+# tail_p on one seed, 400 copies at 25 nA to 50 uA, gave an offset that grows
+# with the current. Against 25 nA it was up to 0.7 % higher at 100 nA, 0.1 %
+# to 4.2 % at 1 uA, 1.2 % to 17 % at 10 uA and 4 % to 34 % at 50 uA, the
+# long narrow stack diodes highest. At 25 nA the three roles of each device
+# gave one area constant within 0.3 %. A table value holds at its role's
+# working current only.
+
+#        role      id
+mismatch pair_n    1e-6
+mismatch pair_p    1e-6
+mismatch shift_n   1e-6
+mismatch shift_p   1e-6
+mismatch stack_n   1e-6
+mismatch stack_p   1e-6
+mismatch mirror_n  1e-6
+mismatch mirror_p  1e-6
+mismatch follow_n  1e-6
+mismatch sink_n    1e-6
+mismatch input_p   0.5e-6
+mismatch tail_p    1e-6
+mismatch output_p  1e-6
+mismatch load_n    1e-6
