@@ -5,6 +5,7 @@
 package ifneeded tresd            0.1 [list source [file join $dir tresd.tcl]]
 package ifneeded tresd::units     0.1 [list source [file join $dir units.tcl]]
 package ifneeded tresd::kit       0.1 [list source [file join $dir kit.tcl]]
+package ifneeded tresd::mismatch  0.1 [list source [file join $dir mismatch.tcl]]
 package ifneeded tresd::expander  0.1 [list source [file join $dir expander.tcl]]
 package ifneeded tresd::schematic 0.1 [list source [file join $dir schematic.tcl]]
 package ifneeded tresd::transconductor 0.1 [list source [file join $dir transconductor.tcl]]
