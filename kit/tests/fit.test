@@ -153,11 +153,9 @@ proc spice {dir name deck} {
 }
 
 proc ngspice_gm {table role corner current width length} {
-    global root
     dict with table roles $role {}
     dict with table corners $corner {}
-    set dir [file join $root build kit check $role-$corner]
-    file mkdir $dir
+    set dir [makeDirectory check-$role-$corner]
     set f [open [file join $dir .spiceinit] w]
     puts $f "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
     close $f
@@ -243,15 +241,18 @@ proc generate {roles} {
     puts $f $roles
     close $f
     set code [catch {exec tclsh [file join $root kit fit.tcl] -roles $path \
-        -out [file join $folder fit.tsv] -build [file join $folder build] 2>@1} message]
-    set written [file exists [file join $folder fit.tsv]]
+        -out [file join $folder fit.tsv] -mismatch [file join $folder mismatch.tsv] \
+        -build [file join $folder build] 2>@1} message]
+    set written [expr {[file exists [file join $folder fit.tsv]] || [file exists [file join $folder mismatch.tsv]]}]
     removeDirectory $name
     list $code $written $message
 }
 
 set roles_good {role pair_n nfet 4.0 4.0 1.5 0.0
 role shift_n nfet 16.0 1.6 0.7 1.0
-currents 25e-9 1e-6 50e-6}
+currents 25e-9 1e-6 50e-6
+mismatch pair_n 1e-6
+mismatch shift_n 1e-6}
 
 foreach {name text pattern} [list \
     unknown  "$roles_good\nrole_currents stack_n 1e-8 1e-6"                              "*currents are given for role stack_n, which is not defined*" \
@@ -278,8 +279,9 @@ test kit-roles-own-currents "a role's own currents replace the common list in th
     set f [open $roles w]
     puts $f "$roles_good\nrole_currents shift_n 1e-8 1e-6"
     close $f
-    exec tclsh [file join $root kit fit.tcl] -roles $roles -limits $limits \
-        -out [file join $folder fit.tsv] -build [file join $folder build]
+    exec tclsh [file join $root kit fit.tcl] -roles $roles -limits $limits -tables fit \
+        -out [file join $folder fit.tsv] -mismatch [file join $folder mismatch.tsv] -build [file join $folder build]
+    if {[file exists [file join $folder mismatch.tsv]]} {error "-tables fit wrote a mismatch table"}
     set table [tresd::kit::load [file join $folder fit.tsv]]
     lmap role {pair_n shift_n} {
         lmap row [dict get $table grid $role tt] {format %.3g [expr {[lindex $row 0] * [dict get $table roles $role w]}]}
