@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
 | `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off and the check of the mismatch prediction |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` from the kit's models. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5 or an input is missing.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5 or an input is missing.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
@@ -82,7 +82,7 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the reference chain was shared and its four nodes held (commit 357da25), and printed 29 min 26 s of user and 40 s of system CPU time. `make fit` ran with JOBS=2 once GM1 and GM2 were drawn, and its table equalled the committed one. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the reference chain was shared and its four nodes held (commit 357da25), and printed 29 min 26 s of user and 40 s of system CPU time. `make fit` ran with JOBS=6 once the mismatch fit was added, and its fit table equalled the committed one. `make mismatch` ran with JOBS=6 on the same tree, and its table equalled the one that `make fit` wrote. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
 
 The wall times of those runs are listed below.
 
@@ -90,7 +90,8 @@ The wall times of those runs are listed below.
 |---|---|
 | `make` | 6 min 56 s |
 | `.ci/run` with an empty HOME | 10 min 4 s |
-| `make fit` | 39 s |
+| `make fit` | 1 min 5 s |
+| `make mismatch` | 44 s |
 | `make law` | 2 min 29 s |
 | `make loop` | 27 s |
 | `make sensitivity` | 3 min 31 s |
@@ -103,7 +104,7 @@ The repository holds the folders below.
 |---|---|
 | bin/ | the tresd command |
 | tresd/ | the tresd Tcl packages and their tests |
-| kit/ | the device-fit generator, its roles and the table it writes |
+| kit/ | the device-fit generator, its roles and the device-fit and mismatch tables it writes |
 | xschem/ | schematics and cell symbols written by tresd, the top schematic srd_lpf1 among them |
 | layout/ | Magic Tcl generators and their tests |
 | benches/ | sign-off decks of the cells and of the filter's response, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench and its table, the check of the mismatch prediction, and their tests |
