@@ -68,6 +68,8 @@ mismatch stack_n   1e-6
 mismatch stack_p   1e-6
 mismatch mirror_n  1e-6
 mismatch mirror_p  1e-6
+mismatch feed_p    1e-6
+mismatch feed_n    1e-6
 mismatch follow_n  1e-6
 mismatch sink_n    1e-6
 mismatch input_p   0.5e-6
