@@ -44,16 +44,15 @@ C {lab_pin.sym} 900 20 0 1 {name=l27 sig_type=std_logic lab=vxg}
 C {lab_pin.sym} 700 60 0 0 {name=l28 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 700 80 0 0 {name=l29 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 700 100 0 0 {name=l30 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 700 120 0 0 {name=l31 sig_type=std_logic lab=p6}
-C {lab_pin.sym} 700 140 0 0 {name=l32 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 700 160 0 0 {name=l33 sig_type=std_logic lab=pf}
+C {lab_pin.sym} 700 120 0 0 {name=l31 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 700 140 0 0 {name=l32 sig_type=std_logic lab=pf}
 C {srd_transconductor.sym} 1200 0 0 0 {name=XT}
-C {lab_pin.sym} 1100 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1100 20 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 40 0 0 {name=l36 sig_type=std_logic lab=itune}
-C {lab_pin.sym} 1100 60 0 0 {name=l37 sig_type=std_logic lab=vxg}
-C {lab_pin.sym} 1100 80 0 0 {name=l38 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 1300 0 0 1 {name=l39 sig_type=std_logic lab=vcap}
+C {lab_pin.sym} 1100 0 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 20 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 40 0 0 {name=l35 sig_type=std_logic lab=itune}
+C {lab_pin.sym} 1100 60 0 0 {name=l36 sig_type=std_logic lab=vxg}
+C {lab_pin.sym} 1100 80 0 0 {name=l37 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1300 0 0 1 {name=l38 sig_type=std_logic lab=vcap}
 C {srd_capacitor.sym} 1600 0 0 0 {name=XC}
-C {lab_pin.sym} 1500 0 0 0 {name=l40 sig_type=std_logic lab=vcap}
-C {lab_pin.sym} 1500 20 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1500 0 0 0 {name=l39 sig_type=std_logic lab=vcap}
+C {lab_pin.sym} 1500 20 0 0 {name=l40 sig_type=std_logic lab=vss}

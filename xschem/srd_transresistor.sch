@@ -13,9 +13,8 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=vxg}
 C {ipin.sym} -400 -220 0 0 {name=p6 lab=n5}
 C {ipin.sym} -400 -200 0 0 {name=p7 lab=bn}
 C {ipin.sym} -400 -180 0 0 {name=p8 lab=bp}
-C {ipin.sym} -400 -160 0 0 {name=p9 lab=p6}
-C {ipin.sym} -400 -140 0 0 {name=p10 lab=nd}
-C {ipin.sym} -400 -120 0 0 {name=p11 lab=pf}
+C {ipin.sym} -400 -160 0 0 {name=p9 lab=nd}
+C {ipin.sym} -400 -140 0 0 {name=p10 lab=pf}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MF L=16.0 W=25.0 nf=2 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vx}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 180 80 180 {}
-L 4 -80 -20 -80 180 {}
-L 4 80 -20 80 180 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -20 -80 160 {}
+L 4 80 -20 80 160 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 L 7 -100 0 -80 0 {}
 T {vdd} -75 -5 0 0 0.15 0.15 {}
@@ -36,14 +36,11 @@ T {bn} -75 75 0 0 0.15 0.15 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=bp dir=in}
 L 7 -100 100 -80 100 {}
 T {bp} -75 95 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=p6 dir=in}
+B 5 -102.5 117.5 -97.5 122.5 {name=nd dir=in}
 L 7 -100 120 -80 120 {}
-T {p6} -75 115 0 0 0.15 0.15 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=nd dir=in}
+T {nd} -75 115 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=pf dir=in}
 L 7 -100 140 -80 140 {}
-T {nd} -75 135 0 0 0.15 0.15 {}
-B 5 -102.5 157.5 -97.5 162.5 {name=pf dir=in}
-L 7 -100 160 -80 160 {}
-T {pf} -75 155 0 0 0.15 0.15 {}
+T {pf} -75 135 0 0 0.15 0.15 {}
 T {@symname} -80 -40 0 0 0.2 0.2 {}
-T {@name} -80 185 0 0 0.2 0.2 {}
+T {@name} -80 165 0 0 0.2 0.2 {}
