@@ -113,9 +113,9 @@ test bias-decoupling-nodes "XDN holds bn to vss and XDP holds bp to vdd, drain, 
     set found
 } -result {XDN {vss bn vss vss} XDP {vdd bp vdd vdd}}
 
-test bias-decoupling-hold "the gate holds 27 times the level-shift gate, rounded up to whole fingers" -body {
+test bias-decoupling-hold "the gate holds 18 times the level-shift gate, rounded up to whole fingers" -body {
     set size [tresd::bias::decoupling 300e-15]
-    set needed [expr {27.0 * 300e-15}]
+    set needed [expr {18.0 * 300e-15}]
     set drawn [tresd::bias::capacitance $size]
     set finger [expr {$tresd::bias::gate_capacitance * 16.0 * 20.0}]
     list [dict get $size l] [expr {$drawn >= $needed}] [expr {$drawn - $needed < $finger}]
@@ -127,16 +127,17 @@ test bias-decoupling-scales "twice the level-shift gate takes about twice the de
     expr {$high >= 2 * $low - 1 && $high <= 2 * $low}
 } -result 1
 
-test bias-decoupling-larger "the larger of XM3 and XM4 sets the gate, in either order" -body {
+test bias-decoupling-per-node "XDN follows XM3 on bn and XDP follows XM4 on bp, in either order" -body {
     set small {device nfet w 2.5 l 16.0 nf 1}
     set large {device pfet w 6.42 l 16.0 nf 1}
     set mirrors [dict create mirror_p {device pfet w 16.0 l 4.0 nf 1} mirror_n {device nfet w 6.25 l 4.0 nf 1}]
     lmap {n p} [list $small $large $large $small] {
         set cells [dict create srd_expander $mirrors \
                        srd_transresistor [dict create replica_shift_n $n replica_shift_p $p]]
-        dict get [tresd::bias::size $cells] decouple_n nf
+        set bias [tresd::bias::size $cells]
+        list [dict get $bias decouple_n nf] [dict get $bias decouple_p nf]
     }
-} -result {9 9}
+} -result {{3 6} {6 3}}
 
 test bias-decoupling-missing "a GM2 without its level shift stops" -body {
     set mirrors [dict create mirror_p {device pfet w 16.0 l 4.0 nf 1} mirror_n {device nfet w 6.25 l 4.0 nf 1}]
@@ -193,10 +194,14 @@ test bias-hold-default "the default design holds n5 with 2.65 pF and p6 with 2.4
     }
 } -result {2.65 2.43}
 
-test bias-decoupling-default "the default design holds bn and bp with 8.21 pF each" -body {
+test bias-decoupling-default "the default design holds bn with 2.74 pF and bp with 5.47 pF" -body {
     set design [tresd_size [scratch]]
-    format %.2f [expr {1e12 * [tresd::bias::capacitance [dict get $design bias decouple_n]]}]
-} -result 8.21
+    lmap role {decouple_n decouple_p} {
+        set size [dict get $design bias $role]
+        format "%s/%s nf %d %.2f" [dict get $size w] [dict get $size l] [dict get $size nf] \
+            [expr {1e12 * [tresd::bias::capacitance $size]}]
+    }
+} -result {{48.0/20.0 nf 3 2.74} {96.0/20.0 nf 6 5.47}}
 
 test bias-decoupling-supply "the decoupling gates draw no supply branch" -body {
     format %.3f [expr {[tresd::bias::supply_current 1e-6] / 1e-6}]

@@ -20,7 +20,7 @@ proc netlist {schematic folder} {
 
 # Cell, its devices, the design key of its sizes and its port line
 set cells [list \
-    srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out bn bp p6" \
+    srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf" \
     srd_transresistor   [tresd::transresistor::devices]  replica    "vdd vss vx vxs vxg n5 bn bp nd pf" \
     srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out" \
     srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bn bp n5 p6"]
