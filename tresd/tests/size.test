@@ -68,9 +68,9 @@ test size-supply-under-need "5 mV under the need stops, naming the device, role 
     list $code [string match "--vdd: at $low V XNS (mirror_n of srd_expander) is 5 mV short of saturation at slow_cold*" $message]
 } -result {1 1}
 
-test size-least-corner "XNS at slow_cold holds the least margin at 3.0 V" -body {
+test size-least-corner "GM1's XIA1 at fast_hot holds the least margin at 3.0 V" -body {
     lrange [dict get [tresd_size [scratch]] least] 0 3
-} -result {slow_cold XNS srd_expander mirror_n}
+} -result {fast_hot XIA1 srd_transconductor input_p}
 
 test size-least-order "the corner with the smaller margin wins in either order" -body {
     list [tresd::expander::least {{slow_cold XNS mirror_n 0.110} {tt XPS mirror_p 0.330}}] \
@@ -250,11 +250,11 @@ test size-level-shift-roles "the level-shift pair keeps roles of its own" -body 
 } -result {1 1 {shift_n shift_p}}
 
 test size-supply-estimate "branches on vdd of each cell at its own current" -body {
-    set supply [dict get [tresd_size [scratch] --standby 1.1u] supply]
-    lmap {block unit} {srd_expander 1.1e-6 srd_transresistor 1.1e-6 srd_transconductor 1e-6 srd_bias 1.1e-6} {
+    set supply [dict get [tresd_size [scratch] --standby 1.05u] supply]
+    lmap {block unit} {srd_expander 1.05e-6 srd_transresistor 1.05e-6 srd_transconductor 1e-6 srd_bias 1.05e-6} {
         format %.3f [expr {[dict get $supply $block] / $unit}]
     }
-} -result {8.000 5.000 5.000 2.000}
+} -result {10.000 5.000 5.000 2.000}
 
 test size-level-shift-ratio "the level shift and its diodes take a tenth of their pair's W/L" -body {
     set sizes [dict get [tresd_size [scratch]] sizes]
@@ -297,20 +297,20 @@ test size-follower-area "the follower and its sink hold at least 16 by 16 um of 
 
 test size-parameters "the parameter file carries the standby and the nominal tuning current" -body {
     set folder [scratch]
-    tresd_size $folder --standby 1.1u --tuning 100n:10u
+    tresd_size $folder --standby 1.05u --tuning 100n:10u
     set channel [open [file join $folder out srd_lpf1.param]]
     set text [read $channel]
     close $channel
     regexp -line {^\.param isb\s+=\s+(\S+)$} $text -> isb
     regexp -line {^\.param ib_nom\s+=\s+(\S+)$} $text -> nominal
     list [format %.3g $isb] [format %.3g $nominal]
-} -result {1.1e-06 1e-06}
+} -result {1.05e-06 1e-06}
 
 # ------------------------------------------------------------------------------
 # GM1 and GM2
 # ------------------------------------------------------------------------------
 
-foreach {top outcome} {5.125e-7 1 5.25e-7 0} {
+foreach {top outcome} {2.75e-7 1 2.875e-7 0} {
     test size-gm1-width-$top "GM1's loads at a tuning top of $top A against the kit's 0.42 um" -body {
         set code [catch {tresd::expander::check_limits [tresd::transconductor::fixed $top]} message]
         list $code [expr {!$code || [string match "load_n width 0.41 um is under the kit's 0.42 um" $message]}]
@@ -337,7 +337,7 @@ test size-replica-no-chain "GM2 has no reference device of its own, no diode and
     }
     set design [tresd_size [scratch]]
     list $found [lsort [dict keys [dict get $design replica]]]
-} -result {{} {replica_follow_n replica_mirror_n replica_mirror_p replica_pair_n replica_pair_p replica_shift_n replica_shift_p replica_sink_n}}
+} -result {{} {replica_feed_n replica_feed_p replica_follow_n replica_pair_n replica_pair_p replica_shift_n replica_shift_p replica_sink_n}}
 
 test size-replica-chain-gates "every gate of GM2 that is no signal node lies on a node of the expander's chain" -body {
     set gates {}
@@ -347,8 +347,9 @@ test size-replica-chain-gates "every gate of GM2 that is no signal node lies on 
             lappend gates $gate
         }
     }
-    list [lsort -unique $gates] [lsort $tresd::expander::chain_nodes]
-} -result {{bn bp n5 p6} {bn bp n5 p6}}
+    set outside [lmap gate [lsort -unique $gates] {expr {$gate in $tresd::expander::chain_nodes ? [continue] : $gate}}]
+    list [lsort -unique $gates] $outside [lsort $tresd::expander::chain_nodes]
+} -result {{bn bp n5 nd pf} {} {bn bp n5 nd p6 pf}}
 
 test size-shared-headroom "the chain's current sources and the decoupling gates are checked at the lowest supply" -body {
     set design [tresd_size [scratch]]
