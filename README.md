@@ -94,8 +94,8 @@ The wall times of those runs are listed below.
 |---|---|
 | `make` | 6 min 56 s |
 | `.ci/run` with an empty HOME | 10 min 4 s |
-| `make fit` | 54 s |
-| `make mismatch` | 35 s |
+| `make fit` | 1 min 37 s |
+| `make mismatch` | 58 s |
 | `make law` | 2 min 29 s |
 | `make loop` | 27 s |
 | `make sensitivity` | 3 min 31 s |
