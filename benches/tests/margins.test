@@ -16,11 +16,12 @@ set sizes [dict create \
     shift_n  {w 1.60  l 16.00}  shift_p  {w 3.96  l 16.00} \
     stack_n  {w 1.60  l 16.00}  stack_p  {w 3.96  l 16.00} \
     mirror_n {w 4.00  l 4.00}   mirror_p {w 9.90  l 4.00} \
+    feed_p   {w 4.00  l 20.00}  feed_n   {w 5.00  l 20.00} \
     follow_n {w 16.00 l 16.00}  sink_n   {w 16.00 l 16.00}]
 
 # node voltages of a tt standby, out at vdd/2
 set standing {vss 0.0 vdd 3.3 vcap 2.148 vin 0.930 vg 0.930 ibias 2.241 gp 2.241 bn 2.489 n5 0.930
-              p6 2.241 bp 0.649 out 1.65}
+              p6 2.241 bp 0.649 nd 1.077 pf 1.726 out 1.65}
 
 proc log_file {text} {
     set path [file join [temporaryDirectory] run.log]
@@ -53,6 +54,14 @@ test margins-voltages-no-capacitor "a log without the capacitor node fails" -bod
     }
     margins::voltages [log_file $text]
 } -returnCodes error -match glob -result "*no value of v_vcap"
+
+test margins-voltages-no-feed "a log without the feed nodes nd and pf fails" -body {
+    set text ""
+    dict for {net value} $standing {
+        if {$net ni {vss nd pf}} {append text "v_$net = $value\n"}
+    }
+    margins::voltages [log_file $text]
+} -returnCodes error -match glob -result "*no value of v_nd"
 
 test margins-voltages-garbled "a garbled value fails" -body {
     set text ""
@@ -103,11 +112,11 @@ test margins-high-bn "bn near vdd makes the chain's current source XPS the least
     lrange [margins::smallest $table $sizes tt 1e-6 [dict replace $standing bn 3.2]] 0 1
 } -result {XPS mirror_p}
 
-# gm of pair_n at tt and 1 uA in the fit is 12.03 uS, so 2 I / gm is 166.2 mV
-# and XM1 at 0.3 V keeps 133.8 mV.
+# gm of pair_n at tt and 1 uA in the fit is 12.10 uS, so 2 I / gm is 165.3 mV
+# and XM1 at 0.3 V keeps 134.7 mV.
 test margins-hand "XM1's margin matches the hand figure within 1 mV" -body {
     set margin [lindex [margins::smallest $table $sizes tt 1e-6 [dict replace $standing out 0.3]] 2]
-    expr {abs($margin - 0.1338) < 1e-3}
+    expr {abs($margin - 0.1347) < 1e-3}
 } -result 1
 
 file delete [file join [temporaryDirectory] run.log]
