@@ -12,17 +12,17 @@ source [file join $root benches transconductor.tcl]
 
 set table [tresd::kit::load [file join $root kit fit.tsv]]
 set sizes [dict create \
-    input_p   {w 16.58 l 4.00 nf 1} \
-    tail_p    {w 80.00 l 4.00 nf 4} \
-    output_p  {w 80.00 l 4.00 nf 4} \
-    load_n    {w 8.00  l 8.00 nf 1}]
+    input_p   {w 19.10  l 8.00  nf 1} \
+    tail_p    {w 40.00  l 4.00  nf 2} \
+    output_p  {w 120.00 l 6.00  nf 6} \
+    load_n    {w 15.00  l 20.00 nf 1}]
 set parameters {ib_min 1e-7 ib_nom 1e-6 ib_max 1e-5}
 
 # A tt run at 3.3 V, as the bench prints it
 set printed {
-    gm1_100n_us = 2.0191  gm1_1u_us = 16.522  gm1_10u_us = 75.742  delay_ns = 49.7
-    v_vdd_top = 3.3  v_cs_top = 2.514  v_da_top = 1.2433  v_db_top = 1.2433  v_dc_top = 2.1295  v_out_top = 2.7
-    v_vdd_bottom = 3.3  v_cs_bottom = 1.8684  v_da_bottom = 1.2473  v_db_bottom = 1.2473  v_dc_bottom = 2.1281  v_out_bottom = 1.6
+    gm1_100n_us = 1.9463  gm1_1u_us = 14.385  gm1_10u_us = 54.985  delay_ns = 186.8
+    v_vdd_top = 3.3  v_cs_top = 2.61  v_da_top = 1.3194  v_db_top = 1.3194  v_dc_top = 2.1242  v_out_top = 2.7
+    v_vdd_bottom = 3.3  v_cs_bottom = 1.9649  v_da_bottom = 1.3238  v_db_bottom = 1.3238  v_dc_bottom = 2.1228  v_out_bottom = 1.6
 }
 
 proc log_file {pairs} {
@@ -58,7 +58,7 @@ proc changed {pairs name new} {
 test transconductor-voltages "both operating points read from the run log" -body {
     set voltages [transconductor::voltages [log_file $printed]]
     list [dict get $voltages top cs] [dict get $voltages bottom out]
-} -result {2.514 1.6}
+} -result {2.61 1.6}
 
 test transconductor-voltages-missing "a node missing from one operating point fails" -body {
     transconductor::voltages [log_file [without $printed v_dc_bottom]]
@@ -81,7 +81,7 @@ test transconductor-delay-error "the delay's error is the measured delay against
     set text [transconductor::report $table $sizes tt $parameters [transconductor::measured $log] [transconductor::voltages $log]]
     regexp -line {^delay_error_pct = (\S+)$} $text -> error
     set predicted [tresd::transconductor::delay $table $sizes tt 1e-6]
-    expr {abs($error - 100.0 * (49.7e-9 / $predicted - 1.0)) < 1e-3}
+    expr {abs($error - 100.0 * (186.8e-9 / $predicted - 1.0)) < 1e-3}
 } -result 1
 
 test transconductor-log-missing "a missing run log fails" -body {
@@ -97,14 +97,14 @@ test transconductor-error "the gm error is the measured gm against tresd's at th
     set text [transconductor::report $table $sizes tt $parameters [transconductor::measured $log] [transconductor::voltages $log]]
     regexp -line {^gm1_error_1u_pct = (\S+)$} $text -> error
     set predicted [tresd::transconductor::gm $table $sizes tt 1e-6]
-    expr {abs($error - 100.0 * (16.522e-6 / $predicted - 1.0)) < 1e-3}
+    expr {abs($error - 100.0 * (14.385e-6 / $predicted - 1.0)) < 1e-3}
 } -result 1
 
 test transconductor-margin-hand "the tail's margin is vdd less cs at the top less 2 I / gm" -body {
     set voltages [transconductor::voltages [log_file $printed]]
     set tail [tresd::transconductor::point $table $sizes tail_p tt 1e-5]
     set entry [lsearch -inline -index 0 [tresd::transconductor::drops $table $sizes tt 1e-5 $voltages] XT1]
-    expr {abs([lindex $entry 2] - (3.3 - 2.514 - [dict get $tail saturation])) < 1e-9}
+    expr {abs([lindex $entry 2] - (3.3 - 2.61 - [dict get $tail saturation])) < 1e-9}
 } -result 1
 
 # cs at the top placed 1 mV either side of the tail's saturation edge
