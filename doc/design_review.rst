@@ -11,7 +11,7 @@ tresd design review, findings and cover
 
 This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. The findings R28 to R32 of section 7 of that review, on the range of specifications, are not carried yet.
 
-Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -121,12 +121,12 @@ The findings are listed below in the review's order.
      - Each of the expander and GM2 set its standby with a reference chain of its own, which srd_bias fed through two copies of ibias. The DC gain is the ratio of the two cells' slopes, so it saw every device of both chains, and 30 samples after extraction at tt ran from -2.37 to +3.40 dB (sigma 1.36 dB), 15 outside 1 dB.
      - high
      - The chain XPB, XPS, XM7, XM5, XM6, XM8 and XNS stays in the expander and serves GM2 through the ports n5, bn, bp and p6. GM2 keeps only its signal path (XMF, XNF, XMG, XNG, XPT1, XPT2, XM3, XM4, XNB1, XNB2, XM1 and XM2), and srd_bias keeps one copy of ibias, XRE into XPB. The chain sits in the expander, beside the translinear partners of the expander's own pair and level shift, and the expander's bench and law table then still measure a whole cell. GM2's own pair and level shift lie two rows below it, across GM1's row, wherever the chain sits.
-     - Partly built. After extraction the 30 samples at tt run from -1.11 to +1.50 dB, sigma 0.63 dB, 4 outside 1 dB, so dc_gain_mismatch stays open. The first drawn shared chain, with bn and bp held but not n5 and p6, gave -1.70 to +1.32 dB and sigma 0.78 dB on the same seeds. The holds of n5 and p6 move no DC figure, so the two runs likely differ because the added gates take mismatch draws of their own, which was not checked. The stretch row dc_gain_mismatch_sigma prints the sigma in every run. The gate-offset bench (``make sensitivity``, doc/sensitivity.md) predicts 0.620 dB at tt and 0.761 dB at slow_cold by the estimate of the plan's section 1.3, against 1.353 dB at tt with two chains. The chain's devices drop out of it (XM6 reads -0.0009 dB per mV against -0.373 and +0.390 dB per mV in the two cells before), and XPT1 and XPT2 of both cells now carry 72 % of the variance. A bench test holds XPT1's 0.2154 dB per mV at 1 mV against 0.2182 dB per mV from a 10 mV step. tresd tests hold that GM2 has no device of the chain, no diode and no chain role, and that each of its gates off the signal path lies on n5, bn, bp or p6. The signal path and GM1's loads are not yet sized for matching (see R20).
+     - Built. After extraction the 30 samples at tt give a DC gain sigma of 0.243 dB, with the worst sample at -0.480 dB, so dc_gain_mismatch is met and leaves the pending list. tresd predicts 0.294 dB from the kit's mismatch fit and the sensitivity table (measured over predicted 0.83), and on the schematic the same seeds gave 0.246 dB, -0.400 to +0.429 dB. Before the change the samples ran from -1.11 to +1.50 dB (sigma 0.63 dB). The fix departs from the plan's units of the partner's W and L (see P18 and P19). ``make prediction`` holds the measured sigma against tresd's within a factor of 1.5 after every sign-off, and a tresd test holds that the committed table is of the present design.
    * - R20
      - GM1's offset has sigma 2.56 mV after extraction, 7.7 mV for 3 sigma against the 5 mV budget that it shares with the followers. Its four 8/8 loads give most of it.
      - high
-     - Not fixed yet. The loads are to be drawn longer and at a lower gm / I_D than the pair, within GM1's headroom.
-     - Not built. doc/sensitivity.md gives each of GM1's devices in mV per mV at its input, from GM1's cell netlist, with GM1's predicted offset sigma. The stretch row transconductor_offset_mismatch prints 2.56 mV after extraction.
+     - The loads are 15/20, the output pfets 120/6 and the pair 19.10/8, each at the density of its plan entry (see P20). The tail takes twice its old density to hold the area.
+     - Built. After extraction GM1's offset sigma is 1.19 mV on 30 samples and the followers' 0.65 mV, so the two give 4.06 mV as 3 sigma against the 5 mV budget. tresd predicts 1.47 and 0.62 mV, 4.77 mV together (measured over predicted 0.81 for GM1). The stretch row transconductor_offset_3sigma prints 4.48 mV about the mean. GM1's delay rose from 52.6 to 194.9 ns at tt and its least margin from 88.2 to 65.8 mV (slow_cold), both on the sign-off's rows. The THD rows, which this budget serves, are not built yet.
    * - R21
      - The expander's output copy XF1 and XF2 fed nothing in srd_lpf1. Tied to vdd, XF1 drew the nfet half's current from vdd, I_SB at standby and more with signal.
      - medium
@@ -150,13 +150,13 @@ The findings are listed below in the review's order.
    * - R25
      - A shared chain is a path around the integrator. GM2's level shift and mirrors hang their gates on bn, bp, p6 and n5, and with no decoupling the cutoff on the schematic read 264.1 kHz at tt and 373.7 kHz at fast_cold, against 208.7 and 285.7 kHz with 1 nF on every shared node.
      - high
-     - srd_bias holds every shared node to its own rail with a 5 V gate. bn takes the nfet XDN and bp the pfet XDP, each 144/20 in 9 fingers, 8.21 pF in strong inversion, at 27 times the larger of GM2's gates XM3 and XM4 (see P14). n5 takes the nfet XHN, 48/20 in 3 fingers, 2.65 pF, and p6 the pfet XHP, 64/20 in 4 fingers, 2.43 pF, each putting its diode node's pole at five times the cutoff or lower (see P17). tresd counts all four in its area estimate. The chain stays at I_SB, since twice the current did worse (see P15).
+     - srd_bias holds every shared node to its own rail with a 5 V gate. bn takes the nfet XDN and bp the pfet XDP, now 48/20 in 3 fingers (2.74 pF) and 96/20 in 6 fingers (5.47 pF), at 18 times GM2's level-shift gate on each node (see P14 and P22). n5 takes the nfet XHN, 48/20 in 3 fingers, 2.65 pF, and p6 the pfet XHP, 64/20 in 4 fingers, 2.43 pF, each putting its diode node's pole at five times the cutoff or lower (see P17). tresd counts all four in its area estimate. The chain stays at I_SB, since twice the current did worse (see P15).
      - Built. The cutoff lies within 1.4 % of its figure with 1 nF on every shared node at every corner, on the schematic and after extraction (section 10). After extraction cutoff_typical reads -0.8 % and cutoff_corners -29.1 % (slow_hot) to +34.1 % (fast_cold). Without the four gates the extracted cutoff would read +24.7 % at tt and +73.5 % at fast_cold. A tresd test holds each gate's capacitance within 5 % of an AC run at tresd's own bn, bp, n5 and p6 at tt (-1.3, +1.2, -0.1 and 0.0 %), and tests hold the gates' nets, their sizing rules and the inversion margin of XDN and XDP at slow_cold and 3.0 V.
    * - R26
      - Doubling W and L of XPT1, XPT2, XM3 and XM4 put them in other model bins than XM6, XM7 and XM8, and the standby rose 32 % at tt.
      - medium
-     - No device was enlarged in this change. tresd holds every translinear pair and standby mirror of the expander at one length.
-     - Built for the present sizes. A tresd test holds XM1 with XM5, XM2 with XM6, XM3 with XM7, XM4 with XM8, XPB with XPS, XM6 with XPT1 and XPT2, and XM5 with XNS, XNB1 and XNB2 at one length each. The follower sinks XNF and XNG are 16 um long on XM5's 4 um gate. They only bias the followers, and both cells' sinks share that error.
+     - No device grows by W and L alone. The feed XPT1 and XPT2 copies its own diode XPD at XPD's W and L, and XNB1 and XNB2 copy XND, and every translinear pair and mirror stays at one length.
+     - Built. A tresd test holds XM1 with XM5, XM2 with XM6, XM3 with XM7, XM4 with XM8, XPB with XPS, XM6 with XPN, XPD with XPT1 and XPT2, XND with XNP, XNB1 and XNB2, and XM5 with XNS at one length each. After extraction the standby reads -4.42 % at tt and -3.41 to -5.32 % over the corners against tresd, since XPT1 and XPT2 run at a lower V_SD than XPD (see P21). The follower sinks XNF and XNG are 16 um long on XM5's 4 um gate. They only bias the followers, and both cells' sinks share that error.
    * - R27
      - Without the output copy the expander and compressor benches would lose their standby readout at fb.
      - low
@@ -498,3 +498,77 @@ The table below gives the cutoff on the schematic before the layout was drawn an
      - -0.72, +0.31
 
 After extraction the errors against tresd's typical prediction are -0.79 % (tt), -29.13 % (slow_hot), +34.06 % (fast_cold), +1.22 % (slow_cold), -10.11 % (fast_hot), -1.97 % (slow_fast) and +0.42 % (fast_slow). The DC gain reads -0.089 dB (fast_hot) to +0.148 dB (slow_cold) at the corners. With only bn and bp held, the first drawn shared chain read 202.40 kHz at tt and 274.49 kHz at fast_cold after extraction (see P17).
+
+11. Findings of the matching change
+===================================
+
+The findings below were made while the signal path and GM1 were sized for matching. Each schematic figure comes from 30 fixed seeds of the sign-off's response or cell bench, run locally with the netlist changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P18
+     - The plan grows XPT1 and XPT2 as series and parallel units of XM6's 16.04/4. With the kit's fit (12.3 mV um for mirror_p) and the sensitivities of the shared chain, 0.3 dB needs 16 units a device, about 4,100 um2 of gate over both cells. Drawn in the two-row cells, each unit 4 fingers wide, this lengthens the expander's and GM2's rows by about 180 um each, past the area limit.
+     - high
+     - XPT1 and XPT2 copy a long pfet diode XPD of the chain, 4/20 in strong inversion, at a fifth of the gm / I_D of a copy of XM6, and XNB1 and XNB2 copy a long nfet diode XND, 5/20. XPN feeds XND from p6, and XNP feeds XPD from nd. Both diodes are shared by the two cells and drop out of the DC gain.
+     - On the schematic the DC-gain sigma fell from 0.671 dB to 0.344 dB with XPT1 and XPT2 alone on XPD, to 0.274 dB with XNB1 and XNB2 on XND, and to 0.246 dB with GM1 resized. With 2/16, 4/16, 4/20 and 6/20 devices it read 0.360, 0.362, 0.344 and 0.275 dB, as the offset of a device in strong inversion falls with its length alone. The kit's models stop at 20 um, and 4/32 failed to run.
+   * - P19
+     - With XPD fed from n5 through a copy of XM5 and XND from p6, the cutoff on the schematic rose from 206.4 to 214.2 kHz at tt and from 280.6 to 296.5 kHz at fast_cold, which would put fast_cold past +40 % after extraction. 1 pF on pf and nd raised it further to 216.4 kHz, and 10 pF left 212.8 kHz. Each cell on diodes of its own gave 211.9 kHz and a DC-gain sigma of 0.942 dB.
+     - high
+     - Both diodes take their current from p6, XND through XPN and XPD through XNP, which gave 199.4 kHz at tt and 271.5 kHz at fast_cold with the same sigma (0.276 dB). pf and nd are not held.
+     - cutoff_typical and cutoff_corners after extraction, -1.39 % at tt and +31.3 % at worst. On the schematic the drawn filter now reads 4.6 % under its figure with 1 nF on all six chain nodes at tt and 5.8 % under at fast_cold, where P14 had held it within 2 %. The cause of the coupling through pf and nd was not traced further.
+   * - P20
+     - With the feed fixed, GM1's offset sigma of 2.13 mV on the schematic gave 3 sigma of 6.9 mV with the followers, and the kit's fit put the output pfets first (1.39 of 2.83 mV2 predicted).
+     - high
+     - The pair runs at 8 um, the loads at 15/20 and the output pfets at 120/6, each at the density of its plan entry. Pair at 8 um and loads at 8/16 gave 1.37 mV on the schematic and stopped tresd's headroom check by 81 mV at fast_hot, and loads at 12/16 with the output pfets at 80/4 left the prediction at 5.39 mV with the followers.
+     - The transconductor bench's rows and transconductor_offset_3sigma after extraction, and tresd's predicted 4.77 mV against its 5 mV budget.
+   * - P21
+     - XPT1 and XPT2 sit at XM6's V_SG, about 1.1 V, while XPD sits at its own V_SG of about 1.7 V. The feed runs short and the standby reads -4.4 % at tt, -5.3 % at fast_cold. tresd's slope f'(0) at tt then reads 4.6 % over ngspice, past the 3 % of its test.
+     - medium
+     - None in this change. tresd does not model the feed's V_DS.
+     - The standby rows after extraction, and the tresd test prediction-slope-tt, kept as a listed miss under the knownBug constraint.
+   * - P22
+     - With srd_bias at 27 times the larger level-shift gate on both bn and bp, tresd's area estimate of the resized design read 52,556 um2.
+     - medium
+     - Each of XDN and XDP takes 18 times GM2's level-shift gate on its own node. On the schematic this moved the cutoff by -0.9 % at tt and -1.4 % at fast_cold against 27 times the larger gate, and tresd's estimate fell to 48,660 um2.
+     - The cutoff rows after extraction, and the tresd tests of the per-node rule with unequal gates in both orders.
+
+12. Matching design notes
+=========================
+
+The kit's mismatch section varies vth0 alone for both 5 V devices, through delvto and AGAUSS over sqrt(l w mult), and its oxide-thickness line is commented out. The fit of ``make mismatch`` gives 8.2 to 8.6 mV um for the nfet roles and 11.9 to 13.0 mV um for the pfet roles over 1000 copies each, against the single 9.9 mV um of the plan's estimate. The offset rises with the current by up to 4.2 % at 1 uA against 25 nA.
+
+The table below gives the figures of the matching budgets, predicted by tresd and measured after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tresd
+     - After extraction
+     - Budget
+   * - DC-gain sigma at tt (dB)
+     - 0.294
+     - 0.243
+     - 0.30
+   * - GM1 offset sigma (mV)
+     - 1.47
+     - 1.19
+     -
+   * - followers' offset sigma (mV)
+     - 0.62
+     - 0.65
+     -
+   * - 3 sigma of both (mV)
+     - 4.77
+     - 4.06
+     - 5.0
+
+tresd does not enlarge devices to meet the budgets. It predicts both figures for the sizes of its plans and refuses a design past either, so the standby current of 957 nA and below now stops on the DC-gain sigma. The sensitivity table is of the default design, and another design is predicted with the default's figures at its own sizes, which was not checked against a run. The top is 46,113 um2 after the redraw, and tresd's estimate is 48,660 um2 with a supply estimate of 22 uA.
