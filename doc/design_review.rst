@@ -524,15 +524,15 @@ The findings below were made while the signal path and GM1 were sized for matchi
      - Both diodes take their current from p6, XND through XPN and XPD through XNP, which gave 199.4 kHz at tt and 271.5 kHz at fast_cold with the same sigma (0.276 dB). pf and nd are not held.
      - cutoff_typical and cutoff_corners after extraction, -1.39 % at tt and +31.3 % at worst. On the schematic the drawn filter now reads 4.6 % under its figure with 1 nF on all six chain nodes at tt and 5.8 % under at fast_cold, where P14 had held it within 2 %. The cause of the coupling through pf and nd was not traced further.
    * - P20
-     - With the feed fixed, GM1's offset sigma of 2.13 mV on the schematic gave 3 sigma of 6.9 mV with the followers, and the kit's fit put the output pfets first (1.39 of 2.83 mV2 predicted).
+     - With the feed fixed, GM1's offset sigma of 2.13 mV on the schematic gave 3 sigma of 6.6 mV with the followers, and the kit's fit put the output pfets first (1.39 of 2.83 mV2 predicted).
      - high
-     - The pair runs at 8 um, the loads at 15/20 and the output pfets at 120/6, each at the density of its plan entry. Pair at 8 um and loads at 8/16 gave 1.37 mV on the schematic and stopped tresd's headroom check by 81 mV at fast_hot, and loads at 12/16 with the output pfets at 80/4 left the prediction at 5.39 mV with the followers.
+     - The pair runs at 8 um, the loads at 15/20 and the output pfets at 120/6, each at the density of its plan entry. Pair at 8 um and loads at 8/16 gave 1.37 mV on the schematic and stopped tresd's headroom check by 81 mV at fast_hot, and loads at 12/16 with the output pfets at 80/4 gave 1.45 mV on the schematic, for which a hand sum over the kit's fit gave 5.39 mV with the followers.
      - The transconductor bench's rows and transconductor_offset_3sigma after extraction, and tresd's predicted 4.77 mV against its 5 mV budget.
    * - P21
      - XPT1 and XPT2 sit at XM6's V_SG, about 1.1 V, while XPD sits at its own V_SG of about 1.7 V. The feed runs short and the standby reads -4.4 % at tt, -5.3 % at fast_cold. tresd's slope f'(0) at tt then reads 4.6 % over ngspice, past the 3 % of its test.
      - medium
      - None in this change. tresd does not model the feed's V_DS.
-     - The standby rows after extraction, and the tresd test prediction-slope-tt, kept as a listed miss under the knownBug constraint.
+     - The standby rows after extraction, and the tresd test prediction-slope-tt, kept as a listed miss under the knownBug constraint. The stretch row expander_slope_ratio_mismatch reads 8.64 at worst after extraction, 4 of 30 samples past its bound of 8, against 7.35 before.
    * - P22
      - With srd_bias at 27 times the larger level-shift gate on both bn and bp, tresd's area estimate of the resized design read 52,556 um2.
      - medium
