@@ -210,13 +210,16 @@ test geometry-drop-jog "tracks apart jog over GM1's nfet row" -body {
     list [lmap claim $claims {lindex $claim 0}] [rounded [lrange [lindex $claims 1] 2 end]]
 } -result {{metal3 metal4 metal3} {28.50 13.00 41.50 14.00}}
 
-test geometry-through-off "a column that misses srd_bias's track stops" -body {
+# The columns land on srd_bias's track and on GM2's, which share no x.
+test geometry-through-off "a node whose tracks share no column jogs and lands on each track" -body {
     set placed [filter::floor_plan [blocks 78 78]]
     dict set placed XB ports {n5 {60 5 90 5.26}}
     dict set placed XE ports {vss {0 9 100 10} n5 {0 5 100 5.26}}
     dict set placed XR ports {vss {0 9 78 10} n5 {20 5 50 5.26}}
-    catch {filter::through $placed {} n5} message
-    set message
-} -result {n5 in srd_bias: x 49.0 lies off its track, 60 to 90}
+    lmap claim [filter::through $placed {} n5] {
+        lassign $claim layer net x1 - x2
+        format "%s %s %.2f" $layer $net [expr {($x1 + $x2) / 2.0}]
+    }
+} -result {{metal3 n5 61.00} {metal3 n5 21.00}}
 
 cleanupTests
