@@ -490,35 +490,30 @@ proc filter::reach {rect x} {
     return [expr {min(max($x, $x1 + $margin), $x2 - $margin)}]
 }
 
-# Node of the chain from the expander's track down to GM2's, straight where
-# the tracks overlap and jogging over GM1's nfet row where they do not
-proc filter::drop {placed claims net} {
-    set from [at $placed XE $net]
-    set to   [at $placed XR $net]
+# Node of the chain from an upper cell's track down to a lower cell's,
+# straight where the tracks overlap and jogging over the nfet row of row
+# where they do not
+proc filter::hop {placed claims net upper lower row} {
+    set from [at $placed $upper $net]
+    set to   [at $placed $lower $net]
     set x_to   [reach $to [expr {[lindex $from 0] + [rule landing]}]]
     set x_from [reach $from $x_to]
     if {$x_from == $x_to} {
         return [path $claims $net [list $x_to [track_y $from] $x_to [track_y $to]]]
     }
-    set y [over_nfets $placed XT]
+    set y [over_nfets $placed $row]
     return [path $claims $net [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
 }
 
-# Node of the chain from srd_bias down to the expander, straight where the
-# tracks overlap and jogging over the expander's nfet row where they do
-# not, and on down to GM2
+# From the expander down to GM2, jogging over GM1's nfet row
+proc filter::drop {placed claims net} {
+    hop $placed $claims $net XE XR XT
+}
+
+# From srd_bias down to the expander, jogging over its nfet row, and on
+# down to GM2
 proc filter::through {placed claims net} {
-    set top    [at $placed XB $net]
-    set middle [at $placed XE $net]
-    set x_middle [reach $middle [expr {[lindex $top 0] + [rule landing]}]]
-    set x_top    [reach $top $x_middle]
-    if {$x_top == $x_middle} {
-        set claims [path $claims $net [list $x_top [track_y $top] $x_top [track_y $middle]]]
-    } else {
-        set y [over_nfets $placed XE]
-        set claims [path $claims $net [list $x_top [track_y $top] $x_top $y $x_middle $y $x_middle [track_y $middle]]]
-    }
-    return [drop $placed $claims $net]
+    drop $placed [hop $placed $claims $net XB XE XE] $net
 }
 
 # Shared nodes of the reference chain.  n5 and bp run from srd_bias through
