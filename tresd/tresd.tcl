@@ -267,14 +267,14 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     # Spread under mismatch at tt, against the budgets of plan section 1.3.
     # A new device list has no sensitivity table yet, so the bench's first
     # run on it takes a design sized with --sensitivity none.
+    if {$sensitivities eq "none"} {
+        return [dict replace $result matching none]
+    }
     set cells [dict create \
         srd_expander        [dict create devices $tresd::expander::devices        sizes $sizes] \
         srd_transresistor   [dict create devices [tresd::transresistor::devices]  sizes $replica] \
         srd_transconductor  [dict create devices $tresd::transconductor::devices  sizes $gm1] \
         srd_bias            [dict create devices $tresd::bias::devices            sizes $bias]]
-    if {$sensitivities eq "none"} {
-        return [dict replace $result matching none]
-    }
     set matching [dict create \
         gain      [tresd::matching::gain $sensitivities $mismatch $cells] \
         offset    [tresd::matching::offset $sensitivities $mismatch $cells] \
