@@ -456,7 +456,7 @@ It read %s and %s, ran %d decks of tests/cases/ideal_loop.sp with %d jobs at onc
         $count [dict get $run jobs] [dict get $run seconds]] ""
 
     lappend text "## 2. Loop" ""
-    lappend text "The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in ideal elements. GM2 is a diode-connected replica of the expander's law at node x. GM1 drives the capacitor with gm1 (g_f (v_x - v) + V_os) through one pole, and the output is the expander's law of the capacitor voltage v. The table below gives the figures taken from tresd's parameter file." ""
+    lappend text "The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in ideal elements. GM2 is a diode-connected replica of the expander's law at node x. GM1 drives the capacitor with gm1 (g_f (v_x - v) + V_os) through a first-order all-pass of its delay, and the output is the expander's law of the capacitor voltage v. The table below gives the figures taken from tresd's parameter file." ""
     set total [expr {[dict get $values cap] + [dict get $values cap_node]}]
     lappend text [table {figure value} [list \
         [list "standby current I_SB"        [format "%.3g uA" [expr {1e6 * [dict get $values isb]}]]] \

@@ -15,6 +15,11 @@ namespace eval tresd::capacitor {
     variable side_min       2.0
     variable steps_per_um   100
 
+    # Extracted wiring of the array to its own bottom plate and the
+    # substrate, per um2 of plate. Magic gives 548 fF for the default
+    # array of six 28.68 um units, on top of the kit's device values.
+    variable wiring_density 0.1111e-15
+
     # The top plate comes first and takes the capacitor node, so that the
     # bottom plate's capacitance to the substrate lands on vss.
     variable ports {
@@ -70,7 +75,13 @@ proc tresd::capacitor::size {capacitance} {
     if {$side < $side_min} {
         return -code error [format "a unit of %.2f um is under the kit's %.2f um" $side $side_min]
     }
-    dict create units $units side $side value [expr {$units * [unit $side]}]
+    dict create units $units side $side value [expr {$units * [unit $side]}] \
+        wiring [wiring $units $side]
+}
+
+proc tresd::capacitor::wiring {units side} {
+    variable wiring_density
+    expr {$wiring_density * $units * $side * $side}
 }
 
 # One kit capacitor a unit, all in parallel

@@ -34,6 +34,11 @@ namespace eval tresd::transconductor {
     # capacitor node
     variable drain_capacitance  0.5e-15
 
+    # Scale the delay to the extracted cell. The default design's GM1
+    # measured 194.9 ns at tt after extraction against 175.2 ns of this
+    # model, a third of it from the inner nodes' wiring.
+    variable delay_extracted  1.112
+
     # Inner nodes of the mirror paths: the role whose gm drives the node,
     # and the gates and drains on it as role and count
     variable nodes {
@@ -222,6 +227,7 @@ proc tresd::transconductor::delay {table sizes corner tune} {
     variable drain_capacitance
     variable plan
     variable nodes
+    variable delay_extracted
     set delay 0.0
     dict for {node entry} $nodes {
         set capacitance 0.0
@@ -236,7 +242,7 @@ proc tresd::transconductor::delay {table sizes corner tune} {
         set gm [dict get [point $table $sizes [dict get $entry role] $corner $tune] gm]
         set delay [expr {$delay + $capacitance / $gm / 2.0}]
     }
-    return $delay
+    expr {$delay_extracted * $delay}
 }
 
 # One branch of the tuning current for each device on vdd

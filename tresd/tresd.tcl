@@ -54,6 +54,11 @@ namespace eval tresd {
     # Capacitor-node loading besides the MIM. The follower's gate counts
     # about a quarter of its W L Cox, since its source follows the gate.
     variable follower_capacitance  0.75e-15
+
+    # Wiring on the capacitor node outside the array, from the extracted
+    # default top: the expander's 46 fF, GM1's output 29 fF and the top's
+    # own routes 6 fF
+    variable route_capacitance     80e-15
 }
 
 # ------------------------------------------------------------------------------
@@ -179,8 +184,9 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
 
     # GM1 from the cutoff at tt, w_c = g_f gm1 / (k C), less the rise that
     # the delay of GM1's mirrors gives
-    set fixed [tresd::transconductor::fixed $tune_max]
-    set node  [node_capacitance $sizes $fixed]
+    set fixed  [tresd::transconductor::fixed $tune_max]
+    set layout [layout_capacitance $capacitor]
+    set node   [expr {[node_capacitance $sizes $fixed] + $layout}]
     set gain  [tresd::expander::follower_gain $table $sizes tt $standby]
     set total [expr {$mim * [dict get $mim_factor [dict get $caps tt]] + $node}]
 
@@ -260,7 +266,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
                     bias $bias capacitor $capacitor \
                     least [list $corner $device $cell $role $margin] needed $needed \
                     supply $supply supply_total $supply_total area $area \
-                    ratio $replica_ratio node $node gm_needed $gm_needed tuning $tuning \
+                    ratio $replica_ratio node $node layout $layout gm_needed $gm_needed tuning $tuning \
                     delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal] \
                     window [window $corners] tuning_nominal $tune_nominal]
 
@@ -323,6 +329,13 @@ proc tresd::node_capacitance {sizes gm1} {
     expr {[gate_loading $sizes] + [drain_loading $gm1]}
 }
 
+# Wiring that the layout adds to the capacitor node, from the extraction
+# of the default top
+proc tresd::layout_capacitance {capacitor} {
+    variable route_capacitance
+    expr {[dict get $capacitor wiring] + $route_capacitance}
+}
+
 proc tresd::gate_loading {sizes} {
     variable follower_capacitance
     set gates 0.0
@@ -346,8 +359,9 @@ proc tresd::drain_loading {gm1} {
 }
 
 # w_c = g_f gm1 / (k C) at corner, in Hz, raised by the delay of GM1's
-# mirrors. The loop 1 / (s / w_c (1 + s tau)) falls by 3 dB where
-# x = w / w_c solves r^2 x^4 + (1 - 2 r) x^2 = 1 with r = w_c tau.
+# mirrors. GM1's phase follows a delay up to the cutoff while its
+# magnitude stays within 2 %, so the loop is w_c exp(-s tau) / s. A pole
+# in place of the delay read 4.3 % low on the schematic loop at tt.
 proc tresd::cutoff {table sizes gm1 corner tune standby cap cap_corner node} {
     variable replica_ratio
     variable mim_factor
@@ -359,12 +373,29 @@ proc tresd::cutoff {table sizes gm1 corner tune standby cap cap_corner node} {
     return [expr {$ideal * [raise $r] / (2 * acos(-1))}]
 }
 
+# The closed loop falls by 3 dB where x = w / w_c first solves
+# x^2 - 2 x sin(x r) = 1 with r = w_c tau. The root lies between 1 and
+# 1 + sqrt(2), where x^2 - 2 x - 1 turns positive.
 proc tresd::raise {r} {
-    if {$r < 1e-9} {
-        return 1.0
+    if {![string is double -strict $r] || $r < 0 || $r > 1e3} {
+        return -code error "delay ratio '$r' is not a number from 0 to 1000"
     }
-    set b [expr {1.0 - 2.0 * $r}]
-    return [expr {sqrt((sqrt($b * $b + 4.0 * $r * $r) - $b) / (2.0 * $r * $r))}]
+    set step 1e-3
+    set low  1.0
+    set high 1.0
+    while {$high * $high - 2.0 * $high * sin($high * $r) - 1.0 < 0} {
+        set low  $high
+        set high [expr {$high + $step}]
+    }
+    for {set pass 0} {$pass < 40} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle * $middle - 2.0 * $middle * sin($middle * $r) - 1.0 < 0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
 }
 
 # Span of the expander's vin and of the capacitor node over -8 to +8 I_SB.
@@ -414,7 +445,8 @@ proc tresd::report {design} {
     lappend lines [{*}$line "capacitor" [tresd::units::format [dict get $inputs cap] F]]
     lappend lines [{*}$line "MIM array" [format "%d units of %.2f um square, %s" [dict get $design capacitor units] \
                        [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
-    lappend lines [{*}$line "capacitor node loading" [tresd::units::format [dict get $design node] F]]
+    lappend lines [{*}$line "capacitor node loading" [format "%s, of which layout %s" \
+                       [tresd::units::format [dict get $design node] F] [tresd::units::format [dict get $design layout] F]]]
     lappend lines [{*}$line "decoupling of bn and bp" [format "%s and %s" \
                        [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F] \
                        [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_p]] F]]]
@@ -500,13 +532,20 @@ proc tresd::parameters {design} {
         gain_tt     [dict get $design corners tt gain] \
         ratio       [dict get $design ratio] \
         cap_node    [dict get $design node] \
+        cap_layout  [dict get $design layout] \
         cap_shared  [tresd::bias::capacitance [dict get $design bias decouple_n]] \
         gm1_delay   [dict get $design delay] \
-        fc_tt       [dict get $design corners tt cutoff] \
+        fc_tt       [dict get $design corners tt cutoff]]
+    dict for {corner figures} [dict get $design corners] {
+        if {$corner ne "tt"} {
+            lappend values fc_$corner [dict get $figures cutoff]
+        }
+    }
+    lappend values \
         fc_ib_min   [lindex [dict get $design tuning] 1] \
         fc_ib_max   [lindex [dict get $design tuning] 5] \
         idd_tresd   [dict get $design supply_total] \
-        area_tresd  [dict get $design area total]]
+        area_tresd  [dict get $design area total]
     if {[dict get $design matching] ne "none"} {
         lappend values \
             sigma_gain    [dict get $design matching gain] \

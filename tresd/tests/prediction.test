@@ -245,9 +245,10 @@ test prediction-decoupling "the gates' capacitance within 5 % of an AC run at tt
 } -result {}
 
 # The four transistor schematics closed into the filter's loop with an
-# ideal capacitor of the input's value in place of the MIM array. The
-# cutoff's error against tresd must sit inside the window that tresd's
-# spread over the corners leaves (review R9).
+# ideal capacitor in place of the MIM array, of the array's value and the
+# wiring that tresd counts for the layout. The cutoff's error against
+# tresd must sit inside the window that tresd's spread over the corners
+# leaves (review R9).
 test prediction-window "the cutoff of the schematic loop at tt lies inside tresd's window" -constraints {ngspice xschem} -body {
     set figures [run_deck $folder window [list \
         "* schematic loop" \
@@ -261,7 +262,7 @@ test prediction-window "the cutoff of the schematic loop at tt lies inside tresd
         "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         "xrep vdd vss vx vxs vxg n5 bn bp nd pf srd_transresistor" \
         "xgm1 vdd vss itune vxg vg vcap srd_transconductor" \
-        "cmim vcap 0 [dict get $design inputs cap]" \
+        "cmim vcap 0 [expr {[dict get $design capacitor value] + [dict get $design layout]}]" \
         "iin 0 vx dc 0 ac 1" "vout out 0 1.65" \
         ".control" "set num_threads = 1" "ac dec 40 1k 10meg" \
         "let gain = db(-i(vout))" "meas ac low find gain at = 1k" "let edge = low - 3" \

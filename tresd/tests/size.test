@@ -380,10 +380,22 @@ test size-replica-ratio "k is the replica ratio, 1" -body {
     dict get [tresd_size [scratch]] ratio
 } -result 1.0
 
-# x^2 = (-(1 - 2r) + sqrt((1 - 2r)^2 + 4 r^2)) / (2 r^2), worked for r = 0.05
-test size-raise-hand "the delay raises the cutoff by 5.25 % at r = 0.05" -body {
-    list [format %.5f [tresd::raise 0.05]] [tresd::raise 0.0]
-} -result {1.05247 1.0}
+# For a small r, sin(x r) is x r, so x = 1 / sqrt(1 - 2 r): 1.05409 at
+# r = 0.05 and 1.00504 at r = 0.005
+test size-raise-hand "the delay raises the cutoff by 5.41 % at r = 0.05 and 0.50 % at r = 0.005" -body {
+    list [format %.4f [tresd::raise 0.05]] [format %.5f [tresd::raise 0.005]] [tresd::raise 0.0]
+} -result {1.0541 1.00504 1.0}
+
+# At r = 0.2, x = 1.2863 gives 1.6546 - 2.5726 sin(0.25726) = 1.0000
+test size-raise-large "the delay raises the cutoff by 28.63 % at r = 0.2" -body {
+    format %.4f [tresd::raise 0.2]
+} -result 1.2863
+
+foreach {name value} {negative -0.1  text garbled  infinite Inf} {
+    test size-raise-$name "a delay ratio of $value stops the solution" -body {
+        tresd::raise $value
+    } -returnCodes error -match glob -result "delay ratio '$value' is not a number*"
+}
 
 # Two corners that each set one edge of the window, given in both orders
 foreach order {first second} {
