@@ -116,7 +116,8 @@ signoff: views
 # Build nothing for the check, so that a missing report or parameter file
 # fails it instead of starting a sign-off.
 prediction:
-	tclsh benches/prediction.tcl -report build/signoff/$(TOP)/report.json -param build/tresd/$(TOP).param
+	tclsh benches/prediction.tcl -report build/signoff/$(TOP)/report.json -param build/tresd/$(TOP).param \
+	    -netlist build/signoff/$(TOP)/netlists/$(TOP).spice
 
 unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl tresd/tests

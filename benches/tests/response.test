@@ -19,53 +19,16 @@ test response-tool "ngspice is installed" -body {
 # Runs
 # ------------------------------------------------------------------------------
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $root benches tests stub.tcl]
 
 # Run the bench on the stand-in with its pole and gain, and a parameter
 # file that predicts predicted Hz, or none. Returns the figures by name.
 proc bench {pole gain predicted} {
-    global root
-    set name response-[incr ::response_run]
-    file delete -force [file join [temporaryDirectory] $name]
-    set folder [makeDirectory $name]
-    file mkdir [file join $folder build tresd]
+    set parameters none
     if {$predicted ne "none"} {
-        write [file join $folder build tresd srd_lpf1.param] \
-            ".param isb         = 1.0e-06\n.param ib_nom      = 1.0e-06\n.param fc_tt       = $predicted\n"
+        set parameters [list isb 1.0e-06 ib_nom 1.0e-06 fc_tt $predicted]
     }
-    set deck [read_file [file join $root benches response.sp]]
-    set deck [string map [list {$ROOT} $folder] [join [lrange [split $deck \n] 1 end] \n]]
-    write [file join $folder run.sp] [join [list "* bench under test" \
-        ".param stub_fc = $pole" ".param stub_gain = $gain" \
-        ".include [file join $root tests cases lpf1_stub.sp]" $deck] \n]
-    write [file join $folder .spiceinit] "set ngbehavior=hsa\nset num_threads=1\n"
-    set here [pwd]
-    cd $folder
-    catch {exec ngspice -b run.sp 2>@1} output
-    cd $here
-    removeDirectory $name
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance}
+    stub_bench response.sp $parameters [stub_cases lpf1_stub.sp] [list stub_fc $pole stub_gain $gain]
 }
 
 # ------------------------------------------------------------------------------
@@ -117,5 +80,56 @@ test response-no-parameters "a missing parameter file prints no figure" -constra
     set figures [bench 200e3 1.0 none]
     list [dict exists $figures fc_khz] [dict exists $figures fc_error_pct] [dict exists $figures dc_gain_db]
 } -result {0 0 0}
+
+# ------------------------------------------------------------------------------
+# Error at the same corner (post script)
+# ------------------------------------------------------------------------------
+
+source [file join $root benches response.tcl]
+
+proc post_folder {name log param} {
+    set folder [makeDirectory response-post-$name]
+    if {$log ne "none"} {
+        stub_write [file join $folder run.log] $log
+    }
+    if {$param ne "none"} {
+        stub_write [file join $folder srd_lpf1.param] $param
+    }
+    return $folder
+}
+
+# 210 kHz measured against 200 kHz predicted is +5 %, and the reverse -4.762 %
+foreach {name measured predicted error} {
+    over   210.0  200e3  5.000
+    under  200.0  210e3  -4.762
+} {
+    test response-post-$name "$measured kHz against [expr {$predicted / 1e3}] kHz reads $error %" -body {
+        set folder [post_folder $name "fc_khz = $measured\n" ".param fc_slow_hot   = $predicted\n"]
+        set text [response::report [response::measured [file join $folder run.log]] \
+                      [response::predicted [file join $folder srd_lpf1.param] slow_hot]]
+        removeDirectory response-post-$name
+        regexp -line {^fc_corner_error_pct = (\S+)$} $text -> value
+        set value
+    } -result $error
+}
+
+foreach {name log param pattern} {
+    log-missing   none                   ".param fc_tt = 2e5\n"   "*run.log does not exist"
+    log-empty     ""                     ".param fc_tt = 2e5\n"   "*no positive value of fc_khz"
+    log-garbled   "fc_khz = 2.1e+02x\n" ".param fc_tt = 2e5\n"   "*no positive value of fc_khz"
+    log-negative  "fc_khz = -210\n"     ".param fc_tt = 2e5\n"   "*no positive value of fc_khz"
+    param-corner  "fc_khz = 210\n"      ".param fc_slow_hot = 2e5\n"  "*no value of fc_tt"
+    param-zero    "fc_khz = 210\n"      ".param fc_tt = 0\n"     "*fc_tt is 0, not a positive number"
+} {
+    test response-post-stop-$name "the post script stops ($name)" -body {
+        set folder [post_folder $name [subst $log] [subst $param]]
+        set code [catch {response::predicted [file join $folder srd_lpf1.param] tt} message]
+        if {!$code} {
+            set code [catch {response::measured [file join $folder run.log]} message]
+        }
+        removeDirectory response-post-$name
+        list $code [string match $pattern $message]
+    } -result {1 1}
+}
 
 cleanupTests

@@ -1,0 +1,59 @@
+#!/usr/bin/env tclsh
+# ==============================================================================
+# response.tcl    Cutoff against tresd's prediction at the same corner
+# ==============================================================================
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches parameters.tcl]
+source [file join $root kit corners.tcl]
+
+namespace eval response {}
+
+# fc_khz of the response deck's log
+proc response::measured {log} {
+    if {![file isfile $log]} {
+        return -code error "$log does not exist"
+    }
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^fc_khz\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value]
+            || ![corners::finite $value] || $value <= 0} {
+        return -code error "$log: no positive value of fc_khz"
+    }
+    expr {1e3 * $value}
+}
+
+# tresd's cutoff at corner, in Hz
+proc response::predicted {param corner} {
+    set value [parameters::value $param fc_$corner]
+    if {![corners::finite $value] || $value <= 0} {
+        return -code error "$param: fc_$corner is $value, not a positive number"
+    }
+    return $value
+}
+
+proc response::report {measured predicted} {
+    join [list \
+        [format "fc_tresd_khz = %.4f" [expr {1e-3 * $predicted}]] \
+        [format "fc_corner_error_pct = %.3f" [expr {100.0 * ($measured / $predicted - 1.0)}]]] \n
+}
+
+proc response::main {} {
+    global env root
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists env($name)]} {
+            return -code error "$name is not set"
+        }
+    }
+    set measured  [measured [file join $env(SIGNOFF_DIR) run.log]]
+    set predicted [predicted [file join $root build tresd srd_lpf1.param] $env(SIGNOFF_CORNER)]
+    puts [report $measured $predicted]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {response::main} message]} {
+        puts stderr "response.tcl: $message"
+        exit 1
+    }
+}
