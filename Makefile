@@ -19,7 +19,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit mismatch size netlist layout views law loop sensitivity signoff prediction test unit clean
+.PHONY: all fit mismatch size netlist layout views law loop sensitivity signoff prediction startup test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -113,10 +113,13 @@ views: $(NETLISTS) $(LAYOUTS) $(SIZES) build/law/expander_law.tsv
 signoff: views
 	signoff run signoff/srd_lpf1.toml
 
-# Build nothing for the check, so that a missing report or parameter file
-# fails it instead of starting a sign-off.
+# Build nothing for the checks, so that a missing report, netlist or
+# parameter file fails them instead of starting a sign-off.
 prediction:
 	tclsh benches/prediction.tcl -report build/signoff/$(TOP)/report.json -param build/tresd/$(TOP).param
+
+startup:
+	tclsh benches/startup.tcl -netlist build/signoff/$(TOP)/netlists/$(TOP).spice -param build/tresd/$(TOP).param
 
 unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl tresd/tests
@@ -124,7 +127,7 @@ unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl benches/tests
 	tclsh tests/run.tcl layout/tests
 
-test: unit signoff prediction
+test: unit signoff prediction startup
 
 clean:
 	rm -rf build
