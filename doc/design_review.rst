@@ -11,7 +11,7 @@ tresd design review, findings and cover
 
 This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. The findings R28 to R32 of section 7 of that review, on the range of specifications, are not carried yet.
 
-Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "after extraction" in R6 and R23 as now written and in sections 13 and 14 come from the run of ``make signoff`` at commit a568646, with tresd counting the layout's wiring and GM1's extracted delay, and the start-up figures from ``make startup`` on that run. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -56,7 +56,7 @@ The findings are listed below in the review's order.
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
      - tresd prints the supply and area estimates beside the limits and refuses a design that passes either. k stays at 1 (see P7), so GM1's width alone reaches the cutoff. The default design is 200 kHz with 10 pF.
-     - Built. With one reference chain the estimates are 20 uA (8 I_SB for the expander, 5 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 46,900 um2. tresd cases stop at a standby of 1.13 uA and pass at 1.12 uA on the area, stop at 2.34 uA on the supply, and stop at 11.95 pF and pass at 11.9 pF with the cutoff scaled to keep k C, where the hold of p6 takes one more finger (see P16). The area row reads 44,702 um2 for srd_lpf1 as drawn, 281.78 by 158.64 um. The supply row comes with the supply bench.
+     - Built. tresd estimates 22 uA (10 I_SB for the expander, 5 I_SB for GM2, 5 I_B for GM1 and 2 I_SB for srd_bias) and 48,710 um2. tresd cases stop at a standby of 1.057 uA and pass at 1.056 uA on the area, stop at 2.06 uA on the supply, and stop at 10.95 pF and pass at 10.9 pF with the cutoff scaled to keep k C. After extraction the supply bench reads 22.27 uA (slow_cold) to 23.37 uA (fast_slow) at I_B = 1 uA, 16.6 uA inside the limit, and 66.5 to 68.3 uA at I_B = 10 uA. A test holds the schematic at tt within 10 % of the sum of its 22 drawn branches, 17 I_SB and 5 I_B (22.86 uA against 22 uA, and 67.70 uA against 67 uA at 10 uA). The area row reads 46,113 um2.
    * - R7
      - A single supply value passes a check fixed at 3.0 V, and a reversed tuning range checks headroom at the wrong end.
      - medium
@@ -140,8 +140,8 @@ The findings are listed below in the review's order.
    * - R23
      - tresd leaves out about 0.6 pF of layout on the capacitor node and predicts GM1's delay about 19 % short, and the two omissions nearly cancel at tt.
      - medium
-     - Not fixed yet.
-     - Not built. cutoff_corners prints every corner's error against tresd's typical prediction. With one chain and its four nodes held the cutoff reads -0.8 % at tt and +34.1 % at fast_cold after extraction (section 10), 5.9 points inside the bar, against +32.7 % before.
+     - tresd counts the array's extracted wiring at 0.111 fF per um2 of plate and 80 fF of routes outside the array, 628 fF for the default design, and scales its model of GM1's delay by 1.112 to the extracted cell. It takes the loop as w_c exp(-s tau) / s, since GM1's phase follows a delay to the cutoff while its magnitude holds within 2 % (see P23). Both fits come from the extracted default design, and the inputs stay the cutoff, the tuning range, the capacitor, the supply and the standby current.
+     - Built. ``make prediction`` holds tresd's wiring within 5 % of the sum over the capacitor node of the extracted top (628.6 fF against 628.3 fF) and its delay within 5 % of the transconductor bench at tt (195.2 ns against 194.9 ns). The stretch row cutoff_corner_error reads -0.50 % at tt and -3.46 % (slow_cold) to +1.08 % (fast_cold) against tresd's prediction at the same corner. cutoff_typical reads -0.50 % and cutoff_corners -27.6 % (slow_hot) to +32.7 % (fast_cold), 7.3 points inside the bar. With an exact prediction fast_cold stays inside 40 %, so the spread needs no change of the table.
    * - R24
      - Every bench adds CI time, and a 2-core machine must end within 60 minutes.
      - medium
@@ -329,7 +329,7 @@ As first drawn, srd_lpf1 held the five cells in three rows beside the capacitor.
 
 srd_capacitor is six cap_mim_m3_1 units of 28.68 um square in three rows of two, the right column mirrored, for 10.001 pF at cap_nom. The units share one metal3 bottom plate on vss, so that the bottom plate's capacitance to the substrate lands on ground, and metal4 joins the top plates to vcap. tresd takes the fewest units that form an array with at most twice as many rows as columns, by a rule that the layout generator sources from tresd, so that a need of 5, 7, 10 or 17 units grows to 6, 8, 12 or 18. Before that rule, tresd wrote counts such as 5 that the generator refused.
 
-srd_bias held the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that drew I_SB out of the expander's and GM2's own pfet diodes. With one reference chain XRR is gone (section 10). No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. No test keeps such a run yet.
+srd_bias held the pfet diode XRP on ibias, its copy XRC into the nfet diode XRN, and the two nfet copies XRE and XRR that drew I_SB out of the expander's and GM2's own pfet diodes. With one reference chain XRR is gone (section 10). No loop of the filter holds itself at zero current while the reference pins are driven, so no start-up path is drawn. A local transient on the extracted netlist ramped vdd from 0 V in 20 us with each reference a 1 uA sink that falls to zero below 0.1 V on its pin. At tt, slow_cold and fast_hot the capacitor node settled at 2.08, 2.29 and 1.78 V and the supply current at 25.0, 24.4 and 24.9 uA. ``make startup`` now keeps that run at slow_cold and fast_hot (section 14).
 
 The response bench holds iout at vdd / 2, draws both references from their pins and drives iin with an AC current. It reads the DC gain from the slope over a tenth of the standby and the cutoff 3 dB under the gain at 10 Hz. The table below gives its figures before the layout and after extraction, against tresd's 200.01 kHz.
 
@@ -572,3 +572,129 @@ The table below gives the figures of the matching budgets, predicted by tresd an
      - 5.0
 
 tresd does not enlarge devices to meet the budgets. It predicts both figures for the sizes of its plans and refuses a design past either, so the standby current of 957 nA and below now stops on the DC-gain sigma. The sensitivity table is of the default design, and another design is predicted with the default's figures at its own sizes, which was not checked against a run. The top is 46,113 um2 after the redraw, and tresd's estimate is 48,660 um2 with a supply estimate of 22 uA.
+
+After the pair moved to 19.63/8 (see P23), the same rows read 0.368 dB, 1.30 mV and 0.65 mV after extraction, where tresd predicts 0.294 dB, 1.46 mV and 0.62 mV (see P25).
+
+13. Findings of the tuning, supply and prediction change
+========================================================
+
+The findings below were made while the tuning and supply benches were built and tresd's cutoff prediction was given the layout's wiring and GM1's extracted delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P23
+     - With the wiring and the fitted delay counted and the loop taken as w_c / (s (1 + s tau)), tresd widened the pair to 22.62/8 in two fingers, and the extracted filter read +4.5 % at tt and +40.2 % at fast_cold, failing cutoff_corners. In the schematic loop at tt, closed on an ideal capacitor of the array and the wiring, an ideal GM1 with no delay gave 163.0 kHz against g_f gm1 / C of 163.1 kHz, and the drawn GM1 gave 205.3 kHz, 4.3 % over the pole form with the schematic's own delay.
+     - high
+     - tresd takes the loop as w_c exp(-s tau) / s, whose 3 dB point is where x = w / w_c first solves x^2 - 2 x sin(x r) = 1 with r = w_c tau. GM1 on the schematic lags 189 ns from 1 kHz to 250 kHz, with its magnitude 2.1 % under its DC value at 250 kHz, so a delay fits it and a pole does not. The pair came back to 19.63/8.
+     - cutoff_typical, cutoff_corners and cutoff_corner_error after extraction. tresd tests hold the solution at r = 0.005, 0.05 and 0.2 against hand figures. The ideal loop deck now drives the capacitor through a first-order all-pass of the delay and reads within 0.16 % of tresd at tt.
+   * - P24
+     - At I_B = 10 uA the extracted filter reads 1,044 kHz at tt against tresd's 773 kHz, +35.1 %, and +82.5 % at fast_cold, with no peaking (0.013 dB at most). GM1's delay on the schematic at 10 uA and 1 MHz is 51.2 ns, against 44.6 ns of tresd's model before its extraction scale.
+     - low
+     - None in this change. The rest of the rise is taken to be the lag of the followers and the expander, which run at I_SB whatever I_B and which tresd does not count. Plan section 5.1 has tresd count the follower pole.
+     - The stretch rows tuning_cutoff_high_error and tuning_peaking_high. tuning_ratio holds at every corner with 36.5 at worst.
+   * - P25
+     - Redrawing GM1 with a pair 0.53 um wider renumbered the devices of the extracted top, so each of the 30 fixed seeds now falls on other devices. The DC-gain sigma reads 0.368 dB against 0.243 dB before and 0.246 dB on the schematic, and the worst sample +0.839 dB against the bar of 1 dB.
+     - medium
+     - None. The circuit is the same one, and tresd predicts 0.294 dB. The margin of dc_gain_mismatch now rests on which samples the layout's numbering draws, so a later redraw may move it either way.
+     - dc_gain_mismatch and dc_gain_mismatch_sigma after extraction, and ``make prediction`` (ratio 1.25, within 1.5).
+
+14. Tuning, supply and start-up notes
+=====================================
+
+The tuning bench reads the cutoff at I_B = 100 nA and 10 uA and their ratio. It also holds a second GM1 alone, with its inputs 0.65 V apart each way and its output at 2.1 V, and takes the mean of the two output currents as the tail current, so that an error of the tail copy or of either mirror path shows as a figure. The supply bench reads the current into vdd with no input, at I_B = 1 uA and at 10 uA, with both references drawn out of their pins.
+
+The table below gives the figures of both benches after extraction at each corner, with the cutoff at 1 uA against tresd's prediction at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Cutoff error at 1 uA (%)
+     - Cutoff at 100 nA (kHz)
+     - Cutoff at 10 uA (kHz)
+     - fc_ratio
+     - Supply at 1 uA (uA)
+     - Supply at 10 uA (uA)
+   * - tt
+     - -0.50
+     - 26.17
+     - 1044.3
+     - 39.9
+     - 22.86
+     - 67.70
+   * - slow_hot
+     - -1.38
+     - 17.60
+     - 784.5
+     - 44.6
+     - 22.90
+     - 67.67
+   * - fast_cold
+     - +1.08
+     - 37.50
+     - 1410.2
+     - 37.6
+     - 22.87
+     - 67.85
+   * - slow_cold
+     - -3.46
+     - 26.44
+     - 964.2
+     - 36.5
+     - 22.27
+     - 66.52
+   * - fast_hot
+     - -1.78
+     - 23.00
+     - 1081.1
+     - 47.0
+     - 22.77
+     - 67.71
+   * - slow_fast
+     - -1.17
+     - 25.86
+     - 1027.4
+     - 39.7
+     - 22.38
+     - 67.14
+   * - fast_slow
+     - +0.17
+     - 26.49
+     - 1061.5
+     - 40.1
+     - 23.37
+     - 68.30
+
+tuning_ratio holds at every corner with 36.5 at slow_cold against its floor of 8, and supply_current with 23.37 uA at fast_slow against 40 uA. tresd predicts 26.14 kHz at 100 nA and 773 kHz at 10 uA at tt. The cutoff at 100 nA reads +0.1 % against it at tt, and its spread over the corners follows gm1 near weak inversion, -32.7 % at slow_hot and +43.4 % at fast_cold. GM1's tail reads +0.5 % (slow_cold) to +8.7 % (fast_cold) over 2 I_B at 100 nA and -1.9 % to +0.8 % at 10 uA. A test holds the tuning bench on a stand-in whose pole follows I_B, where a swap of the two currents would read 0.01 and a halved end 50 or 200 against the hand figure of 100.
+
+``make startup`` ramps vdd from 0 V in 20 us on the extracted netlist with no input. Each reference is a 1 uA sink that falls to zero below 0.1 V on its pin, and the load follows the ramp at half the supply. The table below gives the time from the start of the ramp until each figure stays within 1 % of its operating point at the full supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Capacitor node settles (us)
+     - Supply current settles (us)
+     - Operating point
+     - Peak supply current (uA)
+   * - slow_cold
+     - 37.22
+     - 38.82
+     - 2.2828 V, 22.27 uA
+     - 285.3
+   * - fast_hot
+     - 31.71
+     - 32.71
+     - 1.7718 V, 22.77 uA
+     - 216.1
+
+The capacitor node stays under about 30 mV during the ramp, then rises at about 0.16 V/us and overshoots a little before it settles. The peak of the supply current flows mostly out of iout, as the class-AB output drives the capacitor node from far off its final value. A run of 200 us passes, and the same runs stopped at 30 us fail at both corners. A test on a stand-in whose capacitor node charges through 2 us shows a run stopped at 5 us failing and one of 20 us passing.
