@@ -40,7 +40,8 @@ mismatch:
 
 size: $(SIZES)
 
-$(SIZES) $(SCHEMATICS) &: kit/fit.tsv $(wildcard tresd/*.tcl) bin/tresd
+# The spread prediction reads the mismatch fit and the sensitivity table.
+$(SIZES) $(SCHEMATICS) &: kit/fit.tsv kit/mismatch.tsv benches/sensitivity.tsv $(wildcard tresd/*.tcl) bin/tresd
 	bin/tresd size $(TRESD_ARGS) --out build/tresd --schematics xschem
 
 netlist: $(NETLISTS)

@@ -573,7 +573,7 @@ The table below gives the figures of the matching budgets, predicted by tresd an
 
 tresd does not enlarge devices to meet the budgets. It predicts both figures for the sizes of its plans and refuses a design past either, so the standby current of 957 nA and below now stops on the DC-gain sigma. The sensitivity table is of the default design, and another design is predicted with the default's figures at its own sizes, which was not checked against a run. The top is 46,113 um2 after the redraw, and tresd's estimate is 48,660 um2 with a supply estimate of 22 uA.
 
-After the pair moved to 19.63/8 (see P23), the same rows read 0.368 dB, 1.30 mV and 0.65 mV after extraction, where tresd predicts 0.294 dB, 1.46 mV and 0.62 mV (see P25).
+After the pair moved to 19.63/8 (see P23), the same rows read 0.368 dB, 1.30 mV and 0.65 mV after extraction, where tresd predicts 0.294 dB, 1.45 mV and 0.62 mV (see P25).
 
 13. Findings of the tuning, supply and prediction change
 ========================================================
