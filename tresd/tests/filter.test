@@ -49,6 +49,18 @@ test capacitor-small "a unit under the kit's 2 um stops" -body {
     tresd::capacitor::size 5e-15
 } -returnCodes error -match glob -result "a unit of * um is under the kit's 2.00 um"
 
+# 0.1111 fF/um2 by six units of 28.68^2 um2 is 548.31 fF, and the routes
+# outside the array add 80 fF
+test capacitor-wiring-hand "the default array's wiring is 548.31 fF, 628.31 fF with the routes" -body {
+    set array [tresd::capacitor::size 10e-12]
+    list [format %.2f [expr {1e15 * [dict get $array wiring]}]] \
+        [format %.2f [expr {1e15 * [tresd::layout_capacitance $array]}]]
+} -result {548.31 628.31}
+
+test capacitor-wiring-units "nine units of one side carry one and a half times the wiring of six" -body {
+    format %.4f [expr {[tresd::capacitor::wiring 9 25.0] / [tresd::capacitor::wiring 6 25.0]}]
+} -result 1.5000
+
 test capacitor-devices "one kit capacitor a unit, top plate on vcap" -body {
     tresd::capacitor::devices 2
 } -result {XC1 mim_unit {vcap vss} XC2 mim_unit {vcap vss}}
