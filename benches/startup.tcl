@@ -16,6 +16,10 @@ namespace eval startup {
     variable band     0.01
     variable knee     0.1
 
+    # A quantity must stay in its band for the last tenth of the run at
+    # least, so that a run ending as it enters the band fails.
+    variable hold     0.1
+
     # column of the waveform, quantity, unit, scale to the unit
     variable quantities {
         vcap  {capacitor node}  V   1.0
@@ -283,6 +287,7 @@ proc startup::main {argv} {
     variable corners
     variable quantities
     variable band
+    variable hold
     set options [list \
         [list netlist.arg [file join $root build signoff srd_lpf1 netlists srd_lpf1.spice] "netlist of srd_lpf1"] \
         [list param.arg   [file join $root build tresd srd_lpf1.param]                    "tresd's parameter file"] \
@@ -334,9 +339,14 @@ proc startup::main {argv} {
         if {[catch {run $corner $models $netlist $bias $timing $folder} result]} {fail $result}
         puts [join [lines $result] \n]
         foreach {column quantity unit scale} $quantities {
-            if {[dict get $result $column time] eq ""} {
+            set time [dict get $result $column time]
+            set stop [dict get $timing stop]
+            if {$time eq ""} {
                 lappend failures "corner $name: the $quantity $column has not settled within\
                     [format %g [expr {100 * $band}]] % of its operating point by [dict get $opts stop]"
+            } elseif {$stop - $time < $hold * $stop} {
+                lappend failures [format "corner %s: the %s %s settled at %.2f us, within the last %g %% of the run" \
+                    $name $quantity $column [expr {1e6 * $time}] [expr {100 * $hold}]]
             }
         }
     }

@@ -697,4 +697,4 @@ tuning_ratio holds at every corner with 36.5 at slow_cold against its floor of 8
      - 1.7718 V, 22.77 uA
      - 216.1
 
-The capacitor node stays under about 30 mV during the ramp, then rises at about 0.16 V/us and overshoots a little before it settles. The peak of the supply current flows mostly out of iout, as the class-AB output drives the capacitor node from far off its final value. A run of 200 us passes, and the same runs stopped at 30 us fail at both corners. A test on a stand-in whose capacitor node charges through 2 us shows a run stopped at 5 us failing and one of 20 us passing.
+The capacitor node stays under about 30 mV during the ramp, then rises at about 0.16 V/us and overshoots a little before it settles. The peak of the supply current flows mostly out of iout, as the class-AB output drives the capacitor node from far off its final value. A run of 200 us passes, and the same runs stopped at 30 us fail at both corners. Each figure must stay in its band for at least the last tenth of the run, so a run that ends as a figure enters its band fails. A test on a stand-in whose capacitor node charges through 2 us shows a run stopped at 5 us failing and one of 20 us passing.

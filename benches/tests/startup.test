@@ -223,6 +223,18 @@ test startup-ramp-long "a run long enough passes with the stand-in's settle time
     rename expect {}
 } -result {0 {{slow_cold vcap 1} {slow_cold idd 1} {fast_hot vcap 1} {fast_hot idd 1}}}
 
+# vcap enters its band at 9.73 us and idd at 8.04 us. A run of 10.7 us
+# holds vcap there for 0.97 us, under its last tenth of 1.07 us, and a run
+# of 11 us for 1.27 us, over 1.1 us.
+test startup-hold-short "a run that ends within a tenth of vcap's settling fails on vcap alone" -body {
+    lassign [check [folder hold-short] -stop 10.7u] code lines
+    list $code [lsearch -all -inline -glob $lines "startup.tcl: *"]
+} -match glob -result {1 {{startup.tcl: corner slow_cold: the capacitor node vcap settled at 9.7? us, within the last 10 % of the run} {startup.tcl: corner fast_hot: the capacitor node vcap settled at 9.7? us, within the last 10 % of the run}}}
+
+test startup-hold-long "a run that holds vcap past a tenth of its length passes" -body {
+    lindex [check [folder hold-long] -stop 11u] 0
+} -result 0
+
 test startup-ramp-peak "the stand-in's supply current peaks at the ramp's end" -body {
     lassign [check [folder peak] -corners slow_cold] code lines
     list $code [lsearch -inline -glob $lines "slow_cold  peak supply current *"]

@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
 | `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off, the check of the mismatch prediction and the start-up test |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5. It also holds GM1's delay at tt against gm1_delay and the wiring on the capacitor node of the extracted top against cap_layout, each within 1/1.05 to 1.05, since both are fits of tresd to the extracted default design. It fails when an input is missing. `make startup` ramps the supply of the extracted srd_lpf1 of the last sign-off run from 0 V to the corner's vdd in 20 us at slow_cold and fast_hot, with no input and each reference drawn as a 1 uA sink that falls to zero below 0.1 V on its pin. It fails unless the capacitor node and the supply current each come within 1 % of their operating point at the full supply and stay there to the end of a 200 us run, or when an input is missing. The load follows the ramp at half the supply, since half of the final supply at a low vdd would forward-bias the output pfet's drain into its well. The transient integrates by gear, because trapezoidal integration left the supply current ringing from step to step by up to 1 %.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5. It also holds GM1's delay at tt against gm1_delay and the wiring on the capacitor node of the extracted top against cap_layout, each within 1/1.05 to 1.05, since both are fits of tresd to the extracted default design. It fails when an input is missing. `make startup` ramps the supply of the extracted srd_lpf1 of the last sign-off run from 0 V to the corner's vdd in 20 us at slow_cold and fast_hot, with no input and each reference drawn as a 1 uA sink that falls to zero below 0.1 V on its pin. It fails unless the capacitor node and the supply current each come within 1 % of their operating point at the full supply and stay there for at least the last tenth of a 200 us run, or when an input is missing. The load follows the ramp at half the supply, since half of the final supply at a low vdd would forward-bias the output pfet's drain into its well. The transient integrates by gear, because trapezoidal integration left the supply current ringing from step to step by up to 1 %.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
