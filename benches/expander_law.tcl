@@ -64,29 +64,11 @@ proc law::deck {corner netlist library isb} {
 proc law::run {corner netlist library isb folder} {
     variable multiples
     dict with corner {}
-    file mkdir $folder
-    set channel [open [file join $folder law.sp] w]
-    puts -nonewline $channel [deck $corner $netlist $library $isb]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-
-    set here [pwd]
-    cd $folder
-    set code [catch {exec ngspice -b -o law.log law.sp 2>@1} message]
-    cd $here
+    if {[catch {ngspice::run $folder law [deck $corner $netlist $library $isb] \
+                    {"set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1"}} text]} {
+        return -code error "corner $name: $text"
+    }
     set log [file join $folder law.log]
-    if {$code} {
-        return -code error "corner $name: ngspice failed ($message), see $log"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    set fault [ngspice::fault $text]
-    if {$fault ne ""} {
-        return -code error "corner $name: ngspice: $fault, see $log"
-    }
     if {![regexp -line {^zero (\S+)$} $text -> zero] || ![string is double -strict $zero]} {
         return -code error "corner $name: no zero crossing of the output current, see $log"
     }

@@ -101,19 +101,8 @@ proc range::deck {root base bench header netlist drive} {
 proc range::run {folder name text} {
     set place [file join $folder $name]
     file delete -force $place
-    file mkdir $place
-    set channel [open [file join $place run.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    set here [pwd]
-    cd $place
-    set code [catch {exec ngspice -b -o run.log run.sp 2>@1} message]
-    cd $here
-    set log [file join $place run.log]
-    set fault [expr {[file isfile $log] ? [ngspice::fault [runlog::text $log]] : "no log"}]
-    if {$code || $fault ne ""} {
-        set reason [expr {$fault ne "" ? $fault : [lindex [split [string trim $message] \n] end]}]
-        return -code error "$name: ngspice failed ($reason), see $log"
+    if {[catch {ngspice::run $place run $text} message]} {
+        return -code error "$name: $message"
     }
     return $place
 }

@@ -5,20 +5,15 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches parameters.tcl]
+source [file join $root benches runlog.tcl]
 source [file join $root kit corners.tcl]
 
 namespace eval response {}
 
 # fc_khz of the response deck's log
 proc response::measured {log} {
-    if {![file isfile $log]} {
-        return -code error "$log does not exist"
-    }
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {^fc_khz\s*=\s*(\S+)\s*$} $text -> value] || ![string is double -strict $value]
-            || ![corners::finite $value] || $value <= 0} {
+    set value [runlog::value [runlog::text $log] $log fc_khz]
+    if {$value <= 0} {
         return -code error "$log: no positive value of fc_khz"
     }
     expr {1e3 * $value}

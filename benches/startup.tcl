@@ -218,38 +218,14 @@ proc startup::deck {corner models netlist bias timing} {
 proc startup::run {corner models netlist bias timing folder} {
     variable quantities
     set name [dict get $corner name]
-    file mkdir $folder
-    foreach file {startup.log startup.txt} {
-        file delete [file join $folder $file]
-    }
-    set channel [open [file join $folder startup.sp] w]
-    puts -nonewline $channel [deck $corner $models $netlist $bias $timing]
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $channel
-
-    set here [pwd]
-    cd $folder
+    file delete [file join $folder startup.txt]
     set start [clock milliseconds]
-    set code [catch {exec ngspice -b -o startup.log startup.sp 2>@1} message]
+    if {[catch {ngspice::run $folder startup [deck $corner $models $netlist $bias $timing] \
+                    {"set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1"}} text]} {
+        return -code error "corner $name: $text"
+    }
     set elapsed [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
     set log [file join $folder startup.log]
-    set text ""
-    if {[file isfile $log]} {
-        set channel [open $log]
-        set text [read $channel]
-        close $channel
-    }
-    set fault [ngspice::fault $text]
-    if {$code} {
-        set reason [expr {$fault ne "" ? $fault : [lindex [split [string trim $message] \n] end]}]
-        return -code error "corner $name: ngspice failed ($reason), see $log"
-    }
-    if {$fault ne ""} {
-        return -code error "corner $name: ngspice: $fault, see $log"
-    }
 
     set result [dict create name $name elapsed $elapsed]
     foreach {column quantity unit scale} $quantities {

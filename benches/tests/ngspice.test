@@ -35,4 +35,30 @@ test ngspice-empty "an empty log gives nothing, so its readers must still find t
     ngspice::fault ""
 } -result {}
 
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
+
+set divider "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
+
+test ngspice-run "a deck that runs returns its log, with the start-up lines written beside it" -constraints ngspice -body {
+    set folder [file join [temporaryDirectory] ngspice-run]
+    set text [ngspice::run $folder divider $divider {"set num_threads=1"}]
+    list [regexp -line {^half = 1\.5} $text] [file isfile [file join $folder .spiceinit]]
+} -cleanup {file delete -force [file join [temporaryDirectory] ngspice-run]} -result {1 1}
+
+test ngspice-run-fault "a deck whose log holds an error fails and names the log" -constraints ngspice -body {
+    set folder [file join [temporaryDirectory] ngspice-fault]
+    set deck [string map {"r2 b 0 3k" "x1 b 0 nosuch"} $divider]
+    list [catch {ngspice::run $folder broken $deck} message] $message
+} -cleanup {file delete -force [file join [temporaryDirectory] ngspice-fault]} -match glob \
+  -result {1 {ngspice*: *nosuch*, see *broken.log}}
+
+test ngspice-run-missing "a deck that ngspice cannot open fails" -constraints ngspice -body {
+    set folder [file join [temporaryDirectory] ngspice-missing]
+    list [catch {ngspice::run $folder empty ""} message] [string match "ngspice*see *empty.log" $message]
+} -cleanup {file delete -force [file join [temporaryDirectory] ngspice-missing]} -result {1 1}
+
 cleanupTests

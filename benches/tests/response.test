@@ -115,8 +115,8 @@ foreach {name measured predicted error} {
 
 foreach {name log param pattern} {
     log-missing   none                   ".param fc_tt = 2e5\n"   "*run.log does not exist"
-    log-empty     ""                     ".param fc_tt = 2e5\n"   "*no positive value of fc_khz"
-    log-garbled   "fc_khz = 2.1e+02x\n" ".param fc_tt = 2e5\n"   "*no positive value of fc_khz"
+    log-empty     ""                     ".param fc_tt = 2e5\n"   "*no value of fc_khz"
+    log-garbled   "fc_khz = 2.1e+02x\n" ".param fc_tt = 2e5\n"   "*fc_khz is '2.1e+02x', not a finite number"
     log-negative  "fc_khz = -210\n"     ".param fc_tt = 2e5\n"   "*no positive value of fc_khz"
     param-corner  "fc_khz = 210\n"      ".param fc_slow_hot = 2e5\n"  "*no value of fc_tt"
     param-zero    "fc_khz = 210\n"      ".param fc_tt = 0\n"     "*fc_tt is 0, not a positive number"
