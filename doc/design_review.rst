@@ -11,7 +11,7 @@ tresd design review, findings and cover
 
 This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. The findings R28 to R32 of section 7 of that review, on the range of specifications, are not carried yet.
 
-Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "after extraction" in R6 and R23 as now written and in sections 13 and 14 come from the run of ``make signoff`` at commit a568646, with tresd counting the layout's wiring and GM1's extracted delay, and the start-up figures from ``make startup`` on that run. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
+Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "after extraction" in R6 and R23 as now written and in sections 13 and 14 come from the run of ``make signoff`` at commit a568646, with tresd counting the layout's wiring and GM1's extracted delay, and the start-up figures from ``make startup`` on that run. Figures named "after extraction" in R4, R5, R8, R12, R14, R16, R18 and R22 as now written and in sections 15 and 16 come from the run of ``make signoff`` at commit 078a52d, with the distortion, noise and range benches and the level-shift fault added. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
 2. Findings
 ===========
@@ -46,12 +46,12 @@ The findings are listed below in the review's order.
      - A distortion bench that probes the expander pair by device name reads nothing on the extracted netlist, which voids every THD run and the level-shift fault.
      - high
      - The input peak is four times the nominal standby from tresd's parameter file. The standby is read only at the expander's pins by its DC bench.
-     - Partly built. The expander DC bench reads the standby at its out pin, held at vdd and then at vss (see R27), on the extracted netlist and probes no device by name. The distortion bench comes with the distortion rows.
+     - Built. The expander DC bench reads the standby at its out pin, held at vdd and then at vss (see R27), on the extracted netlist and probes no device by name. The distortion bench finds the cutoff by AC, drives a sine of four times isb from tresd's parameter file at a tenth of that cutoff for 12 periods at 400 steps a period, and measures THD over harmonics 2 to 9 on the last 4 periods with the measure of benches/thd.tcl. It names no device. After extraction the row thd reads -37.49 dB at worst (slow_cold) and -56.73 dB at tt. A bench test holds the THD of a stand-in with a known square term within 0.05 dB of the hand figure, and a test with twice the standby in the parameter file reads twice the drive.
    * - R5
      - Halving the expander's level-shift width moves its standby against GM2's, yet the ideal loop keeps THD at -43 dB to -55 dB, so row thd cannot be failed by this fault.
      - high
      - None in the design, which is not weakened. The expander's level-shift pair XM3 and XM4 has the roles shift_n and shift_p of its own, apart from the standby reference diodes and from GM2. A second fault entry holds the same patch against cutoff_typical.
-     - Partly built. benches/loop_study.tcl sweeps the standby ratio from 0.001 to 9 in the ideal loop on the square law and on the measured law at tt, and "Ideal loop study", section 4, holds the table. In the loop as drawn GM2 takes I_in alone, so a standby ratio bends the static transfer f_r(f^-1(I_in)) rather than moving the cutoff. The square law gives -40.6 dB at 0.53 and no distortion from 1 upwards, and the measured law gives -21.7 dB at 0.53 and passes -30 dB only from 0.8 to 1.6. The two fault entries come with the distortion rows. The separate roles exist and a tresd test holds them apart.
+     - Built. benches/loop_study.tcl sweeps the standby ratio from 0.001 to 9 in the ideal loop on the square law and on the measured law at tt, and "Ideal loop study", section 4, holds the table. In the loop as drawn GM2 takes I_in alone, so a standby ratio bends the static transfer f_r(f^-1(I_in)) rather than moving the cutoff. The square law gives -40.6 dB at 0.53 and no distortion from 1 upwards, and the measured law gives -21.7 dB at 0.53 and passes -30 dB only from 0.8 to 1.6. The separate roles exist and a tresd test holds them apart. The fault entry level_shift_half halves XM3 and XM4 of the expander, and the sign-off catches it in thd at every corner, -9.78 dB (slow_cold) to -10.13 dB (fast_hot) after extraction. The entry against cutoff_typical is withdrawn (see R22).
    * - R6
      - With the real gm1 at W/L = 4, 100 kHz needs kC = 44 pF, which passes the area limit or, at 10 pF, drives the supply to 35 to 38 uA.
      - medium
@@ -66,7 +66,7 @@ The findings are listed below in the review's order.
      - ngspice rejects .noise on a current, which voids the noise run and the dynamic range.
      - low
      - The load current is sensed by a 1 ohm CCVS and .noise runs on its node.
-     - Not built yet. The noise bench comes with the distortion rows.
+     - Built. The noise bench senses the load's current with a 1 ohm CCVS and integrates the output noise from 10 Hz to 1 MHz. After extraction it reads 5.50 nA (slow_hot) to 6.43 nA (slow_cold), 6.04 nA at tt, so the stretch row output_noise misses its 1 nA at every corner (see P28). A bench test reads 4kT/R of a 1 kohm stand-in within 0.5 %. On the schematic at tt the channel noise of the expander's output pair reads 0.679 nA against 0.553 nA for 4kT (2/3) (gm_n + gm_p) with gm_n = 13.89 uS and gm_p = 13.74 uS, and a test holds that ratio within 0.75 to 1.6. The review names the output copy, which is not drawn (see R21), so the comparison takes the output pair XM1 and XM2.
    * - R9
      - At fast_cold the pfet GM1 at L = 1 um moves the cutoff +37.5 % with an exact prediction, so a typical error of +5 % passes the 40 % bar.
      - high
@@ -86,7 +86,7 @@ The findings are listed below in the review's order.
      - tresd refuses the rebuild of the level-shift fault, whose halved widths fail the headroom check.
      - high
      - The fault's patch halves the widths where tresd writes them, after its checks. tresd refuses a level-shift width under 0.84 um, so that the halved device stays at 0.42 um or more.
-     - Partly built. tresd cases at 0.83 um stop and at 0.84 um pass, for both level-shift roles and from the command line. The level-shift fault entries come with the distortion rows. The fault beta_double rebuilds the copy with ``make views`` from tresd onwards, and the sign-off catches it in cutoff_typical at -32.4 %.
+     - Built. tresd cases at 0.83 um stop and at 0.84 um pass, for both level-shift roles and from the command line. The patch of level_shift_half halves the widths of shift_n and shift_p in tresd size after the design is checked, to 1.25 and 3.21 um, and the copy rebuilds with ``make views`` from tresd onwards. The sign-off catches it in thd. The fault beta_double rebuilds the same way, and the sign-off catches it in cutoff_typical at -38.7 %.
    * - R13
      - A GM2 that copies only the output pair misses the level shift's share of f'(v) and moves the slow_cold cutoff by about -44 %.
      - high
@@ -96,7 +96,7 @@ The findings are listed below in the review's order.
      - The fault figures of the plan no longer hold once the level shift is long, because the halved expander runs in weak inversion.
      - medium
      - The ideal-loop sweep is driven by the expander's measured f(v) table and taken down to a standby ratio of 0.001.
-     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. benches/loop_study.tcl drives the ideal loop with this table, interpolated by cubic Hermite and continued past +-10 I_SB as the square law that meets each end row, down to a standby ratio of 0.001 ("Ideal loop study", section 5). From a ratio of 0.3 downwards the law's argument passes the table's rows.
+     - Partly built. benches/expander_law.tcl writes the transfer of the extracted expander at tt and the four extreme corners into benches/expander_law.tsv, which the rebuilt check holds equal to a fresh run. With XM3 and XM4 halved, the expander bench on the schematic reads a standby of 81 nA and 86 nA (n and p halves) and f'(0) of 2.83 uS at tt, and 70 nA, 74 nA and 3.15 uS at slow_cold and 3.0 V. Unfaulted it reads 1017 nA, 1047 nA and 25.3 uS, and 990 nA, 1021 nA and 31.6 uS. The faulted slope ratio is 66 and 73, far past the expander_slope_ratio row. benches/loop_study.tcl drives the ideal loop with this table, interpolated by cubic Hermite and continued past +-10 I_SB as the square law that meets each end row, down to a standby ratio of 0.001 ("Ideal loop study", section 5). From a ratio of 0.3 downwards the law's argument passes the table's rows. After extraction the faulted filter reads -9.95 dB at tt and -9.78 to -10.13 dB over the corners, against -9.8 to -10.2 dB on the schematic in the plan, with its cutoff at 214.9 kHz at tt (199.0 kHz unfaulted) and its DC gain at -7.53 dB.
    * - R15
      - With the capacitor on vin, the capacitor node carries the level-shift currents, and the loop's THD reaches 2.33 % at slow_cold with the long level shift.
      - high
@@ -106,7 +106,7 @@ The findings are listed below in the review's order.
      - An offset of GM1 reaches the input times f'(v), and 2 mV gives 4.4 % to 10.1 % of THD with the expander as first drawn.
      - high
      - The long level shift keeps f'(v) flat enough over +-4 I_SB. GM1 is drawn long and in common centroid, and its offset is printed by its cell bench.
-     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.56 mV, see P8). The thd_mismatch row comes with the distortion rows.
+     - Partly built. The ideal loop sweeps the combined offset from -10 to +10 mV on the measured law at each of its five corners ("Ideal loop study", section 5), and a bench test holds THD under -30 dB at +-5 mV at each of them. GM1 is drawn A B B A in one well and its cell bench prints its offset at every corner (-1.08 to +0.76 mV after extraction) and its spread on 30 samples at tt (sigma 2.56 mV, see P8). After extraction thd_mismatch reads -32.46 dB at worst on its 30 samples at tt (sample 24, DC gain -0.66 dB), 2.46 dB inside the limit, with a median of -43.19 dB.
    * - R17
      - The follower puts the capacitor node at 1.6 to 2.7 V, above a pfet pair's input range at 3.0 V.
      - high
@@ -116,7 +116,7 @@ The findings are listed below in the review's order.
      - Two 4/4 followers with mirrored sinks differ by sigma = 3.4 mV, and with GM1's offset -10 mV gives 3.40 % of THD at slow_cold.
      - high
      - tresd sizes the follower and its sink at the pair's W/L and 16 um long, 25/16 at the default standby, so that each holds at least 16 by 16 um of gate.
-     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The followers into GM1, XMG of the expander and of GM2, sit in the same row order, orientation and neighbours in both cells, and GM2's sink takes the expander's n5 (see P9). The stretch row follower_offset_mismatch prints their spread on 30 samples after extraction, sigma 0.61 mV. The placement is not common centroid across the two cells, and the models' mismatch does not see placement. In the ideal loop the worst THD within the 5 mV budget is -31.4 dB at slow_cold, 1.4 dB inside the limit, not the 6 dB that the plan gives. The slow_cold THD mismatch row comes with the distortion rows.
+     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The followers into GM1, XMG of the expander and of GM2, sit in the same row order, orientation and neighbours in both cells, and GM2's sink takes the expander's n5 (see P9). The stretch row follower_offset_mismatch prints their spread on 30 samples after extraction, sigma 0.61 mV. The placement is not common centroid across the two cells, and the models' mismatch does not see placement. In the ideal loop the worst THD within the 5 mV budget is -31.4 dB at slow_cold, 1.4 dB inside the limit, not the 6 dB that the plan gives. The project row thd_mismatch_slow_cold runs the distortion bench on 30 samples at slow_cold. After extraction it misses, -26.14 dB on sample 25 and 3 of 30 samples past -30 dB, and it stands in signoff/pending (see P27).
    * - R19
      - Each of the expander and GM2 set its standby with a reference chain of its own, which srd_bias fed through two copies of ibias. The DC gain is the ratio of the two cells' slopes, so it saw every device of both chains, and 30 samples after extraction at tt ran from -2.37 to +3.40 dB (sigma 1.36 dB), 15 outside 1 dB.
      - high
@@ -136,7 +136,7 @@ The findings are listed below in the review's order.
      - The plan's entry level_shift_half_cutoff held the level-shift fault against cutoff_typical, which a standby ratio between the expander and GM2 cannot move.
      - medium
      - The entry is withdrawn. level_shift_half is held against row 4 alone.
-     - Not built. The fault comes with the distortion rows, and signoff/pending names it alone.
+     - Built. signoff/srd_lpf1.toml holds level_shift_half against spec:thd alone, and the sign-off catches it. The faulted filter's cutoff reads 214.9 kHz at tt against 199.0 kHz unfaulted, +8.0 %, which the withdrawn entry could not have failed at 20 %.
    * - R23
      - tresd leaves out about 0.6 pF of layout on the capacitor node and predicts GM1's delay about 19 % short, and the two omissions nearly cancel at tt.
      - medium
@@ -698,3 +698,203 @@ tuning_ratio holds at every corner with 36.5 at slow_cold against its floor of 8
      - 216.1
 
 The capacitor node stays under about 30 mV during the ramp, then rises at about 0.16 V/us and overshoots a little before it settles. The peak of the supply current flows mostly out of iout, as the class-AB output drives the capacitor node from far off its final value. A run of 200 us passes, and the same runs stopped at 30 us fail at both corners. Each figure must stay in its band for at least the last tenth of the run, so a run that ends as a figure enters its band fails. A test on a stand-in whose capacitor node charges through 2 us shows a run stopped at 5 us failing and one of 20 us passing.
+
+15. Findings of the distortion change
+=====================================
+
+The findings below were made while the distortion, noise and range benches were built and the level-shift fault was planted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P26
+     - At slow_cold the nominal filter reads -37.49 dB after extraction, almost all of it second harmonic (-37.57 dB), with a DC gain of +0.197 dB. Plan section 1.4 gives -42.2 dB at fast_hot as the worst of the seven corners, and the bench reads -48.01 dB there. ngspice's own fourier on the same slow_cold run, over the last period at 2048 points and harmonics 2 to 8, gives 1.33434 % against the bench's 1.3343 %.
+     - medium
+     - None in this change. A DC gain of +0.197 dB shows a standby ratio between the expander and GM2 away from 1, which bends the static transfer (plan section 1.3), and plan section 1.4 sets the budgets with the slow_cold mean counted (R36).
+     - The row thd, 7.5 dB inside its limit at slow_cold.
+   * - P27
+     - On 30 samples at slow_cold after extraction 3 samples pass -30 dB, -26.14 dB (sample 25), -27.31 dB (sample 13) and -29.09 dB (sample 22). Their DC gains are +0.996, +1.362 and +0.817 dB. The DC gain over the 30 samples has a mean of +0.249 dB and a sigma of 0.465 dB at slow_cold, and sample 13 lies outside +-1 dB, which no row sees because dc_gain_mismatch runs at tt.
+     - high
+     - None in this change. The project row thd_mismatch_slow_cold stands in signoff/pending with its figure. The flatter law and the budgets set from slow_cold of plan section 1.4 are the fix.
+     - The project row thd_mismatch_slow_cold, and the distortion bench's AC gain at 10 Hz, which it prints as low for every sample.
+   * - P28
+     - The output noise reads 5.50 to 6.43 nA from 10 Hz to 1 MHz after extraction, six times the stretch row's 1 nA. On the schematic at tt the largest shares come from the level-shift feed of the expander, XNP 3.04 nA, XND 1.77 nA and XPN 1.58 nA, then srd_bias's XRE 1.54 nA and XRN 1.52 nA, against 0.68 nA of the output pair. With 10 pF on nd and on pf the total fell to 4.66 nA, and with 10 pF on all six shared nodes to 3.51 nA.
+     - low
+     - None. Each device at I_SB = 1 uA gives about 0.5 nA over 1 MHz, so the stretch figure needs filtered feeds and more standby current than the supply row leaves.
+     - The stretch row output_noise.
+   * - P29
+     - The THD at tt rises steeply past 16 I_SB, from -35.51 dB at 16 I_SB to -26.95 dB at 22.6 I_SB, and a sweep on the same netlist read -23.00 dB at 32 I_SB and -24.28 dB at 64 I_SB, so it is not monotonic above its first crossing. A bisection between fixed ends could land on a later crossing.
+     - medium
+     - The range search steps up by the square root of 2 from 1 I_SB until a step passes -30 dB, for at most 17 steps, and then halves that bracket six times, so it returns the first crossing within 0.54 % of amplitude. It fails if the first step misses or if no step misses up to 256 I_SB.
+     - The stretch row dynamic_range, 67.24 dB at tt. Range tests hold the search on laws with a later dip under the limit, with crossings just under and just over a step, and on stand-ins of known crossing.
+
+16. Distortion, noise and range notes
+=====================================
+
+The distortion bench runs an AC sweep for the cutoff, then a transient of 12 periods of a sine at a tenth of that cutoff with a peak of four times tresd's standby current, at 400 steps a period. Its script measures THD over harmonics 2 to 9 on the last 4 periods, after 8 periods of settling, and prints the fundamental at the output beside it. A run takes about 3.4 s of one core. The noise bench senses the load's current with a 1 ohm CCVS, since ngspice takes no current as a noise output. The range bench is a command of its own, which runs the noise deck and then the distortion deck at each drive of its search.
+
+The table below gives the figures of the distortion and noise benches after extraction at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Cutoff (kHz)
+     - DC gain at 10 Hz (dB)
+     - THD (dB)
+     - Second (dB)
+     - Third (dB)
+     - Output noise (nA)
+   * - tt
+     - 199.00
+     - -0.079
+     - -56.73
+     - -59.09
+     - -62.79
+     - 6.04
+   * - slow_hot
+     - 144.79
+     - -0.078
+     - -56.73
+     - -59.31
+     - -62.30
+     - 5.50
+   * - fast_cold
+     - 265.33
+     - -0.129
+     - -47.61
+     - -47.78
+     - -63.37
+     - 6.30
+   * - slow_cold
+     - 194.52
+     - +0.197
+     - -37.49
+     - -37.57
+     - -63.02
+     - 6.43
+   * - fast_hot
+     - 189.10
+     - -0.123
+     - -48.01
+     - -48.25
+     - -62.12
+     - 5.63
+   * - slow_fast
+     - 196.18
+     - -0.097
+     - -53.51
+     - -54.49
+     - -62.37
+     - 6.15
+   * - fast_slow
+     - 201.88
+     - -0.060
+     - -59.98
+     - -69.59
+     - -63.19
+     - 5.94
+
+The mismatch samples are summarised below, 30 at each corner on the sign-off's seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 17 17 17 17 16
+
+   * - Corner
+     - Worst THD (dB)
+     - Median THD (dB)
+     - Samples past -30 dB
+     - DC gain mean (dB)
+     - DC gain sigma (dB)
+   * - tt
+     - -32.46 (sample 24)
+     - -43.19
+     - 0
+     - -0.042
+     - 0.368
+   * - slow_cold
+     - -26.14 (sample 25)
+     - -36.75
+     - 3
+     - +0.249
+     - 0.465
+
+The level-shift fault halves XM3 and XM4 of the expander and leaves GM2's copies whole. The table below gives the faulted filter after extraction, from the sign-off's fault run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Cutoff (kHz)
+     - DC gain at 10 Hz (dB)
+     - THD (dB)
+   * - tt
+     - 214.89
+     - -7.53
+     - -9.95
+   * - slow_hot
+     - 154.91
+     - -7.46
+     - -10.07
+   * - fast_cold
+     - 288.73
+     - -7.47
+     - -9.98
+   * - slow_cold
+     - 208.57
+     - -7.91
+     - -9.78
+   * - fast_hot
+     - 206.40
+     - -7.60
+     - -10.13
+   * - slow_fast
+     - 211.95
+     - -7.56
+     - -9.95
+   * - fast_slow
+     - 217.96
+     - -7.50
+     - -9.95
+
+The expander's standby falls to about a tenth of GM2's, so the DC gain drops by 7.5 dB and the second harmonic sets the THD. The cutoff rises 8.0 % at tt.
+
+The range search at tt read the THD below at the drives it stepped through, in standby currents of tresd's 1 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Drive (I_SB)
+     - THD (dB)
+   * - 1
+     - -65.01
+   * - 2
+     - -60.87
+   * - 4
+     - -56.73
+   * - 5.66
+     - -53.41
+   * - 8
+     - -49.37
+   * - 11.31
+     - -43.88
+   * - 16
+     - -35.51
+   * - 19.66
+     - -30.07
+   * - 19.76
+     - -29.94
+   * - 22.63
+     - -26.95
+
+The largest drive within -30 dB is 19.66 I_SB, a peak of 19.66 uA, and over the output noise of 6.04 nA at tt the dynamic range is 67.24 dB. The range bench takes about 48 s of one core.

@@ -68,6 +68,8 @@ The project is signed off by the machine's `signoff` command, which the project 
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and no release is cut while that list holds a row. The specification table `signoff/srd_lpf1.limits.toml` is a locked copy and is never edited here.
 
+The distortion bench finds the cutoff by AC and drives a sine of four times tresd's standby current at a tenth of it. Its script measures THD over harmonics 2 to 9 on the last 4 of 12 periods. The sign-off runs it at every corner, on 30 mismatch samples at tt for the row thd_mismatch, and on 30 at slow_cold for the project row thd_mismatch_slow_cold. The noise bench integrates the output noise current from 10 Hz to 1 MHz, sensed by a 1 ohm CCVS in the load. The range bench runs at tt only. It steps the input up by the square root of 2 from one standby current until the THD passes -30 dB, halves that bracket six times, and prints the largest input within the limit over the output noise. The fault entry level_shift_half halves the expander's level-shift widths in tresd and must fail the row thd.
+
 ## 3. Tools
 
 The tools below are used where they lie on the machine. None is copied into the repository.
@@ -111,8 +113,8 @@ The repository holds the folders below.
 | kit/ | the device-fit generator, its roles and the device-fit and mismatch tables it writes |
 | xschem/ | schematics and cell symbols written by tresd, the top schematic srd_lpf1 among them |
 | layout/ | Magic Tcl generators and their tests |
-| benches/ | sign-off decks of the cells and of the filter's response, tuning range and supply current, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench and its table, the check of the mismatch prediction, the start-up test, and their tests |
+| benches/ | sign-off decks of the cells and of the filter's response, tuning range, supply current, distortion and output noise, the dynamic-range search, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench and its table, the check of the mismatch prediction, the start-up test, and their tests |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | doc/ | design review table, ideal loop study, gate-offset sensitivity |
-| tests/cases/ | inputs written for the tests, behavioural stand-ins for the expander and for srd_lpf1 (one of them for the start-up test) and the ideal loop deck among them |
+| tests/cases/ | inputs written for the tests, behavioural stand-ins for the expander and for srd_lpf1 (one for the start-up test, and one with a square term and a known noise for the distortion, noise and range benches) and the ideal loop deck among them |
 | tests/faults/ | deliberate test bugs, patches that the sign-off's fault entries apply to a copy |
