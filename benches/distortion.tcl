@@ -11,18 +11,23 @@ namespace eval distortion {
     variable settle   8
     variable measured 4
     variable last     9
+    variable drift    1e-4
+    variable spread   0.01
 }
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-# THD of the record over the last periods, after the run has settled for as
-# many periods again as the deck's log names
+# THD of the record over the last periods, after the run has settled. The
+# window before the last must give the same fundamental within drift and
+# the same THD within spread percentage points, or the run has not settled.
 proc distortion::figures {folder} {
     variable settle
     variable measured
     variable last
+    variable drift
+    variable spread
     set log    [file join $folder run.log]
     set text   [runlog::text $log]
     set signal [runlog::value $text $log signal_hz]
@@ -38,7 +43,14 @@ proc distortion::figures {folder} {
         return -code error [format "%s: %.3f periods recorded, %d are needed to settle and measure" \
                                 $record $spanned [expr {$settle + $measured}]]
     }
-    set result [thd::measure $record $signal $measured $last]
+    set result  [thd::measure $record $signal $measured $last]
+    set earlier [thd::measure $record $signal $measured $last $measured]
+    set moved   [expr {[dict get $result amplitude] / [dict get $earlier amplitude] - 1.0}]
+    set changed [expr {[dict get $result thd_pct] - [dict get $earlier thd_pct]}]
+    if {abs($moved) > $drift || abs($changed) > $spread} {
+        return -code error [format "%s: not settled, the fundamental moved %+.3f %% and THD %+.3f points over the last %d periods" \
+                                $record [expr {100.0 * $moved}] $changed $measured]
+    }
     set output [expr {1e6 * [dict get $result amplitude]}]
     set levels [dict get $result levels]
     dict create \

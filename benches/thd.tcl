@@ -76,9 +76,10 @@ proc thd::interpolate {times values time cursor} {
 # Measurement
 # ------------------------------------------------------------------------------
 
-# THD over harmonics 2 to last of the final periods of the record, with the
-# fundamental's amplitude and each harmonic's level in dB below it
-proc thd::measure {path fundamental periods {last 9}} {
+# THD over harmonics 2 to last of the final periods of the record, or of
+# those that end before periods ahead of its end, with the fundamental's
+# amplitude and each harmonic's level in dB below it
+proc thd::measure {path fundamental periods {last 9} {before 0}} {
     variable per_period
     variable per_harmonic
     if {![string is double -strict $fundamental] || !($fundamental > 0)} {
@@ -90,16 +91,19 @@ proc thd::measure {path fundamental periods {last 9}} {
     if {![string is entier -strict $last] || $last < 2 || 2 * $last >= $per_period} {
         return -code error "last harmonic '$last' is not a whole number from 2 to [expr {$per_period / 2 - 1}]"
     }
+    if {![string is entier -strict $before] || $before < 0} {
+        return -code error "periods before the end '$before' is not a whole number of 0 or more"
+    }
     lassign [load $path] times values
 
-    # Window of whole periods ending with the record
+    # Window of whole periods ending with the record or before it
     set period [expr {1.0 / $fundamental}]
-    set end    [lindex $times end]
+    set end    [expr {[lindex $times end] - $before * $period}]
     set start  [expr {$end - $periods * $period}]
     set first  [lindex $times 0]
     if {$first > $start + 1e-9 * $period} {
         return -code error [format "%s: %.4g periods recorded, %d asked" \
-                                $path [expr {($end - $first) / $period}] $periods]
+                                $path [expr {([lindex $times end] - $first) / $period}] [expr {$periods + $before}]]
     }
 
     # Linear interpolation over a wide step makes harmonics of its own, so a

@@ -737,7 +737,7 @@ The findings below were made while the distortion, noise and range benches were 
 16. Distortion, noise and range notes
 =====================================
 
-The distortion bench runs an AC sweep for the cutoff, then a transient of 12 periods of a sine at a tenth of that cutoff with a peak of four times tresd's standby current, at 400 steps a period. Its script measures THD over harmonics 2 to 9 on the last 4 periods, after 8 periods of settling, and prints the fundamental at the output beside it. A run takes about 3.4 s of one core. The noise bench senses the load's current with a 1 ohm CCVS, since ngspice takes no current as a noise output. The range bench is a command of its own, which runs the noise deck and then the distortion deck at each drive of its search.
+The distortion bench runs an AC sweep for the cutoff, then a transient of 12 periods of a sine at a tenth of that cutoff with a peak of four times tresd's standby current, at 400 steps a period. Its script measures THD over harmonics 2 to 9 on the last 4 periods, after 8 periods of settling, and prints the fundamental at the output beside it. It fails unless the 4 periods before the last give the same fundamental within 0.01 % and the same THD within 0.01 percentage points. Over every run of the sign-off at 078a52d, the fault run and the range search included, the two windows differed by at most 8e-6 % and 2e-5 points. A run takes about 3.4 s of one core. The noise bench senses the load's current with a 1 ohm CCVS, since ngspice takes no current as a noise output. The range bench is a command of its own, which runs the noise deck and then the distortion deck at each drive of its search.
 
 The table below gives the figures of the distortion and noise benches after extraction at each corner.
 

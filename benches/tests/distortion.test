@@ -91,8 +91,9 @@ test distortion-short-run "a run of 11 periods prints no THD, since 12 are neede
 # ------------------------------------------------------------------------------
 
 # A folder with a log and a record of periods of a 20 kHz sine of 1 uA
-# with 1 % of second harmonic
-proc folder {name log periods} {
+# with 1 % of second harmonic. The sine grows by growth a period, and the
+# harmonic sets in at the start of period onset.
+proc folder {name log periods {growth 0.0} {onset 0}} {
     set place [makeDirectory $name]
     stub_write [file join $place run.log] $log
     if {$periods ne "none"} {
@@ -101,7 +102,9 @@ proc folder {name log periods} {
         for {set index 0} {$index <= $count} {incr index} {
             set time [expr {$index / (400 * 20e3)}]
             set phase [expr {2.0 * acos(-1) * 20e3 * $time}]
-            lappend lines [format "%.10e %.10e" $time [expr {1e-6 * (sin($phase) + 0.01 * sin(2 * $phase))}]]
+            set scale [expr {1.0 + $growth * 20e3 * $time}]
+            set second [expr {20e3 * $time >= $onset ? 0.01 : 0.0}]
+            lappend lines [format "%.10e %.10e" $time [expr {1e-6 * $scale * (sin($phase) + $second * sin(2 * $phase))}]]
         }
         stub_write [file join $place distortion.dat] "[join $lines \n]\n"
     }
@@ -114,6 +117,20 @@ test distortion-script "a written folder of 12 periods reads -40 dB" -body {
     set figures [distortion::figures [folder script $good 12]]
     list [near [dict get $figures thd_db] -40.0 0.01] [near [dict get $figures gain_signal_db] 0.0 0.001]
 } -cleanup {removeDirectory script} -result {1 1}
+
+# A growth of g a period moves the fundamental by about 4 g from the window
+# before the last to the last, against a bound of 0.01 %.
+test distortion-script-settled "a sine that moves 0.0096 % between the last two windows passes and one of 0.0104 % fails" -body {
+    set slow [folder slow $good 12 2.4e-5]
+    set fast [folder fast $good 12 2.6e-5]
+    list [catch {distortion::figures $slow}] [catch {distortion::figures $fast} message] \
+         [string match "*not settled, the fundamental moved +0.010 %*" $message]
+} -cleanup {removeDirectory slow; removeDirectory fast} -result {0 1 1}
+
+test distortion-script-late "a harmonic that sets in within the last 4 periods fails as not settled" -body {
+    list [catch {distortion::figures [folder late $good 12 0.0 10]} message] \
+         [string match "*not settled*THD +0.*points*" $message]
+} -cleanup {removeDirectory late} -result {1 1}
 
 foreach {name log periods pattern} [list \
     short    $good                                                     11.9  "*11.900 periods recorded, 12 are needed*" \

@@ -102,6 +102,24 @@ test thd-window "the window is the last 8 periods and skips a spoilt start" -bod
          [near [lindex [dict get $figures window] 0] [expr {2 * $period}] 1e-12]
 } -result {1 1}
 
+# 1 % of 2nd in the last 2 of 10 periods only, as a late fault would make
+test thd-before "a window ending 2 periods before the end misses a harmonic of the last 2" -body {
+    set clean [record late.dat {}]
+    set late {}
+    foreach line [lines_of $clean] {
+        lassign $line time value
+        if {$time > 8 * $period} {
+            set value [expr {$value + 4e-8 * sin(4 * acos(-1) * $time / $period)}]
+        }
+        lappend late "$time $value"
+    }
+    set path [write late.dat "[join $late \n]\n"]
+    set ending [thd::measure $path $frequency 2]
+    set before [thd::measure $path $frequency 2 9 2]
+    list [near [dict get $ending levels 2] -40.0 0.01] [expr {[dict get $before thd_db] < -120}] \
+         [near [lindex [dict get $before window] 1] [expr {8 * $period}] 1e-12]
+} -result {1 1 1}
+
 test thd-exact "a record of exactly the periods asked is enough" -body {
     near [dict get [thd::measure [record exact.dat {{2 0.01 0.3} {3 0.005 1.1}} 8] $frequency 8] thd_db] $hand 0.01
 } -result 1
@@ -124,6 +142,11 @@ test thd-missing "a missing record fails" -body {
 test thd-empty "an empty record fails" -body {
     lassign [failure [write empty.dat ""] $frequency 8] code message
     list $code [string match "*0 points, no record*" $message]
+} -result {1 1}
+
+test thd-short-before "a record of 10 periods fails when 8 are asked 3 before its end" -body {
+    lassign [failure $good $frequency 8 9 3] code message
+    list $code [string match "*10 periods recorded, 11 asked*" $message]
 } -result {1 1}
 
 test thd-short "a record of 7.99 periods fails when 8 are asked" -body {
@@ -190,6 +213,8 @@ foreach {name arguments pattern} {
     periods-fraction    {20e3 7.5}  "*not a positive whole number*"
     last-one            {20e3 8 1}  "*not a whole number from 2 to 255*"
     last-nyquist        {20e3 8 256} "*not a whole number from 2 to 255*"
+    before-negative     {20e3 8 9 -1} "*not a whole number of 0 or more*"
+    before-fraction     {20e3 8 9 0.5} "*not a whole number of 0 or more*"
 } {
     test thd-argument-$name "an argument ($name) fails" -body {
         lassign [failure $good {*}$arguments] code message

@@ -68,7 +68,7 @@ The project is signed off by the machine's `signoff` command, which the project 
 
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, and no release is cut while that list holds a row. The specification table `signoff/srd_lpf1.limits.toml` is a locked copy and is never edited here.
 
-The distortion bench finds the cutoff by AC and drives a sine of four times tresd's standby current at a tenth of it. Its script measures THD over harmonics 2 to 9 on the last 4 of 12 periods. The sign-off runs it at every corner, on 30 mismatch samples at tt for the row thd_mismatch, and on 30 at slow_cold for the project row thd_mismatch_slow_cold. The noise bench integrates the output noise current from 10 Hz to 1 MHz, sensed by a 1 ohm CCVS in the load. The range bench runs at tt only. It steps the input up by the square root of 2 from one standby current until the THD passes -30 dB, halves that bracket six times, and prints the largest input within the limit over the output noise. The fault entry level_shift_half halves the expander's level-shift widths in tresd and must fail the row thd.
+The distortion bench finds the cutoff by AC and drives a sine of four times tresd's standby current at a tenth of it. Its script measures THD over harmonics 2 to 9 on the last 4 of 12 periods, and fails when the 4 periods before them differ, as a run that has not settled. The sign-off runs it at every corner, on 30 mismatch samples at tt for the row thd_mismatch, and on 30 at slow_cold for the project row thd_mismatch_slow_cold. The noise bench integrates the output noise current from 10 Hz to 1 MHz, sensed by a 1 ohm CCVS in the load. The range bench runs at tt only. It steps the input up by the square root of 2 from one standby current until the THD passes -30 dB, halves that bracket six times, and prints the largest input within the limit over the output noise. The fault entry level_shift_half halves the expander's level-shift widths in tresd and must fail the row thd.
 
 ## 3. Tools
 
