@@ -136,6 +136,22 @@ test range-bench-garbled-deck "a deck without its drive line fails" -body {
     list [catch {range::deck $folder $folder distortion h.spice c.spice 4} message] $message
 } -cleanup {removeDirectory range-deck} -match glob -result {1 {*0 lines match '^\\.param drive\\s*=', not one}}
 
+foreach {name printed pattern} {
+    zero    "noise_na = 0"    "*noise_na is 0, not positive"
+    missing "other = 1"       "*no value of noise_na"
+} {
+    test range-noise-$name "a noise run that prints $printed fails" -constraints ngspice -body {
+        set folder [makeDirectory range-noise-$name]
+        file mkdir [file join $folder benches]
+        stub_write [file join $folder benches noise.sp] \
+            "* noise\n.param vdd = 3.3\nr1 a 0 1k\nv1 a 0 {vdd}\n.control\nop\necho $printed\n.endc\n.end\n"
+        stub_write [file join $folder header.spice] ".param vdd=3.3\n"
+        stub_write [file join $folder cells.spice] "* no cells\n"
+        list [catch {range::noise $folder $folder [file join $folder runs] \
+                         [file join $folder header.spice] [file join $folder cells.spice]} message] $message
+    } -cleanup {removeDirectory range-noise-$name} -match glob -result [list 1 $pattern]
+}
+
 test range-deck-header-last "the corner's header comes after the deck and the deck's vdd is gone" -body {
     set text [range::deck $root $root distortion h.spice c.spice 5.5]
     set lines [split [string trimright $text] \n]

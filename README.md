@@ -88,14 +88,14 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the reference chain was shared and its four nodes held (commit 357da25), and printed 29 min 26 s of user and 40 s of system CPU time. `make fit` ran with JOBS=6 once the mismatch fit was added, and its fit table equalled the committed one. `make mismatch` ran with JOBS=6 on the same tree, and its table equalled the one that `make fit` wrote. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the distortion, noise and range benches and the level-shift fault were added (commit ff26dff), and printed 19 min 22 s of user and 44 s of system CPU time. `make fit` ran with JOBS=6 once the mismatch fit was added, and its fit table equalled the committed one. `make mismatch` ran with JOBS=6 on the same tree, and its table equalled the one that `make fit` wrote. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
 
 The wall times of those runs are listed below.
 
 | command | wall time |
 |---|---|
 | `make` | 6 min 56 s |
-| `.ci/run` with an empty HOME | 10 min 4 s |
+| `.ci/run` with an empty HOME | 6 min 23 s |
 | `make fit` | 1 min 37 s |
 | `make mismatch` | 58 s |
 | `make law` | 2 min 29 s |
