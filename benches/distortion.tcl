@@ -71,11 +71,7 @@ proc distortion::report {figures} {
 }
 
 proc distortion::main {} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        return -code error "SIGNOFF_DIR is not set"
-    }
-    puts [report [figures $env(SIGNOFF_DIR)]]
+    puts [report [figures [dict get [runlog::settings SIGNOFF_DIR] SIGNOFF_DIR]]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -27,16 +27,7 @@ namespace eval loop {
 
 source [file join $loop::root benches thd.tcl]
 source [file join $loop::root benches parameters.tcl]
-
-proc loop::read_file {path} {
-    if {![file isfile $path]} {
-        return -code error "$path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $loop::root benches runlog.tcl]
 
 proc loop::write_file {path text} {
     file mkdir [file dirname $path]
@@ -56,7 +47,7 @@ proc loop::read_law {path} {
     set law    [dict create]
     set header 0
     set number 0
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [runlog::text $path] \n] {
         incr number
         if {[string trim $line] eq "" || [string match #* $line]} {
             continue
@@ -273,9 +264,9 @@ proc loop::finish {channel path} {
 proc loop::figures {path names} {
     set log [file join $path run.log]
     if {[file exists [file join $path failed]]} {
-        return -code error "$path: [string trim [read_file [file join $path failed]]], see $log"
+        return -code error "$path: [string trim [runlog::text [file join $path failed]]], see $log"
     }
-    set text [read_file $log]
+    set text [runlog::text $log]
     foreach line [split $text \n] {
         if {[regexp {[Ee]rror|[Nn]o convergence|[Ss]ingular matrix|[Tt]imestep too small} $line]} {
             return -code error "$path: ngspice: [string trim $line]"

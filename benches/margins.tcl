@@ -8,6 +8,7 @@ set auto_path [linsert $auto_path 0 [file join $root tresd]]
 package require tresd::kit
 package require tresd::expander
 source [file join $root benches parameters.tcl]
+source [file join $root benches runlog.tcl]
 
 namespace eval margins {
     variable nets {vdd vcap vin vg ibias gp bn n5 p6 bp nd pf out}
@@ -19,15 +20,10 @@ namespace eval margins {
 
 proc margins::voltages {log} {
     variable nets
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
+    set text [runlog::text $log]
     set voltages [dict create vss 0.0]
     foreach net $nets {
-        if {![regexp -line "^v_$net\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-            return -code error "$log: no value of v_$net"
-        }
-        dict set voltages $net $value
+        dict set voltages $net [runlog::value $text $log v_$net]
     }
     return $voltages
 }
@@ -64,17 +60,13 @@ proc margins::smallest {table sizes corner standby voltages} {
 }
 
 proc margins::main {} {
-    global env root
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists env($name)]} {
-            return -code error "$name is not set"
-        }
-    }
-    set voltages [voltages [file join $env(SIGNOFF_DIR) run.log]]
+    global root
+    set settings [runlog::settings {SIGNOFF_DIR SIGNOFF_CORNER}]
+    set voltages [voltages [file join [dict get $settings SIGNOFF_DIR] run.log]]
     set table    [tresd::kit::load [file join $root kit fit.tsv]]
     set sizes    [sizes [file join $root build tresd srd_expander.dict]]
     set standby  [standby [file join $root build tresd srd_lpf1.param]]
-    lassign [smallest $table $sizes $env(SIGNOFF_CORNER) $standby $voltages] device role margin
+    lassign [smallest $table $sizes [dict get $settings SIGNOFF_CORNER] $standby $voltages] device role margin
     puts "* smallest saturation margin at $device ($role)"
     puts [format "margin_min_mv = %.1f" [expr {1e3 * $margin}]]
 }

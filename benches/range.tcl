@@ -142,13 +142,10 @@ proc range::figures {root base folder header netlist} {
 }
 
 proc range::main {} {
-    global env root
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            return -code error "$name is not set"
-        }
-    }
-    set figures [figures $root $root $env(SIGNOFF_DIR) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
+    global root
+    set settings [runlog::settings {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}]
+    dict with settings {}
+    set figures [figures $root $root $SIGNOFF_DIR $SIGNOFF_HEADER $SIGNOFF_NETLIST]
     puts [distortion::report $figures]
 }
 

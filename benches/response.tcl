@@ -35,14 +35,10 @@ proc response::report {measured predicted} {
 }
 
 proc response::main {} {
-    global env root
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists env($name)]} {
-            return -code error "$name is not set"
-        }
-    }
-    set measured  [measured [file join $env(SIGNOFF_DIR) run.log]]
-    set predicted [predicted [file join $root build tresd srd_lpf1.param] $env(SIGNOFF_CORNER)]
+    global root
+    set settings  [runlog::settings {SIGNOFF_DIR SIGNOFF_CORNER}]
+    set measured  [measured [file join [dict get $settings SIGNOFF_DIR] run.log]]
+    set predicted [predicted [file join $root build tresd srd_lpf1.param] [dict get $settings SIGNOFF_CORNER]]
     puts [report $measured $predicted]
 }
 

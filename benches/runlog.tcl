@@ -14,6 +14,19 @@ proc runlog::text {log} {
     return $text
 }
 
+# Values of the environment variables named, each of which must be set
+proc runlog::settings {names} {
+    global env
+    set values [dict create]
+    foreach name $names {
+        if {![info exists env($name)]} {
+            return -code error "$name is not set"
+        }
+        dict set values $name $env($name)
+    }
+    return $values
+}
+
 # The one finite value printed as "name = number" in text read from log
 proc runlog::value {text log name} {
     set found [regexp -all -inline -line "^$name\[ \t\]*=\[ \t\]*(\\S+)\[ \t\]*\$" $text]

@@ -17,28 +17,14 @@ namespace eval transconductor {
 # Inputs
 # ------------------------------------------------------------------------------
 
-proc transconductor::value {text log name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        return -code error "$log: no value of $name"
-    }
-    return $value
-}
-
-proc transconductor::text {log} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Node voltages of the two operating points, top and bottom
 proc transconductor::voltages {log} {
     variable nets
-    set text [text $log]
+    set text [runlog::text $log]
     set voltages [dict create]
     foreach where {top bottom} {
         foreach net $nets {
-            dict set voltages $where $net [value $text $log v_${net}_$where]
+            dict set voltages $where $net [runlog::value $text $log v_${net}_$where]
         }
     }
     return $voltages
@@ -46,12 +32,12 @@ proc transconductor::voltages {log} {
 
 proc transconductor::measured {log} {
     variable currents
-    set text [text $log]
+    set text [runlog::text $log]
     set figures [dict create]
     foreach {label parameter} $currents {
-        dict set figures $label [expr {1e-6 * [value $text $log gm1_${label}_us]}]
+        dict set figures $label [expr {1e-6 * [runlog::value $text $log gm1_${label}_us]}]
     }
-    dict set figures delay [expr {1e-9 * [value $text $log delay_ns]}]
+    dict set figures delay [expr {1e-9 * [runlog::value $text $log delay_ns]}]
     return $figures
 }
 
@@ -81,20 +67,16 @@ proc transconductor::report {table sizes corner parameters measured voltages} {
 }
 
 proc transconductor::main {} {
-    global env root
-    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists env($name)]} {
-            return -code error "$name is not set"
-        }
-    }
-    set log        [file join $env(SIGNOFF_DIR) run.log]
+    global root
+    set settings   [runlog::settings {SIGNOFF_DIR SIGNOFF_CORNER}]
+    set log        [file join [dict get $settings SIGNOFF_DIR] run.log]
     set table      [tresd::kit::load [file join $root kit fit.tsv]]
     set sizes      [margins::sizes [file join $root build tresd srd_transconductor.dict]]
     set parameters [dict create]
     foreach name {ib_min ib_nom ib_max} {
         dict set parameters $name [parameters::value [file join $root build tresd srd_lpf1.param] $name]
     }
-    puts [report $table $sizes $env(SIGNOFF_CORNER) $parameters [measured $log] [voltages $log]]
+    puts [report $table $sizes [dict get $settings SIGNOFF_CORNER] $parameters [measured $log] [voltages $log]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

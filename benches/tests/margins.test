@@ -69,7 +69,7 @@ test margins-voltages-garbled "a garbled value fails" -body {
         if {$net ne "vss"} {append text "v_$net = [expr {$net eq "bp" ? "0.9x" : $value}]\n"}
     }
     margins::voltages [log_file $text]
-} -returnCodes error -match glob -result "*no value of v_bp"
+} -returnCodes error -match glob -result "*v_bp is '0.9x', not a finite number"
 
 test margins-voltages-no-file "a missing log fails" -body {
     margins::voltages [file join [temporaryDirectory] none.log]

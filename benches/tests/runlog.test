@@ -32,6 +32,17 @@ foreach {name text pattern} {
     } -result [list 1 $pattern]
 }
 
+test runlog-settings "the variables named are read from the environment" -body {
+    set env(RUNLOG_FIRST) 1
+    set env(RUNLOG_SECOND) two
+    runlog::settings {RUNLOG_FIRST RUNLOG_SECOND}
+} -cleanup {unset env(RUNLOG_FIRST) env(RUNLOG_SECOND)} -result {RUNLOG_FIRST 1 RUNLOG_SECOND two}
+
+test runlog-settings-missing "a variable that is not set fails" -body {
+    set env(RUNLOG_FIRST) 1
+    list [catch {runlog::settings {RUNLOG_FIRST RUNLOG_NONE}} message] $message
+} -cleanup {unset env(RUNLOG_FIRST)} -result {1 {RUNLOG_NONE is not set}}
+
 test runlog-no-file "a missing log fails" -body {
     list [catch {runlog::text [file join [temporaryDirectory] nothere.log]} message] $message
 } -match glob -result {1 {*nothere.log does not exist}}

@@ -66,7 +66,7 @@ test transconductor-voltages-missing "a node missing from one operating point fa
 
 test transconductor-voltages-garbled "a garbled node voltage fails" -body {
     transconductor::voltages [log_file [changed $printed v_cs_top 2.5x]]
-} -returnCodes error -match glob -result "*no value of v_cs_top"
+} -returnCodes error -match glob -result "*v_cs_top is '2.5x', not a finite number"
 
 test transconductor-measured-missing "a missing gm figure fails" -body {
     transconductor::measured [log_file [without $printed gm1_10u_us]]
@@ -86,7 +86,7 @@ test transconductor-delay-error "the delay's error is the measured delay against
 
 test transconductor-log-missing "a missing run log fails" -body {
     transconductor::voltages [file join [temporaryDirectory] none run.log]
-} -returnCodes error -match glob -result "*no such file*"
+} -returnCodes error -match glob -result "*run.log does not exist"
 
 # ------------------------------------------------------------------------------
 # Figures
