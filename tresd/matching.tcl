@@ -7,6 +7,7 @@ package require tresd::kit
 package require tresd::expander
 package require tresd::transresistor
 package require tresd::bias
+package require tresd::transconductor
 package require tresd::mismatch
 
 namespace eval tresd::matching {
@@ -90,11 +91,12 @@ proc tresd::matching::load {path} {
 
 # The fit role of a cell's role: GM2's replica roles and the bias roles take
 # the role they are derived from.
-proc tresd::matching::fit_role {cell role} {
+proc tresd::matching::fit_role {cell role length} {
     switch -- $cell {
-        srd_transresistor  {return [tresd::transresistor::base $role]}
-        srd_bias           {return [tresd::bias::base $role]}
-        default            {return $role}
+        srd_transresistor   {return [tresd::transresistor::base $role]}
+        srd_bias            {return [tresd::bias::base $role]}
+        srd_transconductor  {return [tresd::transconductor::fit_role $role $length]}
+        default             {return $role}
     }
 }
 
@@ -119,7 +121,7 @@ proc tresd::matching::spread {rows mismatch cells kind corner} {
             continue
         }
         set size [dict get $cells $cell sizes $role]
-        set sigma [tresd::mismatch::sigma $mismatch [fit_role $cell $role] [dict get $size w] [dict get $size l]]
+        set sigma [tresd::mismatch::sigma $mismatch [fit_role $cell $role [dict get $size l]] [dict get $size w] [dict get $size l]]
         set sum [expr {$sum + pow([dict get $row figure] * 1e3 * $sigma, 2)}]
         incr found
     }

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 package require Tcl 8.6
+package require tresd::units
 package require tresd::kit
 package require tresd::expander
 
@@ -18,17 +19,32 @@ namespace eval tresd::transconductor {
     # GM1's offset sigma from 2.13 to 1.33 mV on 30 samples of the schematic
     # at tt, for 3.5 times the delay (review R20). The tail runs at
     # twice the output pfet's old density, which leaves it 280 mV of margin
-    # at tt.
+    # at tt. The tail copies, the loads and the output pfets carry m I_B.
+    # Above m = 1 they widen with it to hold their densities. Below it they
+    # keep their m = 1 widths, since their share of GM1's offset grows as
+    # 1 / sqrt(W L).
     variable plan {
-        input_p   {device pfet  length 8.0  density -}
-        tail_p    {device pfet  length 4.0  density 2.5e-7}
-        output_p  {device pfet  length 6.0  density 8.3333e-8}
-        load_n    {device nfet  length 20.0 density 6.6667e-7}
+        input_p      {device pfet  length 8.0  density -}
+        tail_p       {device pfet  length 4.0  density 2.5e-7}
+        tail_copy_p  {device pfet  length 4.0  density copy}
+        output_p     {device pfet  length 6.0  density 8.3333e-8}
+        load_n       {device nfet  length 20.0 density 6.6667e-7}
     }
+
+    # Fitted lengths of the pair and their roles in the kit table. The
+    # tail copies take the diode's fit, since they run at its density.
+    variable pair_fits  {4.0 input_short_p  8.0 input_p  16.0 input_long_p}
+    variable copy_fit   tail_p
 
     # Gate capacitance per um2 of gate at 1 uA, from the models' cgg of the
     # 8/8 nfet and the 80/4 pfet at tt. The pfet runs near weak inversion.
     variable gate_capacitance {nfet 2.1e-15  pfet 1.3e-15}
+
+    # Gate load of the pair on the follower that drives one input, per um2
+    # of gate of each half. An AC run of the default schematic at tt, 1 uA
+    # and 0.9 V on both inputs read 251 fF into inn with inp held, for two
+    # 19.63/8 halves. It counts the gates' overlap on da as well.
+    variable pair_capacitance  0.8e-15
 
     # Drain junction per um of width, on the inner nodes and on the
     # capacitor node
@@ -53,19 +69,19 @@ namespace eval tresd::transconductor {
     # same node of GM2's copy, so out sources current into the capacitor
     # while inp sits above inn.
     variable devices {
-        XTB   tail_p    {itune  itune  vdd  vdd}
-        XT1   tail_p    {cs     itune  vdd  vdd}
-        XT2   tail_p    {cs     itune  vdd  vdd}
-        XIA1  input_p   {da     inn    cs   cs}
-        XIB1  input_p   {db     inp    cs   cs}
-        XIB2  input_p   {db     inp    cs   cs}
-        XIA2  input_p   {da     inn    cs   cs}
-        XNA   load_n    {da     da     vss  vss}
-        XNC   load_n    {dc     da     vss  vss}
-        XNB   load_n    {db     db     vss  vss}
-        XNO   load_n    {out    db     vss  vss}
-        XPC   output_p  {dc     dc     vdd  vdd}
-        XPO   output_p  {out    dc     vdd  vdd}
+        XTB   tail_p       {itune  itune  vdd  vdd}
+        XT1   tail_copy_p  {cs     itune  vdd  vdd}
+        XT2   tail_copy_p  {cs     itune  vdd  vdd}
+        XIA1  input_p      {da     inn    cs   cs}
+        XIB1  input_p      {db     inp    cs   cs}
+        XIB2  input_p      {db     inp    cs   cs}
+        XIA2  input_p      {da     inn    cs   cs}
+        XNA   load_n       {da     da     vss  vss}
+        XNC   load_n       {dc     da     vss  vss}
+        XNB   load_n       {db     db     vss  vss}
+        XNO   load_n       {out    db     vss  vss}
+        XPC   output_p     {dc     dc     vdd  vdd}
+        XPO   output_p     {out    dc     vdd  vdd}
     }
 
     variable ports {
@@ -90,58 +106,131 @@ namespace eval tresd::transconductor {
 # ------------------------------------------------------------------------------
 
 # Roles other than the pair, at the density of their plan entry with the
-# top of the tuning range
-proc tresd::transconductor::fixed {tune_max} {
+# top of the tuning range and tail ratio
+proc tresd::transconductor::fixed {tune_max ratio} {
     variable plan
+    if {![string is double -strict $ratio] || !($ratio > 0) || $ratio > 1e3} {
+        return -code error "tail ratio '$ratio' is not a positive number"
+    }
     set sizes [dict create]
     dict for {role entry} $plan {
         set density [dict get $entry density]
-        if {$density eq "-"} {
+        if {$density in {- copy}} {
             continue
         }
-        set width [tresd::expander::snap [expr {$tune_max / $density}]]
+        set current [expr {$role eq "tail_p" ? $tune_max : max(1.0, $ratio) * $tune_max}]
+        set width [tresd::expander::snap [expr {$current / $density}]]
         dict set sizes $role [dict create device [dict get $entry device] w $width l [dict get $entry length]]
     }
+    set tail [dict get $sizes tail_p]
+    dict set sizes tail_copy_p [dict replace $tail w [tresd::expander::snap [expr {$ratio * [dict get $tail w]}]]]
     return $sizes
 }
 
+# Tail ratio m as drawn, the copy's width over the itune diode's
+proc tresd::transconductor::ratio {sizes} {
+    foreach role {tail_p tail_copy_p} {
+        if {![dict exists $sizes $role w]} {
+            return -code error "GM1 sizes hold no role $role"
+        }
+    }
+    expr {double([dict get $sizes tail_copy_p w]) / [dict get $sizes tail_p w]}
+}
+
+# Current of each side of the pair, of its loads and of its output
+# branches at tuning current tune
+proc tresd::transconductor::side {sizes tune} {
+    expr {[ratio $sizes] * $tune}
+}
+
+# Role of the kit table that a role of GM1 at length is fitted as
+proc tresd::transconductor::fit_role {role length} {
+    variable pair_fits
+    variable copy_fit
+    if {$role eq "tail_copy_p"} {
+        return $copy_fit
+    }
+    if {$role ne "input_p"} {
+        return $role
+    }
+    foreach {fitted name} $pair_fits {
+        if {abs($length - $fitted) <= 0.01 * $fitted} {
+            return $name
+        }
+    }
+    return -code error "GM1's pair at L = $length um has no fitted length ([join [dict keys $pair_fits] {, }] um)"
+}
+
+# Fitted lengths of the pair in the table, longest first
+proc tresd::transconductor::lengths {table} {
+    variable pair_fits
+    set found {}
+    foreach {length name} $pair_fits {
+        if {[dict exists $table roles $name]} {
+            lappend found $length
+        }
+    }
+    if {![llength $found]} {
+        return -code error "the kit table fits no length of GM1's pair ([join [dict values $pair_fits] {, }])"
+    }
+    lsort -real -decreasing $found
+}
+
 # Sizes of every role for a pair transconductance of gm (S) with tuning
-# current tune (A) in each side at tt
-proc tresd::transconductor::size {table gm tune tune_max} {
-    variable plan
-    set sizes [fixed $tune_max]
-    dict set sizes input_p [dict create device pfet w [pair_width $table $gm $tune] l [dict get $plan input_p length]]
+# current tune (A), tail ratio m and the pair at length (um), at tt
+proc tresd::transconductor::size {table gm tune tune_range ratio length} {
+    set sizes [fixed [lindex $tune_range 1] $ratio]
+    set ratio [ratio $sizes]
+    dict set sizes input_p [dict create device pfet w [pair_width $table $gm $tune $tune_range $ratio $length] l $length]
     tresd::expander::check_limits $sizes
     return [tresd::expander::fingers $sizes]
 }
 
-# gm of the pair at corner, each side carrying current
-proc tresd::transconductor::gm {table sizes corner current} {
+# gm of the pair at corner with tuning current tune
+proc tresd::transconductor::gm {table sizes corner tune} {
     variable halves
     set size [dict get $sizes input_p]
-    set half [tresd::kit::point $table input_p $corner [expr {$current / $halves}] [dict get $size w] [dict get $size l]]
+    set half [tresd::kit::point $table [fit_role input_p [dict get $size l]] $corner \
+                  [expr {[side $sizes $tune] / $halves}] [dict get $size w] [dict get $size l]]
     return [expr {$halves * [dict get $half gm]}]
 }
 
 # Half width that gives gm at tt, found by bisection in log(W), since gm
-# rises with W at every density of the fit
-proc tresd::transconductor::pair_width {table gm current} {
-    variable plan
+# rises with W at every density of the fit. The width stays where the
+# halves keep inside the fit over the whole tuning range.
+proc tresd::transconductor::pair_width {table gm tune tune_range ratio length} {
     variable halves
     variable search_low
     variable search_high
-    set length [dict get $plan input_p length]
-    set rows   [dict get $table grid input_p tt]
-    set low    [expr {max($search_low, $current / $halves / [lindex $rows end 0])}]
-    set high   [expr {min($search_high, $current / $halves / [lindex $rows 0 0])}]
-    set reach  [expr {$halves * [dict get [tresd::kit::point $table input_p tt [expr {$current / $halves}] $high $length] gm]}]
+    lassign $tune_range tune_min tune_max
+    set role   [fit_role input_p $length]
+    set rows   [dict get $table grid $role tt]
+    set each   [expr {$ratio * $tune / $halves}]
+    set low    [expr {max($search_low, $ratio * $tune_max / $halves / [lindex $rows end 0])}]
+    set high   [expr {min($search_high, $ratio * $tune_min / $halves / [lindex $rows 0 0])}]
+    if {$low >= $high} {
+        return -code error [format "fit range bound: a tuning range of %s to %s spans more density than the fit of %s holds" \
+                                [tresd::units::format $tune_min A] [tresd::units::format $tune_max A] $role]
+    }
+    set reach [expr {$halves * [dict get [tresd::kit::point $table $role tt $each $high $length] gm]}]
     if {$reach < $gm} {
-        return -code error [format "GM1 needs %.2f uS at %s, more than a pair of %.0f um halves gives (%.2f uS)" \
-                                [expr {1e6 * $gm}] [tresd::units::format $current A] $high [expr {1e6 * $reach}]]
+        set slope [expr {[dict get [tresd::kit::point $table $role tt $each $high $length] gm] / $each}]
+        return -code error [format "weak inversion bound: GM1 needs %.2f uS at tt, past the %.2f uS that m I_B / (n U_T) gives with m I_B of %s a side and n = %.2f from the fit" \
+                                [expr {1e6 * $gm}] [expr {1e6 * $reach}] [tresd::units::format [expr {$ratio * $tune}] A] \
+                                [expr {1.0 / ($slope * [thermal_voltage 27.0])}]]
+    }
+    set least [expr {$halves * [dict get [tresd::kit::point $table $role tt $each $low $length] gm]}]
+    if {$least > $gm && $low == $search_low} {
+        return -code error [format "device limits bound: GM1 needs only %.2f uS at tt, less than a pair of %.2f um halves gives (%.2f uS)" \
+                                [expr {1e6 * $gm}] $low [expr {1e6 * $least}]]
+    }
+    if {$least > $gm} {
+        return -code error [format "pair saturation bound: GM1 needs only %.2f uS at tt, which puts the pair's %.2f um halves past the fit's densest point at %s, where no saturation margin is left" \
+                                [expr {1e6 * $gm}] $low [tresd::units::format $tune_max A]]
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        set at [expr {$halves * [dict get [tresd::kit::point $table input_p tt [expr {$current / $halves}] $middle $length] gm]}]
+        set at [expr {$halves * [dict get [tresd::kit::point $table $role tt $each $middle $length] gm]}]
         if {$at < $gm} {
             set low $middle
         } else {
@@ -151,13 +240,27 @@ proc tresd::transconductor::pair_width {table gm current} {
     return [tresd::expander::snap $high]
 }
 
+# k T / q in V at temp in C
+proc tresd::transconductor::thermal_voltage {temp} {
+    expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
+}
+
+# Delay in s that the pair's gates add behind the follower that drives
+# one input, whose source conductance is gm + gmb
+proc tresd::transconductor::lag {sizes conductance} {
+    variable pair_capacitance
+    variable halves
+    set size [dict get $sizes input_p]
+    expr {$halves * [dict get $size w] * [dict get $size l] * $pair_capacitance / $conductance}
+}
+
 # ------------------------------------------------------------------------------
 # Headroom
 # ------------------------------------------------------------------------------
 
 proc tresd::transconductor::point {table sizes role corner current} {
     set size [dict get $sizes $role]
-    set at   [tresd::kit::point $table $role $corner $current [dict get $size w] [dict get $size l]]
+    set at   [tresd::kit::point $table [fit_role $role [dict get $size l]] $corner $current [dict get $size w] [dict get $size l]]
     dict set at saturation [expr {2.0 * $current / [dict get $at gm]}]
     return $at
 }
@@ -165,9 +268,9 @@ proc tresd::transconductor::point {table sizes role corner current} {
 # Common source of the pair with its inputs at vin. With the well at vdd the
 # threshold rises by gmb / gm for each volt of V_SB, which is solved here
 # to first order rather than fitted at every body bias.
-proc tresd::transconductor::source {table sizes corner current vin vdd well} {
+proc tresd::transconductor::source {table sizes corner tune vin vdd well} {
     variable halves
-    set half [point $table $sizes input_p $corner [expr {$current / $halves}]]
+    set half [point $table $sizes input_p $corner [expr {[side $sizes $tune] / $halves}]]
     set vsg  [dict get $half vgs]
     if {$well eq "source"} {
         return [expr {$vin + $vsg}]
@@ -180,8 +283,9 @@ proc tresd::transconductor::source {table sizes corner current vin vdd well} {
 # top of the inputs' and output's spans and at their bottom
 proc tresd::transconductor::voltages {table sizes corner tune vdd span well} {
     lassign $span vin_low vin_high vcap_low vcap_high
-    set da [dict get [point $table $sizes load_n $corner $tune] vgs]
-    set dc [expr {$vdd - [dict get [point $table $sizes output_p $corner $tune] vgs]}]
+    set current [side $sizes $tune]
+    set da [dict get [point $table $sizes load_n $corner $current] vgs]
+    set dc [expr {$vdd - [dict get [point $table $sizes output_p $corner $current] vgs]}]
     dict create \
         top     [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_high $vdd $well] da $da dc $dc out $vcap_high] \
         bottom  [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_low  $vdd $well] da $da dc $dc out $vcap_low]
@@ -199,19 +303,20 @@ proc tresd::transconductor::drops {table sizes corner tune voltages} {
             }
         }
     }
-    set tail   [dict get [point $table $sizes tail_p   $corner $tune] saturation]
-    set input  [dict get [point $table $sizes input_p  $corner [expr {$tune / $halves}]] saturation]
-    set load   [dict get [point $table $sizes load_n   $corner $tune] saturation]
-    set output [dict get [point $table $sizes output_p $corner $tune] saturation]
+    set current [side $sizes $tune]
+    set tail   [dict get [point $table $sizes tail_copy_p $corner $current] saturation]
+    set input  [dict get [point $table $sizes input_p     $corner [expr {$current / $halves}]] saturation]
+    set load   [dict get [point $table $sizes load_n      $corner $current] saturation]
+    set output [dict get [point $table $sizes output_p    $corner $current] saturation]
     dict with voltages top {}
     set margins [list \
-        [list XT1 tail_p   [expr {$vdd - $cs - $tail}]] \
-        [list XPO output_p [expr {$vdd - $out - $output}]]]
+        [list XT1 tail_copy_p  [expr {$vdd - $cs - $tail}]] \
+        [list XPO output_p     [expr {$vdd - $out - $output}]]]
     dict with voltages bottom {}
     lappend margins \
-        [list XIA1 input_p [expr {$cs - $da - $input}]] \
-        [list XNC load_n   [expr {$dc - $load}]] \
-        [list XNO load_n   [expr {$out - $load}]]
+        [list XIA1 input_p     [expr {$cs - $da - $input}]] \
+        [list XNC load_n       [expr {$dc - $load}]] \
+        [list XNO load_n       [expr {$out - $load}]]
     return $margins
 }
 
@@ -239,22 +344,23 @@ proc tresd::transconductor::delay {table sizes corner tune} {
         dict for {role count} [dict get $entry drains] {
             set capacitance [expr {$capacitance + $count * [dict get $sizes $role w] * $drain_capacitance}]
         }
-        set gm [dict get [point $table $sizes [dict get $entry role] $corner $tune] gm]
+        set gm [dict get [point $table $sizes [dict get $entry role] $corner [side $sizes $tune]] gm]
         set delay [expr {$delay + $capacitance / $gm / 2.0}]
     }
     expr {$delay_extracted * $delay}
 }
 
-# One branch of the tuning current for each device on vdd
-proc tresd::transconductor::supply_current {tune} {
+# The itune diode carries I_B and every other device on vdd m I_B, so
+# GM1 draws I_B + 4 m I_B (review R31)
+proc tresd::transconductor::supply_current {sizes tune} {
     variable devices
-    set branches 0
+    set total 0.0
     foreach {name role pins} $devices {
         if {[lindex $pins 2] eq "vdd"} {
-            incr branches
+            set total [expr {$total + ($role eq "tail_p" ? $tune : [side $sizes $tune])}]
         }
     }
-    return [expr {$branches * $tune}]
+    return $total
 }
 
 package provide tresd::transconductor 0.1

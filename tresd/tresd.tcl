@@ -33,6 +33,7 @@ namespace eval tresd {
         --sensitivity benches/sensitivity.tsv
         --limits      signoff/srd_lpf1.limits.toml
         --well        source
+        --tail        auto
         --out         build/tresd
         --schematics  xschem
     }
@@ -42,6 +43,19 @@ namespace eval tresd {
     variable vdd_rating      5.5
     variable supply_limit    40e-6
     variable area_limit      50000.0
+
+    # GM1's tail ratio m stays 1 while gm1 / (m I_B) at tt lies in this
+    # band in 1/V, about the default design's 14.4 /V. Past its top the
+    # corner spread closes the window of plan section 7.3 (review R29), and
+    # under its bottom the pair loses headroom at the top of the tuning
+    # range. Outside it m brings the density back to the nearer edge.
+    variable density_band    {12.0 15.0}
+
+    # The followers' pole stays five times above the top cutoff at every
+    # corner (review R28), and the window of section 7.3 holds tresd's own
+    # error of 5 % either way.
+    variable pole_ratio      5.0
+    variable error_allowance 0.05
 
     # GM2 is a diode-connected replica, so the loop's DC gain is 1 / k and
     # k stays at 1. The cutoff is reached through GM1's width alone.
@@ -72,7 +86,7 @@ proc tresd::main {arguments} {
             puts -nonewline [dict get [size {*}[lrange $arguments 1 end]] report]
         }
         "" - help - --help {
-            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--kit kit/fit.tsv\] \[--mismatch kit/mismatch.tsv\] \[--sensitivity benches/sensitivity.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
+            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--tail auto\] \[--kit kit/fit.tsv\] \[--mismatch kit/mismatch.tsv\] \[--sensitivity benches/sensitivity.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
         }
         default {
             return -code error "unknown command '$command', try 'tresd help'"
@@ -116,6 +130,15 @@ proc tresd::inputs {options} {
         return -code error "--well: '${--well}' is not source or vdd"
     }
     dict set inputs well ${--well}
+    if {${--tail} ne "auto"} {
+        set tail [tresd::units::number --tail ${--tail}]
+        if {$tail < 0.05 || $tail > 20} {
+            return -code error "--tail: ${--tail} is not auto or a ratio from 0.05 to 20"
+        }
+        dict set inputs tail $tail
+    } else {
+        dict set inputs tail auto
+    }
     return $inputs
 }
 
@@ -160,6 +183,9 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     variable area_limit
     variable replica_ratio
     variable mim_factor
+    variable vdd_rating
+    variable pole_ratio
+    variable error_allowance
     set standby [dict get $inputs standby]
     lassign [dict get $inputs vdd] vdd_min vdd_max
     lassign [dict get $inputs tuning] tune_min tune_max
@@ -169,7 +195,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     try {
         set sizes [tresd::expander::size $table $standby]
     } on error message {
-        return -code error "--standby [tresd::units::format $standby A]: $message"
+        return -code error "device limits bound: --standby [tresd::units::format $standby A]: $message"
     }
     set replica [tresd::transresistor::size $sizes $replica_ratio]
     set replica_standby [expr {$replica_ratio * $standby}]
@@ -178,34 +204,36 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     try {
         set capacitor [tresd::capacitor::size [dict get $inputs cap]]
     } on error message {
-        return -code error "--cap [tresd::units::format [dict get $inputs cap] F]: $message"
+        return -code error "device limits bound: --cap [tresd::units::format [dict get $inputs cap] F]: $message"
     }
     set mim [dict get $capacitor value]
 
-    # GM1 from the cutoff at tt, w_c = g_f gm1 / (k C), less the rise that
-    # the delay of GM1's mirrors gives
-    set fixed  [tresd::transconductor::fixed $tune_max]
-    set layout [layout_capacitance $capacitor]
-    set node   [expr {[node_capacitance $sizes $fixed] + $layout}]
-    set gain  [tresd::expander::follower_gain $table $sizes tt $standby]
-    set total [expr {$mim * [dict get $mim_factor [dict get $caps tt]] + $node}]
-
-    # The pair's drains load the mirrors, so size three times, the first
-    # with no pair
-    set gm1 [dict replace $fixed input_p [dict create device pfet w 0.0 l 0.0]]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal]
-        set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff]}]
-        for {set step 0} {$step < 20} {incr step} {
-            set ideal [expr {2 * acos(-1) * [dict get $inputs cutoff] / [raise [expr {$ideal * $delay}]]}]
-        }
-        set gm_needed [expr {$ideal * $replica_ratio * $total / $gain}]
+    # GM1 at the longest fitted length whose pair keeps the followers'
+    # pole clear of the top cutoff. A longer pair holds more gate area, and
+    # so less offset, at the same W/L.
+    set refusals {}
+    foreach length [tresd::transconductor::lengths $table] {
         try {
-            set gm1 [tresd::transconductor::size $table $gm_needed $tune_nominal $tune_max]
-        } on error message {
-            return -code error "--cutoff [tresd::units::format [dict get $inputs cutoff] Hz]: $message"
+            set found [size_transconductor $table $inputs $caps $sizes $standby $capacitor $length]
+            set pole  [follower_pole $table $sizes [dict get $found gm1] $caps $standby $mim \
+                           [dict get $found node] $tune_max]
+        } trap {TRESD BOUND} {message} {
+            lappend refusals $message
+            continue
         }
+        if {[lindex $pole 1] >= $pole_ratio} {
+            break
+        }
+        lassign $pole corner ratio frequency top
+        lappend refusals [format "follower pole bound: GM1's pair of %.2f/%.2f um halves puts the followers' pole at %.2f MHz at %s, %.2f times the top cutoff of %.3f MHz, short of %g" \
+                              [dict get $found gm1 input_p w] $length [expr {1e-6 * $frequency}] $corner $ratio [expr {1e-6 * $top}] $pole_ratio]
+        unset found
     }
+    if {![info exists found]} {
+        return -code error -errorcode {TRESD BOUND} [lindex $refusals end]
+    }
+    dict with found {}
+    set ratio [tresd::transconductor::ratio $gm1]
     set bias [tresd::bias::size [dict create srd_expander $sizes srd_transresistor $replica srd_transconductor $gm1]]
     set bias [dict merge $bias [tresd::bias::hold $table $sizes $standby [dict get $inputs cutoff]]]
 
@@ -228,23 +256,45 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
             cutoff  [cutoff $table $sizes $gm1 $corner $tune_nominal $standby $mim [dict get $caps $corner] $node]]
     }
 
+    # A margin that no supply mends, such as the pair's, names no supply
     lassign [tresd::expander::least $margins] corner device cell role margin
     set needed [tcl::mathfunc::max {*}[lmap {name figures} $corners {dict get $figures needed}]]
     if {$margin < 0} {
-        return -code error [format "--vdd: at %g V %s (%s of %s) is %.0f mV short of saturation at %s with I_B at %s, the filter needs %.3f V" \
-                                $vdd_min $device $role $cell [expr {-1e3 * $margin}] $corner \
-                                [tresd::units::format $tune_max A] $needed]
+        set bound [expr {$role eq "input_p" ? "pair saturation" : "headroom"}]
+        set text [format "%s bound: at %g V %s (%s of %s) is %.0f mV short of saturation at %s with I_B at %s" \
+                      $bound $vdd_min $device $role $cell [expr {-1e3 * $margin}] $corner [tresd::units::format $tune_max A]]
+        set corner_needed [dict get $corners $corner needed]
+        if {$corner_needed < $vdd_rating} {
+            append text [format ", the filter needs %.3f V" $corner_needed]
+        } else {
+            append text ", and no supply within the devices' rating mends it"
+        }
+        return -code error $text
+    }
+
+    # Corner spread against the window of plan section 7.3, which must hold
+    # tresd's own error either way
+    set window [window $corners]
+    lassign $window window_low window_high
+    if {$window_low > -$error_allowance || $window_high < $error_allowance} {
+        lassign [spread $corners [expr {$window_high < $error_allowance ? "greatest" : "least"}]] spread_corner spread
+        return -code error [format "corner spread bound: %s reads %.3f times tt with gm1 / (m I_B) of %.2f /V at tt, which leaves a window of %+.1f %% to %+.1f %% for tresd's error, narrower than %.0f %% either way" \
+                                $spread_corner $spread \
+                                [expr {[dict get $corners tt gm1] / ($ratio * $tune_nominal)}] \
+                                [expr {100 * $window_low}] [expr {100 * $window_high}] [expr {100 * $error_allowance}]]
     }
 
     # Supply current at I_B nominal and area, against the rows
     set supply [dict create \
         srd_expander        [tresd::expander::supply_current $standby] \
         srd_transresistor   [tresd::transresistor::supply_current $standby $replica_ratio] \
-        srd_transconductor  [tresd::transconductor::supply_current $tune_nominal] \
+        srd_transconductor  [tresd::transconductor::supply_current $gm1 $tune_nominal] \
         srd_bias            [tresd::bias::supply_current $standby]]
     set supply_total [tcl::mathop::+ {*}[dict values $supply]]
     if {$supply_total > $supply_limit} {
-        return -code error "--standby [tresd::units::format $standby A]: supply current estimate [tresd::units::format $supply_total A] passes the limit of [tresd::units::format $supply_limit A]"
+        return -code error [format "supply bound: the estimate of %s at I_B %s with m = %.2f passes the limit of %s" \
+                                [tresd::units::format $supply_total A] [tresd::units::format $tune_nominal A] $ratio \
+                                [tresd::units::format $supply_limit A]]
     }
     set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
                                           srd_transresistor [tresd::transresistor::devices] $replica \
@@ -253,8 +303,15 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
                                     [dict get $capacitor units]]
     set area_total [dict get $area total]
     if {$area_total > $area_limit} {
-        return -code error [format "--cap %s: area estimate %.0f um2 passes the limit of %.0f um2" \
-                                [tresd::units::format [dict get $inputs cap] F] $area_total $area_limit]
+        return -code error [format "area bound: the estimate of %.0f um2 with %s of MIM and m = %.2f passes the limit of %.0f um2" \
+                                $area_total [tresd::units::format [dict get $capacitor value] F] $ratio $area_limit]
+    }
+
+    # Capacitance that stands for the array and the wiring that layout adds,
+    # for loops closed on the schematic
+    set loop [dict create]
+    dict for {corner figures} $corners {
+        dict set loop $corner [expr {$mim * [dict get $mim_factor [dict get $caps $corner]] + $layout}]
     }
 
     # Prediction over the tuning range at tt, and the window of R9
@@ -268,7 +325,9 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
                     supply $supply supply_total $supply_total area $area \
                     ratio $replica_ratio node $node layout $layout gm_needed $gm_needed tuning $tuning \
                     delay [tresd::transconductor::delay $table $gm1 tt $tune_nominal] \
-                    window [window $corners] tuning_nominal $tune_nominal]
+                    lag [tresd::transconductor::lag $gm1 [follower_conductance $table $sizes tt $standby]] \
+                    tail_ratio $ratio pole $pole loop_capacitance $loop \
+                    window $window tuning_nominal $tune_nominal]
 
     # Spread under mismatch at tt, against the budgets of plan section 1.3.
     # A new device list has no sensitivity table yet, so the bench's first
@@ -288,9 +347,85 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     dict set matching spread [tresd::matching::combined [dict get $matching offset] [dict get $matching follower]]
     set refusal [tresd::matching::check [dict get $matching gain] [dict get $matching spread]]
     if {$refusal ne ""} {
-        return -code error "--standby [tresd::units::format $standby A]: $refusal"
+        return -code error $refusal
     }
     return [dict replace $result matching $matching]
+}
+
+# GM1 for the cutoff at tt with its pair at length, w_c = g_f gm1 / (k C)
+# less the rise that the delay of GM1's mirrors and the followers' lag
+# give. The pair's drains load the mirrors and its gates the followers, so
+# size four times, the first with no pair.
+proc tresd::size_transconductor {table inputs caps sizes standby capacitor length} {
+    variable replica_ratio
+    variable mim_factor
+    lassign [dict get $inputs tuning] tune_min tune_max
+    set tune_nominal [expr {sqrt($tune_min * $tune_max)}]
+    set tail    [dict get $inputs tail]
+    set ratio   [expr {$tail eq "auto" ? 1.0 : $tail}]
+    set mim     [dict get $capacitor value]
+    set layout  [layout_capacitance $capacitor]
+    set gain    [tresd::expander::follower_gain $table $sizes tt $standby]
+    set follow  [follower_conductance $table $sizes tt $standby]
+    set target  [expr {2 * acos(-1) * [dict get $inputs cutoff]}]
+
+    set gm1 [dict replace [tresd::transconductor::fixed $tune_max $ratio] input_p [dict create device pfet w 0.0 l $length]]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set node  [expr {[node_capacitance $sizes $gm1] + $layout}]
+        set total [expr {$mim * [dict get $mim_factor [dict get $caps tt]] + $node}]
+        set delay [expr {[tresd::transconductor::delay $table $gm1 tt $tune_nominal] + [tresd::transconductor::lag $gm1 $follow]}]
+        set ideal $target
+        for {set step 0} {$step < 20} {incr step} {
+            set ideal [expr {$target / [raise [expr {$ideal * $delay}]]}]
+        }
+        set gm_needed [expr {$ideal * $replica_ratio * $total / $gain}]
+        if {$tail eq "auto"} {
+            set ratio [tail_ratio [expr {$gm_needed / $tune_nominal}]]
+        }
+        try {
+            set gm1 [tresd::transconductor::size $table $gm_needed $tune_nominal [list $tune_min $tune_max] $ratio $length]
+        } on error {message} {
+            return -code error -errorcode {TRESD BOUND} $message
+        }
+    }
+    set node [expr {[node_capacitance $sizes $gm1] + $layout}]
+    dict create gm1 $gm1 gm_needed $gm_needed node $node layout $layout
+}
+
+# Tail ratio m that brings gm1 / (m I_B) at tt inside the band of the
+# default design's density. m stays 1 inside it.
+proc tresd::tail_ratio {slope} {
+    variable density_band
+    lassign $density_band low high
+    if {$slope > $high} {
+        return [expr {$slope / $high}]
+    }
+    if {$slope < $low} {
+        return [expr {$slope / $low}]
+    }
+    return 1.0
+}
+
+# gm + gmb of the follower that drives one input of GM1
+proc tresd::follower_conductance {table sizes corner standby} {
+    set follower [tresd::expander::point $table $sizes follow_n $corner $standby]
+    expr {[dict get $follower gm] + [dict get $follower gmb]}
+}
+
+# Least ratio over the corners of the followers' pole to the cutoff at the
+# top of the tuning range, as corner, ratio, pole and cutoff in Hz
+proc tresd::follower_pole {table sizes gm1 caps standby mim node tune_max} {
+    set least {}
+    foreach corner [tresd::kit::corners $table] {
+        set lag   [tresd::transconductor::lag $gm1 [follower_conductance $table $sizes $corner $standby]]
+        set pole  [expr {1.0 / (2 * acos(-1) * $lag)}]
+        set top   [cutoff $table $sizes $gm1 $corner $tune_max $standby $mim [dict get $caps $corner] $node]
+        set ratio [expr {$pole / $top}]
+        if {![llength $least] || $ratio < [lindex $least 1]} {
+            set least [list $corner $ratio $pole $top]
+        }
+    }
+    return $least
 }
 
 # Margins of every device that is not a diode in the four cells, as
@@ -369,7 +504,8 @@ proc tresd::cutoff {table sizes gm1 corner tune standby cap cap_corner node} {
     set gm    [tresd::transconductor::gm $table $gm1 $corner $tune]
     set total [expr {$cap * [dict get $mim_factor $cap_corner] + $node}]
     set ideal [expr {$gain * $gm / ($replica_ratio * $total)}]
-    set r     [expr {$ideal * [tresd::transconductor::delay $table $gm1 $corner $tune]}]
+    set lag   [tresd::transconductor::lag $gm1 [follower_conductance $table $sizes $corner $standby]]
+    set r     [expr {$ideal * ([tresd::transconductor::delay $table $gm1 $corner $tune] + $lag)}]
     return [expr {$ideal * [raise $r] / (2 * acos(-1))}]
 }
 
@@ -414,6 +550,20 @@ proc tresd::span {table sizes corner standby} {
 # Window of tresd's typical error that keeps every corner inside the
 # +-40 % of cutoff_corners, from the predicted spread over the corners
 # (review R9)
+# Corner whose predicted cutoff over tt's is the greatest or the least, and
+# that ratio
+proc tresd::spread {corners which} {
+    set typical [dict get $corners tt cutoff]
+    set found {}
+    dict for {corner figures} $corners {
+        set ratio [expr {[dict get $figures cutoff] / $typical}]
+        if {![llength $found] || ($which eq "greatest" ? $ratio > [lindex $found 1] : $ratio < [lindex $found 1])} {
+            set found [list $corner $ratio]
+        }
+    }
+    return $found
+}
+
 proc tresd::window {corners} {
     set typical [dict get $corners tt cutoff]
     set low -1.0
@@ -457,6 +607,15 @@ proc tresd::report {design} {
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]
     lappend lines [{*}$line "gm1 needed at tt" [format "%.3f uS" [expr {1e6 * [dict get $design gm_needed]}]]]
+    lappend lines [{*}$line "GM1 tail ratio m" [format "%.3f, pair %.2f/%.2f um a half" [dict get $design tail_ratio] \
+                       [dict get $design gm1_sizes input_p w] [dict get $design gm1_sizes input_p l]]]
+    lappend lines [{*}$line "gm1 / (m I_B) at tt" [format "%.2f /V" [expr {[dict get $design corners tt gm1] \
+                       / ([dict get $design tail_ratio] * [dict get $design tuning_nominal])}]]]
+    lassign [dict get $design pole] pole_corner pole_ratio pole_frequency pole_top
+    lappend lines [{*}$line "followers' pole" [format "%.2f MHz at %s, %.2f times the top cutoff" \
+                       [expr {1e-6 * $pole_frequency}] $pole_corner $pole_ratio]]
+    lappend lines [{*}$line "followers' lag at tt" [format "%.1f ns, GM1's delay %.1f ns" \
+                       [expr {1e9 * [dict get $design lag]}] [expr {1e9 * [dict get $design delay]}]]]
     lappend lines [{*}$line "GM1 well" [dict get $inputs well]]
     lappend lines [{*}$line "supply needed" [format "%.3f V, against %.2f V" [dict get $design needed] $vdd_min]]
     lappend lines [{*}$line "least saturation margin" [format "%.1f mV at %s (%s of %s), %s, I_B %s" \
@@ -535,13 +694,20 @@ proc tresd::parameters {design} {
         cap_layout  [dict get $design layout] \
         cap_shared  [tresd::bias::capacitance [dict get $design bias decouple_n]] \
         gm1_delay   [dict get $design delay] \
+        gm1_ratio   [dict get $design tail_ratio] \
+        follow_lag  [dict get $design lag] \
         fc_tt       [dict get $design corners tt cutoff]]
     dict for {corner figures} [dict get $design corners] {
         if {$corner ne "tt"} {
             lappend values fc_$corner [dict get $figures cutoff]
         }
     }
+    foreach corner [dict keys [dict get $design corners]] {
+        lappend values cap_loop_$corner [dict get $design loop_capacitance $corner]
+    }
     lappend values \
+        window_low  $window_low \
+        window_high $window_high \
         fc_ib_min   [lindex [dict get $design tuning] 1] \
         fc_ib_max   [lindex [dict get $design tuning] 5] \
         idd_tresd   [dict get $design supply_total] \
@@ -555,7 +721,7 @@ proc tresd::parameters {design} {
     }
     set lines [list "* srd_lpf1.param    Design values written by tresd size, do not edit"]
     foreach {name value} $values {
-        lappend lines [format ".param %-12s = %.6e" $name $value]
+        lappend lines [format ".param %-18s = %.6e" $name $value]
     }
     return "[join $lines \n]\n"
 }
@@ -586,6 +752,21 @@ proc tresd::write {path text} {
 # tresd size
 # ------------------------------------------------------------------------------
 
+# Run a sizing step, and give a device pushed out of the kit's fit as
+# tresd's own refusal
+proc tresd::fitted {command} {
+    try {
+        return [uplevel 1 $command]
+    } on error {message options} {
+        set pattern {^kit: density (\S+) A/um \((\S+) A at W = (\S+) um\) is outside role (\S+)'s fitted range (\S+) to (\S+) A/um at corner (\S+)$}
+        if {![regexp $pattern $message -> density current width role low high corner]} {
+            return -options $options $message
+        }
+        return -code error [format "fit range bound: role %s would run at %.3g A/um (%s in %.2f um) at %s, outside its fit of %.3g to %.3g A/um" \
+                                $role $density [tresd::units::format $current A] $width $corner $low $high]
+    }
+}
+
 # Finish every check before the first file is opened, so that a refused
 # design leaves nothing behind.
 proc tresd::size {args} {
@@ -598,7 +779,7 @@ proc tresd::size {args} {
     if {[dict get $options --sensitivity] ne "none"} {
         set sensitivities [tresd::matching::load [path [dict get $options --sensitivity]]]
     }
-    set design  [design $inputs $table $caps $mismatch $sensitivities]
+    set design  [fitted [list design $inputs $table $caps $mismatch $sensitivities]]
     set report  [report $design]
 
     set out        [dict get $options --out]
