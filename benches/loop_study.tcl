@@ -11,7 +11,7 @@ namespace eval loop {
     variable circuit   [file join $root tests cases ideal_loop.sp]
     variable corners   {tt slow_hot fast_cold slow_cold fast_hot}
     variable columns   {corner process temp vdd isb multiple vcap vcap_rel fprime}
-    variable needed    {isb fprime_tt gm1_tt gain_tt cap cap_node gm1_delay fc_tt}
+    variable needed    {isb fprime_tt gm1_tt gain_tt cap cap_node gm1_delay follow_lag fc_tt}
     variable ratios    {0.001 0.003 0.01 0.03 0.1 0.3 0.5 0.53 0.8 1 1.25 1.6 2 3 9}
     variable offsets   {-10 -5 -2 0 2 5 10}
     variable budget    5
@@ -447,7 +447,7 @@ It read %s and %s, ran %d decks of tests/cases/ideal_loop.sp with %d jobs at onc
         $count [dict get $run jobs] [dict get $run seconds]] ""
 
     lappend text "## 2. Loop" ""
-    lappend text "The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in ideal elements. GM2 is a diode-connected replica of the expander's law at node x. GM1 drives the capacitor with gm1 (g_f (v_x - v) + V_os) through a first-order all-pass of its delay, and the output is the expander's law of the capacitor voltage v. The table below gives the figures taken from tresd's parameter file." ""
+    lappend text "The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in ideal elements. GM2 is a diode-connected replica of the expander's law at node x. GM1 drives the capacitor with gm1 (g_f (v_x - v) + V_os) through a first-order all-pass of its delay and the followers' lag, and the output is the expander's law of the capacitor voltage v. The table below gives the figures taken from tresd's parameter file." ""
     set total [expr {[dict get $values cap] + [dict get $values cap_node]}]
     lappend text [table {figure value} [list \
         [list "standby current I_SB"        [format "%.3g uA" [expr {1e6 * [dict get $values isb]}]]] \
@@ -456,6 +456,7 @@ It read %s and %s, ran %d decks of tests/cases/ideal_loop.sp with %d jobs at onc
         [list "follower gain g_f at tt"     [format "%.4f"    [dict get $values gain_tt]]] \
         [list "capacitor node, MIM and node" [format "%.3f pF" [expr {1e12 * $total}]]] \
         [list "GM1 delay"                   [format "%.2f ns" [expr {1e9 * [dict get $values gm1_delay]}]]] \
+        [list "followers' lag"              [format "%.2f ns" [expr {1e9 * [dict get $values follow_lag]}]]] \
         [list "GM2 node capacitance"        [format "%.2f pF, not written by tresd" [expr {1e12 * $cap_x}]]] \
         [list "tresd's cutoff fc_tt"        [format "%.2f kHz" [expr {1e-3 * [dict get $values fc_tt]}]]]]] ""
     lappend text [format "Each sine has a peak of %d I_SB at one tenth of the loop's cutoff, %.3f kHz. It runs %d periods to settle and %d periods are measured, at %d steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl).\

@@ -347,7 +347,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     dict set matching spread [tresd::matching::combined [dict get $matching offset] [dict get $matching follower]]
     set refusal [tresd::matching::check [dict get $matching gain] [dict get $matching spread]]
     if {$refusal ne ""} {
-        return -code error $refusal
+        return -code error "matching bound: $refusal"
     }
     return [dict replace $result matching $matching]
 }

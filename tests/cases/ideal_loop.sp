@@ -33,14 +33,15 @@
 brep   x      0      i = expander_law(v(x), law)
 cx     x      0      {cap_x}
 
-* GM1 through an all-pass of its mirrors' delay, (1 - s T / 2) / (1 + s T / 2),
-* flat in magnitude and lagging by gm1_delay. Its nodes carry 1 V a uA so
+* GM1 through an all-pass of its mirrors' delay and the followers' lag,
+* (1 - s T / 2) / (1 + s T / 2), flat in magnitude and lagging by gm1_delay
+* and follow_lag. Its nodes carry 1 V a uA so
 * that they stay far above ngspice's voltage tolerance.
 bgm1   0      direct i = gm1_tt * (gain_tt * (v(x) - v(cap)) + offset)
 rdirect direct 0     1meg
 bhalf  0      drive  i = v(direct) / 1meg
 rpole  drive  0      1meg
-cpole  drive  0      {gm1_delay / 2 / 1meg}
+cpole  drive  0      {(gm1_delay + follow_lag) / 2 / 1meg}
 bcap   0      cap    i = (2 * v(drive) - v(direct)) / 1meg
 ccap   cap    0      {cap + cap_node}
 

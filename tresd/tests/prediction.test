@@ -192,6 +192,27 @@ test prediction-delay "GM1's delay within 25 % of an AC run of its schematic at 
     }
 } -result within
 
+# The pair's gates as the follower on inn sees them, with inp held, as
+# tresd counts them in the followers' lag (review R28)
+test prediction-pair-load "the pair's gate load on one input within 10 % of an AC run at tt" -constraints {ngspice xschem} -body {
+    set figures [run_deck $folder pair [list \
+        "* pair gate load" \
+        ".lib $library tt" \
+        ".include [file join $folder srd_transconductor.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "it itune 0 1u" \
+        "vp inp 0 0.9" "vn inn 0 dc 0.9 ac 1" "vo out 0 2.1" \
+        "xdut vdd vss itune inp inn out srd_transconductor" \
+        ".control" "set num_threads = 1" "ac lin 1 100k 100k" \
+        "let load = -imag(i(vn)) / (2 * pi * 100e3)" "print load" ".endc" ".end"] {load}]
+    set predicted [expr {[tresd::transconductor::lag [dict get $design gm1_sizes] 1.0]}]
+    set error [expr {$predicted / [dict get $figures load] - 1.0}]
+    if {abs($error) > 0.10} {
+        format "tresd %.4g F, ngspice %.4g F, error %.1f %%" $predicted [dict get $figures load] [expr {100 * $error}]
+    } else {
+        concat within
+    }
+} -result within
+
 test prediction-node "the followers' loading of the capacitor node within 15 % of an AC run at tt" -constraints {ngspice xschem} -body {
     set figures [run_deck $folder node [list \
         "* capacitor node loading" \
