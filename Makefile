@@ -19,7 +19,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit mismatch size netlist layout views law loop sensitivity signoff prediction startup test unit clean
+.PHONY: all fit mismatch size netlist layout views law loop sensitivity coverage signoff prediction startup test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -103,6 +103,15 @@ loop: $(SIZES) benches/expander_law.tsv
 
 sensitivity: $(SIZES) $(NETLISTS)
 	tclsh benches/sensitivity.tcl -jobs $(JOBS) -out doc/sensitivity.md -table benches/sensitivity.tsv
+
+# ------------------------------------------------------------------------------
+# Schematic loop over the grid of cutoffs and capacitors (committed report)
+# ------------------------------------------------------------------------------
+
+# Each worker sizes its own design under build/coverage, so that the
+# default design in build/tresd and xschem stays as it is.
+coverage:
+	tclsh benches/coverage.tcl -jobs $(JOBS) -out doc/coverage.md
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
