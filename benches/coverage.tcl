@@ -26,10 +26,10 @@ namespace eval coverage {
     variable sweep     "ac dec 200 10 100meg"
     variable init      {{set ngbehavior=hsa} {set ng_nomodcheck} {set num_threads=1}}
 
-    # The two matching budgets are refused without a bound's name
+    # tresd names both matching budgets as one bound, told apart here
     variable budgets {
-        "DC-gain budget"  {^predicted DC-gain sigma .* passes the budget }
-        "offset budget"   {^predicted 3 sigma of GM1's offset .* passes the budget }
+        "DC-gain budget"  {^matching bound: predicted DC-gain sigma .* passes the budget }
+        "offset budget"   {^matching bound: predicted 3 sigma of GM1's offset .* passes the budget }
     }
 }
 
@@ -74,13 +74,13 @@ proc coverage::refusal {text} {
     if {![regexp {^tresd: (.+)$} $text -> sentence]} {
         return -code error "tresd failed with a line not its own: $text"
     }
-    if {[regexp {^([a-z][a-z -]*[a-z]) bound: \S} $sentence -> bound]} {
-        return [dict create bound $bound sentence $sentence]
-    }
     foreach {bound pattern} $budgets {
         if {[regexp $pattern $sentence]} {
             return [dict create bound $bound sentence $sentence]
         }
+    }
+    if {[regexp {^([a-z][a-z -]*[a-z]) bound: \S} $sentence -> bound]} {
+        return [dict create bound $bound sentence $sentence]
     }
     return -code error "tresd failed without naming a bound: $text"
 }

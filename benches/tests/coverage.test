@@ -94,11 +94,11 @@ test coverage-refusal-two-words "a bound of two words keeps both" -body {
 } -result {follower pole}
 
 test coverage-refusal-gain "the DC-gain sentence is the DC-gain budget" -body {
-    coverage::refusal "tresd: predicted DC-gain sigma 0.327 dB passes the budget of 0.30 dB"
-} -result {bound {DC-gain budget} sentence {predicted DC-gain sigma 0.327 dB passes the budget of 0.30 dB}}
+    coverage::refusal "tresd: matching bound: predicted DC-gain sigma 0.327 dB passes the budget of 0.30 dB"
+} -result {bound {DC-gain budget} sentence {matching bound: predicted DC-gain sigma 0.327 dB passes the budget of 0.30 dB}}
 
 test coverage-refusal-offset "the offset sentence is the offset budget" -body {
-    dict get [coverage::refusal "tresd: predicted 3 sigma of GM1's offset with the followers' 5.39 mV passes the budget of 5.0 mV"] bound
+    dict get [coverage::refusal "tresd: matching bound: predicted 3 sigma of GM1's offset with the followers' 5.39 mV passes the budget of 5.0 mV"] bound
 } -result {offset budget}
 
 test coverage-refusal-unnamed "an error that names no bound fails" -body {
