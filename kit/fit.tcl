@@ -17,6 +17,14 @@ namespace eval fit {
     variable own_currents {}
     variable working  {}
 
+    # Share of the forced current by which channel plus body may miss it,
+    # and the largest share the body may take. The solver's gmin puts about
+    # 1 pA a volt into the body, 0.032 % of the lowest current at most, and
+    # a 2 um pfet at 1.0 V took up to 0.39 % at the slow corners. A 1 % body
+    # moves gm by 1 % at most, half of the table's 2 % check against ngspice.
+    variable balance  1e-3
+    variable body     1e-2
+
     # tt model files of the sign-off's mismatch decks, in its order
     variable continuous {
         continuous/parameters_fet_tt.spice
@@ -174,7 +182,7 @@ proc fit::deck {corner lib} {
                 set gate d$index
             } else {
                 lappend net "Vr$index r$index 0 DC [expr {$sign * $vds}]"
-                lappend net "E$index g$index 0 d$index r$index 1e4"
+                lappend net [amplifier $index $sign]
                 lappend net "x$index d$index g$index 0 b$index $subckt w=$w l=$l"
                 lappend nodeset "v(d$index)=[expr {$sign * $vds}] v(g$index)=[expr {$sign * 1.0}]"
                 set gate g$index
@@ -183,7 +191,8 @@ proc fit::deck {corner lib} {
             set at "@m.x$index.m$subckt"
             lappend probe "let vg_$index = v($gate)" "let vd_$index = v(d$index)" \
                 "let gm_$index = $at\[gm\]" "let gb_$index = $at\[gmbs\]" "let vt_$index = $at\[vth\]" \
-                "let id_$index = $at\[id\]" "print vg_$index vd_$index gm_$index gb_$index vt_$index id_$index >> fit.out"
+                "let id_$index = $at\[id\]" "let ib_$index = vb$index#branch" \
+                "print vg_$index vd_$index gm_$index gb_$index vt_$index id_$index ib_$index >> fit.out"
         }
     }
     dict with corner {}
@@ -195,6 +204,17 @@ proc fit::deck {corner lib} {
         {*}$net \
         ".nodeset [join $nodeset]" \
         ".control" "set numdgt=12" "op" {*}$probe ".endc" ".end" ""] \n]
+}
+
+# Gain of 1e4 from drain to gate, the gate kept within 3 V off. Without
+# the limit the solver may settle with the gate tens of volts off, the
+# kit's GIDL carrying the forced current into the body.
+proc fit::amplifier {index sign} {
+    set gain "1e4 * (v(d$index) - v(r$index))"
+    if {$sign > 0} {
+        return "B$index g$index 0 V = max(-3, $gain)"
+    }
+    return "B$index g$index 0 V = min(3, $gain)"
 }
 
 # Seed each role's run from the CRC-32 of its name, so that a role added,
@@ -235,13 +255,17 @@ proc fit::mismatch_deck {name models samples seed} {
                 ".nodeset v(d$copy)=[expr {$sign * 1.0}]"
         } else {
             lappend lines "Vr$copy r$copy 0 DC [expr {$sign * $vds}]" \
-                "E$copy g$copy 0 d$copy r$copy 1e4" \
+                [amplifier $copy $sign] \
                 "x$copy d$copy g$copy 0 b$copy $subckt w=$w l=$l" \
                 ".nodeset v(d$copy)=[expr {$sign * $vds}] v(g$copy)=[expr {$sign * 1.0}]"
         }
         lappend lines "Vb$copy b$copy 0 DC [expr {-$sign * $vsb}]"
     }
-    join [list {*}$lines ".control" "set numdgt=12" "op" "print all > mismatch.out" ".endc" ".end" ""] \n
+    set channels {}
+    for {set copy 1} {$copy <= $samples} {incr copy} {
+        lappend channels "let channel$copy = @m.x$copy.m$subckt\[id\]"
+    }
+    join [list {*}$lines ".control" "set numdgt=12" "op" {*}$channels "print all > mismatch.out" ".endc" ".end" ""] \n
 }
 
 # ------------------------------------------------------------------------------
@@ -336,6 +360,25 @@ proc fit::check_log {dir} {
     return $log
 }
 
+# Share of the forced current id that the body takes, from the channel
+# current and the body source's branch current. The body current adds to
+# the drain current when it flows out of an nfet's body or into a pfet's.
+# Channel and body must make the forced current within the balance.
+proc fit::body_share {id sign channel branch} {
+    variable balance
+    variable body
+    set into [expr {$sign * $branch}]
+    set total [expr {abs($channel) + $into}]
+    if {abs($total - $id) > $balance * $id} {
+        error "current not reached (channel [num [expr {abs($channel)}]] A and body [num $into] A make [num $total] A)"
+    }
+    set share [expr {abs($into) / $id}]
+    if {$share > $body} {
+        error "body current [num $into] A is [format %.3g [expr {100 * $share}]] % of the drain current, past [num [expr {100 * $body}]] %"
+    }
+    return $share
+}
+
 proc fit::collect {corner dir} {
     variable roles
     set log [check_log $dir]
@@ -352,10 +395,11 @@ proc fit::collect {corner dir} {
     dict with corner {}
     dict for {role entry} $roles {
         dict with entry {}
+        set sign [expr {$device eq "nfet" ? 1 : -1}]
         foreach id [currents_of $role] {
             incr index
             set what "role $role at [format %g $id] A"
-            foreach key {vg vd gm gb vt id} {
+            foreach key {vg vd gm gb vt id ib} {
                 if {![dict exists $values ${key}_$index]} {error "$what: missing measurement $key"}
                 set measured($key) [dict get $values ${key}_$index]
                 if {![finite $measured($key)]} {error "$what: $key is not a finite number ($measured($key))"}
@@ -363,9 +407,10 @@ proc fit::collect {corner dir} {
             set vgs [expr {abs($measured(vg))}]
             set sim [expr {abs($measured(id))}]
             set want [expr {$vds eq "diode" ? $vgs : $vds}]
-            if {abs($sim - $id) > 1e-3 * $id || abs(abs($measured(vd)) - $want) > 2e-3 || $vgs > 5.0} {
-                error "$what: current not reached (I_D $sim A, |V_DS| [expr {abs($measured(vd))}] V, |V_GS| $vgs V)"
+            if {abs(abs($measured(vd)) - $want) > 2e-3 || $vgs > 5.0} {
+                error "$what: current not reached (|V_DS| [expr {abs($measured(vd))}] V, |V_GS| $vgs V)"
             }
+            if {[catch {body_share $id $sign $measured(id) $measured(ib)} message]} {error "$what: $message"}
             if {$measured(gm) <= 0} {error "$what: gm $measured(gm) is not positive"}
             set kp [expr {$measured(gm) ** 2 / (2.0 * $sim) * $l / $w}]
             lappend rows [list $role $device $name $process [num $temp] [num $l] [num $w] \
@@ -395,7 +440,7 @@ proc fit::vectors {path} {
 }
 
 # Mean and spread of V_GS over the copies of a role. Each copy must hold
-# its role's |V_DS| and pass no more than 0.1 % of its current to the body.
+# its role's |V_DS| and pass the current checks of body_share.
 proc fit::spread {name samples seed dir} {
     variable roles
     variable working
@@ -406,19 +451,22 @@ proc fit::spread {name samples seed dir} {
     set entry [dict get $roles $name]
     dict with entry {}
     set id [dict get $working $name]
+    set sign [expr {$device eq "nfet" ? 1 : -1}]
     set gates {}
     for {set copy 1} {$copy <= $samples} {incr copy} {
         set gate [expr {$vds eq "diode" ? "d$copy" : "g$copy"}]
-        foreach {key vector} [list vg $gate vd d$copy ib vb$copy#branch] {
+        foreach {key vector} [list vg $gate vd d$copy channel channel$copy ib vb$copy#branch] {
             if {![dict exists $values $vector]} {error "copy $copy: missing vector $vector in $out"}
             set measured($key) [dict get $values $vector]
             if {![finite $measured($key)]} {error "copy $copy: $vector is not a finite number ($measured($key))"}
         }
         set vgs [expr {abs($measured(vg))}]
         set want [expr {$vds eq "diode" ? $vgs : $vds}]
-        if {abs(abs($measured(vd)) - $want) > 2e-3 || $vgs > 5.0 || abs($measured(ib)) > 1e-3 * $id} {
-            error "copy $copy: current not reached (|V_DS| [expr {abs($measured(vd))}] V,\
-                |V_GS| $vgs V, body current [expr {abs($measured(ib))}] A)"
+        if {abs(abs($measured(vd)) - $want) > 2e-3 || $vgs > 5.0} {
+            error "copy $copy: current not reached (|V_DS| [expr {abs($measured(vd))}] V, |V_GS| $vgs V)"
+        }
+        if {[catch {body_share $id $sign $measured(channel) $measured(ib)} message]} {
+            error "copy $copy: $message"
         }
         lappend gates $vgs
     }

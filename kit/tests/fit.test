@@ -288,4 +288,118 @@ test kit-roles-own-currents "a role's own currents replace the common list in th
     }
 } -cleanup {removeDirectory roles-own} -result {{2.5e-08 1e-06 5e-05} {1e-08 1e-06}}
 
+# ------------------------------------------------------------------------------
+# Operating points read back (no ngspice run)
+# ------------------------------------------------------------------------------
+
+# A child interpreter holding kit/fit.tcl with the 8 um pair at 1.0 V as
+# instance 1 and pair_n as instance 2, each at 1 uA
+proc reader {} {
+    global root
+    set child [interp create]
+    $child eval [list source [file join $root kit fit.tcl]]
+    $child eval {
+        fit::role input_p pfet 8.0 32.0 1.0 0.0
+        fit::role pair_n nfet 4.0 6.25 1.5 0.0
+        fit::currents 1e-6
+    }
+    return $child
+}
+
+# The print of both instances, 1 pA of gmin current in each body. A value
+# of none leaves its line out.
+proc operating {args} {
+    set values [dict create \
+        vg_1 -1.1243 vd_1 -1.0001 gm_1 1.3682e-05 gb_1 -4.5246e-06 vt_1 -1.0161 id_1 1e-6 ib_1 -1e-12 \
+        vg_2 0.8798  vd_2 1.5001  gm_2 1.6e-05    gb_2 5.1e-06     vt_2 0.8006  id_2 1e-6 ib_2 1e-12]
+    set values [dict merge $values $args]
+    set text ""
+    dict for {key value} $values {
+        if {$value ne "none"} {append text "$key = $value\n"}
+    }
+    return $text
+}
+
+proc collect {text} {
+    set child [reader]
+    file delete -force [file join [temporaryDirectory] collect-[incr ::collect_case]]
+    set dir [makeDirectory collect-$::collect_case]
+    set f [open [file join $dir ngspice.log] w]
+    puts $f "Note: Simulation executed from .control section"
+    close $f
+    set f [open [file join $dir fit.out] w]
+    puts -nonewline $f $text
+    close $f
+    set code [catch {$child eval [list fit::collect {name tt process tt temp 27} $dir]} result]
+    interp delete $child
+    removeDirectory collect-$::collect_case
+    list $code $result
+}
+
+test kit-collect-1 {the pair's row at 1.0 V, kp from the channel current} -body {
+    lassign [collect [operating]] code rows
+    set row [lindex $rows 0]
+    list $code [llength $rows] [lrange $row 0 11] [near [lindex $row 14] [expr {1.3682e-05 ** 2 / 2e-6 * 8 / 32}] 1e-4]
+} -result {0 2 {input_p pfet tt tt 27 8 32 1 0 1.0000e-06 1.1243e+00 1.0161e+00} 1}
+
+foreach {name text pattern} [list \
+    missing-body [operating ib_1 none]                  "role input_p at 1e-06 A: missing measurement ib" \
+    garbled-body [operating ib_2 nan]                   "role pair_n at 1e-06 A: ib is not a finite number (nan)" \
+    short        [operating id_1 0.99899e-6 ib_1 0]     "role input_p at 1e-06 A: current not reached (channel 9.9899e-07 A and body 0 A*" \
+    over         [operating id_2 1.00101e-6 ib_2 0]     "role pair_n at 1e-06 A: current not reached (channel 1.00101e-06 A*" \
+    body-pfet    [operating id_1 0.9899e-6 ib_1 -1.01e-8] "role input_p at 1e-06 A: body current 1.01e-08 A is 1.01 % of the drain current, past 1 %" \
+    body-nfet    [operating id_2 0.9899e-6 ib_2 1.01e-8]  "role pair_n at 1e-06 A: body current 1.01e-08 A is 1.01 % of the drain current, past 1 %" \
+    body-back    [operating id_2 1.0101e-6 ib_2 -1.01e-8] "role pair_n at 1e-06 A: body current -1.01e-08 A is 1.01 % *" \
+    body-sign    [operating id_1 0.9899e-6 ib_1 1.01e-8]  "role input_p at 1e-06 A: current not reached (channel 9.899e-07 A and body -1.01e-08 A*" \
+    gate-off     [operating vg_1 16.92 vd_1 -0.9983 id_1 1.1e-37 ib_1 -1e-6] "role input_p at 1e-06 A: current not reached (|V_DS| 0.9983 V, |V_GS| 16.92 V)" \
+] {
+    test kit-collect-$name "an operating point with $name fails" -body {
+        lassign [collect $text] code message
+        list $code [string match $pattern $message] $message
+    } -match glob -result {1 1 *}
+}
+
+test kit-collect-inside {a body current of 0.99 % either way and a current 0.099 % short read} -body {
+    set rows {}
+    foreach text [list [operating id_1 0.9901e-6 ib_1 -0.99e-8 id_2 0.9901e-6 ib_2 0.99e-8] \
+                       [operating id_1 1.0099e-6 ib_1 0.99e-8 id_2 1.0099e-6 ib_2 -0.99e-8] \
+                       [operating id_1 0.99901e-6 ib_1 0 id_2 1.00099e-6 ib_2 0]] {
+        lassign [collect $text] code result
+        lappend rows $code [llength $result]
+    }
+    set rows
+} -result {0 2 0 2 0 2}
+
+test kit-deck-gate {each gate is held within 3 V off and each body current is printed} -body {
+    set child [reader]
+    set deck [$child eval {fit::deck {name tt process tt temp 27} nokit.lib}]
+    interp delete $child
+    list [regexp -line {^B1 g1 0 V = min\(3, 1e4 \* \(v\(d1\) - v\(r1\)\)\)$} $deck] \
+         [regexp -line {^B2 g2 0 V = max\(-3, 1e4 \* \(v\(d2\) - v\(r2\)\)\)$} $deck] \
+         [regexp -line {^let ib_2 = vb2#branch$} $deck] [regexp -line {^print .* ib_1 >> fit.out$} $deck]
+} -result {1 1 1 1}
+
+# With the gain alone ngspice left the gate of this pair 17 V off at 5 nA
+# and 99 V off in the first copy, GIDL carrying the current.
+test kit-run-pair {the 8 um pair at 1.0 V, 5 nA and 500 nA, with 20 copies, gives both tables} -constraints ngspice -body {
+    set folder [file join [temporaryDirectory] run-pair]
+    file delete -force $folder
+    file mkdir $folder
+    set limits [file join $folder limits.toml]
+    set f [open $limits w]
+    puts $f "\[\[corner\]\]\nname    = \"tt\"\nprocess = \"tt\"\nvdd     = 3.3\ntemp    = 27"
+    close $f
+    set roles [file join $folder roles.tcl]
+    set f [open $roles w]
+    puts $f "role input_p pfet 8.0 32.0 1.0 0.0\ncurrents 5e-9 5e-7\nmismatch input_p 0.5e-6"
+    close $f
+    exec tclsh [file join $root kit fit.tcl] -roles $roles -limits $limits -samples 20 \
+        -out [file join $folder fit.tsv] -mismatch [file join $folder mismatch.tsv] -build [file join $folder build]
+    set table [tresd::kit::load [file join $folder fit.tsv]]
+    set f [open [file join $folder mismatch.tsv]]
+    set spread [lindex [split [string trim [read $f]] \n] end]
+    close $f
+    list [llength [dict get $table grid input_p tt]] [dict get $table roles input_p vds] [lrange [split $spread \t] 0 7]
+} -cleanup {removeDirectory run-pair} -result {2 1 {input_p pfet 8 32 1 0 5.0000e-07 20}}
+
 cleanupTests

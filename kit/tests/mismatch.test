@@ -221,11 +221,12 @@ proc copies {name print {log "Note: Simulation executed from .control section"}}
     return $dir
 }
 
-# Three copies of pair_n at 1 uA, |V_DS| 1.5 V, gates 1 mV apart
+# Three copies of pair_n at 1 uA, |V_DS| 1.5 V, gates 1 mV apart, 1 pA
+# flowing out of the body
 proc print {args} {
-    set values [dict create g1 8.79e-01 d1 1.5 vb1#branch 1e-12 \
-                            g2 8.80e-01 d2 1.5 vb2#branch 1e-12 \
-                            g3 8.81e-01 d3 1.5 vb3#branch 1e-12]
+    set values [dict create g1 8.79e-01 d1 1.5 channel1 1e-6 vb1#branch 1e-12 \
+                            g2 8.80e-01 d2 1.5 channel2 1e-6 vb2#branch 1e-12 \
+                            g3 8.81e-01 d3 1.5 channel3 1e-6 vb3#branch 1e-12]
     set values [dict merge $values $args]
     set text ""
     dict for {key value} $values {
@@ -236,6 +237,7 @@ proc print {args} {
 
 set pair_n {fit::role pair_n nfet 4.0 6.25 1.5 0.0; fit::mismatch pair_n 1e-6}
 set load_n {fit::role load_n nfet 8.0 8.0 diode 0.0; fit::mismatch load_n 1e-6}
+set pair_p {fit::role pair_p pfet 4.0 15.39 1.5 0.0; fit::mismatch pair_p 1e-6}
 
 proc spread {roles role print args} {
     set child [reader $roles]
@@ -260,12 +262,18 @@ test mismatch-spread-2 {a diode reads its drain as the gate} -body {
 foreach {name roles role text log pattern} [list \
     no-output    $pair_n pair_n none                        "" "*ngspice wrote no measurement*" \
     log-error    $pair_n pair_n [print]                     "Error: unknown subckt: x1 d1 g1 0 b1 nokit" "*ngspice: Error: unknown subckt*" \
-    unparsed     $pair_n pair_n "[print]garbage here\n"     "" "*unparsed line 10 of *mismatch.out: garbage here*" \
+    unparsed     $pair_n pair_n "[print]garbage here\n"     "" "*unparsed line 13 of *mismatch.out: garbage here*" \
     not-finite   $pair_n pair_n [print g2 nan]              "" "*copy 2: g2 is not a finite number (nan)*" \
     missing      $pair_n pair_n [print g3 none]             "" "*copy 3: missing vector g3 *" \
     missing-body $pair_n pair_n [print vb1#branch none]     "" "*copy 1: missing vector vb1#branch *" \
+    missing-channel $pair_n pair_n [print channel2 none]    "" "*copy 2: missing vector channel2 *" \
     vds-off      $pair_n pair_n [print d2 1.5021]           "" "*copy 2: current not reached (|V_DS| 1.5021 V*" \
-    body-current $pair_n pair_n [print vb3#branch -1.01e-9] "" "*copy 3: current not reached*body current 1.01e-9 A*" \
+    short        $pair_n pair_n [print channel3 0.99899e-6 vb3#branch 0] "" "*copy 3: current not reached (channel 9.9899e-07 A and body 0 A*" \
+    over         $pair_n pair_n [print channel1 1.00101e-6 vb1#branch 0] "" "*copy 1: current not reached (channel 1.00101e-06 A*" \
+    body-out     $pair_n pair_n [print channel3 0.9899e-6 vb3#branch 1.01e-8] "" "*copy 3: body current 1.01e-08 A is 1.01 % of the drain current, past 1 %*" \
+    body-back    $pair_n pair_n [print channel3 1.0101e-6 vb3#branch -1.01e-8] "" "*copy 3: body current -1.01e-08 A is 1.01 % of the drain current, past 1 %*" \
+    body-pfet    $pair_p pair_p [print g2 -1.1 d2 -1.5 channel2 0.9899e-6 vb2#branch -1.01e-8] "" "*copy 2: body current 1.01e-08 A is 1.01 % *" \
+    body-sign    $pair_p pair_p [print g2 -1.1 d2 -1.5 channel2 0.9899e-6 vb2#branch 1.01e-8] "" "*copy 2: current not reached (channel 9.899e-07 A and body -1.01e-08 A*" \
     vgs-high     $pair_n pair_n [print g1 5.01]             "" "*copy 1: current not reached*|V_GS| 5.01 V*" \
     no-spread    $pair_n pair_n [print g1 0.88 g3 0.88]     "" "*V_GS does not spread over 3 copies*" \
 ] {
@@ -277,10 +285,17 @@ foreach {name roles role text log pattern} [list \
     } -match glob -result {1 1 *}
 }
 
-test mismatch-spread-inside {|V_DS| 1.9 mV off and a body current of 0.099 % read} -body {
-    lassign [spread $pair_n pair_n [print d2 1.5019 vb3#branch -0.99e-9 g1 4.99]] code row
+test mismatch-spread-inside {|V_DS| 1.9 mV off, a current 0.099 % short and a body current of 0.99 % read} -body {
+    lassign [spread $pair_n pair_n [print d2 1.5019 channel1 0.99901e-6 vb1#branch 0 g1 4.99 \
+                                          channel3 0.9901e-6 vb3#branch 0.99e-8]] code row
     list $code [lindex $row 0]
 } -result {0 pair_n}
+
+test mismatch-spread-inside-pfet {a pfet body current of 0.99 % into the body, and 0.99 % out of it, read} -body {
+    lassign [spread $pair_p pair_p [print g1 -1.1 d1 -1.5 g2 -1.101 d2 -1.5 g3 -1.102 d3 -1.5 \
+        channel1 0.9901e-6 vb1#branch -0.99e-8 channel3 1.0099e-6 vb3#branch 0.99e-8]] code row
+    list $code [lindex $row 0]
+} -result {0 pair_p}
 
 # ------------------------------------------------------------------------------
 # Role files and options that the generator refuses, and runs that fail
