@@ -5,25 +5,28 @@
 # Lengths and widths in um, |V_DS| and |V_SB| in V. A diode has V_DS = V_GS.
 # The nfet body is vss, and the own-well pfets have their body at the source.
 # Each role is fitted at its width in the default design, since a 4 um wide
-# long pfet already differs from a 6 um one by 2.5 % in gm.
+# long pfet already differs from a 6 um one by 2.5 % in gm. GM1's pair has
+# two more lengths, input_short_p at 24 um wide and input_long_p at 16 um.
 
-#    role      device  l     w_ref  vds    vsb
-role pair_n    nfet    4.0   6.25   1.5    0.0
-role pair_p    pfet    4.0   15.39  1.5    0.0
-role shift_n   nfet    16.0  2.5    0.7    1.0
-role shift_p   pfet    16.0  6.16   0.7    0.0
-role stack_n   nfet    16.0  2.5    diode  1.0
-role stack_p   pfet    16.0  6.16   diode  0.0
-role mirror_n  nfet    4.0   6.25   0.5    0.0
-role mirror_p  pfet    4.0   15.39  0.7    0.0
-role feed_p    pfet    20.0  4.0    1.0    0.0
-role feed_n    nfet    20.0  5.0    0.8    0.0
-role follow_n  nfet    16.0  25.0   2.0    0.9
-role sink_n    nfet    16.0  25.0   0.9    0.0
-role input_p   pfet    8.0   32.0   0.6    0.0
-role tail_p    pfet    4.0   40.0   0.7    0.0
-role output_p  pfet    6.0   120.0  0.6    0.0
-role load_n    nfet    20.0  15.0   diode  0.0
+#    role           device  l     w_ref  vds    vsb
+role pair_n         nfet    4.0   6.25   1.5    0.0
+role pair_p         pfet    4.0   15.39  1.5    0.0
+role shift_n        nfet    16.0  2.5    0.7    1.0
+role shift_p        pfet    16.0  6.16   0.7    0.0
+role stack_n        nfet    16.0  2.5    diode  1.0
+role stack_p        pfet    16.0  6.16   diode  0.0
+role mirror_n       nfet    4.0   6.25   0.5    0.0
+role mirror_p       pfet    4.0   15.39  0.7    0.0
+role feed_p         pfet    20.0  4.0    1.0    0.0
+role feed_n         nfet    20.0  5.0    0.8    0.0
+role follow_n       nfet    16.0  25.0   2.0    0.9
+role sink_n         nfet    16.0  25.0   0.9    0.0
+role input_short_p  pfet    4.0   24.0   1.0    0.0
+role input_p        pfet    8.0   32.0   1.0    0.0
+role input_long_p   pfet    16.0  16.0   1.0    0.0
+role tail_p         pfet    4.0   40.0   0.7    0.0
+role output_p       pfet    6.0   120.0  0.6    0.0
+role load_n         nfet    20.0  15.0   diode  0.0
 
 currents 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 
@@ -40,14 +43,19 @@ role_currents stack_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 
 role_currents feed_p  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 role_currents feed_n  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 
-# The pair's halves carry I_B / 2, 50 nA at the bottom of the tuning range.
-# The pair is fitted at 0.6 V, under its working |V_DS|, because at 1.0 V
-# the models in the kit's hsa mode pass 0.2 % to 0.4 % of its drain
-# current to the body, past the fit's 0.1 % check.
-role_currents input_p 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+# GM1's pair at its three lengths, for tresd to choose among. Each half
+# carries m I_B, from about 5 nA to 25 uA, and sees about 1.0 V source to
+# drain in the filter, where it is fitted. The lists reach 5 nA, under
+# 0.35 nA/um at every w_ref. The fit counts the body current into the
+# drain current. At these lengths the body takes about 1 pA, the solver's
+# gmin across the drain junction, at every corner.
+role_currents input_short_p 5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+role_currents input_p       5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+role_currents input_long_p  5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 
 # Working currents of the mismatch fit, each at the role's l and w_ref.
-# input_p, a half of GM1's pair, carries half of the nominal tuning current.
+# The three pair roles, each a half of GM1's pair, carry half of the
+# nominal tuning current.
 #
 # The kit's mismatch section moves vth0 alone in both devices, through
 # delvto with AGAUSS / sqrt(l w mult), and its oxide-thickness line is
@@ -59,20 +67,22 @@ role_currents input_p 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-
 # gave one area constant within 0.3 %. A table value holds at its role's
 # working current only.
 
-#        role      id
-mismatch pair_n    1e-6
-mismatch pair_p    1e-6
-mismatch shift_n   1e-6
-mismatch shift_p   1e-6
-mismatch stack_n   1e-6
-mismatch stack_p   1e-6
-mismatch mirror_n  1e-6
-mismatch mirror_p  1e-6
-mismatch feed_p    1e-6
-mismatch feed_n    1e-6
-mismatch follow_n  1e-6
-mismatch sink_n    1e-6
-mismatch input_p   0.5e-6
-mismatch tail_p    1e-6
-mismatch output_p  1e-6
-mismatch load_n    1e-6
+#        role           id
+mismatch pair_n         1e-6
+mismatch pair_p         1e-6
+mismatch shift_n        1e-6
+mismatch shift_p        1e-6
+mismatch stack_n        1e-6
+mismatch stack_p        1e-6
+mismatch mirror_n       1e-6
+mismatch mirror_p       1e-6
+mismatch feed_p         1e-6
+mismatch feed_n         1e-6
+mismatch follow_n       1e-6
+mismatch sink_n         1e-6
+mismatch input_short_p  0.5e-6
+mismatch input_p        0.5e-6
+mismatch input_long_p   0.5e-6
+mismatch tail_p         1e-6
+mismatch output_p       1e-6
+mismatch load_n         1e-6
