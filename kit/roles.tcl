@@ -5,8 +5,9 @@
 # Lengths and widths in um, |V_DS| and |V_SB| in V. A diode has V_DS = V_GS.
 # The nfet body is vss, and the own-well pfets have their body at the source.
 # Each role is fitted at its width in the default design, since a 4 um wide
-# long pfet already differs from a 6 um one by 2.5 % in gm. GM1's pair has
-# two more lengths, input_short_p at 24 um wide and input_long_p at 16 um.
+# long pfet already differs from a 6 um one by 2.5 % in gm. GM1's pair is
+# fitted at four lengths for tresd to choose among, each at about the width
+# that the default cutoff gives it there.
 
 #    role           device  l     w_ref  vds    vsb
 role pair_n         nfet    4.0   6.25   1.5    0.0
@@ -23,12 +24,13 @@ role follow_n       nfet    16.0  25.0   2.0    0.9
 role sink_n         nfet    16.0  25.0   0.9    0.0
 role input_short_p  pfet    4.0   24.0   1.0    0.0
 role input_p        pfet    8.0   32.0   1.0    0.0
+role input_medium_p pfet    12.0  20.0   1.0    0.0
 role input_long_p   pfet    16.0  16.0   1.0    0.0
 role tail_p         pfet    4.0   40.0   0.7    0.0
 role output_p       pfet    6.0   120.0  0.6    0.0
 role load_n         nfet    20.0  15.0   diode  0.0
 
-currents 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+currents 5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 
 # The level shift and its diodes, at a tenth of the pair's W/L, stop short
 # of the common list's top below 5 V. Their steps are finer, because their
@@ -43,15 +45,13 @@ role_currents stack_p 10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 
 role_currents feed_p  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 role_currents feed_n  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 1.5e-6 2e-6 3e-6 5e-6
 
-# GM1's pair at its three lengths, for tresd to choose among. Each half
-# carries m I_B, from about 5 nA to 25 uA, and sees about 1.0 V source to
-# drain in the filter, where it is fitted. The lists reach 5 nA, under
-# 0.35 nA/um at every w_ref. The fit counts the body current into the
-# drain current. At these lengths the body takes about 1 pA, the solver's
-# gmin across the drain junction, at every corner.
-role_currents input_short_p 5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
-role_currents input_p       5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
-role_currents input_long_p  5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+# GM1's pair halves carry m I_B / 2, from about 5 nA to 25 uA, and see
+# about 1.0 V source to drain in the filter, where they are fitted. GM1's
+# loads and output pfets keep their m = 1 widths under m = 1, so the common
+# list reaches 5 nA as well, under 0.35 nA/um at every w_ref of the pair.
+# The fit counts the body current into the drain current. At the pair's
+# lengths the body takes about 1 pA, the solver's gmin across the drain
+# junction, at every corner.
 
 # Working currents of the mismatch fit, each at the role's l and w_ref.
 # The three pair roles, each a half of GM1's pair, carry half of the
@@ -82,6 +82,7 @@ mismatch follow_n       1e-6
 mismatch sink_n         1e-6
 mismatch input_short_p  0.5e-6
 mismatch input_p        0.5e-6
+mismatch input_medium_p 0.5e-6
 mismatch input_long_p   0.5e-6
 mismatch tail_p         1e-6
 mismatch output_p       1e-6

@@ -33,7 +33,7 @@ namespace eval tresd::transconductor {
 
     # Fitted lengths of the pair and their roles in the kit table. The
     # tail copies take the diode's fit, since they run at its density.
-    variable pair_fits  {4.0 input_short_p  8.0 input_p  16.0 input_long_p}
+    variable pair_fits  {4.0 input_short_p  8.0 input_p  12.0 input_medium_p  16.0 input_long_p}
     variable copy_fit   tail_p
 
     # Gate capacitance per um2 of gate at 1 uA, from the models' cgg of the
@@ -161,19 +161,28 @@ proc tresd::transconductor::fit_role {role length} {
     return -code error "GM1's pair at L = $length um has no fitted length ([join [dict keys $pair_fits] {, }] um)"
 }
 
-# Fitted lengths of the pair in the table, longest first
-proc tresd::transconductor::lengths {table} {
+# Fitted lengths of the pair in the table, the plan's first, then the
+# longer ones rising, then the shorter ones falling
+proc tresd::transconductor::preferred {table} {
     variable pair_fits
-    set found {}
+    variable plan
+    set own [dict get $plan input_p length]
+    set longer {}
+    set shorter {}
     foreach {length name} $pair_fits {
-        if {[dict exists $table roles $name]} {
-            lappend found $length
+        if {![dict exists $table roles $name]} {
+            continue
+        }
+        if {$length > $own} {
+            lappend longer $length
+        } elseif {$length < $own} {
+            lappend shorter $length
         }
     }
-    if {![llength $found]} {
-        return -code error "the kit table fits no length of GM1's pair ([join [dict values $pair_fits] {, }])"
+    if {![dict exists $table roles [dict get $pair_fits $own]]} {
+        return -code error "the kit table has no fit of GM1's pair at its own length of $own um ([dict get $pair_fits $own])"
     }
-    lsort -real -decreasing $found
+    concat $own [lsort -real -increasing $longer] [lsort -real -decreasing $shorter]
 }
 
 # Sizes of every role for a pair transconductance of gm (S) with tuning

@@ -45,17 +45,36 @@ namespace eval tresd {
     variable area_limit      50000.0
 
     # GM1's tail ratio m stays 1 while gm1 / (m I_B) at tt lies in this
-    # band in 1/V, about the default design's 14.4 /V. Past its top the
+    # band in 1/V, about the default design's 14.2 /V. Past its top the
     # corner spread closes the window of plan section 7.3 (review R29), and
     # under its bottom the pair loses headroom at the top of the tuning
-    # range. Outside it m brings the density back to the nearer edge.
-    variable density_band    {12.0 15.0}
+    # range. Outside it m puts the pair at the band's top, which for a
+    # given gm1 takes the least current and the widest gate.
+    variable density_band    {14.0 15.0}
 
     # The followers' pole stays five times above the top cutoff at every
     # corner (review R28), and the window of section 7.3 holds tresd's own
     # error of 5 % either way.
     variable pole_ratio      5.0
     variable error_allowance 0.05
+
+    # Steps of the band's top when the corner spread closes the window
+    variable band_steps      8
+    variable band_factor     0.96
+
+    # Order of the steps of a design, for the refusal that came furthest
+    variable ranks {
+        {device limits}    1
+        {fit range}        1
+        {weak inversion}   1
+        {follower pole}    2
+        {pair saturation}  3
+        headroom           3
+        {corner spread}    4
+        supply             5
+        area               6
+        matching           7
+    }
 
     # GM2 is a diode-connected replica, so the loop's DC gain is 1 / k and
     # k stays at 1. The cutoff is reached through GM1's width alone.
@@ -179,17 +198,11 @@ proc tresd::path {name} {
 # ------------------------------------------------------------------------------
 
 proc tresd::design {inputs table caps mismatch sensitivities} {
-    variable supply_limit
-    variable area_limit
     variable replica_ratio
-    variable mim_factor
-    variable vdd_rating
-    variable pole_ratio
-    variable error_allowance
+    variable density_band
+    variable band_steps
+    variable band_factor
     set standby [dict get $inputs standby]
-    lassign [dict get $inputs vdd] vdd_min vdd_max
-    lassign [dict get $inputs tuning] tune_min tune_max
-    set tune_nominal [expr {sqrt($tune_min * $tune_max)}]
 
     # Expander and its replica
     try {
@@ -208,32 +221,76 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     }
     set mim [dict get $capacitor value]
 
-    # GM1 at the longest fitted length whose pair keeps the followers'
-    # pole clear of the top cutoff. A longer pair holds more gate area, and
-    # so less offset, at the same W/L.
+    # GM1's pair at the plan's length first, then longer, then shorter. A
+    # longer pair holds more gate area and so less offset at the same W/L,
+    # and a shorter one loads the followers less. With the tail ratio free,
+    # a corner spread past the window lowers the band's top, so that more
+    # gm1 comes from m. A refusal names the attempt that came furthest.
     set refusals {}
-    foreach length [tresd::transconductor::lengths $table] {
-        try {
-            set found [size_transconductor $table $inputs $caps $sizes $standby $capacitor $length]
-            set pole  [follower_pole $table $sizes [dict get $found gm1] $caps $standby $mim \
-                           [dict get $found node] $tune_max]
-        } trap {TRESD BOUND} {message} {
-            lappend refusals $message
-            continue
+    foreach length [tresd::transconductor::preferred $table] {
+        set top [lindex $density_band 1]
+        for {set attempt 0} {$attempt < $band_steps} {incr attempt} {
+            try {
+                return [fitted [list design_at $inputs $table $caps $mismatch $sensitivities $sizes $replica $capacitor $length $top]]
+            } trap {TRESD BOUND} {message options} {
+                lappend refusals [list [rank $message] $message]
+                if {[dict get $inputs tail] ne "auto" || ![string match "corner spread bound: *" $message]
+                        || [lindex [dict get $options -errorcode] 2] ne "high"} {
+                    break
+                }
+                set top [expr {$top * $band_factor}]
+            }
         }
-        if {[lindex $pole 1] >= $pole_ratio} {
-            break
+    }
+    # lsort keeps equals in their order, so a tie goes to the preferred length
+    set furthest [lindex [lsort -integer -decreasing -index 0 $refusals] 0 1]
+    return -code error $furthest
+}
+
+# Refusal of a design at a bound, from a format and its values
+proc tresd::bound {text args} {
+    return -code error -errorcode {TRESD BOUND -} [format $text {*}$args]
+}
+
+# Rank of a refusal by the step of the design that made it, so that the
+# attempt that came furthest is the one reported
+proc tresd::rank {message} {
+    variable ranks
+    foreach {bound rank} $ranks {
+        if {[string match "$bound bound: *" $message]} {
+            return $rank
         }
-        lassign $pole corner ratio frequency top
-        lappend refusals [format "follower pole bound: GM1's pair of %.2f/%.2f um halves puts the followers' pole at %.2f MHz at %s, %.2f times the top cutoff of %.3f MHz, short of %g" \
-                              [dict get $found gm1 input_p w] $length [expr {1e-6 * $frequency}] $corner $ratio [expr {1e-6 * $top}] $pole_ratio]
-        unset found
     }
-    if {![info exists found]} {
-        return -code error -errorcode {TRESD BOUND} [lindex $refusals end]
-    }
+    return 0
+}
+
+# One attempt at a design with GM1's pair at length and the top of the
+# density band at top
+proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica capacitor length top} {
+    variable supply_limit
+    variable area_limit
+    variable replica_ratio
+    variable mim_factor
+    variable vdd_rating
+    variable pole_ratio
+    variable error_allowance
+    set standby [dict get $inputs standby]
+    lassign [dict get $inputs vdd] vdd_min vdd_max
+    lassign [dict get $inputs tuning] tune_min tune_max
+    set tune_nominal [expr {sqrt($tune_min * $tune_max)}]
+    set replica_standby [expr {$replica_ratio * $standby}]
+    set mim [dict get $capacitor value]
+
+    # GM1, then the followers' pole against the top cutoff
+    set found [size_transconductor $table $inputs $caps $sizes $standby $capacitor $length $top]
     dict with found {}
     set ratio [tresd::transconductor::ratio $gm1]
+    set pole [follower_pole $table $sizes $gm1 $caps $standby $mim $node $tune_max]
+    lassign $pole pole_corner pole_least pole_frequency pole_top
+    if {$pole_least < $pole_ratio} {
+        bound "follower pole bound: GM1's pair of %.2f/%.2f um halves puts the followers' pole at %.2f MHz at %s, %.2f times the top cutoff of %.3f MHz, short of %g" \
+            [dict get $gm1 input_p w] $length [expr {1e-6 * $pole_frequency}] $pole_corner $pole_least [expr {1e-6 * $pole_top}] $pole_ratio
+    }
     set bias [tresd::bias::size [dict create srd_expander $sizes srd_transresistor $replica srd_transconductor $gm1]]
     set bias [dict merge $bias [tresd::bias::hold $table $sizes $standby [dict get $inputs cutoff]]]
 
@@ -269,7 +326,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
         } else {
             append text ", and no supply within the devices' rating mends it"
         }
-        return -code error $text
+        bound %s $text
     }
 
     # Corner spread against the window of plan section 7.3, which must hold
@@ -277,8 +334,9 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     set window [window $corners]
     lassign $window window_low window_high
     if {$window_low > -$error_allowance || $window_high < $error_allowance} {
-        lassign [spread $corners [expr {$window_high < $error_allowance ? "greatest" : "least"}]] spread_corner spread
-        return -code error [format "corner spread bound: %s reads %.3f times tt with gm1 / (m I_B) of %.2f /V at tt, which leaves a window of %+.1f %% to %+.1f %% for tresd's error, narrower than %.0f %% either way" \
+        set edge [expr {$window_high < $error_allowance ? "high" : "low"}]
+        lassign [spread $corners [expr {$edge eq "high" ? "greatest" : "least"}]] spread_corner spread
+        return -code error -errorcode [list TRESD BOUND $edge] [format "corner spread bound: %s reads %.3f times tt with gm1 / (m I_B) of %.2f /V at tt, which leaves a window of %+.1f %% to %+.1f %% for tresd's error, narrower than %.0f %% either way" \
                                 $spread_corner $spread \
                                 [expr {[dict get $corners tt gm1] / ($ratio * $tune_nominal)}] \
                                 [expr {100 * $window_low}] [expr {100 * $window_high}] [expr {100 * $error_allowance}]]
@@ -292,9 +350,9 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
         srd_bias            [tresd::bias::supply_current $standby]]
     set supply_total [tcl::mathop::+ {*}[dict values $supply]]
     if {$supply_total > $supply_limit} {
-        return -code error [format "supply bound: the estimate of %s at I_B %s with m = %.2f passes the limit of %s" \
-                                [tresd::units::format $supply_total A] [tresd::units::format $tune_nominal A] $ratio \
-                                [tresd::units::format $supply_limit A]]
+        bound "supply bound: the estimate of %s at I_B %s with m = %.2f passes the limit of %s" \
+            [tresd::units::format $supply_total A] [tresd::units::format $tune_nominal A] $ratio \
+            [tresd::units::format $supply_limit A]
     }
     set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
                                           srd_transresistor [tresd::transresistor::devices] $replica \
@@ -303,8 +361,8 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
                                     [dict get $capacitor units]]
     set area_total [dict get $area total]
     if {$area_total > $area_limit} {
-        return -code error [format "area bound: the estimate of %.0f um2 with %s of MIM and m = %.2f passes the limit of %.0f um2" \
-                                $area_total [tresd::units::format [dict get $capacitor value] F] $ratio $area_limit]
+        bound "area bound: the estimate of %.0f um2 with %s of MIM, m = %.2f and GM1's pair at %g um passes the limit of %.0f um2" \
+            $area_total [tresd::units::format [dict get $capacitor value] F] $ratio $length $area_limit
     }
 
     # Capacitance that stands for the array and the wiring that layout adds,
@@ -347,7 +405,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     dict set matching spread [tresd::matching::combined [dict get $matching offset] [dict get $matching follower]]
     set refusal [tresd::matching::check [dict get $matching gain] [dict get $matching spread]]
     if {$refusal ne ""} {
-        return -code error "matching bound: $refusal"
+        bound "matching bound: %s" $refusal
     }
     return [dict replace $result matching $matching]
 }
@@ -356,7 +414,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
 # less the rise that the delay of GM1's mirrors and the followers' lag
 # give. The pair's drains load the mirrors and its gates the followers, so
 # size four times, the first with no pair.
-proc tresd::size_transconductor {table inputs caps sizes standby capacitor length} {
+proc tresd::size_transconductor {table inputs caps sizes standby capacitor length top} {
     variable replica_ratio
     variable mim_factor
     lassign [dict get $inputs tuning] tune_min tune_max
@@ -380,12 +438,15 @@ proc tresd::size_transconductor {table inputs caps sizes standby capacitor lengt
         }
         set gm_needed [expr {$ideal * $replica_ratio * $total / $gain}]
         if {$tail eq "auto"} {
-            set ratio [tail_ratio [expr {$gm_needed / $tune_nominal}]]
+            set ratio [tail_ratio [expr {$gm_needed / $tune_nominal}] $top]
         }
         try {
             set gm1 [tresd::transconductor::size $table $gm_needed $tune_nominal [list $tune_min $tune_max] $ratio $length]
         } on error {message} {
-            return -code error -errorcode {TRESD BOUND} $message
+            if {![rank $message] && ![string match "kit: *" $message]} {
+                set message "device limits bound: $message"
+            }
+            return -code error -errorcode {TRESD BOUND -} $message
         }
     }
     set node [expr {[node_capacitance $sizes $gm1] + $layout}]
@@ -393,15 +454,18 @@ proc tresd::size_transconductor {table inputs caps sizes standby capacitor lengt
 }
 
 # Tail ratio m that brings gm1 / (m I_B) at tt inside the band of the
-# default design's density. m stays 1 inside it.
-proc tresd::tail_ratio {slope} {
+# default design's density, with its top at high. m stays 1 inside it.
+proc tresd::tail_ratio {slope {high ""}} {
     variable density_band
-    lassign $density_band low high
+    lassign $density_band low top
+    if {$high eq ""} {
+        set high $top
+    }
     if {$slope > $high} {
         return [expr {$slope / $high}]
     }
     if {$slope < $low} {
-        return [expr {$slope / $low}]
+        return [expr {$slope / $high}]
     }
     return 1.0
 }
@@ -762,8 +826,9 @@ proc tresd::fitted {command} {
         if {![regexp $pattern $message -> density current width role low high corner]} {
             return -options $options $message
         }
-        return -code error [format "fit range bound: role %s would run at %.3g A/um (%s in %.2f um) at %s, outside its fit of %.3g to %.3g A/um" \
-                                $role $density [tresd::units::format $current A] $width $corner $low $high]
+        return -code error -errorcode {TRESD BOUND -} \
+            [format "fit range bound: role %s would run at %.3g A/um (%s in %.2f um) at %s, outside its fit of %.3g to %.3g A/um" \
+                 $role $density [tresd::units::format $current A] $width $corner $low $high]
     }
 }
 
@@ -779,7 +844,7 @@ proc tresd::size {args} {
     if {[dict get $options --sensitivity] ne "none"} {
         set sensitivities [tresd::matching::load [path [dict get $options --sensitivity]]]
     }
-    set design  [fitted [list design $inputs $table $caps $mismatch $sensitivities]]
+    set design  [design $inputs $table $caps $mismatch $sensitivities]
     set report  [report $design]
 
     set out        [dict get $options --out]

@@ -66,9 +66,9 @@ test range-ratio-above "past the band's top m brings gm1 / (m I_B) back to it" -
     format %.6f [expr {[tresd::tail_ratio 22.5] * $high}]
 } -result 22.500000
 
-test range-ratio-below "under the band's bottom m brings gm1 / (m I_B) back to it" -body {
+test range-ratio-below "under the band's bottom m puts gm1 / (m I_B) at the band's top" -body {
     lassign $tresd::density_band low high
-    format %.6f [expr {[tresd::tail_ratio 3.0] * $low}]
+    format %.6f [expr {[tresd::tail_ratio 3.0] * $high}]
 } -result 3.000000
 
 test range-ratio-drawn "m as drawn is the copy's width over the diode's" -body {
