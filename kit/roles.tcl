@@ -30,7 +30,7 @@ role tail_p         pfet    4.0   40.0   0.7    0.0
 role output_p       pfet    6.0   120.0  0.6    0.0
 role load_n         nfet    20.0  15.0   diode  0.0
 
-currents 5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
+currents 1e-9 2e-9 5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 
 # The level shift and its diodes, at a tenth of the pair's W/L, stop short
 # of the common list's top below 5 V. Their steps are finer, because their
@@ -47,8 +47,9 @@ role_currents feed_n  10e-9 25e-9 50e-9 100e-9 200e-9 300e-9 500e-9 700e-9 1e-6 
 
 # GM1's pair halves carry m I_B / 2, from about 5 nA to 25 uA, and see
 # about 1.0 V source to drain in the filter, where they are fitted. GM1's
-# loads and output pfets keep their m = 1 widths under m = 1, so the common
-# list reaches 5 nA as well, under 0.35 nA/um at every w_ref of the pair.
+# loads and output pfets keep their m = 1 widths under m = 1. The common
+# list therefore starts at 1 nA, under 0.07 nA/um at every w_ref of the
+# pair, where the weak-inversion limit and not the fit bounds a wide pair.
 # The fit counts the body current into the drain current. At the pair's
 # lengths the body takes about 1 pA, the solver's gmin across the drain
 # junction, at every corner.

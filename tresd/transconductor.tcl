@@ -161,28 +161,26 @@ proc tresd::transconductor::fit_role {role length} {
     return -code error "GM1's pair at L = $length um has no fitted length ([join [dict keys $pair_fits] {, }] um)"
 }
 
-# Fitted lengths of the pair in the table, the plan's first, then the
-# longer ones rising, then the shorter ones falling
-proc tresd::transconductor::preferred {table} {
+# Fitted lengths of the pair in the table, rising. The plan's own length
+# must be among them.
+proc tresd::transconductor::lengths {table} {
     variable pair_fits
-    variable plan
-    set own [dict get $plan input_p length]
-    set longer {}
-    set shorter {}
+    set found {}
     foreach {length name} $pair_fits {
-        if {![dict exists $table roles $name]} {
-            continue
-        }
-        if {$length > $own} {
-            lappend longer $length
-        } elseif {$length < $own} {
-            lappend shorter $length
+        if {[dict exists $table roles $name]} {
+            lappend found $length
         }
     }
-    if {![dict exists $table roles [dict get $pair_fits $own]]} {
+    set own [own_length]
+    if {$own ni $found} {
         return -code error "the kit table has no fit of GM1's pair at its own length of $own um ([dict get $pair_fits $own])"
     }
-    concat $own [lsort -real -increasing $longer] [lsort -real -decreasing $shorter]
+    lsort -real -increasing $found
+}
+
+proc tresd::transconductor::own_length {} {
+    variable plan
+    dict get $plan input_p length
 }
 
 # Sizes of every role for a pair transconductance of gm (S) with tuning
@@ -223,10 +221,12 @@ proc tresd::transconductor::pair_width {table gm tune tune_range ratio length} {
     }
     set reach [expr {$halves * [dict get [tresd::kit::point $table $role tt $each $high $length] gm]}]
     if {$reach < $gm} {
-        set slope [expr {[dict get [tresd::kit::point $table $role tt $each $high $length] gm] / $each}]
-        return -code error [format "weak inversion bound: GM1 needs %.2f uS at tt, past the %.2f uS that m I_B / (n U_T) gives with m I_B of %s a side and n = %.2f from the fit" \
-                                [expr {1e6 * $gm}] [expr {1e6 * $reach}] [tresd::units::format [expr {$ratio * $tune}] A] \
-                                [expr {1.0 / ($slope * [thermal_voltage 27.0])}]]
+        set weakest [expr {$each / [lindex $rows 0 0]}]
+        set limit   [expr {$halves * [dict get [tresd::kit::point $table $role tt $each $weakest $length] gm]}]
+        return -code error [format "weak inversion bound: GM1 needs %.2f uS at tt with m I_B of %s a side, and the pair reaches %.2f uS where its halves meet the fit's lowest density at %s, against m I_B / (n U_T) of %.2f uS with n = %.2f from the fit" \
+                                [expr {1e6 * $gm}] [tresd::units::format [expr {$ratio * $tune}] A] [expr {1e6 * $reach}] \
+                                [tresd::units::format $tune_min A] [expr {1e6 * $limit}] \
+                                [expr {2.0 * $each / ($limit * [thermal_voltage 27.0])}]]
     }
     set least [expr {$halves * [dict get [tresd::kit::point $table $role tt $each $low $length] gm]}]
     if {$least > $gm && $low == $search_low} {

@@ -67,10 +67,10 @@ namespace eval tresd {
         {device limits}    1
         {fit range}        1
         {weak inversion}   1
-        {follower pole}    2
-        {pair saturation}  3
-        headroom           3
-        {corner spread}    4
+        {pair saturation}  2
+        headroom           2
+        {corner spread}    3
+        {follower pole}    4
         supply             5
         area               6
         matching           7
@@ -221,18 +221,23 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     }
     set mim [dict get $capacitor value]
 
-    # GM1's pair at the plan's length first, then longer, then shorter. A
-    # longer pair holds more gate area and so less offset at the same W/L,
-    # and a shorter one loads the followers less. With the tail ratio free,
-    # a corner spread past the window lowers the band's top, so that more
-    # gm1 comes from m. A refusal names the attempt that came furthest.
+    # GM1's pair at the plan's length first. Its length moves only for the
+    # two bounds that length mends, longer for the matching budgets, since a
+    # longer pair holds more gate area at the same W/L, and shorter for the
+    # followers' pole. With the tail ratio free, a corner spread past the
+    # window's top lowers the band's top, so that more gm1 comes from m. A
+    # refusal names the attempt that came furthest.
+    set lengths [tresd::transconductor::lengths $table]
+    set own     [tresd::transconductor::own_length]
+    set length  $own
     set refusals {}
-    foreach length [tresd::transconductor::preferred $table] {
+    while {$length ne ""} {
         set top [lindex $density_band 1]
         for {set attempt 0} {$attempt < $band_steps} {incr attempt} {
             try {
                 return [fitted [list design_at $inputs $table $caps $mismatch $sensitivities $sizes $replica $capacitor $length $top]]
             } trap {TRESD BOUND} {message options} {
+                set refusal $message
                 lappend refusals [list [rank $message] $message]
                 if {[dict get $inputs tail] ne "auto" || ![string match "corner spread bound: *" $message]
                         || [lindex [dict get $options -errorcode] 2] ne "high"} {
@@ -241,8 +246,17 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
                 set top [expr {$top * $band_factor}]
             }
         }
+        set index [lsearch -real $lengths $length]
+        if {[string match "matching bound: *" $refusal] && $length >= $own} {
+            set length [lindex $lengths $index+1]
+        } elseif {[string match "follower pole bound: *" $refusal] && $length <= $own} {
+            set length [expr {$index > 0 ? [lindex $lengths $index-1] : ""}]
+        } else {
+            set length ""
+        }
     }
-    # lsort keeps equals in their order, so a tie goes to the preferred length
+
+    # lsort keeps equals in their order, so a tie goes to the first tried
     set furthest [lindex [lsort -integer -decreasing -index 0 $refusals] 0 1]
     return -code error $furthest
 }
@@ -281,16 +295,10 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     set replica_standby [expr {$replica_ratio * $standby}]
     set mim [dict get $capacitor value]
 
-    # GM1, then the followers' pole against the top cutoff
+    # GM1
     set found [size_transconductor $table $inputs $caps $sizes $standby $capacitor $length $top]
     dict with found {}
     set ratio [tresd::transconductor::ratio $gm1]
-    set pole [follower_pole $table $sizes $gm1 $caps $standby $mim $node $tune_max]
-    lassign $pole pole_corner pole_least pole_frequency pole_top
-    if {$pole_least < $pole_ratio} {
-        bound "follower pole bound: GM1's pair of %.2f/%.2f um halves puts the followers' pole at %.2f MHz at %s, %.2f times the top cutoff of %.3f MHz, short of %g" \
-            [dict get $gm1 input_p w] $length [expr {1e-6 * $pole_frequency}] $pole_corner $pole_least [expr {1e-6 * $pole_top}] $pole_ratio
-    }
     set bias [tresd::bias::size [dict create srd_expander $sizes srd_transresistor $replica srd_transconductor $gm1]]
     set bias [dict merge $bias [tresd::bias::hold $table $sizes $standby [dict get $inputs cutoff]]]
 
@@ -318,7 +326,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     set needed [tcl::mathfunc::max {*}[lmap {name figures} $corners {dict get $figures needed}]]
     if {$margin < 0} {
         set bound [expr {$role eq "input_p" ? "pair saturation" : "headroom"}]
-        set text [format "%s bound: at %g V %s (%s of %s) is %.0f mV short of saturation at %s with I_B at %s" \
+        set text [format "%s bound: at %g V %s (%s of %s) is %.1f mV short of saturation at %s with I_B at %s" \
                       $bound $vdd_min $device $role $cell [expr {-1e3 * $margin}] $corner [tresd::units::format $tune_max A]]
         set corner_needed [dict get $corners $corner needed]
         if {$corner_needed < $vdd_rating} {
@@ -342,6 +350,14 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
                                 [expr {100 * $window_low}] [expr {100 * $window_high}] [expr {100 * $error_allowance}]]
     }
 
+    # The followers' pole against the top cutoff
+    set pole [follower_pole $table $sizes $gm1 $caps $standby $mim $node $tune_max]
+    lassign $pole pole_corner pole_least pole_frequency pole_top
+    if {$pole_least < $pole_ratio} {
+        bound "follower pole bound: GM1's pair of %.2f/%.2f um halves puts the followers' pole at %.2f MHz at %s, %.2f times the top cutoff of %.3f MHz, short of %g" \
+            [dict get $gm1 input_p w] $length [expr {1e-6 * $pole_frequency}] $pole_corner $pole_least [expr {1e-6 * $pole_top}] $pole_ratio
+    }
+
     # Supply current at I_B nominal and area, against the rows
     set supply [dict create \
         srd_expander        [tresd::expander::supply_current $standby] \
@@ -350,9 +366,8 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
         srd_bias            [tresd::bias::supply_current $standby]]
     set supply_total [tcl::mathop::+ {*}[dict values $supply]]
     if {$supply_total > $supply_limit} {
-        bound "supply bound: the estimate of %s at I_B %s with m = %.2f passes the limit of %s" \
-            [tresd::units::format $supply_total A] [tresd::units::format $tune_nominal A] $ratio \
-            [tresd::units::format $supply_limit A]
+        bound "supply bound: the estimate of %.2f uA at I_B %s with m = %.2f passes the limit of %.2f uA" \
+            [expr {1e6 * $supply_total}] [tresd::units::format $tune_nominal A] $ratio [expr {1e6 * $supply_limit}]
     }
     set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
                                           srd_transresistor [tresd::transresistor::devices] $replica \
@@ -368,8 +383,8 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     # Capacitance that stands for the array and the wiring that layout adds,
     # for loops closed on the schematic
     set loop [dict create]
-    dict for {corner figures} $corners {
-        dict set loop $corner [expr {$mim * [dict get $mim_factor [dict get $caps $corner]] + $layout}]
+    foreach name [dict keys $corners] {
+        dict set loop $name [expr {$mim * [dict get $mim_factor [dict get $caps $name]] + $layout}]
     }
 
     # Prediction over the tuning range at tt, and the window of R9
