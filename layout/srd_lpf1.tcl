@@ -43,6 +43,9 @@ namespace eval filter {
         landing       1.00
         track_margin  0.30
     }
+
+    # Set while a route is tried for its claims alone, with nothing drawn
+    variable trial 0
 }
 
 proc filter::rule {name} {
@@ -222,6 +225,14 @@ proc filter::claim {claims layer net x1 y1 x2 y2 {widen 1}} {
 # column.  Lands are the points where a column meets a further track of the
 # net.
 proc filter::path {claims net points {lands {}}} {
+    variable trial
+    if {$trial} {
+        foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+            set layer [expr {$x1 == $x2 ? "metal3" : "metal4"}]
+            set claims [claim $claims $layer $net $x1 $y1 $x2 $y2]
+        }
+        return $claims
+    }
     to_metal3 {*}[lrange $points 0 1]
     to_metal3 {*}[lrange $points end-1 end]
     foreach {x y} $lands {
@@ -268,14 +279,13 @@ proc filter::floor_plan {blocks} {
     set expander_y [expr {$gm1_y + $gm1_height + $rows}]
     set bias_y     [expr {$expander_y + $expander_height + $rows}]
 
-    # Capacitor under the right end of the wider upper row, GM1 cell_gap left
-    # of it and as far right as it goes
-    set cap_x [expr {max($bias_width, $expander_width) - $cap_width}]
-    set gm1_x [expr {$cap_x - $gap - $gm1_width}]
-    if {$gm1_x < 0} {
-        error "GM1, [format %.2f $gm1_width] um, and the capacitor, [format %.2f $cap_width] um, are wider than the rows above"
-    }
-    if {$gm2_width + $gap > $cap_x} {
+    # Capacitor at the right end of the widest row, GM1 cell_gap left of it
+    # and as far right as it goes. A GM1 at a tail ratio above 1 may set
+    # the width itself.
+    set width [expr {max($bias_width, $expander_width, $gm1_width + $gap + $cap_width, $gm2_width + $gap + $cap_width)}]
+    set cap_x [expr {$width - $cap_width}]
+    set gm1_x [expr {max(0.0, $cap_x - $gap - $gm1_width)}]
+    if {$gm2_width + $gap > $cap_x + 1e-9} {
         error "GM2, [format %.2f $gm2_width] um, and the capacitor, [format %.2f $cap_width] um, are wider than the rows above"
     }
 
@@ -460,11 +470,11 @@ proc filter::capacitor_node {placed claims} {
 # GM1's inputs as two neighbouring columns at one pitch, vxg up from GM2
 # over GM1's nfet row, and vg up from the expander's track over its nfet
 # row and down, since the capacitor lies under the track.
-proc filter::gm1_inputs {placed claims} {
+proc filter::gm1_inputs {placed claims {shift 0}} {
     set margin [rule landing]
     set inp [at $placed XT inp]
     set inn [at $placed XT inn]
-    set centre [lindex [middle $inp] 0]
+    set centre [expr {[lindex [middle $inp] 0] + $shift * [rule pair_pitch]}]
     set vxg_x [within $inp [expr {$centre - [rule pair_pitch] / 2.0}] "vxg into GM1"]
     set vg_x  [within $inn [expr {$centre + [rule pair_pitch] / 2.0}] "vg into GM1"]
 
@@ -477,6 +487,24 @@ proc filter::gm1_inputs {placed claims} {
     set x [within $from [expr {[lindex $from 0] + $margin}] "vg from the expander"]
     set y [over_nfets $placed XE]
     return [path $claims vg [list $x [track_y $from] $x $y $vg_x $y $vg_x [track_y $inn]]]
+}
+
+# Offset in pair pitches of GM1's input columns from the pair's centre,
+# the least that clears the chain's columns. A GM1 widened by its tail
+# ratio moves the pair under a column of the chain.
+proc filter::input_shift {placed claims} {
+    variable trial
+    set tried {}
+    foreach shift {0 2 -2 4 -4 6 -6 8 -8 10 -10} {
+        set trial 1
+        set code [catch {bias_nets $placed [chain_nets $placed [gm1_inputs $placed $claims $shift]]} message]
+        set trial 0
+        if {!$code} {
+            return $shift
+        }
+        lappend tried $message
+    }
+    error "GM1's inputs find no columns clear of the chain: [lindex $tried 0]"
 }
 
 # x on a track nearest to a wanted x, landing inside its ends, or the
@@ -624,7 +652,8 @@ proc filter::draw {} {
 
     set left   [power $placed]
     set claims [capacitor_node $placed {}]
-    set claims [gm1_inputs $placed $claims]
+    set shift  [input_shift $placed $claims]
+    set claims [gm1_inputs $placed $claims $shift]
     set claims [chain_nets $placed $claims]
     set claims [bias_nets $placed $claims]
     pins $placed $left $claims

@@ -176,6 +176,6 @@ test matching-refusal "a table at twice the figures refuses the default design a
 } -body {
     list [catch {tresd_size $folder --sensitivity $path} message] $message \
          [file exists [file join $folder out srd_lpf1.param]]
-} -match glob -result {1 {--standby 1 uA: predicted DC-gain sigma * dB passes the budget of 0.30 dB} 0}
+} -match glob -result {1 {matching bound: predicted DC-gain sigma * dB passes the budget of 0.30 dB} 0}
 
 cleanupTests

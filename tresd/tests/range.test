@@ -58,7 +58,7 @@ test range-default-ratio "the default design keeps m = 1 and its pair at 8 um" -
 # ------------------------------------------------------------------------------
 
 test range-ratio-inside "m stays 1 inside the band" -body {
-    lmap slope {12.0 13.5 15.0} {tresd::tail_ratio $slope}
+    lmap slope {14.0 14.5 15.0} {tresd::tail_ratio $slope}
 } -result {1.0 1.0 1.0}
 
 test range-ratio-above "past the band's top m brings gm1 / (m I_B) back to it" -body {
