@@ -285,9 +285,6 @@ proc filter::floor_plan {blocks} {
     set width [expr {max($bias_width, $expander_width, $gm1_width + $gap + $cap_width, $gm2_width + $gap + $cap_width)}]
     set cap_x [expr {$width - $cap_width}]
     set gm1_x [expr {max(0.0, $cap_x - $gap - $gm1_width)}]
-    if {$gm2_width + $gap > $cap_x + 1e-9} {
-        error "GM2, [format %.2f $gm2_width] um, and the capacitor, [format %.2f $cap_width] um, are wider than the rows above"
-    }
 
     set corners [dict create \
         XB [list 0 $bias_y]  XE [list 0 $expander_y]  XT [list $gm1_x $gm1_y] \

@@ -151,15 +151,17 @@ test geometry-plan-fits "GM1 and GM2 that just fit beside the capacitor" -body {
     list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XC]] [rounded [filter::at $placed XE]]
 } -result {{0.00 10.50 78.00 20.50} {80.00 0.00 100.00 25.00} {0.00 21.00 100.00 31.00}}
 
-test geometry-plan-gm1-wide "GM1 just too wide stops" -body {
-    catch {filter::floor_plan [blocks 78.01 78]} message
-    set message
-} -match glob -result {GM1, 78.01 um, and the capacitor, 20.00 um, are wider than the rows above}
+# A GM1 or GM2 wider than the rows above moves the capacitor right, and
+# the top widens with it.
+test geometry-plan-gm1-wide "a GM1 0.01 um too wide moves the capacitor right" -body {
+    set placed [filter::floor_plan [blocks 78.01 78]]
+    list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XC]]
+} -result {{0.00 10.50 78.01 20.50} {80.01 0.00 100.01 25.00}}
 
-test geometry-plan-gm2-wide "GM2 just too wide stops" -body {
-    catch {filter::floor_plan [blocks 78 78.01]} message
-    set message
-} -match glob -result {GM2, 78.01 um, and the capacitor, 20.00 um, are wider than the rows above}
+test geometry-plan-gm2-wide "a GM2 0.01 um too wide moves the capacitor and GM1 right" -body {
+    set placed [filter::floor_plan [blocks 78 78.01]]
+    list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XC]]
+} -result {{0.01 10.50 78.01 20.50} {80.01 0.00 100.01 25.00}}
 
 test geometry-plan-missing "a missing capacitor stops" -body {
     catch {filter::floor_plan [dict remove [blocks 78 78] XC]}
