@@ -454,14 +454,21 @@ proc filter::capacitor_node {placed claims} {
     set y [beside $spine [track_y $track] "GM1's output onto the capacitor's spine"]
     set claims [run $claims vcap $x $y [pin_x $spine]]
 
+    # A capacitor that a wide GM1 pushed past the end of the expander's
+    # track takes a run along the track's height from the track's end
     set track [at $placed XE vcap]
-    set x [within $track [expr {$spine_x1 + [rule wire4] / 2.0}] "vcap from the expander"]
     set y [track_y $track]
+    set column [expr {$spine_x1 + [rule wire4] / 2.0}]
+    set x [expr {min($column, [lindex $track 2] - [rule landing])}]
+    set x [within $track $x "vcap from the expander"]
     to_metal3 $x $y
     to_metal4 $x $y
-    segments metal4 [rule wire4] [list $x $y $x [expr {$spine_top - [rule wire4] / 2.0}]]
+    segments metal4 [rule wire4] [list $x $y $column $y $column [expr {$spine_top - [rule wire4] / 2.0}]]
     set claims [claim $claims metal3 vcap $x $y $x $y]
-    return [claim $claims metal4 vcap $x $y $x $spine_top]
+    if {$column != $x} {
+        set claims [claim $claims metal4 vcap $x $y $column $y]
+    }
+    return [claim $claims metal4 vcap $column $y $column $spine_top]
 }
 
 # GM1's inputs as two neighbouring columns at one pitch, vxg up from GM2

@@ -206,6 +206,7 @@ test prediction-pair-load "the pair's gate load on one input within 10 % of an A
         "let load = -imag(i(vn)) / (2 * pi * 100e3)" "print load" ".endc" ".end"] {load}]
     set predicted [expr {[tresd::transconductor::lag [dict get $design gm1_sizes] 1.0]}]
     set error [expr {$predicted / [dict get $figures load] - 1.0}]
+    puts [format "    pair load: tresd %.4g F, ngspice %.4g F, error %+.1f %%" $predicted [dict get $figures load] [expr {100 * $error}]]
     if {abs($error) > 0.10} {
         format "tresd %.4g F, ngspice %.4g F, error %.1f %%" $predicted [dict get $figures load] [expr {100 * $error}]
     } else {

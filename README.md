@@ -11,7 +11,7 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
 | `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off, the check of the mismatch prediction and the start-up test |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5. It also holds GM1's delay at tt against gm1_delay and the wiring on the capacitor node of the extracted top against cap_layout, each within 1/1.05 to 1.05, since both are fits of tresd to the extracted default design. It fails when an input is missing. `make startup` ramps the supply of the extracted srd_lpf1 of the last sign-off run from 0 V to the corner's vdd in 20 us at slow_cold and fast_hot, with no input and each reference drawn as a 1 uA sink that falls to zero below 0.1 V on its pin. It fails unless the capacitor node and the supply current each come within 1 % of their operating point at the full supply and stay there for at least the last tenth of a 200 us run, or when an input is missing. The load follows the ramp at half the supply, since half of the final supply at a low vdd would forward-bias the output pfet's drain into its well. The transient integrates by gear, because trapezoidal integration left the supply current ringing from step to step by up to 1 %.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make coverage` sizes a fixed grid of cutoffs (50 to 400 kHz) by capacitors (5 to 25 pF) at the default tuning range, supply and standby, closes each sized design's schematics into the loop with an ideal capacitor at tt and fast_cold, at 1 uA and 10 uA, and rewrites the committed report `doc/coverage.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5. It also holds GM1's delay at tt against gm1_delay and the wiring on the capacitor node of the extracted top against cap_layout, each within 1/1.05 to 1.05, since both are fits of tresd to the extracted default design. It fails when an input is missing. `make startup` ramps the supply of the extracted srd_lpf1 of the last sign-off run from 0 V to the corner's vdd in 20 us at slow_cold and fast_hot, with no input and each reference drawn as a 1 uA sink that falls to zero below 0.1 V on its pin. It fails unless the capacitor node and the supply current each come within 1 % of their operating point at the full supply and stay there for at least the last tenth of a 200 us run, or when an input is missing. The load follows the ramp at half the supply, since half of the final supply at a low vdd would forward-bias the output pfet's drain into its well. The transient integrates by gear, because trapezoidal integration left the supply current ringing from step to step by up to 1 %.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
@@ -38,27 +38,45 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 | itune | tuning current I_B, 100 nA to 10 uA, drawn from GM1's own pfet diode |
 | ibias | standby current I_SB, 1 uA, drawn from the pfet diode of srd_bias |
 
-The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates, GM1's drains and the layout's wiring on the capacitor node. The wiring counts 0.111 fF per um2 of the array's plate and 80 fF of routes outside it, 628 fF in the default design. GM1's mirrors delay its output by tau, counted from their gates and drains and scaled by 1.112 to the extracted cell. The loop w_c exp(-s tau) / s then falls by 3 dB at x w_c, where x first solves x^2 - 2 x sin(x w_c tau) = 1. Both fits come from the extracted default design, and `make prediction` holds them to it. tresd writes the cutoff at every corner into the parameter file as fc_tt, fc_slow_hot and so on, and the response bench prints the error against the corner's own figure. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
+The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates, GM1's drains and the layout's wiring on the capacitor node. The wiring counts 0.111 fF per um2 of the array's plate and 80 fF of routes outside it, 628 fF in the default design. GM1's mirrors delay its output by tau, counted from their gates and drains and scaled by 1.112 to the extracted cell. The pair's gates load the followers that drive GM1's inputs, which adds their charge time through the follower's 1 / (gm + gmb) to tau, 12.5 ns beside GM1's 194.8 ns at tt in the default design. The loop w_c exp(-s tau) / s then falls by 3 dB at x w_c, where x first solves x^2 - 2 x sin(x w_c tau) = 1. Both fits come from the extracted default design, and `make prediction` holds them to it. tresd writes the cutoff at every corner into the parameter file as fc_tt, fc_slow_hot and so on, and the response bench prints the error against the corner's own figure. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
 The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift and mirrors hang their gates on the chain's nodes bn, bp, n5 and p6, which would carry GM2's signal around the integrator. srd_bias therefore holds each node to its own rail with a 5 V gate. bn and bp each take 18 times GM2's level-shift gate on that node, 2.74 and 5.47 pF in the default design. n5 and p6 each take enough to put the node's pole at five times the cutoff or lower, 2.65 and 2.43 pF. The level shift of each cell is fed by XPT1 and XPT2 and drained by XNB1 and XNB2. These copy two long diodes of the chain, XPD on pf and XND on nd, in strong inversion at 20 um, since the narrow level shift multiplies their error into the DC gain.
 
+GM1's tail carries m I_B a side through one ratioed copy of the itune diode at its length, and the loads and the output mirror carry m I_B as well, so GM1 draws I_B + 4 m I_B. tresd keeps m = 1 while gm1 / I_B at tt lies from 14 to 15 /V, which holds the default design at 14.2 /V. Outside that band it sets m so that gm1 / (m I_B) is 15 /V, and more gm1 comes from m, not from a denser pair. Above m = 1 the loads and the output pfets widen with m. Below it they keep their widths, because their share of GM1's offset grows as the area falls. The pair is drawn at 8 um first. It goes to 12 and 16 um when a matching budget is passed, since a longer pair holds more gate area at the same W/L, and to 4 um when the followers' pole is too low. When the corner spread closes the window of tresd's error, the band's top falls by 4 % a step, up to eight steps. `--tail` holds m at a given ratio instead.
+
 tresd predicts the spread under mismatch at tt from the committed sensitivity table `benches/sensitivity.tsv` and the kit's mismatch fit `kit/mismatch.tsv`. Each transistor counts its figure times the sigma of its gate offset at the design's own size. tresd prints the predicted DC-gain sigma against a budget of 0.3 dB, and three sigma of GM1's offset with the followers' against 5 mV, and writes them as sigma_gain, sigma_gm1, sigma_follow and spread_gm1 into the parameter file. tresd does not enlarge devices to meet the budgets. The sizes follow the densities and lengths of its plans, and a design past a budget is refused. The table holds the default design's figures, so another design is predicted with the default's sensitivities at its own sizes. A change of the device lists needs a new table, and its first `make sensitivity` sizes with `TRESD_ARGS="--sensitivity none"`, which skips the prediction.
 
-tresd stops with a message and writes nothing in the cases below.
+tresd stops with a message and writes nothing in the cases below. A refusal of a design names its bound first, as in "follower pole bound:", and gives the figure in its own unit. Where several pair lengths were tried, the message is that of the attempt that came furthest through the checks.
 
 | case | the message names |
 |---|---|
 | an input is missing or unparsable | the option |
-| a range is reversed or empty | the option |
-| a device is under the kit's 0.42 um width or the layout's 0.7 um length | the role |
-| a level-shift device is under 0.84 um, so that the level-shift fault would halve it below the kit's width | the role |
-| GM1 cannot reach the gm1 that the cutoff needs within the fitted range | the cutoff |
-| a device of any of the four transistor cells leaves saturation at the lowest supply at any corner, with I_B at the top of the tuning range | the device, its role and cell, and the corner |
-| the supply current estimate passes 40 uA | the standby current |
-| the area estimate passes 50,000 um2 | the capacitor |
-| the predicted DC-gain sigma passes 0.3 dB, or three sigma of GM1's offset with the followers' passes 5 mV | the standby current and the figure |
+| a range is reversed or empty, or `--tail` is not auto or a ratio from 0.05 to 20 | the option |
+| a device is under the kit's 0.42 um width or the layout's 0.7 um length | the device limits bound and the role |
+| a level-shift device is under 0.84 um, so that the level-shift fault would halve it below the kit's width | the device limits bound and the role |
+| GM1 needs more gm1 than its pair reaches at m I_B a side, where m I_B / (n U_T) with n from the fit sets the limit | the weak inversion bound, the gm1 needed, reached and at the limit |
+| a device of any of the four transistor cells leaves saturation at the lowest supply at any corner, with I_B at the top of the tuning range | the pair saturation bound for GM1's pair, the headroom bound otherwise, the device, its role and cell, the corner, and the supply needed where one mends it |
+| the predicted spread over the corners leaves a window of tresd's error narrower than 5 % either way | the corner spread bound, the corner, its ratio to tt and gm1 / (m I_B) |
+| the followers' pole at any corner is less than five times the cutoff at the top of the tuning range | the follower pole bound, the pair's size, the pole and the cutoff |
+| a device would run outside the densities of the kit's fit | the fit range bound and the role |
+| the supply current estimate passes 40 uA | the supply bound and m |
+| the area estimate passes 50,000 um2 | the area bound, the MIM, m and the pair's length |
+| the predicted DC-gain sigma passes 0.3 dB, or three sigma of GM1's offset with the followers' passes 5 mV | the matching bound and the figure |
 | the sensitivity table or the mismatch fit is missing or garbled, or names a device that the design lacks | the table |
 | the limits file lacks a corner of the kit table | the limits file |
+
+On the grid of `make coverage` tresd sizes the designs below, at the default tuning range, supply and standby. The report `doc/coverage.md` gives each design's loop on the schematic and the bound of every refusal. Most refusals are the area bound, since the gate capacitors of srd_bias and the cells' estimate leave little room beside the MIM array, and the rest the matching budgets and the followers' pole.
+
+| cutoff | capacitor | m | GM1 pair, a half (um) | loop on the schematic against tresd |
+|---|---|---|---|---|
+| 100 kHz | 5 pF | 0.22 | 10.47/16 | -2.4 % |
+| 150 kHz | 5 pF | 0.32 | 11.44/12 | -5.8 % |
+| 150 kHz | 10 pF | 0.72 | 16.99/8 | -1.3 % |
+| 200 kHz | 5 pF | 0.41 | 14.64/12 | -8.3 % |
+| 200 kHz | 10 pF | 1.00 | 18.64/8 | -3.4 % |
+| 400 kHz | 5 pF | 0.75 | 17.53/8 | -16.0 % |
+
+The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low, and more so where the delay raises the cutoff most. Between the grid's points tresd sizes designs up to m of about 1.08 at 10 pF (240 kHz) before the area estimate refuses them.
 
 ## 2. Sign-off
 

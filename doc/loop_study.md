@@ -2,24 +2,25 @@
 
 ## 1. Run
 
-This report was written by `tclsh benches/loop_study.tcl` on 2026-12-23 21:36 UTC from the tree e8cd53f with changes not yet committed, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 12 s of wall time.
+This report was written by `tclsh benches/loop_study.tcl` on 2026-12-24 00:54 UTC from the tree 3870f74, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 14 s of wall time.
 
 ## 2. Loop
 
-The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in ideal elements. GM2 is a diode-connected replica of the expander's law at node x. GM1 drives the capacitor with gm1 (g_f (v_x - v) + V_os) through a first-order all-pass of its delay, and the output is the expander's law of the capacitor voltage v. The table below gives the figures taken from tresd's parameter file.
+The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in ideal elements. GM2 is a diode-connected replica of the expander's law at node x. GM1 drives the capacitor with gm1 (g_f (v_x - v) + V_os) through a first-order all-pass of its delay and the followers' lag, and the output is the expander's law of the capacitor voltage v. The table below gives the figures taken from tresd's parameter file.
 
 | figure                       | value                         |
 |------------------------------|-------------------------------|
 | standby current I_SB         | 1 uA                          |
 | f'(0) of the square law      | 25.53 uS                      |
-| gm1 at tt                    | 14.420 uS                     |
+| gm1 at tt                    | 14.210 uS                     |
 | follower gain g_f at tt      | 0.7742                        |
 | capacitor node, MIM and node | 11.296 pF                     |
-| GM1 delay                    | 194.93 ns                     |
+| GM1 delay                    | 194.83 ns                     |
+| followers' lag               | 12.61 ns                      |
 | GM2 node capacitance         | 0.30 pF, not written by tresd |
-| tresd's cutoff fc_tt         | 200.00 kHz                    |
+| tresd's cutoff fc_tt         | 200.01 kHz                    |
 
-Each sine has a peak of 4 I_SB at one tenth of the loop's cutoff, 19.969 kHz. It runs 2 periods to settle and 8 periods are measured, at 1000 steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl). The measured law of benches/expander_law.tsv is interpolated between its rows by cubic Hermite on current and slope, with knots no more than 0.25 mV apart. Past -10 and +10 I_SB it goes on as the square law of the one device left, meeting the end row in current and slope.
+Each sine has a peak of 4 I_SB at one tenth of the loop's cutoff, 19.964 kHz. It runs 2 periods to settle and 8 periods are measured, at 1000 steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl). The measured law of benches/expander_law.tsv is interpolated between its rows by cubic Hermite on current and slope, with knots no more than 0.25 mV apart. Past -10 and +10 I_SB it goes on as the square law of the one device left, meeting the end row in current and slope.
 
 ## 3. Cutoff
 
@@ -27,9 +28,9 @@ The loop's cutoff is where |I_out/I_in| falls to 1/sqrt(2) of its value at 1 Hz.
 
 | law         | GM2 node | cutoff (kHz) | DC gain  | against fc_tt | within 2 % |
 |-------------|----------|--------------|----------|---------------|------------|
-| square      | 0.30 pF  | 199.689      | 1.000000 | -0.155 %      | yes        |
-| square      | 0.00 pF  | 199.732      | 1.000000 | -0.133 %      | yes        |
-| table at tt | 0.30 pF  | 199.685      | 1.000000 | -0.157 %      | yes        |
+| square      | 0.30 pF  | 199.639      | 1.000000 | -0.186 %      | yes        |
+| square      | 0.00 pF  | 199.682      | 1.000000 | -0.165 %      | yes        |
+| table at tt | 0.30 pF  | 199.635      | 1.000000 | -0.188 %      | yes        |
 
 ## 4. Standby ratio
 
@@ -37,7 +38,7 @@ The expander's law is scaled about its standby point as r f(u / sqrt(r)), with G
 
 | r     | square law (dB) | table law (dB) | argument (V)    | past the rows | against row thd |
 |-------|-----------------|----------------|-----------------|---------------|-----------------|
-| 0.001 | -14.5           | -7.0           | -3.112 to 5.482 | yes           | fails           |
+| 0.001 | -14.5           | -7.0           | -3.112 to 5.483 | yes           | fails           |
 | 0.003 | -15.0           | -7.0           | -1.797 to 3.165 | yes           | fails           |
 | 0.01  | -16.1           | -7.0           | -0.984 to 1.734 | yes           | fails           |
 | 0.03  | -17.9           | -7.1           | -0.568 to 1.001 | yes           | fails           |
@@ -46,12 +47,12 @@ The expander's law is scaled about its standby point as r f(u / sqrt(r)), with G
 | 0.5   | -39.1           | -19.9          | -0.139 to 0.245 | no            | fails           |
 | 0.53  | -40.6           | -21.2          | -0.135 to 0.238 | no            | fails           |
 | 0.8   | -59.4           | -32.4          | -0.110 to 0.194 | no            | passes          |
-| 1     | -169.0          | -51.5          | -0.098 to 0.173 | no            | passes          |
-| 1.25  | -169.0          | -36.7          | -0.088 to 0.155 | no            | passes          |
-| 1.6   | -169.0          | -30.5          | -0.078 to 0.137 | no            | passes          |
-| 2     | -168.9          | -27.6          | -0.070 to 0.123 | no            | fails           |
-| 3     | -169.0          | -24.6          | -0.057 to 0.100 | no            | fails           |
-| 9     | -168.9          | -21.0          | -0.033 to 0.058 | no            | fails           |
+| 1     | -170.2          | -51.5          | -0.098 to 0.173 | no            | passes          |
+| 1.25  | -170.1          | -36.7          | -0.088 to 0.155 | no            | passes          |
+| 1.6   | -170.1          | -30.5          | -0.078 to 0.137 | no            | passes          |
+| 2     | -170.2          | -27.6          | -0.070 to 0.123 | no            | fails           |
+| 3     | -170.2          | -24.6          | -0.057 to 0.100 | no            | fails           |
+| 9     | -170.2          | -21.0          | -0.033 to 0.058 | no            | fails           |
 
 ## 5. Offset
 
@@ -62,8 +63,8 @@ The table below gives the THD of the table law at each corner against the combin
 | -10                 | out    | -27.4          | -29.4          | -25.3          | -25.2          | -29.2          |
 | -5                  | in     | -33.1          | -35.0          | -31.2          | -31.1          | -34.9          |
 | -2                  | in     | -40.0          | -41.6          | -38.3          | -38.2          | -41.5          |
-| 0                   | in     | -51.5          | -51.5          | -51.4          | -51.4          | -51.4          |
-| 2                   | in     | -43.9          | -46.3          | -41.6          | -41.6          | -46.1          |
+| 0                   | in     | -51.5          | -51.5          | -51.4          | -51.5          | -51.4          |
+| 2                   | in     | -43.9          | -46.3          | -41.6          | -41.6          | -46.0          |
 | 5                   | in     | -35.0          | -37.2          | -32.9          | -32.8          | -37.0          |
 | 10                  | out    | -28.7          | -30.9          | -26.7          | -26.7          | -30.7          |
 | worst in the budget |        | -33.1 at -5 mV | -35.0 at -5 mV | -31.2 at -5 mV | -31.1 at -5 mV | -34.9 at -5 mV |
