@@ -27,6 +27,7 @@ xdut vdd vss itune inp inn out srd_transconductor
 bmin   nmin   0  v = {ib_min}
 bnom   nnom   0  v = {ib_nom}
 bmax   nmax   0  v = {ib_max}
+bratio nratio 0  v = {gm1_ratio}
 blow   nlow   0  v = {vin_low}
 bhigh  nhigh  0  v = {vin_high}
 bolow  nolow  0  v = {out_low}
@@ -40,6 +41,7 @@ op
 set tune_min = $&v(nmin)
 set tune_nom = $&v(nnom)
 set tune_max = $&v(nmax)
+set ratio    = $&v(nratio)
 set in_low   = $&v(nlow)
 set in_high  = $&v(nhigh)
 set out_lo   = $&v(nolow)
@@ -74,11 +76,12 @@ let offset_10u_mv = 1e3 * off_high
 print gm1_10u_us offset_10u_mv
 
 * Output range at the top of the tuning range, the output current within
-* 5 % of I_B of its value at 2.1 V
-dc vo 0.2 3.6 5m
+* 5 % of the branch's m I_B of its value at 2.1 V. The sweep starts at
+* 0 V, since a branch under m = 1 holds its current below 0.2 V.
+dc vo 0 3.6 5m
 let iout  = i(vo)
 meas dc i_mid find iout at = 2.1
-let shift = abs(iout - i_mid) / $tune_max
+let shift = abs(iout - i_mid) / ($tune_max * $ratio)
 meas dc out_bottom_v when shift = 0.05 fall = 1
 meas dc out_top_v    when shift = 0.05 rise = last
 print out_bottom_v out_top_v

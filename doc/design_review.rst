@@ -9,7 +9,7 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. The findings R28 to R32 of section 7 of that review, on the range of specifications, are not carried yet.
+This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. Sections 17 and 18 carry the findings R28 to R32 of section 7 of that review, on the range of specifications, and the findings made while tresd's tail ratio was built.
 
 Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "after extraction" in R6 and R23 as now written and in sections 13 and 14 come from the run of ``make signoff`` at commit a568646, with tresd counting the layout's wiring and GM1's extracted delay, and the start-up figures from ``make startup`` on that run. Figures named "after extraction" in R4, R5, R8, R12, R14, R16, R18 and R22 as now written and in sections 15 and 16 come from the run of ``make signoff`` at commit 078a52d, with the distortion, noise and range benches and the level-shift fault added. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
@@ -898,3 +898,112 @@ The range search at tt read the THD below at the drives it stepped through, in s
      - -26.95
 
 The largest drive within -30 dB is 19.66 I_SB, a peak of 19.66 uA, and over the output noise of 6.04 nA at tt the dynamic range is 67.24 dB. The range bench takes about 48 s of one core.
+
+17. Findings of the range change
+================================
+
+The findings R28 to R32 come from section 7 of "Design review of the tresd plan", and P30 to P34 were made while tresd's tail ratio and its bounds were built. Figures named "on the schematic" come from ``make coverage`` on commit COVERAGE_COMMIT. The whole-flow figures come from ``signoff run`` on two designs built outside CI at commit FLOW_COMMIT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R28
+     - GM1's pair gates hang on vg and vxg, which the followers drive at about 50 kohm. With 430 um halves the loop cut off 62 % above g_f gm1 / (2 pi C) and peaked 7.5 dB at 10 uA.
+     - high
+     - tresd adds the followers' lag, the pair's gate load over the follower's gm + gmb, to GM1's delay in its prediction, and refuses a design whose followers' pole lies under five times the cutoff at the top of the tuning range at any corner. The pair's gate load counts 0.8 fF per um2 of each half. More gm1 comes from the tail ratio m, and the pair goes to 4 um when the pole is too low at 8 um.
+     - Built. A tresd test holds the pair's gate load on one input within 10 % of an AC run of GM1's schematic at tt, 238.6 fF against 239.3 fF. The default design's lag is 12.6 ns at tt beside GM1's 194.8 ns, and its pole is 9.81 MHz at fast_hot, 11.42 times the top cutoff. tresd cases stop just past the bound by the cutoff (227.52 kHz at 10 pF and m = 1) and by the capacitor (3.0462 pF at 380 kHz and m = 0.3) and pass just inside it. On the schematic the loop peaks by at most 0.67 dB at 10 uA over the sized designs of the grid, at 400 kHz with 5 pF, whose pole is 5.09 times its top cutoff. The ideal loop deck counts the lag as well and reads -0.19 % against tresd ("Ideal loop study", section 3).
+   * - R29
+     - At 59.5 um halves, gm1 / I_B of 18.9 /V at tt, fast_cold read 1.42 times tt, so an exact prediction lands at +42 % at fast_cold.
+     - high
+     - The corner spread is a bound of its own. tresd refuses a design whose predicted spread leaves a window of its typical error narrower than 5 % either way. With m free, tresd keeps gm1 / (m I_B) at tt at 15 /V or less and lowers that top by 4 % a step, up to eight steps, when the window's top edge closes.
+     - Built. tresd cases stop just past the bound by the cutoff (261.55 kHz at 5 pF and m = 0.5, 15.46 /V) and by the capacitor (5.1635 pF at 250 kHz) and pass just inside it. On the schematic fast_cold reads 1.373 to 1.402 times tt at 1 uA over the sized designs of the grid (see P30).
+   * - R30
+     - The plan's 330 kHz at 10 pF assumed n = 1.44, where the fit gives 1.96 at its lowest density.
+     - medium
+     - tresd refuses a pair that cannot reach gm1 within the fit, and gives m I_B / (n U_T) with n from the fit's lowest density at tt, 1.85 now that the fit reaches 1 nA. It is taken at tt, where gm1 is sized, and not at each corner, since the other corners' gm1 follows from the fit at the same density.
+     - Built. tresd cases by the cutoff (445.75 kHz at 3 pF and m = 0.3) and by the capacitor (5.4095 pF at 350 kHz and m = 0.5) stop at the weak inversion bound. Just inside it the corner spread has already closed, so the cases there stop at the corner spread bound.
+   * - R31
+     - The output mirror carries each side's current, so GM1 draws I_B + 4 m I_B, and 2 (m - 1) would read 7.6 uA low at m = 4.8.
+     - medium
+     - tresd's supply estimate counts I_B in the itune diode and m I_B in each of the two tail copies and the two output branches.
+     - Built. A tresd test holds the estimate of GM1 at m = 2, 9.000 uA, within 3 % of an operating point of its devices at tt, 9.105 uA (-1.15 %), and a second holds the tail copy of a mirror with the itune diode at 2.017 uA against 2 uA (+0.86 %). In the whole flow at m = 1.077 the supply row reads SUPPLY_ABOVE against tresd's 22.31 uA.
+   * - R32
+     - 200 kHz with 5 pF was refused with "the filter needs inf V", since input_p was fitted at 0.6 V.
+     - medium
+     - input_p and the pair's other lengths are fitted at their working 1.0 V. A margin that no supply mends names no supply, and the pair's margin is named as the pair saturation bound in mV.
+     - Built. 200 kHz with 5 pF now sizes, at m = 0.41 with the pair at 12 um, a case that the tests keep. tresd cases stop at the pair saturation bound just past it by the tuning top (15.19 uA) and by the cutoff (311.12 kHz), and pass just inside it.
+   * - P30
+     - On the schematic the loop at fast_cold reads 1.373 times tt in the default design against tresd's predicted 1.311, and 1.380 to 1.402 in the other sized designs of the grid. After extraction at 078a52d the default read 265.33 against 199.00 kHz, 1.333 times tt. tresd's spread is low by about 3 % to 5 %, which narrows the real window's top edge by as much.
+     - medium
+     - None in this change. The bound's 5 % allowance covers it in the designs built.
+     - The stretch row cutoff_corner_error at fast_cold, and the coverage report.
+   * - P31
+     - The default design's pair went from 19.63 to 18.64 um a half. Counting the followers' lag raised tresd's predicted cutoff, and the fit at 1.0 V moved input_p's gm by -0.3 % at 500 nA. m stays 1 and the length 8 um.
+     - low
+     - None. The sizes follow the prediction. On the schematic the default loop reads -3.4 % against tresd, and after extraction cutoff_typical reads TYPICAL_DEFAULT.
+     - The row cutoff_typical.
+   * - P32
+     - The fit's body-current check at 1.0 V failed on a false operating point, with the gate driven 17 V off and the gate-induced drain leakage carrying the forced current into the body, not on a real body current. At the pair's lengths the body takes the solver's 1 pA.
+     - medium
+     - The fit's gate amplifier is held within 3 V of its reference, and the fit counts the body current into the drain current and fails past 1 % of it.
+     - Kit tests of the body share just inside and past 1 %, a sum just off the forced current, a missing body vector and the false solution.
+   * - P33
+     - On the grid of ``make coverage``, 21 of the 24 refusals are the area estimate. The gate capacitors that hold n5 and p6 grow as the cutoff falls, and tresd's estimate of GM1 reads above the drawn cell.
+     - high
+     - None in this change. The decoupling under the MIM array and an estimate held to the drawn cells come next (plan section 8.2).
+     - The coverage report.
+   * - P34
+     - The top could not place GM1 at m = 1.077, 207.88 um wide, beside the capacitor, and a 5 pF array at m = 0.22 was pushed past the end of the expander's capacitor-node track.
+     - high
+     - The floor plan widens for the widest of the rows with the capacitor, GM1's input columns move by pair pitches until they clear the chain's columns, and the expander's column runs along its track to a capacitor past its end.
+     - The whole flow of both designs of section 18 passes DRC and LVS. Geometry tests place a GM1 and a GM2 0.01 um too wide.
+
+18. Range notes
+===============
+
+GM1's tail carries m I_B a side through one ratioed copy of the itune diode at its length, XT1 and XT2 on the role tail_copy_p. Its loads XNA to XNO and its output pfets XPC and XPO carry m I_B too. Above m = 1 they widen with m to keep their densities, and below it they keep their m = 1 widths, since their share of GM1's offset grows as 1 / sqrt(W L). The pair is fitted at 4, 8, 12 and 16 um, each at 1.0 V, and the kit's common current list starts at 1 nA.
+
+tresd sizes GM1 in the steps below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Rule
+   * - tail ratio
+     - m = 1 while gm1 / I_B at tt lies from 14 to 15 /V. Outside that band m puts gm1 / (m I_B) at 15 /V, the least current and the widest gate for the gm1.
+   * - pair length
+     - 8 um first. 12 and 16 um when a matching budget is passed, 4 um when the followers' pole is too low.
+   * - band's top
+     - lowered by 4 % a step, up to eight steps, while the corner spread closes the window's top edge and m is free
+   * - refusal
+     - the attempt that came furthest through the checks, in the order of device limits, fit range and weak inversion, headroom, corner spread, follower pole, supply, area and matching
+
+Two designs off the default were built and signed off whole outside CI, with m above and below 1. Their figures after extraction are listed below beside tresd's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Design
+     - m and pair
+     - Cutoff at tt
+     - Supply, worst corner
+     - Sign-off
+   * - 240 kHz, 10 pF
+     - 1.077, 25.29/8 um
+     - FC_ABOVE
+     - SUPPLY_ABOVE, tresd 22.31 uA
+     - SIGNOFF_ABOVE
+   * - 100 kHz, 5 pF
+     - 0.221, 10.47/16 um
+     - FC_BELOW
+     - SUPPLY_BELOW, tresd SUPPLY_TRESD_BELOW
+     - SIGNOFF_BELOW

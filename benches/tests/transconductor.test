@@ -12,10 +12,11 @@ source [file join $root benches transconductor.tcl]
 
 set table [tresd::kit::load [file join $root kit fit.tsv]]
 set sizes [dict create \
-    input_p   {w 19.10  l 8.00  nf 1} \
-    tail_p    {w 40.00  l 4.00  nf 2} \
-    output_p  {w 120.00 l 6.00  nf 6} \
-    load_n    {w 15.00  l 20.00 nf 1}]
+    input_p      {w 19.10  l 8.00  nf 1} \
+    tail_p       {w 40.00  l 4.00  nf 2} \
+    tail_copy_p  {w 40.00  l 4.00  nf 2} \
+    output_p     {w 120.00 l 6.00  nf 6} \
+    load_n       {w 15.00  l 20.00 nf 1}]
 set parameters {ib_min 1e-7 ib_nom 1e-6 ib_max 1e-5}
 
 # A tt run at 3.3 V, as the bench prints it

@@ -38,7 +38,7 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 | itune | tuning current I_B, 100 nA to 10 uA, drawn from GM1's own pfet diode |
 | ibias | standby current I_SB, 1 uA, drawn from the pfet diode of srd_bias |
 
-The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates, GM1's drains and the layout's wiring on the capacitor node. The wiring counts 0.111 fF per um2 of the array's plate and 80 fF of routes outside it, 628 fF in the default design. GM1's mirrors delay its output by tau, counted from their gates and drains and scaled by 1.112 to the extracted cell. The pair's gates load the followers that drive GM1's inputs, which adds their charge time through the follower's 1 / (gm + gmb) to tau, 12.5 ns beside GM1's 194.8 ns at tt in the default design. The loop w_c exp(-s tau) / s then falls by 3 dB at x w_c, where x first solves x^2 - 2 x sin(x w_c tau) = 1. Both fits come from the extracted default design, and `make prediction` holds them to it. tresd writes the cutoff at every corner into the parameter file as fc_tt, fc_slow_hot and so on, and the response bench prints the error against the corner's own figure. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
+The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates, GM1's drains and the layout's wiring on the capacitor node. The wiring counts 0.111 fF per um2 of the array's plate and 80 fF of routes outside it, 628 fF in the default design. GM1's mirrors delay its output by tau, counted from their gates and drains and scaled by 1.112 to the extracted cell. The pair's gates load the followers that drive GM1's inputs, which adds their charge time through the follower's 1 / (gm + gmb) to tau, 12.6 ns beside GM1's 194.8 ns at tt in the default design. The loop w_c exp(-s tau) / s then falls by 3 dB at x w_c, where x first solves x^2 - 2 x sin(x w_c tau) = 1. Both fits come from the extracted default design, and `make prediction` holds them to it. tresd writes the cutoff at every corner into the parameter file as fc_tt, fc_slow_hot and so on, and the response bench prints the error against the corner's own figure. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
 The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift and mirrors hang their gates on the chain's nodes bn, bp, n5 and p6, which would carry GM2's signal around the integrator. srd_bias therefore holds each node to its own rail with a 5 V gate. bn and bp each take 18 times GM2's level-shift gate on that node, 2.74 and 5.47 pF in the default design. n5 and p6 each take enough to put the node's pole at five times the cutoff or lower, 2.65 and 2.43 pF. The level shift of each cell is fed by XPT1 and XPT2 and drained by XNB1 and XNB2. These copy two long diodes of the chain, XPD on pf and XND on nd, in strong inversion at 20 um, since the narrow level shift multiplies their error into the DC gain.
 
@@ -106,7 +106,7 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the distortion, noise and range benches and the level-shift fault were added (commit ff26dff), and printed 19 min 22 s of user and 44 s of system CPU time. `make fit` ran with JOBS=6 once the mismatch fit was added, and its fit table equalled the committed one. `make mismatch` ran with JOBS=6 on the same tree, and its table equalled the one that `make fit` wrote. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the distortion, noise and range benches and the level-shift fault were added (commit ff26dff), and printed 19 min 22 s of user and 44 s of system CPU time. `make fit` ran with JOBS=6 for commit 2e83555, whose fit and mismatch tables it wrote, with GM1's pair at four lengths and every role down to 1 nA. `make mismatch` ran with JOBS=6 once the mismatch fit was added, and its table equalled the one that `make fit` wrote then. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
 
 The wall times of those runs are listed below.
 
@@ -114,7 +114,7 @@ The wall times of those runs are listed below.
 |---|---|
 | `make` | 6 min 56 s |
 | `.ci/run` with an empty HOME | 6 min 23 s |
-| `make fit` | 1 min 37 s |
+| `make fit` | 1 min 57 s |
 | `make mismatch` | 58 s |
 | `make law` | 2 min 29 s |
 | `make loop` | 27 s |
