@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kit corners.tcl]
 source [file join $root benches parameters.tcl]
 source [file join $root benches ngspice.tcl]
+source [file join $root benches jobs.tcl]
 source [file join $root benches runlog.tcl]
 lappend auto_path [file join $root tresd]
 package require tresd::filter
@@ -308,55 +309,22 @@ proc coverage::select {path names} {
 # Run one worker a grid point, at most jobs at once. Launch no more once
 # one has failed, and wait for those running.
 proc coverage::execute {points jobs command} {
-    variable queue   $points
-    variable running 0
-    variable broken  {}
-    while {[llength $queue] || $running} {
-        while {$running < $jobs && [llength $queue] && ![llength $broken]} {
-            set queue [lassign $queue point]
-            launch $point $command
-        }
-        if {[llength $broken] && !$running} break
-        vwait [namespace current]::running
-    }
-    if {[llength $broken]} {
-        return -code error [lindex $broken 0]
-    }
+    jobs::execute $points $jobs [list [namespace current]::start $command] [namespace current]::failed
 }
 
-proc coverage::launch {point command} {
-    variable running
-    variable broken
-    variable output
+proc coverage::start {command point} {
     dict with point {}
-    set arguments [list -cutoff $cutoff -cap $cap -folder $folder]
-    if {[catch {open |[list {*}$command {*}$arguments 2>@1] r} channel]} {
-        lappend broken "[label $cutoff $cap]: the worker did not start: $channel"
-        return
-    }
-    incr running
-    set output($channel) ""
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::finish $channel [label $cutoff $cap]]
+    list [list {*}$command -cutoff $cutoff -cap $cap -folder $folder] ""
 }
 
-proc coverage::finish {channel name} {
-    variable running
-    variable broken
-    variable output
-    append output($channel) [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        set text [string trim $output($channel)]
-        regsub {^coverage\.tcl: } $text {} text
-        if {$text eq ""} {
-            set text $message
-        }
-        lappend broken "$name: $text"
+proc coverage::failed {point output message} {
+    dict with point {}
+    set text [string trim $output]
+    regsub {^coverage\.tcl: } $text {} text
+    if {$text eq ""} {
+        set text $message
     }
-    unset output($channel)
-    incr running -1
+    return "[label $cutoff $cap]: $text"
 }
 
 # ------------------------------------------------------------------------------

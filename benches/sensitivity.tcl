@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kit corners.tcl]
 source [file join $root benches parameters.tcl]
 source [file join $root benches ngspice.tcl]
+source [file join $root benches jobs.tcl]
 
 namespace eval sensitivity {
     variable models   {sky130_fd_pr__nfet_g5v0d10v5 nfet  sky130_fd_pr__pfet_g5v0d10v5 pfet}
@@ -427,48 +428,15 @@ proc sensitivity::plan {build corners library bias benches} {
 # Run every deck, at most jobs at once, each ngspice in its own folder.
 # Launch no more runs once one has failed, and wait for those running.
 proc sensitivity::execute {runs jobs} {
-    variable queue   $runs
-    variable running 0
-    variable broken  {}
-    while {[llength $queue] || $running} {
-        while {$running < $jobs && [llength $queue] && ![llength $broken]} {
-            set queue [lassign $queue run]
-            launch [dict get $run folder]
-        }
-        if {[llength $broken] && !$running} break
-        vwait [namespace current]::running
-    }
-    if {[llength $broken]} {
-        return -code error [lindex $broken 0]
-    }
+    jobs::execute $runs $jobs [namespace current]::start [namespace current]::failed
 }
 
-proc sensitivity::launch {folder} {
-    variable running
-    variable broken
-    set here [pwd]
-    cd $folder
-    set code [catch {open |[list ngspice -b -o run.log deck.sp 2>@1] r} channel]
-    cd $here
-    if {$code} {
-        lappend broken "ngspice did not start in $folder: $channel"
-        return
-    }
-    incr running
-    fconfigure $channel -blocking 0
-    fileevent $channel readable [list [namespace current]::finish $channel $folder]
+proc sensitivity::start {run} {
+    list {ngspice -b -o run.log deck.sp} [dict get $run folder]
 }
 
-proc sensitivity::finish {channel folder} {
-    variable running
-    variable broken
-    read $channel
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend broken "ngspice failed ($message), see [file join $folder run.log]"
-    }
-    incr running -1
+proc sensitivity::failed {run output message} {
+    return "ngspice failed ($message), see [file join [dict get $run folder] run.log]"
 }
 
 # Figures that a run printed, each checked

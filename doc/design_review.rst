@@ -902,7 +902,7 @@ The largest drive within -30 dB is 19.66 I_SB, a peak of 19.66 uA, and over the 
 17. Findings of the range change
 ================================
 
-The findings R28 to R32 come from section 7 of "Design review of the tresd plan", and P30 to P34 were made while tresd's tail ratio and its bounds were built. Figures named "on the schematic" come from ``make coverage`` on commit COVERAGE_COMMIT. The whole-flow figures come from ``signoff run`` on two designs built outside CI at commit FLOW_COMMIT.
+The findings R28 to R32 come from section 7 of "Design review of the tresd plan", and P30 to P35 were made while tresd's tail ratio and its bounds were built. Figures named "on the schematic" come from ``make coverage`` on commit COVERAGE_COMMIT. The whole-flow figures come from ``signoff run`` on two designs built outside CI at commit FLOW_COMMIT.
 
 .. list-table::
    :header-rows: 1
@@ -962,7 +962,12 @@ The findings R28 to R32 come from section 7 of "Design review of the tresd plan"
      - The top could not place GM1 at m = 1.077, 207.88 um wide, beside the capacitor, and a 5 pF array at m = 0.22 was pushed past the end of the expander's capacitor-node track.
      - high
      - The floor plan widens for the widest of the rows with the capacitor, GM1's input columns move by pair pitches until they clear the chain's columns, and the expander's column runs along its track to a capacitor past its end.
-     - The whole flow of both designs of section 18 passes DRC and LVS. Geometry tests place a GM1 and a GM2 0.01 um too wide.
+     - The whole flow of the designs of section 18 passes DRC and LVS. Geometry tests place a GM1 and a GM2 0.01 um too wide.
+   * - P35
+     - 100 kHz with 5 pF, which tresd sizes at m = 0.221 with the pair at 16 um and an area estimate of 47,970 um2, reads 50,034.87 um2 after extraction and fails the area row by 35 um2. GM1's 16 um pair widens its row past the expander's, and the top widens with it. The design's other rows read cutoff_typical -2.28 %, cutoff_corners at most 30.74 %, supply 20.21 uA at worst against tresd's 18.89 uA, and thd -36.94 dB at worst.
+     - high
+     - None in this change. tresd's area estimate does not follow the top's floor plan (R37), and the packed top of plan section 8.2 is the fix.
+     - Listed as a miss. The design stays in the coverage report as sized, since that report closes the schematic loop and draws no layout.
 
 18. Range notes
 ===============

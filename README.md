@@ -69,7 +69,7 @@ On the grid of `make coverage` tresd sizes the designs below, at the default tun
 
 | cutoff | capacitor | m | GM1 pair, a half (um) | loop on the schematic against tresd |
 |---|---|---|---|---|
-| 100 kHz | 5 pF | 0.22 | 10.47/16 | -2.4 % |
+| 100 kHz | 5 pF | 0.22 | 10.47/16 | -2.4 %, but its drawn top passes the area row by 35 um2 |
 | 150 kHz | 5 pF | 0.32 | 11.44/12 | -5.8 % |
 | 150 kHz | 10 pF | 0.72 | 16.99/8 | -1.3 % |
 | 200 kHz | 5 pF | 0.41 | 14.64/12 | -8.3 % |
