@@ -609,7 +609,7 @@ proc filter::pins {placed left claims} {
     set half [expr {[rule wire4] / 2.0}]
     set track [at $placed XT itune]
     set y [track_y $track]
-    set claims [run $claims itune [expr {[lindex $track 0] + [rule landing]}] $y [expr {$left + $half}]]
+    set claims [run $claims itune [clear_x $claims itune $track $y [expr {$left + $half}]] $y [expr {$left + $half}]]
     port_label itune metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
 
     set track [at $placed XB ibias]
@@ -618,6 +618,23 @@ proc filter::pins {placed left claims} {
     set claims [run $claims ibias $x $y [expr {$left + $half}]]
     port_label ibias metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
     return $claims
+}
+
+# x on a track, from its left end rightwards by pair pitches, where a via
+# stack and a run on metal4 to to_x clear every other net. A column of the
+# chain may cross the track's left end when GM1's width moves it.
+proc filter::clear_x {claims net track y to_x} {
+    lassign $track x1 - x2
+    set first ""
+    for {set x [expr {$x1 + [rule landing]}]} {$x <= $x2 - [rule landing]} {set x [expr {$x + [rule pair_pitch]}]} {
+        if {![catch {claim [claim $claims metal3 $net $x $y $x $y] metal4 $net $x $y $to_x $y} message]} {
+            return $x
+        }
+        if {$first eq ""} {
+            set first $message
+        }
+    }
+    error "$net finds no clear place on its track: $first"
 }
 
 # ------------------------------------------------------------------------------
