@@ -47,6 +47,22 @@ foreach {name first second} {
     } -match glob -result "$second_net on metal3 at * runs into $first_net"
 }
 
+# A track from x 10 to 20 at y 5, run to the left edge at x 0
+test geometry-clear-free "a free track takes its left end, landing inside" -body {
+    filter::clear_x {} itune {10 4 20 6} 5 0
+} -result 11.0
+
+test geometry-clear-column "a column over the track's left end moves the place one pitch past it" -body {
+    set claims [filter::claim {} metal3 pf 11.0 0 11.0 50]
+    filter::clear_x $claims itune {10 4 20 6} 5 0
+} -result 12.0
+
+test geometry-clear-run "a column that the run to the left would cross leaves no place" -body {
+    set claims [filter::claim {} metal4 vg 5.0 0 5.0 50]
+    catch {filter::clear_x $claims itune {10 4 20 6} 5 0} message
+    set message
+} -match glob -result "itune finds no clear place on its track: itune on metal4 at * runs into vg"
+
 test geometry-claim-same-net "a net's own wires may overlap" -body {
     set claims [filter::claim {} metal3 n5 10.0 0 10.0 50]
     llength [filter::claim $claims metal3 n5 10.0 20 10.0 80]
