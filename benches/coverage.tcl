@@ -277,7 +277,7 @@ proc coverage::design {opts} {
     }]
 
     set param [file join $folder tresd srd_lpf1.param]
-    set chosen [select [dict get $opts limits] $corners]
+    set chosen [corners::select [dict get $opts limits] $corners]
     set figures [runs [file join $folder runs] "srd_lpf1 loop of [label $cutoff $cap]" $chosen \
                      [dict get $opts library] $netlists $param]
     dict set result status sized
@@ -286,20 +286,6 @@ proc coverage::design {opts} {
     }
     dict set result figures $figures
     write [file join $folder result.txt] $result\n
-}
-
-proc coverage::select {path names} {
-    set found [corners::read $path]
-    lmap name $names {
-        set matches [lmap corner $found {expr {[dict get $corner name] eq $name ? $corner : [continue]}}]
-        if {![llength $matches]} {
-            return -code error "the limits file $path has no corner $name"
-        }
-        if {[dict get [lindex $matches 0] vdd] eq ""} {
-            return -code error "corner $name has no vdd in $path"
-        }
-        lindex $matches 0
-    }
 }
 
 # ------------------------------------------------------------------------------
@@ -589,7 +575,7 @@ proc coverage::main {argv} {
     }
     tools
     set opts [kit $opts]
-    select [dict get $opts limits] $corners
+    corners::select [dict get $opts limits] $corners
     set tree [tree]
 
     set build [file normalize [dict get $opts build]]

@@ -796,23 +796,6 @@ proc sensitivity::tabulate {path tree summaries} {
 # Main
 # ------------------------------------------------------------------------------
 
-proc sensitivity::select {path names} {
-    set found [corners::read $path]
-    if {![llength $names]} {
-        return -code error "no corner is named in -corners"
-    }
-    lmap name $names {
-        set matches [lmap corner $found {expr {[dict get $corner name] eq $name ? $corner : [continue]}}]
-        if {![llength $matches]} {
-            return -code error "the limits file $path has no corner $name"
-        }
-        if {[dict get [lindex $matches 0] vdd] eq ""} {
-            return -code error "corner $name has no vdd in $path"
-        }
-        lindex $matches 0
-    }
-}
-
 proc sensitivity::options {argv} {
     global root
     set options [list \
@@ -863,7 +846,10 @@ proc sensitivity::main {argv} {
     }
     set param [dict get $opts param]
     set bias [dict create isb [parameters::value $param isb] ib_nom [parameters::value $param ib_nom]]
-    set chosen [select [dict get $opts limits] [dict get $opts corners]]
+    if {![llength [dict get $opts corners]]} {
+        return -code error "no corner is named in -corners"
+    }
+    set chosen [corners::select [dict get $opts limits] [dict get $opts corners]]
     set folder [dict get $opts devices]
     set benches [dict create \
         filter [assign [transistors [dict get $opts netlist] $top] $folder [dict get $opts netlist]] \

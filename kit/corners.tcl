@@ -5,8 +5,26 @@
 package require Tcl 8.6
 
 namespace eval corners {
-    namespace export read
+    namespace export read select
     variable processes {tt ss ff sf fs}
+}
+
+# The corners of the file named in names, in that order, each with a vdd
+proc corners::select {path names} {
+    set found [read $path]
+    if {![llength $names]} {
+        return -code error "no corner is named"
+    }
+    lmap name $names {
+        set matches [lmap corner $found {expr {[dict get $corner name] eq $name ? $corner : [continue]}}]
+        if {![llength $matches]} {
+            return -code error "the limits file $path has no corner $name"
+        }
+        if {[dict get [lindex $matches 0] vdd] eq ""} {
+            return -code error "corner $name has no vdd in $path"
+        }
+        lindex $matches 0
+    }
 }
 
 proc corners::finite {x} {

@@ -45,7 +45,7 @@ proc param {folder args} {
 proc loop {stand_in param} {
     global cases limits
     set folder [folder loop]
-    set corners [coverage::select $limits {tt fast_cold}]
+    set corners [corners::select $limits {tt fast_cold}]
     coverage::runs $folder "stand-in" $corners [file join $cases models_none.lib] \
         [list [file join $cases $stand_in]] $param
 }

@@ -535,7 +535,7 @@ test sensitivity-step "XPT1 of srd_expander at tt, 1 mV against a 10 mV step wit
     set netlist [file join $root build netlist srd_lpf1.spice]
     set param   [file join $root build tresd srd_lpf1.param]
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set corner  [lindex [sensitivity::select [file join $root signoff srd_lpf1.limits.toml] tt] 0]
+    set corner  [lindex [corners::select [file join $root signoff srd_lpf1.limits.toml] tt] 0]
     set bias    [dict create isb [parameters::value $param isb] ib_nom [parameters::value $param ib_nom]]
     set filter  [sensitivity::assign [sensitivity::transistors $netlist srd_lpf1] [file join $root build tresd] $netlist]
     set device  [lmap device [dict get $filter devices] {

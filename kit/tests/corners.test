@@ -46,6 +46,30 @@ test corners-no-vdd "a corner without vdd reads with an empty vdd" -body {
     list $code [dict get [lindex $corners 0] vdd]
 } -result {0 {}}
 
+proc selecting {text names} {
+    set path [makeFile $text corners.toml]
+    set code [catch {corners::select $path $names} result]
+    removeFile corners.toml
+    list $code $result
+}
+
+test corners-select-order "selected corners come in the order named" -body {
+    lassign [selecting $good {slow_cold tt}] code corners
+    list $code [lmap corner $corners {dict get $corner name}]
+} -result {0 {slow_cold tt}}
+
+test corners-select-unknown "a corner the file lacks fails" -body {
+    selecting $good {tt fast_cold}
+} -match glob -result {1 {the limits file * has no corner fast_cold}}
+
+test corners-select-no-vdd "a selected corner without vdd fails" -body {
+    selecting [string map {"vdd     = 3.3\n" ""} $good] {slow_cold tt}
+} -match glob -result {1 {corner tt has no vdd in *}}
+
+test corners-select-none "no corner named fails" -body {
+    selecting $good {}
+} -result {1 {no corner is named}}
+
 test corners-missing-file "a missing file fails" -body {
     corners::read [file join [temporaryDirectory] none.toml]
 } -returnCodes error -match glob -result "*none.toml does not exist"
