@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-This report was written by `tclsh benches/loop_study.tcl` on 2026-12-24 00:54 UTC from the tree 3870f74, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 14 s of wall time.
+This report was written by `tclsh benches/loop_study.tcl` on 2026-12-24 01:16 UTC from the tree 1f991a3, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 10 s of wall time.
 
 ## 2. Loop
 
