@@ -902,7 +902,7 @@ The largest drive within -30 dB is 19.66 I_SB, a peak of 19.66 uA, and over the 
 17. Findings of the range change
 ================================
 
-The findings R28 to R32 come from section 7 of "Design review of the tresd plan", and P30 to P35 were made while tresd's tail ratio and its bounds were built. Figures named "on the schematic" come from ``make coverage`` on commit COVERAGE_COMMIT. The whole-flow figures come from ``signoff run`` on two designs built outside CI at commit FLOW_COMMIT.
+The findings R28 to R32 come from section 7 of "Design review of the tresd plan", and P30 to P36 were made while tresd's tail ratio and its bounds were built. Figures named "on the schematic" come from ``make coverage`` on commit ce0ff52. The whole-flow figures come from ``signoff run`` on designs built outside CI, 240 kHz with 10 pF at commit e28d3fb, 200 kHz with 5 pF at commit 6260fad and 100 kHz with 5 pF at commit c60a682.
 
 .. list-table::
    :header-rows: 1
@@ -932,7 +932,7 @@ The findings R28 to R32 come from section 7 of "Design review of the tresd plan"
      - The output mirror carries each side's current, so GM1 draws I_B + 4 m I_B, and 2 (m - 1) would read 7.6 uA low at m = 4.8.
      - medium
      - tresd's supply estimate counts I_B in the itune diode and m I_B in each of the two tail copies and the two output branches.
-     - Built. A tresd test holds the estimate of GM1 at m = 2, 9.000 uA, within 3 % of an operating point of its devices at tt, 9.105 uA (-1.15 %), and a second holds the tail copy of a mirror with the itune diode at 2.017 uA against 2 uA (+0.86 %). In the whole flow at m = 1.077 the supply row reads SUPPLY_ABOVE against tresd's 22.31 uA.
+     - Built. A tresd test holds the estimate of GM1 at m = 2, 9.000 uA, within 3 % of an operating point of its devices at tt, 9.105 uA (-1.15 %), and a second holds the tail copy of a mirror with the itune diode at 2.017 uA against 2 uA (+0.86 %). In the whole flow at m = 1.077 the supply row reads 23.70 uA at worst against tresd's 22.31 uA, and at m = 0.4135 20.98 uA against 19.65 uA.
    * - R32
      - 200 kHz with 5 pF was refused with "the filter needs inf V", since input_p was fitted at 0.6 V.
      - medium
@@ -963,6 +963,11 @@ The findings R28 to R32 come from section 7 of "Design review of the tresd plan"
      - high
      - The floor plan widens for the widest of the rows with the capacitor, GM1's input columns move by pair pitches until they clear the chain's columns, and the expander's column runs along its track to a capacitor past its end.
      - The whole flow of the designs of section 18 passes DRC and LVS. Geometry tests place a GM1 and a GM2 0.01 um too wide.
+   * - P36
+     - tresd's typical error on the schematic loop grows with the cutoff at 5 pF, from -2.4 % at 100 kHz to -5.8 %, -8.3 % and -16.0 % at 150, 200 and 400 kHz, and after extraction 200 kHz with 5 pF reads -8.14 %. The default reads -3.4 % on the schematic. Under m = 1 GM1's loads and output pfets keep their widths at a fraction of their current, so their mirrors' delay rises, and the loop's phase is no longer that of a pure delay, which tresd's raise of the cutoff assumes.
+     - medium
+     - None in this change. Every sized design's error lies inside its window, -16.0 % against -16.5 % at 400 kHz with 5 pF the closest.
+     - The coverage report's window check, and cutoff_typical in the whole flow.
    * - P35
      - 100 kHz with 5 pF, which tresd sizes at m = 0.221 with the pair at 16 um and an area estimate of 47,970 um2, reads 50,034.87 um2 after extraction and fails the area row by 35 um2. GM1's 16 um pair widens its row past the expander's, and the top widens with it. The design's other rows read cutoff_typical -2.28 %, cutoff_corners at most 30.74 %, supply 20.21 uA at worst against tresd's 18.89 uA, and thd -36.94 dB at worst.
      - high
@@ -1004,11 +1009,13 @@ Two designs off the default were built and signed off whole outside CI, with m a
      - Sign-off
    * - 240 kHz, 10 pF
      - 1.077, 25.29/8 um
-     - FC_ABOVE
-     - SUPPLY_ABOVE, tresd 22.31 uA
-     - SIGNOFF_ABOVE
-   * - 100 kHz, 5 pF
-     - 0.221, 10.47/16 um
-     - FC_BELOW
-     - SUPPLY_BELOW, tresd SUPPLY_TRESD_BELOW
-     - SIGNOFF_BELOW
+     - 232.72 kHz, -3.03 % against tresd's 240.00 kHz
+     - 23.70 uA, tresd 22.31 uA
+     - DRC, LVS, extraction and both faults pass, and every row but thd_mismatch_slow_cold (-27.21 dB), which stays in signoff/pending as for the default design
+   * - 200 kHz, 5 pF
+     - 0.4135, 14.64/12 um
+     - 184.65 kHz, -8.14 % against tresd's 201.02 kHz
+     - 20.98 uA, tresd 19.65 uA
+     - DRC, LVS, extraction and both faults pass, and every row, thd_mismatch_slow_cold at -30.02 dB. The verdict reads FAIL only because signoff/pending lists that row, which this design meets.
+
+The third design built, 100 kHz with 5 pF at m = 0.221, fails the area row by 35 um2 (P35). At 200 kHz with 5 pF tresd's typical error of -8.14 % is the largest of the three, and the loop on the schematic read -8.3 % for it. The error grows as GM1's delay takes a larger share of the loop's phase (P36).

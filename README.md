@@ -65,18 +65,18 @@ tresd stops with a message and writes nothing in the cases below. A refusal of a
 | the sensitivity table or the mismatch fit is missing or garbled, or names a device that the design lacks | the table |
 | the limits file lacks a corner of the kit table | the limits file |
 
-On the grid of `make coverage` tresd sizes the designs below, at the default tuning range, supply and standby. The report `doc/coverage.md` gives each design's loop on the schematic and the bound of every refusal. Most refusals are the area bound, since the gate capacitors of srd_bias and the cells' estimate leave little room beside the MIM array, and the rest the matching budgets and the followers' pole.
+On the grid of `make coverage` tresd sizes the designs below, at the default tuning range, supply and standby, in the run on commit ce0ff52. The report `doc/coverage.md` gives each design's loop on the schematic and the bound of every refusal. Most refusals are the area bound, since the gate capacitors of srd_bias and the cells' estimate leave little room beside the MIM array, and the rest the matching budgets and the followers' pole.
 
 | cutoff | capacitor | m | GM1 pair, a half (um) | loop on the schematic against tresd |
 |---|---|---|---|---|
 | 100 kHz | 5 pF | 0.22 | 10.47/16 | -2.4 %, but its drawn top passes the area row by 35 um2 |
 | 150 kHz | 5 pF | 0.32 | 11.44/12 | -5.8 % |
 | 150 kHz | 10 pF | 0.72 | 16.99/8 | -1.3 % |
-| 200 kHz | 5 pF | 0.41 | 14.64/12 | -8.3 % |
+| 200 kHz | 5 pF | 0.41 | 14.64/12 | -8.3 %, and -8.14 % signed off after extraction |
 | 200 kHz | 10 pF | 1.00 | 18.64/8 | -3.4 % |
 | 400 kHz | 5 pF | 0.75 | 17.53/8 | -16.0 % |
 
-The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low, and more so where the delay raises the cutoff most. Between the grid's points tresd sizes designs up to m of about 1.08 at 10 pF (240 kHz) before the area estimate refuses them.
+The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low, and more so where the delay raises the cutoff most. Between the grid's points tresd sizes designs up to m of about 1.08 at 10 pF (240 kHz) before the area estimate refuses them. 240 kHz with 10 pF at m = 1.077 and 200 kHz with 5 pF at m = 0.41 were built and signed off whole, and "tresd design review", section 18, gives their figures.
 
 ## 2. Sign-off
 
