@@ -211,7 +211,6 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
         return -code error "device limits bound: --standby [tresd::units::format $standby A]: $message"
     }
     set replica [tresd::transresistor::size $sizes $replica_ratio]
-    set replica_standby [expr {$replica_ratio * $standby}]
 
     # MIM array, whose value replaces the input in the prediction
     try {
@@ -219,7 +218,6 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     } on error message {
         return -code error "device limits bound: --cap [tresd::units::format [dict get $inputs cap] F]: $message"
     }
-    set mim [dict get $capacitor value]
 
     # GM1's pair at the plan's length first. Its length moves only for the
     # two bounds that length mends, longer for the matching budgets, since a
