@@ -48,6 +48,15 @@ foreach cutoff {50k 100k 150k 200k 300k 400k} {
     }
 }
 
+# A listed miss, run with -constraints knownBug. Built whole at c60a682,
+# 100 kHz with 5 pF drew a top of 50,034.87 um2, past the area row, while
+# tresd estimated 47,970 um2 and sized it. The estimate does not follow
+# the top's floor plan, which GM1's 16 um pair widens.
+test range-area-drawn "100 kHz with 5 pF, whose drawn top passes 50,000 um2, is refused at the area bound" -constraints knownBug -body {
+    lassign [attempt --cutoff 100k --cap 5p] code message
+    list $code [bound $message]
+} -result {1 area}
+
 test range-default-ratio "the default design keeps m = 1 and its pair at 8 um" -body {
     lassign [attempt] code design
     list $code [dict get $design tail_ratio] [dict get $design gm1_sizes input_p l]
