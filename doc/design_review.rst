@@ -946,7 +946,7 @@ The findings R28 to R32 come from section 7 of "Design review of the tresd plan"
    * - P31
      - The default design's pair went from 19.63 to 18.64 um a half. Counting the followers' lag raised tresd's predicted cutoff, and the fit at 1.0 V moved input_p's gm by -0.3 % at 500 nA. m stays 1 and the length 8 um.
      - low
-     - None. The sizes follow the prediction. On the schematic the default loop reads -3.4 % against tresd, and after extraction cutoff_typical reads TYPICAL_DEFAULT.
+     - None. The sizes follow the prediction. On the schematic the default loop reads -3.4 % against tresd, and after extraction cutoff_typical reads -2.18 %, 195.65 kHz against tresd's 200.01 kHz, in the sign-off of ``.ci/run`` at commit dabe0ea, where it read -0.50 % at 078a52d.
      - The row cutoff_typical.
    * - P32
      - The fit's body-current check at 1.0 V failed on a false operating point, with the gate driven 17 V off and the gate-induced drain leakage carrying the forced current into the body, not on a real body current. At the pair's lengths the body takes the solver's 1 pA.

@@ -106,18 +106,19 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the distortion, noise and range benches and the level-shift fault were added (commit ff26dff), and printed 19 min 22 s of user and 44 s of system CPU time. `make fit` ran with JOBS=6 for commit 2e83555, whose fit and mismatch tables it wrote, with GM1's pair at four lengths and every role down to 1 nA. `make mismatch` ran with JOBS=6 once the mismatch fit was added, and its table equalled the one that `make fit` wrote then. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 9c5dcf0. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once GM1's tail ratio and the coverage map were added (commit dabe0ea), and printed 18 min 40 s of user and 43 s of system CPU time. `make fit` ran with JOBS=6 for commit 2e83555, whose fit and mismatch tables it wrote, with GM1's pair at four lengths and every role down to 1 nA. `make mismatch` ran with JOBS=6 once the mismatch fit was added, and its table equalled the one that `make fit` wrote then. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 1f991a3. `make coverage` ran with JOBS=4 on commit ce0ff52 and took 5 min 51 s of user and system CPU time. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
 
 The wall times of those runs are listed below.
 
 | command | wall time |
 |---|---|
 | `make` | 6 min 56 s |
-| `.ci/run` with an empty HOME | 6 min 23 s |
+| `.ci/run` with an empty HOME | 7 min 7 s |
 | `make fit` | 1 min 57 s |
 | `make mismatch` | 58 s |
 | `make law` | 2 min 29 s |
-| `make loop` | 27 s |
+| `make loop` | 10 s |
+| `make coverage` | 1 min 59 s |
 | `make sensitivity` | 3 min 31 s |
 
 ## 5. Folders
@@ -131,8 +132,8 @@ The repository holds the folders below.
 | kit/ | the device-fit generator, its roles and the device-fit and mismatch tables it writes |
 | xschem/ | schematics and cell symbols written by tresd, the top schematic srd_lpf1 among them |
 | layout/ | Magic Tcl generators and their tests |
-| benches/ | sign-off decks of the cells and of the filter's response, tuning range, supply current, distortion and output noise, the dynamic-range search, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench and its table, the check of the mismatch prediction, the start-up test, and their tests |
+| benches/ | sign-off decks of the cells and of the filter's response, tuning range, supply current, distortion and output noise, the dynamic-range search, their scripts, the THD measure, the expander law generator and its table, the ideal loop study, the gate-offset sensitivity bench and its table, the coverage bench of tresd's grid, the check of the mismatch prediction, the start-up test, and their tests |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| doc/ | design review table, ideal loop study, gate-offset sensitivity |
+| doc/ | design review table, ideal loop study, gate-offset sensitivity, coverage of tresd's grid |
 | tests/cases/ | inputs written for the tests, behavioural stand-ins for the expander and for srd_lpf1 (one for the start-up test, and one with a square term and a known noise for the distortion, noise and range benches) and the ideal loop deck among them |
 | tests/faults/ | deliberate test bugs, patches that the sign-off's fault entries apply to a copy |
