@@ -19,9 +19,10 @@ namespace eval fit {
 
     # Share of the forced current by which channel plus body may miss it,
     # and the largest share the body may take. The solver's gmin puts about
-    # 1 pA a volt into the body, 0.032 % of the lowest current at most, and
-    # a 2 um pfet at 1.0 V took up to 0.39 % at the slow corners. A 1 % body
-    # moves gm by 1 % at most, half of the table's 2 % check against ngspice.
+    # 1 pA a volt into the body, 0.38 % of the lowest current of 1 nA at
+    # most (follow_n at fast_cold), and a 2 um pfet at 1.0 V took up to
+    # 0.39 % at the slow corners. A 1 % body moves gm by 1 % at most, half
+    # of the table's 2 % check against ngspice.
     variable balance  1e-3
     variable body     1e-2
 
