@@ -76,7 +76,7 @@ On the grid of `make coverage` tresd sizes the designs below, at the default tun
 | 200 kHz | 10 pF | 1.00 | 18.64/8 | -3.4 % |
 | 400 kHz | 5 pF | 0.75 | 17.53/8 | -16.0 % |
 
-The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low, and more so where the delay raises the cutoff most. Between the grid's points tresd sizes designs up to m of about 1.08 at 10 pF (240 kHz) before the area estimate refuses them. 240 kHz with 10 pF at m = 1.077 and 200 kHz with 5 pF at m = 0.41 were built and signed off whole, and "tresd design review", section 18, gives their figures.
+The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low, and more so where the delay raises the cutoff most. Between the grid's points tresd sizes designs up to m of about 1.08 at 10 pF (240 kHz) before the area estimate refuses them. 240 kHz with 10 pF at m = 1.077 and 200 kHz with 5 pF at m = 0.41 were built and signed off whole, and "tresd design review, findings and cover", section 18, gives their figures.
 
 ## 2. Sign-off
 
