@@ -39,13 +39,6 @@ proc coverage::fail {message} {
     exit 1
 }
 
-proc coverage::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc coverage::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -95,7 +88,7 @@ proc coverage::size {tool folder cutoff cap} {
     set report [file join $folder size.txt]
     set errors [file join $folder size.err]
     set code [catch {exec {*}$tool {*}$arguments > $report 2> $errors} message]
-    set text [expr {[file isfile $errors] ? [slurp $errors] : ""}]
+    set text [expr {[file isfile $errors] ? [runlog::text $errors] : ""}]
     if {!$code} {
         if {[string trim $text] ne ""} {
             return -code error "tresd sized [label $cutoff $cap] but printed on stderr: [string trim $text]"
@@ -129,7 +122,7 @@ proc coverage::netlist {rcfile schematics folder cell count} {
     if {![file isfile $path] || [file size $path] == 0} {
         return -code error "xschem wrote no netlist of $cell, see $log"
     }
-    set text [slurp $path]
+    set text [runlog::text $path]
     if {[string first "IS MISSING" $text] >= 0} {
         return -code error "xschem found no symbol for a part of $cell, see $path"
     }
@@ -362,7 +355,7 @@ proc coverage::result {folder} {
     if {![file isfile $path]} {
         return -code error "no result in $folder"
     }
-    set result [string trim [slurp $path]]
+    set result [string trim [runlog::text $path]]
     if {[catch {dict size $result}] || ![dict exists $result status]} {
         return -code error "$path is garbled"
     }
