@@ -11,6 +11,7 @@ TRESD_ARGS  ?= --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby
 
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KLAYOUTLYP  := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 CELLS       := srd_expander srd_transresistor srd_transconductor srd_bias srd_capacitor
 TOP         := srd_lpf1
 
@@ -19,7 +20,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit mismatch size netlist layout views law loop sensitivity coverage signoff prediction startup test unit clean
+.PHONY: all fit mismatch size netlist layout views law loop sensitivity coverage signoff capm prediction startup test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -76,6 +77,16 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl build/tresd/%.dict build/tresd/%
 # The top cell reads the cells' .mag from build/mag, written beside their GDS.
 build/gds/$(TOP).gds: layout/$(TOP).tcl layout/common.tcl $(CELLS:%=build/gds/%.gds)
 	$(draw)
+
+# ------------------------------------------------------------------------------
+# Kit rule capm.10, which no deck of the kit runs
+# ------------------------------------------------------------------------------
+
+# Check every layout before failing, so that one run reports them all.
+capm: $(LAYOUTS)
+	@status=0; for gds in $^; do \
+	    klayout -b -r layout/capm.py -rd gds=$$gds -rd layers=$(KLAYOUTLYP) || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Expander law from the extracted netlist (committed table, held by rebuilt)
@@ -138,7 +149,7 @@ unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl benches/tests
 	tclsh tests/run.tcl layout/tests
 
-test: unit signoff prediction startup
+test: unit signoff capm prediction startup
 
 clean:
 	rm -rf build
