@@ -220,16 +220,22 @@ proc layout::label_port {name index layer x1 y1 x2 y2} {
 proc layout::read_devices {path} {
     set table [dict create]
     foreach {number line} [entries $path devices] {
-        if {[catch {llength $line} count] || $count != 7} {
+        if {[catch {llength $line} count] || $count ni {5 7}} {
             error "$path line $number is garbled: $line"
         }
-        lassign $line name role kind drain gate source body
-        if {$kind ni {nfet pfet}} {
-            error "$path line $number has a bad device kind: $kind"
-        }
+        lassign $line name role kind
         if {[dict exists $table $name]} {
             error "$path line $number repeats device $name"
         }
+        if {$count == 5 && $kind eq "mim"} {
+            lassign $line - - - top bottom
+            dict set table $name [dict create role $role kind $kind top $top bottom $bottom]
+            continue
+        }
+        if {$count != 7 || $kind ni {nfet pfet}} {
+            error "$path line $number has a bad device kind: $kind"
+        }
+        lassign $line - - - drain gate source body
         dict set table $name [dict create role $role kind $kind \
                                   drain $drain gate $gate source $source body $body]
     }
@@ -644,16 +650,17 @@ proc layout::inputs {cell orders} {
 }
 
 # Pfets under the vdd rail, nfets over the vss rail and one metal2 channel
-# between them.  LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override
+# between them.  The expander's rows stand flush left, so that the top may
+# place the capacitor beside its shorter pfet row.  LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override
 # build/tresd/CELL.dict, build/gds and build/mag.
-proc layout::two_rows {cell upper_order lower_order ports probes} {
+proc layout::two_rows {cell upper_order lower_order ports probes {align centre}} {
     set gds_folder [setting LAYOUT_GDS build/gds]
     set mag_folder [setting LAYOUT_MAG build/mag]
     file delete [file join $gds_folder $cell.gds]
 
     lassign [inputs $cell [list $upper_order $lower_order]] table sizes
     begin $cell
-    lassign [draw_rows $table $sizes $upper_order $lower_order] rails tracks
+    lassign [draw_rows $table $sizes $upper_order $lower_order {} $align] rails tracks
 
     set index 0
     foreach net $ports {
@@ -677,18 +684,24 @@ proc layout::two_rows {cell upper_order lower_order ports probes} {
 }
 
 # Places both rows, their rails and the channel.  Returns the rails and the
-# tracks by net, each as {x1 y1 x2 y2}.
-proc layout::draw_rows {table sizes upper_order lower_order} {
+# tracks by net, each as {x1 y1 x2 y2}, and the rows' centres and heights.
+# reach holds a net and a length for each track that must run on that far
+# past the rows' left end.
+proc layout::draw_rows {table sizes upper_order lower_order {reach {}} {align centre}} {
     set cells [dict merge [row_cells $table $sizes $upper_order] \
                           [row_cells $table $sizes $lower_order]]
 
-    # Columns, the lower row centred under the upper
+    # Columns, the lower row centred under the upper or both flush left
     set upper [row_centres $upper_order $cells 0]
     set lower [row_centres $lower_order $cells 0]
     lassign [row_outline $upper $cells] upper_left upper_right
     lassign [row_outline $lower $cells] lower_left lower_right
     set spare [expr {($upper_right - $upper_left) - ($lower_right - $lower_left)}]
-    set shift [expr {round($spare * 50) / 100.0}]
+    switch -- $align {
+        centre  { set shift [expr {round($spare * 50) / 100.0}] }
+        left    { set shift [expr {$upper_left - $lower_left}] }
+        default { error "rows align centre or left, not $align" }
+    }
     dict for {name x} $lower {
         dict set lower $name [expr {$x + $shift}]
     }
@@ -704,6 +717,9 @@ proc layout::draw_rows {table sizes upper_order lower_order} {
     }
     foreach pin [dict get $lower_terminals pins] {
         lappend pins [list {*}[lrange $pin 0 1] below]
+    }
+    dict for {net length} $reach {
+        lappend pins [list $net [expr {min($upper_left, $lower_left + $shift) - $length}] end]
     }
     set plan [channel_plan $pins]
 
@@ -750,5 +766,7 @@ proc layout::draw_rows {table sizes upper_order lower_order} {
         lassign $pin net x offset
         lappend pins [list $net $x below [expr {$lower_y + $offset}]]
     }
-    return [list $rails [channel_draw $plan $pins $top]]
+    set rows [dict create upper [dict create centres $upper y $upper_y] \
+                          lower [dict create centres $lower y $lower_y] cells $cells]
+    return [list $rails [channel_draw $plan $pins $top] $rows]
 }

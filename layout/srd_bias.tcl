@@ -4,15 +4,14 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Each diode beside its copy, and the gate capacitors of bp, bn, p6 and n5
-# at the ends of the rows on their own rails.
+# Each diode beside its copy
 namespace eval bias {
     variable cell  srd_bias
 
-    variable upper_order {XRP XRC XDP XHP}
-    variable lower_order {XRE XRN XDN XHN}
+    variable upper_order {XRP XRC}
+    variable lower_order {XRE XRN}
 
-    variable ports  {vdd vss ibias bias_e bn bp n5 p6}
+    variable ports  {vdd vss ibias bias_e}
     variable probes {rn}
 }
 

@@ -21,7 +21,7 @@ namespace eval expander {
 }
 
 if {[catch {layout::two_rows $expander::cell $expander::upper_order $expander::lower_order \
-                $expander::ports $expander::probes} message]} {
+                $expander::ports $expander::probes left} message]} {
     puts stderr "srd_expander: $message"
     exit 1
 }

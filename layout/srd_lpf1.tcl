@@ -4,30 +4,31 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Four rows, GM2 upside down at the bottom, GM1 on it sharing its vss, the
-# expander upside down sharing GM1's vdd, and srd_bias on top sharing the
-# expander's vss.  The capacitor stands in the bottom right corner beside
-# GM2 and GM1, and rises beside the expander's shorter pfet row.  Power
-# straps run down the left side.  Columns run on metal3 and the runs between
-# them on metal4, so that only wires of one direction share a layer, save
-# the capacitor node's drop onto its spine.
+# Three rows, GM2 upside down at the bottom, GM1 on it sharing its vss and
+# the expander upside down on top, its vdd facing GM1's.  The capacitor with
+# its holding gates stands right of GM1 on GM1's vss, and rises beside the
+# expander's shorter pfet row.  srd_bias sits right of GM2 under the
+# capacitor.  Power straps run down the left side.  Columns run on metal3
+# and the runs between them on metal4, so that only wires of one direction
+# share a layer, save the capacitor node's drop onto its spine.
 namespace eval filter {
     variable cell  srd_lpf1
     variable ports {vdd vss iin iout itune ibias}
 
     # Instance, cell, orientation and the ports routed here
     variable blocks {
-        XB  srd_bias            0  {vdd vss ibias bias_e bn bp n5 p6}
+        XB  srd_bias            v  {vdd vss ibias bias_e}
         XE  srd_expander        v  {vdd vss ibias vcap vg n5 out bn bp p6 nd pf}
         XT  srd_transconductor  0  {vdd vss itune inp inn out}
         XR  srd_transresistor   v  {vdd vss vx vxg n5 bn bp nd pf}
-        XC  srd_capacitor       0  {vcap vss}
+        XC  srd_capacitor       0  {vcap vss vdd bn bp n5 p6}
     }
 
     # Lengths in um
     variable rules {
         cell_gap      2.00
         row_gap       0.50
+        port_gap      1.50
         strap_width   1.00
         strap_gap     0.50
         via1_size     0.26
@@ -275,27 +276,49 @@ proc filter::floor_plan {blocks} {
     lassign [size [dict get $blocks XC]] cap_width cap_height
 
     # Rows row_gap apart keep the facing wells hv nwell's 2.0 um apart.
+    # The capacitor stands on GM1's vss and leaves port_gap between GM1 and
+    # its ports for the columns that climb to the expander. The expander
+    # rises where the capacitor would reach its channel.
     set gm1_y      [expr {$gm2_height + $rows}]
-    set expander_y [expr {$gm1_y + $gm1_height + $rows}]
-    set bias_y     [expr {$expander_y + $expander_height + $rows}]
-
-    # Capacitor at the right end of the widest row, GM1 cell_gap left of it
-    # and as far right as it goes. A GM1 at a tail ratio above 1 may set
-    # the width itself.
-    set width [expr {max($bias_width, $expander_width, $gm1_width + $gap + $cap_width, $gm2_width + $gap + $cap_width)}]
-    set cap_x [expr {$width - $cap_width}]
-    set gm1_x [expr {max(0.0, $cap_x - $gap - $gm1_width)}]
-
+    set cap_x      [expr {$gm1_width + [rule port_gap]}]
+    set bias_x     [expr {$gm2_width + $gap}]
+    set bias_y     [expr {$gm2_height - $bias_height}]
+    if {$bias_y < 0} {
+        error "srd_bias at [format %.2f $bias_height] um stands taller than GM2"
+    }
     set corners [dict create \
-        XB [list 0 $bias_y]  XE [list 0 $expander_y]  XT [list $gm1_x $gm1_y] \
-        XR [list 0 0]        XC [list $cap_x 0]]
+        XB [list $bias_x $bias_y]  XT [list 0 $gm1_y]  XR [list 0 0]  XC [list $cap_x $gm1_y]]
     set placed [dict create]
-    dict for {instance block} $blocks {
+    foreach instance {XB XT XR XC} {
+        set block [dict get $blocks $instance]
         dict set block origin [origin $block {*}[dict get $corners $instance]]
         dict set placed $instance $block
     }
+
+    set block [dict get $blocks XE]
+    dict set block origin [origin $block 0 0]
+    dict set placed XE $block
+    lassign [at $placed XC] - - cap_right cap_top
+    set expander_y [expr {max($gm1_y + $gm1_height + $rows, $cap_top + $gap - [channel_floor $placed XE])}]
+    dict set block origin [origin $block 0 $expander_y]
+    dict set placed XE $block
+    if {$bias_x + $bias_width > max($expander_width, $cap_right)} {
+        error "srd_bias ends at x [format %.2f [expr {$bias_x + $bias_width}]], past the expander and the capacitor"
+    }
     corner_check $placed
     return $placed
+}
+
+# Height of a placed cell's channel over its lower edge
+proc filter::channel_floor {placed instance} {
+    lassign [at $placed $instance] - bottom
+    set channel inf
+    dict for {port rect} [dict get $placed $instance ports] {
+        if {$port ni {vdd vss}} {
+            set channel [expr {min($channel, [lindex [at $placed $instance $port] 1])}]
+        }
+    }
+    return [expr {$channel - $bottom}]
 }
 
 # The capacitor may rise into the expander's row beside its pfet row, whose
@@ -307,12 +330,7 @@ proc filter::corner_check {placed} {
     if {$cap_top <= $expander_bottom} {
         return
     }
-    set channel inf
-    dict for {port rect} [dict get $placed XE ports] {
-        if {$port ni {vdd vss}} {
-            set channel [expr {min($channel, [lindex [at $placed XE $port] 1])}]
-        }
-    }
+    set channel [expr {$expander_bottom + [channel_floor $placed XE]}]
     lassign [at $placed XE vdd] - rail_bottom rail_right
     if {$rail_bottom > $channel} {
         error "the capacitor rises under the expander's nfet row, not its pfet row"
@@ -320,7 +338,7 @@ proc filter::corner_check {placed} {
     if {$rail_right + $gap > $cap_left} {
         error "the capacitor at x [format %.2f $cap_left] rises within cell_gap of the expander's pfet row, which ends at x [format %.2f $rail_right]"
     }
-    if {$cap_top + $gap > $channel} {
+    if {$cap_top + $gap > $channel + 1e-6} {
         error "the capacitor's top at y [format %.2f $cap_top] comes within cell_gap of the expander's channel at y [format %.2f $channel]"
     }
 }
@@ -365,52 +383,63 @@ proc filter::band {first {second ""}} {
 }
 
 # Bands by name, net and rectangle, over the outer rails alone and over the
-# rails that face each other across the row gaps
+# rails that face each other across the row gaps. srd_bias, upside down,
+# shares GM2's vss band and takes the bottom vdd band on a jumper.
 proc filter::bands {placed} {
+    set bottom [band [at $placed XR vdd]]
+    lassign [at $placed XB vdd] bias_left
+    lset bottom 2 [expr {max([lindex $bottom 2], $bias_left + [rule strap_width])}]
     return [list \
-        top    vdd [band [at $placed XB vdd]] \
-        upper  vss [band [at $placed XB vss] [at $placed XE vss]] \
+        top    vss [band [at $placed XE vss]] \
         middle vdd [band [at $placed XE vdd] [at $placed XT vdd]] \
-        lower  vss [band [at $placed XT vss] [at $placed XR vss]] \
-        bottom vdd [band [at $placed XR vdd]]]
+        lower  vss [band [band [at $placed XT vss] [at $placed XR vss]] [at $placed XB vss]] \
+        bottom vdd $bottom]
 }
 
-# A band beside the capacitor ends cell_gap short of it.
-proc filter::band_check {bands capacitor} {
-    lassign $capacitor cap_left cap_bottom - cap_top
+# A band beside the capacitor ends cell_gap short of its rows, whose rails
+# start right of the ports, save the vss band that meets its vss rail.
+proc filter::band_check {bands placed} {
+    lassign [at $placed XC] - cap_bottom - cap_top
+    lassign [at $placed XC vss] vss_left rail_bottom - rail_top
+    set cap_left [expr {min($vss_left, [lindex [at $placed XC vdd] 0])}]
     foreach {name net rect} $bands {
         lassign $rect - low right high
+        if {$net eq "vss" && $low <= $rail_bottom && $high >= $rail_top} {
+            continue
+        }
         if {$high > $cap_bottom && $low < $cap_top && $right + [rule cell_gap] > $cap_left} {
             error "the $name $net band ends at x [format %.2f $right], within cell_gap of the capacitor at x [format %.2f $cap_left]"
         }
     }
 }
 
-# Metal1 bands, the capacitor's sheet tied to the lower vss band at the
-# sheet's left margin, clear of the units, and a metal2 strap for each
-# supply on the left.  Returns the left edge.
+# Metal1 bands, joined to the capacitor's rails and to srd_bias's vdd rail,
+# and a metal2 strap for each supply on the left.  Returns the left edge.
 proc filter::power {placed} {
     set bands [bands $placed]
-    band_check $bands [at $placed XC]
+    band_check $bands $placed
     foreach {name net rect} $bands {
         layout::rect metal1 {*}$rect
         set $name $rect
     }
 
-    # Capacitor's bottom plate
-    lassign $lower - band_low band_right band_high
+    # Capacitor's rails, vss on the lower band and vdd up from the middle
+    # band's end beside the expander's pfet row
+    lassign $lower - - band_right
     lassign [at $placed XC vss] x1 y1 x2 y2
-    if {$band_low < $y1 || $band_high > $y2} {
-        error "the vss band at $band_low to $band_high um misses the capacitor's sheet"
-    }
-    set inset [rule track_margin]
-    layout::rect metal1 $band_right $band_low [expr {$x2 - $inset}] $band_high
-    layout::rect metal2 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high
-    vias via1 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high [rule via1_size]
-    vias via2 [expr {$x1 + $inset}] $band_low [expr {$x2 - $inset}] $band_high [rule via2_size]
+    layout::rect metal1 $band_right $y1 $x1 $y2
+    lassign $middle - band_low band_right
+    lassign [at $placed XC vdd] x1 y1 x2 y2
+    set width [rule strap_width]
+    layout::rect metal1 [expr {$band_right - $width}] $band_low $band_right $y2
+    layout::rect metal1 [expr {$band_right - $width}] $y1 $x1 $y2
+
+    # srd_bias's vdd rail down to the bottom band
+    lassign $bottom - band_low
+    lassign [at $placed XB vdd] x1 y1 x2 y2
+    layout::rect metal1 $x1 $band_low [expr {$x1 + $width}] $y2
 
     # Straps
-    set width  [rule strap_width]
     set vss_x2 [expr {-[rule strap_gap]}]
     set vss_x1 [expr {$vss_x2 - $width}]
     set vdd_x2 [expr {$vss_x1 - [rule strap_gap]}]
@@ -420,12 +449,12 @@ proc filter::power {placed} {
         lassign $rect - low - high
         layout::rect metal1 $vdd_x1 $low 0 $high
         vias via1 [set ${net}_x1] $low [set ${net}_x2] $high [rule via1_size]
-        lassign [dict get $ends $net] bottom top
-        dict set ends $net [list [expr {min($bottom, $low)}] [expr {max($top, $high)}]]
+        lassign [dict get $ends $net] bottom_end top_end
+        dict set ends $net [list [expr {min($bottom_end, $low)}] [expr {max($top_end, $high)}]]
     }
     foreach net {vdd vss} {
-        lassign [dict get $ends $net] bottom top
-        layout::rect metal2 [set ${net}_x1] $bottom [set ${net}_x2] $top
+        lassign [dict get $ends $net] bottom_end top_end
+        layout::rect metal2 [set ${net}_x1] $bottom_end [set ${net}_x2] $top_end
     }
 
     lassign $middle - low - high
@@ -441,13 +470,16 @@ proc filter::power {placed} {
 
 # Capacitor node on metal4, GM1's output across onto the capacitor's spine
 # and the expander's follower gates down onto the spine's top end.  The
-# expander's column keeps to the spine's left edge, clear of vg's column at
-# the left end of its track.
+# expander's column keeps to the spine's left edge.
 proc filter::capacitor_node {placed claims} {
     set spine [at $placed XC vcap]
     lassign $spine spine_x1 - - spine_top
-    set claims [claim $claims metal4 vcap {*}[at $placed XC] 0]
-    set claims [claim $claims metal3 vss  {*}[at $placed XC] 0]
+    # The array's sheet and plates start a spine's width left of the spine,
+    # right of the gate ports.
+    lassign [at $placed XC] - cap_bottom cap_right cap_top
+    set sheet_left [expr {$spine_x1 - ([lindex $spine 2] - $spine_x1)}]
+    set claims [claim $claims metal4 vcap $sheet_left $cap_bottom $cap_right $cap_top 0]
+    set claims [claim $claims metal3 vss  $sheet_left $cap_bottom $cap_right $cap_top 0]
 
     set track [at $placed XT out]
     set x [expr {[lindex $track 2] - [rule landing]}]
@@ -501,7 +533,7 @@ proc filter::input_shift {placed claims} {
     set tried {}
     foreach shift {0 2 -2 4 -4 6 -6 8 -8 10 -10} {
         set trial 1
-        set code [catch {bias_nets $placed [chain_nets $placed [gm1_inputs $placed $claims $shift]]} message]
+        set code [catch {bias_nets $placed [hold_nets $placed [chain_nets $placed [gm1_inputs $placed $claims $shift]]]} message]
         set trial 0
         if {!$code} {
             return $shift
@@ -523,8 +555,8 @@ proc filter::reach {rect x} {
 }
 
 # Node of the chain from an upper cell's track down to a lower cell's,
-# straight where the tracks overlap and jogging over the nfet row of row
-# where they do not
+# straight where the tracks overlap and jogging over the nfet row of row,
+# at the first height clear of other nets, where they do not
 proc filter::hop {placed claims net upper lower row} {
     set from [at $placed $upper $net]
     set to   [at $placed $lower $net]
@@ -533,8 +565,7 @@ proc filter::hop {placed claims net upper lower row} {
     if {$x_from == $x_to} {
         return [path $claims $net [list $x_to [track_y $from] $x_to [track_y $to]]]
     }
-    set y [over_nfets $placed $row]
-    return [path $claims $net [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
+    return [jog $claims $net $x_from [track_y $from] $x_to [track_y $to] [heights [over_nfets $placed $row] 6]]
 }
 
 # From the expander down to GM2, jogging over GM1's nfet row
@@ -542,54 +573,78 @@ proc filter::drop {placed claims net} {
     hop $placed $claims $net XE XR XT
 }
 
-# From srd_bias down to the expander, jogging over its nfet row, and on
-# down to GM2
-proc filter::through {placed claims net} {
-    drop $placed [hop $placed $claims $net XB XE XE] $net
-}
-
-# Shared nodes of the reference chain.  n5 and bp run from srd_bias through
-# the expander to GM2, and bn, nd and pf drop from the expander to GM2.
+# Shared nodes of the reference chain drop from the expander to GM2.
 proc filter::chain_nets {placed claims} {
-    foreach net {n5 bp} {
-        set claims [through $placed $claims $net]
-    }
-    foreach net {bn nd pf} {
+    foreach net {n5 bp bn nd pf} {
         set claims [drop $placed $claims $net]
     }
     return $claims
 }
 
-# bias_e and p6 jog between srd_bias and the expander in the upper row gap,
-# and bn over the expander's nfet row, clear of bias_e.
-proc filter::bias_nets {placed claims} {
-    set margin [rule landing]
-    set y [gap_y $placed XE XB]
-
-    set from [at $placed XB bias_e]
-    set to   [at $placed XE ibias]
-    set x_from [pin_x $from]
-    set x_to   [within $to [expr {[lindex $to 0] + $margin}] "ibias of the expander"]
-    set claims [path $claims bias_e [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
-
-    set from [at $placed XB bn]
-    set to   [at $placed XE bn]
-    set x_from [within $from [expr {[lindex $from 0] + $margin}] "bn in srd_bias"]
-    set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "bn to srd_bias"]
-    set claims [path $claims bn [list $x_from [track_y $from] $x_from [over_nfets $placed XE] $x_to [over_nfets $placed XE] $x_to [track_y $to]]]
-
-    set from [at $placed XB p6]
-    set to   [at $placed XE p6]
-    set x_from [within $from [expr {[lindex $from 0] + $margin}] "p6 in srd_bias"]
-    set x_to   [within $to   [expr {[lindex $to 2] - $margin}] "p6 to srd_bias"]
-    return [path $claims p6 [list $x_from [track_y $from] $x_from $y $x_to $y $x_to [track_y $to]]]
+# Heights about y, one pair_pitch apart, nearest first
+proc filter::heights {y count} {
+    set heights [list $y]
+    for {set step 1} {$step <= $count} {incr step} {
+        lappend heights [expr {$y - $step * [rule pair_pitch]}] [expr {$y + $step * [rule pair_pitch]}]
+    }
+    return $heights
 }
 
-# Ports iin down through GM2's pfet row, iout up through srd_bias, and
-# itune and ibias out to the left edge on metal4
+# Path from one point to another over a run at the first of heights that
+# clears every other net
+proc filter::jog {claims net x_from y_from x_to y_to heights} {
+    variable trial
+    set outer $trial
+    set first ""
+    foreach y $heights {
+        set points [list $x_from $y_from $x_from $y $x_to $y $x_to $y_to]
+        set trial 1
+        set code [catch {path $claims $net $points} message]
+        set trial $outer
+        if {!$code} {
+            return [path $claims $net $points]
+        }
+        if {$first eq ""} {
+            set first $message
+        }
+    }
+    error "$net finds no height for its run: $first"
+}
+
+# The capacitor's gate ports, each a column at its own pair pitch up the
+# port gap to the expander's track, straight where the track passes over
+# it and over a run in the gap between GM1 and the expander elsewhere
+proc filter::hold_nets {placed claims} {
+    set index 0
+    set gap_y [gap_y $placed XT XE]
+    foreach net {bn bp n5 p6} {
+        set port [at $placed XC $net]
+        set x [within $port [expr {[lindex $port 0] + [rule landing] / 2.0 + $index * [rule pair_pitch]}] "$net of the capacitor"]
+        incr index
+        set track [at $placed XE $net]
+        set x_track [reach $track $x]
+        if {$x_track == $x} {
+            set claims [path $claims $net [list $x [track_y $port] $x [track_y $track]]]
+            continue
+        }
+        set claims [jog $claims $net $x [track_y $port] $x_track [track_y $track] [heights $gap_y 6]]
+    }
+    return $claims
+}
+
+# bias_e from srd_bias over GM2's nfet row to the expander's ibias
+proc filter::bias_nets {placed claims} {
+    set from [at $placed XB bias_e]
+    set to   [at $placed XE ibias]
+    set x_to [within $to [expr {[lindex $to 0] + [rule landing]}] "ibias of the expander"]
+    return [jog $claims bias_e [pin_x $from] [track_y $from] $x_to [track_y $to] [heights [over_nfets $placed XR] 6]]
+}
+
+# Ports iin down through GM2's pfet row, iout up through the expander's
+# nfet row, and itune and ibias out to the left edge on metal4
 proc filter::pins {placed left claims} {
     set bottom [lindex [at $placed XR] 1]
-    set top    [lindex [at $placed XB] 3]
+    set top    [lindex [at $placed XE] 3]
     set half   [expr {[rule wire3] / 2.0}]
 
     set track [at $placed XR vx]
@@ -614,8 +669,7 @@ proc filter::pins {placed left claims} {
 
     set track [at $placed XB ibias]
     set y [track_y $track]
-    set x [within $track [expr {[lindex $track 2] - [rule landing]}] "ibias of srd_bias"]
-    set claims [run $claims ibias $x $y [expr {$left + $half}]]
+    set claims [run $claims ibias [clear_x $claims ibias $track $y [expr {$left + $half}]] $y [expr {$left + $half}]]
     port_label ibias metal4 $left [expr {$y - $half}] [expr {$left + 1}] [expr {$y + $half}]
     return $claims
 }
@@ -676,6 +730,7 @@ proc filter::draw {} {
     set shift  [input_shift $placed $claims]
     set claims [gm1_inputs $placed $claims $shift]
     set claims [chain_nets $placed $claims]
+    set claims [hold_nets $placed $claims]
     set claims [bias_nets $placed $claims]
     pins $placed $left $claims
 

@@ -22,10 +22,6 @@ namespace eval tresd::area {
     # drawn.
     variable cell_factor    1.45
 
-    # MIM units of at most 30 um square, on a 32 um pitch (architecture,
-    # section 8.2)
-    variable unit_pitch        32.0
-
     # Top-level wiring over the cells and the capacitor
     variable top_factor     1.2
 }
@@ -54,14 +50,10 @@ proc tresd::area::cell {devices sizes} {
     return [expr {$cell_factor * $routed + $gates}]
 }
 
-proc tresd::area::capacitor {units} {
-    variable unit_pitch
-    return [expr {$units * $unit_pitch * $unit_pitch}]
-}
-
-# cells holds name, devices and sizes for each cell. The result holds each
-# cell's figure, the capacitor's and the top-level total, in um2.
-proc tresd::area::estimate {cells units} {
+# cells holds name, devices and sizes for each cell, and capacitor the
+# footprint of srd_capacitor. The result holds each cell's figure, the
+# capacitor's and the top-level total, in um2.
+proc tresd::area::estimate {cells capacitor} {
     variable top_factor
     set result [dict create]
     set sum 0.0
@@ -70,9 +62,8 @@ proc tresd::area::estimate {cells units} {
         dict set result $name $figure
         set sum [expr {$sum + $figure}]
     }
-    set mim [capacitor $units]
-    dict set result srd_capacitor $mim
-    dict set result total [expr {$top_factor * ($sum + $mim)}]
+    dict set result srd_capacitor $capacitor
+    dict set result total [expr {$top_factor * ($sum + $capacitor)}]
     return $result
 }
 

@@ -212,9 +212,11 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     }
     set replica [tresd::transresistor::size $sizes $replica_ratio]
 
-    # MIM array, whose value replaces the input in the prediction
+    # MIM array over the gates that hold the shared chain. Its value
+    # replaces the input in the prediction.
+    set needs [tresd::capacitor::needs $table $sizes $replica $standby [dict get $inputs cutoff]]
     try {
-        set capacitor [tresd::capacitor::size [dict get $inputs cap]]
+        set capacitor [tresd::capacitor::size [dict get $inputs cap] $needs]
     } on error message {
         return -code error "device limits bound: --cap [tresd::units::format [dict get $inputs cap] F]: $message"
     }
@@ -297,8 +299,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     set found [size_transconductor $table $inputs $caps $sizes $standby $capacitor $length $top]
     dict with found {}
     set ratio [tresd::transconductor::ratio $gm1]
-    set bias [tresd::bias::size [dict create srd_expander $sizes srd_transresistor $replica srd_transconductor $gm1]]
-    set bias [dict merge $bias [tresd::bias::hold $table $sizes $standby [dict get $inputs cutoff]]]
+    set bias [tresd::bias::size [dict create srd_expander $sizes]]
 
     # Headroom of all four transistor cells at the lowest supply and every
     # corner
@@ -371,7 +372,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
                                           srd_transresistor [tresd::transresistor::devices] $replica \
                                           srd_transconductor $tresd::transconductor::devices $gm1 \
                                           srd_bias $tresd::bias::devices $bias] \
-                                    [dict get $capacitor units]]
+                                    [tresd::capacitor::area $capacitor]]
     set area_total [dict get $area total]
     if {$area_total > $area_limit} {
         bound "area bound: the estimate of %.0f um2 with %s of MIM, m = %.2f and GM1's pair at %g um passes the limit of %.0f um2" \
@@ -410,7 +411,8 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
         srd_expander        [dict create devices $tresd::expander::devices        sizes $sizes] \
         srd_transresistor   [dict create devices [tresd::transresistor::devices]  sizes $replica] \
         srd_transconductor  [dict create devices $tresd::transconductor::devices  sizes $gm1] \
-        srd_bias            [dict create devices $tresd::bias::devices            sizes $bias]]
+        srd_bias            [dict create devices $tresd::bias::devices            sizes $bias] \
+        srd_capacitor       [dict create devices [tresd::capacitor::devices $capacitor] sizes [tresd::capacitor::sizes $capacitor]]]
     set matching [dict create \
         gain      [tresd::matching::gain $sensitivities $mismatch $cells] \
         offset    [tresd::matching::offset $sensitivities $mismatch $cells] \
@@ -514,7 +516,8 @@ proc tresd::headroom {table parts corner vdd} {
         [lmap entry [tresd::expander::headroom $table $sizes $corner $standby $vdd] {linsert $entry 1 srd_expander}] \
         [lmap entry [tresd::transresistor::margins $table $replica $sizes $corner $replica_standby $vdd] {linsert $entry 1 srd_transresistor}] \
         [lmap entry [tresd::transconductor::margins $table $gm1 $corner $tune $vdd $span $well] {linsert $entry 1 srd_transconductor}] \
-        [lmap entry [tresd::bias::margins $table $bias $sizes $corner $standby $vdd] {linsert $entry 1 srd_bias}]
+        [lmap entry [tresd::bias::margins $table $bias $corner $standby $vdd] {linsert $entry 1 srd_bias}] \
+        [lmap entry [tresd::capacitor::margins $table $sizes $corner $standby $vdd] {linsert $entry 1 srd_capacitor}]
 }
 
 # Lowest supply at which every margin at corner is zero or more. A margin
@@ -672,14 +675,16 @@ proc tresd::report {design} {
     lappend lines [{*}$line "capacitor" [tresd::units::format [dict get $inputs cap] F]]
     lappend lines [{*}$line "MIM array" [format "%d units of %.2f um square, %s" [dict get $design capacitor units] \
                        [dict get $design capacitor side] [tresd::units::format [dict get $design capacitor value] F]]]
+    lappend lines [{*}$line "units over the gates" [format "%d columns, %d and %d units a finger, fingers %.2f and %.2f um" \
+                       [dict get $design capacitor columns] {*}[dict get $design capacitor stacks] {*}[dict get $design capacitor widths]]]
     lappend lines [{*}$line "capacitor node loading" [format "%s, of which layout %s" \
                        [tresd::units::format [dict get $design node] F] [tresd::units::format [dict get $design layout] F]]]
     lappend lines [{*}$line "decoupling of bn and bp" [format "%s and %s" \
-                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_n]] F] \
-                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias decouple_p]] F]]]
+                       [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates decouple_n]] F] \
+                       [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates decouple_p]] F]]]
     lappend lines [{*}$line "hold of n5 and p6" [format "%s and %s" \
-                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_n] hold_n] F] \
-                       [tresd::units::format [tresd::bias::capacitance [dict get $design bias hold_p] hold_p] F]]]
+                       [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates hold_n] hold_n] F] \
+                       [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates hold_p] hold_p] F]]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]
@@ -728,7 +733,8 @@ proc tresd::report {design} {
     }
     lappend lines ""
 
-    foreach {title key} {"Expander roles" sizes "GM2 roles" replica "GM1 roles" gm1_sizes "Bias roles" bias} {
+    dict set design holds [dict get $design capacitor gates]
+    foreach {title key} {"Expander roles" sizes "GM2 roles" replica "GM1 roles" gm1_sizes "Bias roles" bias "Holding gates" holds} {
         lappend lines "  $title" ""
         lappend lines [format "  %-18s %8s %8s %4s" role "W (um)" "L (um)" nf]
         dict for {name size} [dict get $design $key] {
@@ -769,7 +775,6 @@ proc tresd::parameters {design} {
         ratio       [dict get $design ratio] \
         cap_node    [dict get $design node] \
         cap_layout  [dict get $design layout] \
-        cap_shared  [tresd::bias::capacitance [dict get $design bias decouple_n]] \
         gm1_delay   [dict get $design delay] \
         gm1_ratio   [dict get $design tail_ratio] \
         follow_lag  [dict get $design lag] \
@@ -863,13 +868,12 @@ proc tresd::size {args} {
     set out        [dict get $options --out]
     set schematics [dict get $options --schematics]
     set capacitor [dict get $design capacitor]
-    set mim [dict create mim_unit [dict create device mim w [dict get $capacitor side] l [dict get $capacitor side] nf 1]]
     set cells [list \
         srd_expander        $tresd::expander::ports        $tresd::expander::devices        [dict get $design sizes] \
         srd_transresistor   $tresd::transresistor::ports   [tresd::transresistor::devices]  [dict get $design replica] \
         srd_transconductor  $tresd::transconductor::ports  $tresd::transconductor::devices  [dict get $design gm1_sizes] \
         srd_bias            $tresd::bias::ports            $tresd::bias::devices            [dict get $design bias] \
-        srd_capacitor       $tresd::capacitor::ports       [tresd::capacitor::devices [dict get $capacitor units]] $mim]
+        srd_capacitor       $tresd::capacitor::ports       [tresd::capacitor::devices $capacitor]  [tresd::capacitor::sizes $capacitor]]
     set symbols [dict create]
     foreach {cell ports devices sizes} $cells {
         dict set symbols $cell $ports
