@@ -118,8 +118,9 @@ proc capacitor::split {gates sizes} {
     return [list $gates $sizes {*}$orders]
 }
 
-# Centres of the units over the fingers, upper row first, each finger
-# carrying as many as its diffusion holds with gate_margin to spare
+# Centres of the units over the fingers, one level at a time over every
+# finger that holds one more with gate_margin to spare, upper row first,
+# so that both rows carry units as tresd counts them
 proc capacitor::unit_places {gates sizes rows count side upper_order lower_order} {
     set margin $tresd::capacitor::gate_margin
     set gap    $tresd::capacitor::unit_gap
@@ -127,7 +128,7 @@ proc capacitor::unit_places {gates sizes rows count side upper_order lower_order
         error "a unit of $side um is wider than a finger carries, [format %.2f [tresd::capacitor::side_max]] um"
     }
 
-    set places {}
+    set fingers {}
     foreach row {upper lower} order [list $upper_order $lower_order] {
         set y [dict get $rows $row y]
         foreach name $order {
@@ -136,11 +137,31 @@ proc capacitor::unit_places {gates sizes rows count side upper_order lower_order
             set stack [expr {int(floor(($width - 2.0 * $margin + $gap) / ($side + $gap) + 1e-6))}]
             set x [dict get $rows $row centres $name]
             foreach offset [dict get [layout::terminals $size] gate] {
-                for {set level 0} {$level < $stack} {incr level} {
-                    lappend places [list [expr {$x + $offset}] \
-                                        [expr {$y + ($level - ($stack - 1) / 2.0) * ($side + $gap)}]]
-                }
+                lappend fingers [list [expr {$x + $offset}] $y $stack]
             }
+        }
+    }
+    set levels [dict create]
+    set placed 0
+    for {set level 0} {$placed < $count} {incr level} {
+        set more 0
+        foreach finger $fingers {
+            if {$placed < $count && [lindex $finger 2] > $level} {
+                dict lappend levels $finger $level
+                incr placed
+                set more 1
+            }
+        }
+        if {!$more} {
+            break
+        }
+    }
+    set places {}
+    dict for {finger taken} $levels {
+        lassign $finger x y
+        set stack [llength $taken]
+        foreach level $taken {
+            lappend places [list $x [expr {$y + ($level - ($stack - 1) / 2.0) * ($side + $gap)}]]
         }
     }
     if {[llength $places] < $count} {
@@ -207,7 +228,7 @@ proc capacitor::draw {} {
     set buses [lsort -real -unique [lmap y $buses {format %.3f $y}]]
     set spine_left  [expr {$sheet_left + [rule margin] / 2.0 - $bus / 2.0}]
     set spine_right [expr {$right - [rule margin] / 2.0 + $bus / 2.0}]
-    set low  [expr {[lindex $buses 0] - $bus / 2.0}]
+    set low  [expr {min([lindex $buses 0] - $bus / 2.0, $vss_top + [rule margin])}]
     set high [expr {[lindex $buses end] + $bus / 2.0}]
     foreach y $buses {
         layout::rect metal4 $spine_left [expr {$y - $bus / 2.0}] $spine_right [expr {$y + $bus / 2.0}]

@@ -36,10 +36,11 @@ namespace eval tresd::capacitor {
     variable stack_max      6
     variable columns_max    16
 
-    # Drawn cell over its rows of fingers: rings, rails, the gate channel,
-    # and the sheet's margins and vcap spines at the sides
-    variable width_extra    9.0
-    variable height_extra   10.0
+    # Drawn cell over its rows of fingers: the gate ports, rings, rails, the
+    # gate channel, and the sheet's margins and vcap spines at the sides,
+    # from the default design's 118.55 by 67.74 um
+    variable width_extra    10.25
+    variable height_extra   9.13
 
     # Extracted wiring of the array to its own bottom plate, its gates and
     # the substrate, per um2 of plate. Magic gives 627 fF for the default
@@ -302,11 +303,6 @@ proc tresd::capacitor::size {capacitance needs} {
     set side  [dict get $best side]
     dict remove [dict merge $best [dict create value [expr {$units * [unit $side]}] \
                                        wiring [wiring $units $side] gates $gates]] area
-}
-
-# Footprint of the drawn cell in um2
-proc tresd::capacitor::area {capacitor} {
-    tcl::mathop::* {*}[dict get $capacitor footprint]
 }
 
 # Sizes of the cell's roles, the unit and the gates

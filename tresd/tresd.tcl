@@ -372,7 +372,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
                                           srd_transresistor [tresd::transresistor::devices] $replica \
                                           srd_transconductor $tresd::transconductor::devices $gm1 \
                                           srd_bias $tresd::bias::devices $bias] \
-                                    [tresd::capacitor::area $capacitor]]
+                                    [dict get $capacitor footprint]]
     set area_total [dict get $area total]
     if {$area_total > $area_limit} {
         bound "area bound: the estimate of %.0f um2 with %s of MIM, m = %.2f and GM1's pair at %g um passes the limit of %.0f um2" \
