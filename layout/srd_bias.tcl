@@ -8,10 +8,10 @@ source [file join [file dirname [info script]] common.tcl]
 namespace eval bias {
     variable cell  srd_bias
 
-    variable upper_order {XRP XRC}
+    variable upper_order {XRP XRC XDB}
     variable lower_order {XRE XRN}
 
-    variable ports  {vdd vss ibias bias_e}
+    variable ports  {vdd vss ibias bias_e bp}
     variable probes {rn}
 }
 

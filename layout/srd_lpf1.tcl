@@ -17,7 +17,7 @@ namespace eval filter {
 
     # Instance, cell, orientation and the ports routed here
     variable blocks {
-        XB  srd_bias            v  {vdd vss ibias bias_e}
+        XB  srd_bias            v  {vdd vss ibias bias_e bp}
         XE  srd_expander        v  {vdd vss ibias vcap vg n5 out bn bp p6 nd pf}
         XT  srd_transconductor  0  {vdd vss itune inp inn out}
         XR  srd_transresistor   v  {vdd vss vx vxg n5 bn bp nd pf}
@@ -302,9 +302,6 @@ proc filter::floor_plan {blocks} {
     set expander_y [expr {max($gm1_y + $gm1_height + $rows, $cap_top + $gap - [channel_floor $placed XE])}]
     dict set block origin [origin $block 0 $expander_y]
     dict set placed XE $block
-    if {$bias_x + $bias_width > max($expander_width, $cap_right)} {
-        error "srd_bias ends at x [format %.2f [expr {$bias_x + $bias_width}]], past the expander and the capacitor"
-    }
     corner_check $placed
     return $placed
 }
@@ -632,12 +629,19 @@ proc filter::hold_nets {placed claims} {
     return $claims
 }
 
-# bias_e from srd_bias over GM2's nfet row to the expander's ibias
+# bias_e from srd_bias over GM2's nfet row to the expander's ibias, and bp
+# from srd_bias's gate to GM2's track
 proc filter::bias_nets {placed claims} {
     set from [at $placed XB bias_e]
     set to   [at $placed XE ibias]
     set x_to [within $to [expr {[lindex $to 0] + [rule landing]}] "ibias of the expander"]
-    return [jog $claims bias_e [pin_x $from] [track_y $from] $x_to [track_y $to] [heights [over_nfets $placed XR] 6]]
+    set claims [jog $claims bias_e [pin_x $from] [track_y $from] $x_to [track_y $to] [heights [over_nfets $placed XR] 6]]
+
+    set from [at $placed XB bp]
+    set to   [at $placed XR bp]
+    set x_from [reach $from [lindex $from 0]]
+    set x_to   [reach $to [lindex $to 2]]
+    return [jog $claims bp $x_from [track_y $from] $x_to [track_y $to] [heights [over_nfets $placed XR] 6]]
 }
 
 # Ports iin down through GM2's pfet row, iout up through the expander's

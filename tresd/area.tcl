@@ -58,15 +58,12 @@ proc tresd::area::ring {size} {
          [expr {[dict get $size w] / $nf + [dict get $ring_rise [dict get $size device]]}]
 }
 
-# Width and height of a two-row cell from its devices and role sizes
-proc tresd::area::box {cell devices sizes} {
+# Each row of a two-row cell as its length, its tallest ring and its
+# count, and the nets of its channel. A row's ends show its extent past the
+# rings, and each well gap adds well_space and two extents.
+proc tresd::area::rows {cell devices sizes} {
     variable ring_extent
-    variable frame
     variable well_space
-    variable channel_min
-    variable channel_margin
-    variable track_pitch
-    variable track_share
     variable wells
     if {![dict exists $wells $cell]} {
         return -code error "cell $cell has no count of wells"
@@ -87,11 +84,6 @@ proc tresd::area::box {cell devices sizes} {
             }
         }
     }
-
-    # A row's ends show its extent past the rings, and each well gap adds
-    # well_space and two extents.
-    set widths {}
-    set heights 0.0
     foreach kind {pfet nfet} {
         lassign [dict get $rows $kind] length tallest count
         if {!$count} {
@@ -101,13 +93,33 @@ proc tresd::area::box {cell devices sizes} {
         if {$kind eq "pfet"} {
             set length [expr {$length + [dict get $wells $cell] * ($well_space + $extent)}]
         }
-        lappend widths [expr {$length + $extent}]
-        set heights [expr {$heights + $tallest}]
+        dict set rows $kind [list [expr {$length + $extent}] $tallest $count]
     }
-    set tracks  [expr {max(1, round($track_share * [llength $nets]))}]
+    return [dict create rows $rows nets $nets]
+}
+
+# Width, height and pfet row height of a two-row cell from its devices
+# and role sizes
+proc tresd::area::box {cell devices sizes} {
+    variable frame
+    variable channel_min
+    variable channel_margin
+    variable track_pitch
+    variable track_share
+    set found [rows $cell $devices $sizes]
+    set widths {}
+    set heights 0.0
+    dict for {kind row} [dict get $found rows] {
+        lassign $row length tallest count
+        if {$count} {
+            lappend widths $length
+            set heights [expr {$heights + $tallest}]
+        }
+    }
+    set tracks  [expr {max(1, round($track_share * [llength [dict get $found nets]]))}]
     set channel [expr {max($channel_min, $channel_margin + ($tracks - 1) * $track_pitch)}]
     list [tcl::mathfunc::max {*}$widths] [expr {$frame + $heights + $channel}] \
-         [expr {[lindex [dict get $rows pfet] 1]}]
+         [lindex [dict get $found rows pfet] 1]
 }
 
 # ------------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require tresd::kit
 package require tresd::expander
+package require tresd::capacitor
 
 namespace eval tresd::bias {
     namespace export size
@@ -23,12 +24,14 @@ namespace eval tresd::bias {
     # needs no stage here: itune is GM1's own diode, since each stage's
     # drain voltage mismatch added 5 % to 6 % to the tail on the schematic
     # (finding P10). The gates that hold the chain's nodes lie under the MIM
-    # array, in srd_capacitor.
+    # array, in srd_capacitor, save XDB, which adds to bp's hold beside the
+    # mirrors.
     variable devices {
         XRP   reference_p  {ibias   ibias  vdd  vdd}
         XRC   reference_p  {rn      ibias  vdd  vdd}
         XRN   reference_n  {rn      rn     vss  vss}
         XRE   reference_n  {bias_e  rn     vss  vss}
+        XDB   decouple_p   {vdd     bp     vdd  vdd}
     }
 
     variable ports {
@@ -36,7 +39,20 @@ namespace eval tresd::bias {
         vss     inout
         ibias   in
         bias_e  out
+        bp      inout
     }
+
+    # Hold of bp. GM2's level shift couples into bp, and with bp held by
+    # the array's XDP and GM2's XDG alone (12.2 pF) the extracted cutoff
+    # stood 2.3 % at tt and 2.9 % at fast_cold under its figure with 1 nF
+    # on every shared node. 2.9, 4.3 and 6 pF more on bp left -1.7 and
+    # -2.1 %, -1.4 and -1.8 %, and -1.2 and -1.5 %. bp's gates together
+    # therefore take bp_ratio times GM2's XM4 gate, and XDB takes what the
+    # others leave, in fingers no wider than keep srd_bias within GM2's
+    # height.
+    variable bp_ratio        56.0
+    variable gate_length     20.0
+    variable finger_min      2.0
 }
 
 # ------------------------------------------------------------------------------
@@ -63,6 +79,21 @@ proc tresd::bias::size {cells} {
         dict set sizes $name [dict get $cells $cell $role]
     }
     return $sizes
+}
+
+# XDB's fingers for the capacitance still needed on bp, each at most width
+# wide
+proc tresd::bias::decoupling {need width} {
+    variable gate_length
+    variable finger_min
+    if {![string is double -strict $need] || ![string is double -strict $width] || $width < $finger_min} {
+        return -code error "no finger of XDB fits: need '$need' F, width '$width' um"
+    }
+    set density [tresd::capacitor::density decouple_p]
+    set count [expr {max(1, int(ceil($need / ($density * $gate_length * $width) - 1e-9)))}]
+    set finger [expr {max($finger_min, ceil(100.0 * $need / ($density * $gate_length * $count)) / 100.0)}]
+    dict create decouple_p [dict create device pfet w [expr {round($count * $finger * 100) / 100.0}] \
+                                l $gate_length nf $count]
 }
 
 # ------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ namespace eval tresd::filter {
     # chain through n5, bn, bp, nd and pf, and the gates under the MIM
     # array hold n5, bn, bp and p6.
     variable instances {
-        XB  srd_bias            {vdd vss ibias bias_e}
+        XB  srd_bias            {vdd vss ibias bias_e bp}
         XE  srd_expander        {vdd vss bias_e vcap vin vg n5 gp iout bn bp p6 nd pf}
         XR  srd_transresistor   {vdd vss iin vxs vxg n5 bn bp nd pf}
         XT  srd_transconductor  {vdd vss itune vxg vg vcap}

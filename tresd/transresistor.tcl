@@ -5,6 +5,7 @@
 package require Tcl 8.6
 package require tresd::kit
 package require tresd::expander
+package require tresd::area
 
 namespace eval tresd::transresistor {
     namespace export size
@@ -17,6 +18,15 @@ namespace eval tresd::transresistor {
     # chain moves both cells alike (review R19).
     variable renamed  {vcap vx  out vx  vin vxs  vg vxg}
     variable prefix   replica_
+
+    # GM2's pfet row is far shorter than its nfet row, and the coupling of
+    # GM2's level shift into bp lowered the extracted cutoff 3.8 % at tt and
+    # 4.7 % at fast_cold against bp held by 1 nF. A gate from bp to vdd fills
+    # the row to the nfet row's length at the row's own height.
+    variable gates {
+        XDG   decouple_p   {vdd  bp  vdd  vdd}
+    }
+    variable gate_length    20.0
 
     variable ports {
         vdd    inout
@@ -77,6 +87,31 @@ proc tresd::transresistor::size {expander ratio} {
     }
     tresd::expander::check_limits $sizes
     return [tresd::expander::fingers $sizes]
+}
+
+# Gate from bp to vdd in whole fingers of the tallest pfet's width, as
+# many as the pfet row takes without passing the nfet row
+proc tresd::transresistor::decoupling {sizes} {
+    variable gate_length
+    set found [tresd::area::rows srd_transresistor [devices] $sizes]
+    lassign [dict get $found rows pfet] pfet_length
+    lassign [dict get $found rows nfet] nfet_length
+    set width 0.0
+    dict for {role size} $sizes {
+        if {[dict get $size device] eq "pfet"} {
+            set width [expr {max($width, [dict get $size w] / [dict get $size nf])}]
+        }
+    }
+    set one [lindex [tresd::area::ring [dict create device pfet w $width l $gate_length nf 1]] 0]
+    set pitch [expr {$gate_length + $tresd::area::strip}]
+    set count [expr {max(1, int(floor(($nfet_length - $pfet_length - $one) / $pitch + 1e-9)) + 1)}]
+    dict create decouple_p [dict create device pfet w [expr {$count * $width}] l $gate_length nf $count]
+}
+
+# Devices and sizes of the drawn cell, the signal path and its gate
+proc tresd::transresistor::cell {sizes} {
+    variable gates
+    list [concat [devices] $gates] [dict merge $sizes [decoupling $sizes]]
 }
 
 # Sizes under the expander's role names, for the expander's procedures

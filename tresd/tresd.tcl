@@ -300,6 +300,8 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     dict with found {}
     set ratio [tresd::transconductor::ratio $gm1]
     set bias [tresd::bias::size [dict create srd_expander $sizes]]
+    lassign [tresd::transresistor::cell $replica] gm2_devices gm2_sizes
+    set bias [dict merge $bias [bias_decoupling $bias $replica $gm2_devices $gm2_sizes $capacitor]]
 
     # Headroom of all four transistor cells at the lowest supply and every
     # corner
@@ -369,7 +371,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
             [expr {1e6 * $supply_total}] [tresd::units::format $tune_nominal A] $ratio [expr {1e6 * $supply_limit}]
     }
     set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
-                                          srd_transresistor [tresd::transresistor::devices] $replica \
+                                          srd_transresistor $gm2_devices $gm2_sizes \
                                           srd_transconductor $tresd::transconductor::devices $gm1 \
                                           srd_bias $tresd::bias::devices $bias] \
                                     [dict get $capacitor footprint]]
@@ -391,7 +393,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     foreach tune [list $tune_min $tune_nominal $tune_max] {
         lappend tuning $tune [cutoff $table $sizes $gm1 tt $tune $standby $mim [dict get $caps tt] $node]
     }
-    set result [dict create inputs $inputs sizes $sizes replica $replica gm1_sizes $gm1 corners $corners \
+    set result [dict create inputs $inputs sizes $sizes replica $replica gm2_sizes $gm2_sizes gm1_sizes $gm1 corners $corners \
                     bias $bias capacitor $capacitor \
                     least [list $corner $device $cell $role $margin] needed $needed \
                     supply $supply supply_total $supply_total area $area \
@@ -409,7 +411,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
     }
     set cells [dict create \
         srd_expander        [dict create devices $tresd::expander::devices        sizes $sizes] \
-        srd_transresistor   [dict create devices [tresd::transresistor::devices]  sizes $replica] \
+        srd_transresistor   [dict create devices $gm2_devices                     sizes $gm2_sizes] \
         srd_transconductor  [dict create devices $tresd::transconductor::devices  sizes $gm1] \
         srd_bias            [dict create devices $tresd::bias::devices            sizes $bias] \
         srd_capacitor       [dict create devices [tresd::capacitor::devices $capacitor] sizes [tresd::capacitor::sizes $capacitor]]]
@@ -423,6 +425,20 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
         bound "matching bound: %s" $refusal
     }
     return [dict replace $result matching $matching]
+}
+
+# srd_bias's share of bp's hold, what the array's XDP and GM2's XDG leave
+# of bp_ratio times GM2's XM4 gate, in fingers that keep srd_bias within
+# GM2's height
+proc tresd::bias_decoupling {bias replica gm2_devices gm2_sizes capacitor} {
+    set target [expr {$tresd::bias::bp_ratio * [tresd::capacitor::capacitance [dict get $replica replica_shift_p]]}]
+    set need [expr {$target - [tresd::capacitor::capacitance [dict get $capacitor gates decouple_p]]
+                            - [tresd::capacitor::capacitance [dict get $gm2_sizes decouple_p]]}]
+    set devices [lrange $tresd::bias::devices 0 end-3]
+    lassign [tresd::area::box srd_bias $devices $bias] - height pfets
+    lassign [tresd::area::box srd_transresistor $gm2_devices $gm2_sizes] - gm2_height
+    set width [expr {$gm2_height - ($height - $pfets) - [dict get $tresd::area::ring_rise pfet]}]
+    tresd::bias::decoupling [expr {max($need, 0.0)}] $width
 }
 
 # GM1 for the cutoff at tt with its pair at length, w_c = g_f gm1 / (k C)
@@ -679,9 +695,11 @@ proc tresd::report {design} {
                        [dict get $design capacitor columns] {*}[dict get $design capacitor stacks] {*}[dict get $design capacitor widths]]]
     lappend lines [{*}$line "capacitor node loading" [format "%s, of which layout %s" \
                        [tresd::units::format [dict get $design node] F] [tresd::units::format [dict get $design layout] F]]]
-    lappend lines [{*}$line "decoupling of bn and bp" [format "%s and %s" \
-                       [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates decouple_n]] F] \
-                       [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates decouple_p]] F]]]
+    set bp [lmap part [list [dict get $design capacitor gates decouple_p] [dict get $design gm2_sizes decouple_p] \
+                           [dict get $design bias decouple_p]] {tresd::capacitor::capacitance $part}]
+    lappend lines [{*}$line "decoupling of bn" [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates decouple_n]] F]]
+    lappend lines [{*}$line "decoupling of bp" [format "%s, the array %s, GM2 %s, srd_bias %s" \
+                       [tresd::units::format [tcl::mathop::+ {*}$bp] F] {*}[lmap value $bp {tresd::units::format $value F}]]]
     lappend lines [{*}$line "hold of n5 and p6" [format "%s and %s" \
                        [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates hold_n] hold_n] F] \
                        [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates hold_p] hold_p] F]]]
@@ -734,7 +752,7 @@ proc tresd::report {design} {
     lappend lines ""
 
     dict set design holds [dict get $design capacitor gates]
-    foreach {title key} {"Expander roles" sizes "GM2 roles" replica "GM1 roles" gm1_sizes "Bias roles" bias "Holding gates" holds} {
+    foreach {title key} {"Expander roles" sizes "GM2 roles" gm2_sizes "GM1 roles" gm1_sizes "Bias roles" bias "Holding gates" holds} {
         lappend lines "  $title" ""
         lappend lines [format "  %-18s %8s %8s %4s" role "W (um)" "L (um)" nf]
         dict for {name size} [dict get $design $key] {
@@ -870,7 +888,7 @@ proc tresd::size {args} {
     set capacitor [dict get $design capacitor]
     set cells [list \
         srd_expander        $tresd::expander::ports        $tresd::expander::devices        [dict get $design sizes] \
-        srd_transresistor   $tresd::transresistor::ports   [tresd::transresistor::devices]  [dict get $design replica] \
+        srd_transresistor   $tresd::transresistor::ports   {*}[tresd::transresistor::cell [dict get $design replica]] \
         srd_transconductor  $tresd::transconductor::ports  $tresd::transconductor::devices  [dict get $design gm1_sizes] \
         srd_bias            $tresd::bias::ports            $tresd::bias::devices            [dict get $design bias] \
         srd_capacitor       $tresd::capacitor::ports       [tresd::capacitor::devices $capacitor]  [tresd::capacitor::sizes $capacitor]]

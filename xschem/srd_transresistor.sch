@@ -75,3 +75,8 @@ C {lab_pin.sym} 1320 230 0 1 {name=l45 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 1280 200 0 0 {name=l46 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1320 170 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=DG L=20.0 W=96.24 nf=6 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 20 370 0 1 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
