@@ -19,7 +19,7 @@ SCHEMATICS  := $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym) xschem/$(TOP).sch
 NETLISTS    := $(CELLS:%=build/netlist/%.spice) build/netlist/$(TOP).spice
 LAYOUTS     := $(CELLS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
-.PHONY: all fit mismatch size netlist layout views law loop sensitivity coverage signoff prediction startup test unit clean
+.PHONY: all fit mismatch size netlist layout views law loop sensitivity coverage signoff prediction startup hold test unit clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -132,13 +132,16 @@ prediction:
 startup:
 	tclsh benches/startup.tcl -netlist build/signoff/$(TOP)/netlists/$(TOP).spice -param build/tresd/$(TOP).param
 
+hold:
+	tclsh benches/hold.tcl -netlist build/signoff/$(TOP)/netlists/$(TOP).spice -param build/tresd/$(TOP).param
+
 unit: $(SIZES) $(NETLISTS)
 	tclsh tests/run.tcl tresd/tests
 	tclsh tests/run.tcl kit/tests
 	tclsh tests/run.tcl benches/tests
 	tclsh tests/run.tcl layout/tests
 
-test: unit signoff prediction startup
+test: unit signoff prediction startup hold
 
 clean:
 	rm -rf build
