@@ -20,7 +20,7 @@ namespace eval coverage {
     variable cutoffs   {50 100 150 200 300 400}
     variable caps      {5 10 15 20 25}
     variable sizing    {--tuning 100n:10u --vdd 3.0:3.6 --standby 1u}
-    variable cells     {srd_expander srd_transresistor srd_transconductor srd_bias}
+    variable cells     {srd_expander srd_transresistor srd_transconductor srd_bias srd_capacitor}
     variable capacitor srd_capacitor
     variable corners   {tt fast_cold}
     variable currents  {ib_nom ib_max}
@@ -136,26 +136,27 @@ proc coverage::netlist {rcfile schematics folder cell count} {
 }
 
 # ------------------------------------------------------------------------------
-# Decks and figures
+# Loop
 # ------------------------------------------------------------------------------
 
-# Instance lines of the top's cells, the capacitor cell as an ideal one
-proc coverage::loop {cap} {
+# Instance lines of the top's cells, and an ideal capacitor of the layout's
+# wiring beside the plates of srd_capacitor
+proc coverage::loop {layout} {
     variable cells
     variable capacitor
     set lines {}
     set found {}
     foreach {name cell nets} $tresd::filter::instances {
-        if {$cell eq $capacitor} {
-            lappend lines [format "c%-5s %-6s %-6s %.6e" loop {*}$nets $cap]
-        } elseif {$cell in $cells} {
-            lappend lines "$name [join $nets] $cell"
-        } else {
+        if {$cell ni $cells} {
             return -code error "the top holds $cell, which the bench does not netlist"
+        }
+        lappend lines "$name [join $nets] $cell"
+        if {$cell eq $capacitor} {
+            lappend lines [format "%-7s %-6s %-6s %.6e" clayout {*}[lrange $nets 0 1] $layout]
         }
         lappend found $cell
     }
-    foreach cell [concat $cells [list $capacitor]] {
+    foreach cell $cells {
         if {$cell ni $found} {
             return -code error "the top holds no $cell"
         }
@@ -163,14 +164,76 @@ proc coverage::loop {cap} {
     return $lines
 }
 
+# ------------------------------------------------------------------------------
+# Models
+# ------------------------------------------------------------------------------
+
+# Dot cards of one section of the model library, each include with its
+# whole path
+proc coverage::section {library name} {
+    if {![file isfile $library]} {
+        return -code error "model library $library does not exist"
+    }
+    set lines [split [runlog::text $library] \n]
+    set first [lsearch -regexp $lines "^\\.lib\\s+$name\\s*\$"]
+    if {$first < 0} {
+        return -code error "model library $library has no section $name"
+    }
+    set folder [file dirname $library]
+    set cards {}
+    foreach line [lrange $lines [expr {$first + 1}] end] {
+        if {[regexp {^\.endl} $line]} {
+            return $cards
+        }
+        if {[regexp {^\.lib\s} $line]} {
+            return -code error "section $name of $library calls another section, which the bench does not read"
+        }
+        if {[regexp {^\.include\s+["']?([^"'\s]+)} $line -> file]} {
+            lappend cards ".include [file join $folder $file]"
+        } elseif {[string match .* $line]} {
+            lappend cards [string trim $line]
+        }
+    }
+    return -code error "section $name of $library has no .endl"
+}
+
+# Model cards of a corner. The kit's sections pair every process with the
+# typical passives, so swap in the corner's, as the sign-off does, for the
+# schematic's MIM units to follow cap low or high.
+proc coverage::models {library corner} {
+    dict with corner {}
+    if {($res eq "nominal") != ($cap eq "nominal")} {
+        return -code error "corner $name: the kit moves res and cap together, so give each as low or high"
+    }
+    set cards [section $library $process]
+    if {$cap ne "nominal"} {
+        set typical {res_nom cap_nom res_typical__cap_typical}
+        if {![llength [lsearch -all -regexp $cards [join $typical |]]]} {
+            return -code error "section $process of $library names no passive corner to replace"
+        }
+        set cards [lmap card $cards {
+            string map [list res_nom res_$res cap_nom cap_$cap \
+                res_typical__cap_typical res_${res}__cap_$cap] $card
+        }]
+    }
+    foreach card $cards {
+        if {[regexp {^\.include (.*)$} $card -> file] && ![file isfile $file]} {
+            return -code error "corner $name: model file $file does not exist"
+        }
+    }
+    return $cards
+}
+
+# ------------------------------------------------------------------------------
+# Decks and figures
+# ------------------------------------------------------------------------------
+
 # The response bench's drive at one corner and I_B, with the cutoff and
 # the peaking measured against the level at 10 Hz
-proc coverage::deck {title corner library netlists bias cap} {
+proc coverage::deck {title corner library netlists bias layout} {
     variable sweep
     set vdd [dict get $corner vdd]
-    set lines [list "* $title" \
-        ".lib $library [dict get $corner process]" \
-        ".temp [dict get $corner temp]"]
+    set lines [list "* $title" {*}[models $library $corner] ".temp [dict get $corner temp]"]
     foreach path $netlists {
         lappend lines ".include $path"
     }
@@ -181,7 +244,7 @@ proc coverage::deck {title corner library netlists bias cap} {
         "iin    0      iin    dc 0 ac 1" \
         [format "itune  itune  0      %.6e" [dict get $bias itune]] \
         [format "ibias  ibias  0      %.6e" [dict get $bias isb]] \
-        "" {*}[loop $cap] "" \
+        "" {*}[loop $layout] "" \
         ".control" \
         $sweep \
         "let response = db(-i(vload))" \
@@ -219,19 +282,28 @@ proc coverage::simulate {folder name text} {
     measure $output [file join $folder $name.log]
 }
 
+# Wiring that the layout adds on vcap, which the schematic lacks
+proc coverage::layout {param} {
+    set layout [parameters::value $param cap_layout]
+    if {$layout < 0} {
+        return -code error "$param: cap_layout $layout F is not a capacitance"
+    }
+    return $layout
+}
+
 # Figures of each corner and I_B of one sized design, by corner and then
 # by the parameter that names the current
 proc coverage::runs {folder title corners library netlists param} {
     variable currents
-    set isb [parameters::value $param isb]
+    set isb    [parameters::value $param isb]
+    set layout [layout $param]
     set figures [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        set cap [parameters::value $param cap_loop_$name]
         foreach current $currents {
             set itune [parameters::value $param $current]
             set bias  [dict create itune $itune isb $isb]
-            set text  [deck "$title at $name, $current" $corner $library $netlists $bias $cap]
+            set text  [deck "$title at $name, $current" $corner $library $netlists $bias $layout]
             dict set figures $name $current [simulate $folder ${name}_$current $text]
         }
     }
@@ -433,8 +505,10 @@ proc coverage::report {tree results} {
 
     append text "## 1. Grid\n\n"
     append text "tresd sized each cutoff with each capacitor with the options `[join $sizing { }]`. "
-    append text "The schematics of each sized design were netlisted and closed into the top's loop, "
-    append text "with an ideal capacitor of cap_loop at each corner in place of srd_capacitor. "
+    append text "The schematics of all five cells of each sized design were netlisted and closed into the top's loop. "
+    append text "srd_capacitor brings its MIM units and the gates that hold the shared chain's nodes bn, bp, n5 and p6. "
+    append text "An ideal capacitor of cap_layout from vcap to vss stands for the wiring that the layout adds, which the schematic lacks. "
+    append text "Each corner takes the kit's section of its process with the corner's passives, so that the MIM units follow cap low at fast_cold. "
     append text "The loop ran AC at tt and fast_cold, each at its corner's process, temperature and supply, with I_B at ib_nom and ib_max. "
     append text "The cutoff lies 3 dB under the level at 10 Hz, and the peaking is the greatest gain over that level.\n\n"
     append text "Each cell of the table below gives the error of the cutoff at tt and ib_nom against tresd's fc_tt, "

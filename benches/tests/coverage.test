@@ -14,6 +14,8 @@ source [file join $root benches coverage.tcl]
 testConstraint ngspice [expr {[auto_execok ngspice] ne ""}]
 testConstraint xschem [expr {[auto_execok xschem] ne "" && [info exists env(PDK_ROOT)]
     && [file isfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]]}]
+testConstraint kit [expr {[info exists env(PDK_ROOT)]
+    && [file isfile [file join $env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]]}]
 
 set cases  [file join $root tests cases]
 set limits [file join $root signoff srd_lpf1.limits.toml]
@@ -41,13 +43,19 @@ proc param {folder args} {
     return $path
 }
 
-# Figures of the four runs of a stand-in, by corner and current
-proc loop {stand_in param} {
+# Figures of the four runs of stand-in netlists, by corner and current
+proc loop {stand_ins param} {
     global cases limits
     set folder [folder loop]
     set corners [corners::select $limits {tt fast_cold}]
-    coverage::runs $folder "stand-in" $corners [file join $cases models_none.lib] \
-        [list [file join $cases $stand_in]] $param
+    coverage::runs $folder "stand-in" $corners [file join $cases coverage_models.lib] \
+        [lmap name $stand_ins {file join $cases $name}] $param
+}
+
+# A corner of the limits file with its process and passives replaced
+proc corner {name args} {
+    global limits
+    dict merge [lindex [corners::select $limits [list $name]] 0] [dict create {*}$args]
 }
 
 # A stand-in for tresd that prints text on stderr and exits with code
@@ -158,9 +166,21 @@ test coverage-design-refused "a refused design writes its result and no netlist"
 # Deck
 # ------------------------------------------------------------------------------
 
-test coverage-loop "the top's cells are instantiated and an ideal capacitor stands for srd_capacitor" -body {
-    coverage::loop 1.5e-11
-} -result {{XB vdd vss ibias bias_e bn bp n5 p6 srd_bias} {XE vdd vss bias_e vcap vin vg n5 gp iout bn bp p6 nd pf srd_expander} {XR vdd vss iin vxs vxg n5 bn bp nd pf srd_transresistor} {XT vdd vss itune vxg vg vcap srd_transconductor} {cloop  vcap   vss    1.500000e-11}}
+test coverage-loop "the top's five cells are instantiated and the layout's wiring stands beside srd_capacitor" -body {
+    coverage::loop 7.074e-13
+} -result {{XB vdd vss ibias bias_e srd_bias} {XE vdd vss bias_e vcap vin vg n5 gp iout bn bp p6 nd pf srd_expander} {XR vdd vss iin vxs vxg n5 bn bp nd pf srd_transresistor} {XT vdd vss itune vxg vg vcap srd_transconductor} {XC vcap vss vdd bn bp n5 p6 srd_capacitor} {clayout vcap   vss    7.074000e-13}}
+
+test coverage-loop-capacitor "srd_capacitor keeps the holding gates' nets" -body {
+    lsearch -inline [coverage::loop 1e-12] "XC *"
+} -result {XC vcap vss vdd bn bp n5 p6 srd_capacitor}
+
+test coverage-loop-no-capacitor "a top without srd_capacitor fails" -body {
+    set saved $tresd::filter::instances
+    set tresd::filter::instances [lrange $saved 0 end-3]
+    set code [catch {coverage::loop 1e-12} message]
+    set tresd::filter::instances $saved
+    list [lindex $saved end-1] $code $message
+} -result {srd_capacitor 1 {the top holds no srd_capacitor}}
 
 test coverage-loop-foreign "a cell of the top that the bench does not netlist fails" -body {
     set saved $tresd::filter::instances
@@ -170,13 +190,108 @@ test coverage-loop-foreign "a cell of the top that the bench does not netlist fa
     list $code $message
 } -result {1 {the top holds srd_other, which the bench does not netlist}}
 
+test coverage-deck "a deck holds the corner's passives, the five cells and the wiring" -body {
+    set deck [coverage::deck "stand-in" [corner fast_cold] [file join $cases coverage_models.lib] \
+                  {first.sp capacitor.sp} {itune 1e-06 isb 1e-06} 1e-12]
+    list [regexp -line {^\.include \S+/coverage_res_low__cap_low\.spice$} $deck] \
+        [regexp -line {^\.include capacitor\.sp$} $deck] \
+        [regexp -line {^XB vdd vss ibias bias_e srd_bias$} $deck] \
+        [regexp -line {^XC vcap vss vdd bn bp n5 p6 srd_capacitor$} $deck] \
+        [regexp -line {^clayout vcap   vss    1\.000000e-12$} $deck] \
+        [regexp -all -line {^c\S*\s} $deck]
+} -result {1 1 1 1 1 1}
+
+# ------------------------------------------------------------------------------
+# Models of a corner
+# ------------------------------------------------------------------------------
+
+test coverage-models-typical "a corner with nominal passives keeps its section's" -body {
+    lmap card [coverage::models [file join $cases coverage_models.lib] [corner tt]] {
+        regsub {^\.include \S+/} $card {.include }
+    }
+} -result {{.include coverage_res_typical__cap_typical.spice}}
+
+test coverage-models-low "fast_cold takes the low passives in place of the typical" -body {
+    lmap card [coverage::models [file join $cases coverage_models.lib] [corner fast_cold]] {
+        regsub {^\.include \S+/} $card {.include }
+    }
+} -result {{.include coverage_res_low__cap_low.spice}}
+
+test coverage-models-kit "fast_cold takes the ff section with the kit's low passives" -constraints kit -body {
+    set library [file join $env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
+    set folder [file dirname $library]
+    expr {[coverage::models $library [corner fast_cold]] eq [list \
+        ".param mc_mm_switch=0" \
+        ".param mc_pr_switch=0" \
+        ".include [file join $folder corners/ff.spice]" \
+        ".include [file join $folder r+c/res_low__cap_low.spice]" \
+        ".include [file join $folder r+c/res_low__cap_low__lin.spice]" \
+        ".include [file join $folder corners/ff/specialized_cells.spice]"]}
+} -result 1
+
+test coverage-models-mixed "a corner with one passive nominal fails" -body {
+    coverage::models [file join $cases coverage_models.lib] [corner fast_cold res nominal]
+} -returnCodes error -result "corner fast_cold: the kit moves res and cap together, so give each as low or high"
+
+test coverage-models-no-passives "a section that names no passives fails a corner that moves them" -body {
+    coverage::models [file join $cases models_none.lib] [corner fast_cold]
+} -returnCodes error -match glob -result "section ff of *models_none.lib names no passive corner to replace"
+
+test coverage-models-no-file "a corner's passives that the library lacks fail" -body {
+    coverage::models [file join $cases coverage_models.lib] [corner fast_cold res high cap high]
+} -returnCodes error -match glob -result "corner fast_cold: model file *coverage_res_high__cap_high.spice does not exist"
+
+test coverage-models-no-section "a process that the library lacks fails" -body {
+    coverage::models [file join $cases coverage_models.lib] [corner tt process ss]
+} -returnCodes error -match glob -result "model library *coverage_models.lib has no section ss"
+
+test coverage-models-no-library "a library that does not exist fails" -body {
+    coverage::models nokit.lib [corner tt]
+} -returnCodes error -result "model library nokit.lib does not exist"
+
+test coverage-models-no-end "a section without .endl fails" -body {
+    set path [file join [folder models] open.lib]
+    stub_write $path ".lib tt\n.param stub_mim = 9p\n"
+    coverage::models $path [corner tt]
+} -returnCodes error -match glob -result "section tt of *open.lib has no .endl"
+
+test coverage-models-nested "a section that calls another fails" -body {
+    set path [file join [folder models] nested.lib]
+    stub_write $path ".lib tt\n.lib other.lib tt\n.endl tt\n"
+    coverage::models $path [corner tt]
+} -returnCodes error -match glob -result "section tt of *nested.lib calls another section, which the bench does not read"
+
+# ------------------------------------------------------------------------------
+# Wiring of the layout
+# ------------------------------------------------------------------------------
+
+test coverage-layout "cap_layout is read from the parameter file" -body {
+    coverage::layout [file join $cases coverage.param]
+} -result 1.000000e-12
+
+test coverage-layout-zero "no wiring at all is a capacitance" -body {
+    set folder [folder param]
+    coverage::layout [param $folder {cap_layout         = 1.000000e-12} {cap_layout         = 0.0}]
+} -result 0.0
+
+test coverage-layout-negative "a wiring just under zero fails" -body {
+    set folder [folder param]
+    coverage::layout [param $folder {cap_layout         = 1.000000e-12} {cap_layout         = -1.0e-18}]
+} -returnCodes error -match glob -result "*coverage.param: cap_layout -1.0e-18 F is not a capacitance"
+
+test coverage-layout-garbled "a garbled cap_layout fails" -body {
+    set folder [folder param]
+    coverage::layout [param $folder {cap_layout         = 1.000000e-12} {cap_layout         = 1pF}]
+} -returnCodes error -match glob -result "*coverage.param: no value of cap_layout"
+
 # ------------------------------------------------------------------------------
 # Cutoff and peaking
 # ------------------------------------------------------------------------------
 
-# fc = stub_density I_B / (2 pi C), 200 kHz at 1 uA and 10 pF
+# fc = stub_density I_B / (2 pi C), 200 kHz at 1 uA and 10 pF. C is 9 pF
+# of MIM and 1 pF of wiring at tt, 7 pF and 1 pF at fast_cold.
 test coverage-first-order "a first order reads its hand cutoff at each corner and current, with no peaking" -constraints ngspice -body {
-    set figures [loop coverage_first.sp [file join $cases coverage.param]]
+    set figures [loop {coverage_first.sp coverage_capacitor.sp} [file join $cases coverage.param]]
     list [near [dict get $figures tt ib_nom cutoff] 200e3 20] \
         [near [dict get $figures tt ib_max cutoff] 2e6 200] \
         [near [dict get $figures fast_cold ib_nom cutoff] 250e3 25] \
@@ -187,7 +302,7 @@ test coverage-first-order "a first order reads its hand cutoff at each corner an
 # Q = 2 and f0 = 100 kHz at 10 pF, 6.30 dB and 148.45 kHz. At 8 pF Q is
 # sqrt(5) and f0 111.8 kHz.
 test coverage-second-order "a second order reads its hand peaking and cutoff" -constraints ngspice -body {
-    set figures [loop coverage_second.sp [file join $cases coverage.param]]
+    set figures [loop {coverage_second.sp coverage_capacitor.sp} [file join $cases coverage.param]]
     set q [expr {sqrt(5.0)}]
     set f0 [expr {100e3 * sqrt(10.0 / 8.0)}]
     list [format %.2f [peaking 2.0]] \
@@ -198,19 +313,24 @@ test coverage-second-order "a second order reads its hand peaking and cutoff" -c
         [near [dict get $figures fast_cold ib_nom cutoff] [expr {$f0 * [corner_ratio $q]}] 15]
 } -result {6.30 1 1 1 1 1}
 
+# 1 mA puts the first order's pole at 200 MHz, past the sweep's end
 test coverage-no-cutoff "a response that never falls 3 dB within the sweep fails" -constraints ngspice -body {
     set folder [folder param]
-    loop coverage_first.sp [param $folder {cap_loop_tt        = 1.000000e-11} {cap_loop_tt        = 1.000000e-18}]
+    loop {coverage_first.sp coverage_capacitor.sp} [param $folder {ib_nom             = 1.000000e-06} {ib_nom             = 1.000000e-03}]
 } -returnCodes error -match glob -result "*tt_ib_nom.log: no cutoff, the response stays within 3 dB of its 10 Hz level over the sweep"
 
 test coverage-no-netlist "a netlist that does not exist fails the run" -constraints ngspice -body {
-    loop nothing.sp [file join $cases coverage.param]
+    loop {nothing.sp coverage_capacitor.sp} [file join $cases coverage.param]
 } -returnCodes error -match glob -result "ngspice*tt_ib_nom.log"
 
-test coverage-no-cap "a parameter file without the corner's loop capacitance fails" -body {
+test coverage-no-capacitor "a loop without the netlist of srd_capacitor fails the run" -constraints ngspice -body {
+    loop coverage_first.sp [file join $cases coverage.param]
+} -returnCodes error -match glob -result "ngspice failed (Error: unknown subckt: xc vcap vss vdd bn bp n5 p6 srd_capacitor), see *tt_ib_nom.log"
+
+test coverage-no-layout "a parameter file without cap_layout fails" -body {
     set folder [folder param]
-    loop coverage_first.sp [param $folder {.param cap_loop_fast_cold} {.param cap_fast_cold}]
-} -returnCodes error -match glob -result "*coverage.param: no value of cap_loop_fast_cold"
+    loop {coverage_first.sp coverage_capacitor.sp} [param $folder {.param cap_layout} {.param cap_wiring}]
+} -returnCodes error -match glob -result "*coverage.param: no value of cap_layout"
 
 test coverage-measure-log "cutoff and peaking are read from a written log" -body {
     coverage::measure "Circuit: * loop\nfc_hz = 1.928344e+05\npeak_db = 1.250000e+00\n" run.log
@@ -324,11 +444,23 @@ test coverage-report-inside "a report with every error inside the window says so
         [string match "*The error of every sized design lies inside tresd's window of its typical error.*" $text]
 } -result {1 1}
 
+test coverage-report-loop "the report says what stands in the loop" -body {
+    set saved [list $coverage::cutoffs $coverage::caps]
+    set coverage::cutoffs {200}
+    set coverage::caps {10}
+    set text [coverage::report abc1234 [dict create 200k_10p [sized 195e3 250e3]]]
+    lassign $saved coverage::cutoffs coverage::caps
+    list [string match "*The schematics of all five cells of each sized design were netlisted*" $text] \
+        [string match "*srd_capacitor brings its MIM units and the gates that hold the shared chain's nodes bn, bp, n5 and p6.*" $text] \
+        [string match "*An ideal capacitor of cap_layout from vcap to vss stands for the wiring that the layout adds*" $text] \
+        [string match "*cap_loop*" $text]
+} -result {1 1 1 0}
+
 # ------------------------------------------------------------------------------
 # Netlists of a sized design
 # ------------------------------------------------------------------------------
 
-test coverage-netlist "xschem netlists the four cells of a design with the top's port counts" -constraints xschem -body {
+test coverage-netlist "xschem netlists the five cells of a design with the top's port counts" -constraints xschem -body {
     set folder [folder netlist]
     coverage::size [list [info nameofexecutable] [file join $root bin tresd]] $folder 200 10
     set rc [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
@@ -339,20 +471,42 @@ test coverage-netlist "xschem netlists the four cells of a design with the top's
     lmap cell $coverage::cells {
         file tail [coverage::netlist $rc [file join $folder xschem] [file join $folder netlist] $cell [dict get $counts $cell]]
     }
-} -result {srd_expander.spice srd_transresistor.spice srd_transconductor.spice srd_bias.spice}
+} -result {srd_expander.spice srd_transresistor.spice srd_transconductor.spice srd_bias.spice srd_capacitor.spice}
 
 test coverage-netlist-missing "a cell without a schematic fails" -constraints xschem -body {
     set folder [folder netlist]
     file mkdir [file join $folder xschem]
     coverage::netlist [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
-        [file join $folder xschem] [file join $folder netlist] srd_bias 8
+        [file join $folder xschem] [file join $folder netlist] srd_bias 4
 } -returnCodes error -match glob -result "xschem failed on srd_bias (*), see *srd_bias.log"
 
 test coverage-netlist-ports "a cell with other ports than the top connects fails" -constraints xschem -body {
     set folder [folder netlist]
     coverage::size [list [info nameofexecutable] [file join $root bin tresd]] $folder 200 10
     coverage::netlist [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
-        [file join $folder xschem] [file join $folder netlist] srd_bias 7
-} -returnCodes error -match glob -result "srd_bias has 8 ports in *, the top connects 7"
+        [file join $folder xschem] [file join $folder netlist] srd_bias 5
+} -returnCodes error -match glob -result "srd_bias has 4 ports in *, the top connects 5"
+
+# srd_capacitor's seven ports against one fewer and one more
+test coverage-netlist-capacitor-ports "srd_capacitor with a port count other than the top's fails, fewer or more" -constraints xschem -body {
+    set folder [folder netlist]
+    coverage::size [list [info nameofexecutable] [file join $root bin tresd]] $folder 200 10
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    lmap count {7 6 8} {
+        if {[catch {coverage::netlist $rc [file join $folder xschem] [file join $folder netlist] srd_capacitor $count} message]} {
+            regsub { in \S+,} $message { in the netlist,}
+        } else {
+            file tail $message
+        }
+    }
+} -result {srd_capacitor.spice {srd_capacitor has 7 ports in the netlist, the top connects 6} {srd_capacitor has 7 ports in the netlist, the top connects 8}}
+
+test coverage-netlist-capacitor-missing "a design without the schematic of srd_capacitor fails" -constraints xschem -body {
+    set folder [folder netlist]
+    coverage::size [list [info nameofexecutable] [file join $root bin tresd]] $folder 200 10
+    file delete [file join $folder xschem srd_capacitor.sch]
+    coverage::netlist [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
+        [file join $folder xschem] [file join $folder netlist] srd_capacitor 7
+} -returnCodes error -match glob -result "xschem failed on srd_capacitor (*), see *srd_capacitor.log"
 
 cleanupTests

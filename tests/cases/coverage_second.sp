@@ -10,13 +10,9 @@
 .param stub_gain = 0.5
 .param stub_lag = 40p
 
-.subckt srd_bias vdd vss ibias bias_e bn bp n5 p6
+.subckt srd_bias vdd vss ibias bias_e
 rbias  ibias  vss  1meg
 re     bias_e vss  1meg
-rn     bn     vss  1meg
-rp     bp     vss  1meg
-r5     n5     vss  1meg
-r6     p6     vss  1meg
 .ends
 
 .subckt srd_expander vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf
