@@ -168,7 +168,7 @@ test coverage-design-refused "a refused design writes its result and no netlist"
 
 test coverage-loop "the top's five cells are instantiated and the layout's wiring stands beside srd_capacitor" -body {
     coverage::loop 7.074e-13
-} -result {{XB vdd vss ibias bias_e srd_bias} {XE vdd vss bias_e vcap vin vg n5 gp iout bn bp p6 nd pf srd_expander} {XR vdd vss iin vxs vxg n5 bn bp nd pf srd_transresistor} {XT vdd vss itune vxg vg vcap srd_transconductor} {XC vcap vss vdd bn bp n5 p6 srd_capacitor} {clayout vcap   vss    7.074000e-13}}
+} -result {{XB vdd vss ibias bias_e bp srd_bias} {XE vdd vss bias_e vcap vin vg n5 gp iout bn bp p6 nd pf srd_expander} {XR vdd vss iin vxs vxg n5 bn bp nd pf srd_transresistor} {XT vdd vss itune vxg vg vcap srd_transconductor} {XC vcap vss vdd bn bp n5 p6 srd_capacitor} {clayout vcap   vss    7.074000e-13}}
 
 test coverage-loop-capacitor "srd_capacitor keeps the holding gates' nets" -body {
     lsearch -inline [coverage::loop 1e-12] "XC *"
@@ -195,7 +195,7 @@ test coverage-deck "a deck holds the corner's passives, the five cells and the w
                   {first.sp capacitor.sp} {itune 1e-06 isb 1e-06} 1e-12]
     list [regexp -line {^\.include \S+/coverage_res_low__cap_low\.spice$} $deck] \
         [regexp -line {^\.include capacitor\.sp$} $deck] \
-        [regexp -line {^XB vdd vss ibias bias_e srd_bias$} $deck] \
+        [regexp -line {^XB vdd vss ibias bias_e bp srd_bias$} $deck] \
         [regexp -line {^XC vcap vss vdd bn bp n5 p6 srd_capacitor$} $deck] \
         [regexp -line {^clayout vcap   vss    1\.000000e-12$} $deck] \
         [regexp -all -line {^c\S*\s} $deck]
@@ -477,15 +477,15 @@ test coverage-netlist-missing "a cell without a schematic fails" -constraints xs
     set folder [folder netlist]
     file mkdir [file join $folder xschem]
     coverage::netlist [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
-        [file join $folder xschem] [file join $folder netlist] srd_bias 4
+        [file join $folder xschem] [file join $folder netlist] srd_bias 5
 } -returnCodes error -match glob -result "xschem failed on srd_bias (*), see *srd_bias.log"
 
 test coverage-netlist-ports "a cell with other ports than the top connects fails" -constraints xschem -body {
     set folder [folder netlist]
     coverage::size [list [info nameofexecutable] [file join $root bin tresd]] $folder 200 10
     coverage::netlist [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc] \
-        [file join $folder xschem] [file join $folder netlist] srd_bias 5
-} -returnCodes error -match glob -result "srd_bias has 4 ports in *, the top connects 5"
+        [file join $folder xschem] [file join $folder netlist] srd_bias 6
+} -returnCodes error -match glob -result "srd_bias has 5 ports in *, the top connects 6"
 
 # srd_capacitor's seven ports against one fewer and one more
 test coverage-netlist-capacitor-ports "srd_capacitor with a port count other than the top's fails, fewer or more" -constraints xschem -body {

@@ -14,9 +14,10 @@
 .param stub_density = 12.566370614359172
 .param stub_gain = 0.5
 
-.subckt srd_bias vdd vss ibias bias_e
+.subckt srd_bias vdd vss ibias bias_e bp
 rbias  ibias  vss  1meg
 re     bias_e vss  1meg
+rbp    bp     vss  1meg
 .ends
 
 .subckt srd_expander vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf

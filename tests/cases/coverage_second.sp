@@ -10,9 +10,10 @@
 .param stub_gain = 0.5
 .param stub_lag = 40p
 
-.subckt srd_bias vdd vss ibias bias_e
+.subckt srd_bias vdd vss ibias bias_e bp
 rbias  ibias  vss  1meg
 re     bias_e vss  1meg
+rbp    bp     vss  1meg
 .ends
 
 .subckt srd_expander vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf
