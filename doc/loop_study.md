@@ -2,7 +2,7 @@
 
 ## 1. Run
 
-This report was written by `tclsh benches/loop_study.tcl` on 2026-12-24 01:16 UTC from the tree 1f991a3, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 10 s of wall time.
+This report was written by `tclsh benches/loop_study.tcl` on 2026-12-24 02:53 UTC from the tree ceabc9d, with ngspice-45. It read build/tresd/srd_lpf1.param and benches/expander_law.tsv, ran 68 decks of tests/cases/ideal_loop.sp with 4 jobs at once, and took 17 s of wall time.
 
 ## 2. Loop
 
@@ -12,15 +12,15 @@ The deck tests/cases/ideal_loop.sp holds the loop of architecture section 1.2 in
 |------------------------------|-------------------------------|
 | standby current I_SB         | 1 uA                          |
 | f'(0) of the square law      | 25.53 uS                      |
-| gm1 at tt                    | 14.210 uS                     |
+| gm1 at tt                    | 14.303 uS                     |
 | follower gain g_f at tt      | 0.7742                        |
-| capacitor node, MIM and node | 11.296 pF                     |
-| GM1 delay                    | 194.83 ns                     |
-| followers' lag               | 12.61 ns                      |
+| capacitor node, MIM and node | 11.375 pF                     |
+| GM1 delay                    | 194.88 ns                     |
+| followers' lag               | 12.95 ns                      |
 | GM2 node capacitance         | 0.30 pF, not written by tresd |
 | tresd's cutoff fc_tt         | 200.01 kHz                    |
 
-Each sine has a peak of 4 I_SB at one tenth of the loop's cutoff, 19.964 kHz. It runs 2 periods to settle and 8 periods are measured, at 1000 steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl). The measured law of benches/expander_law.tsv is interpolated between its rows by cubic Hermite on current and slope, with knots no more than 0.25 mV apart. Past -10 and +10 I_SB it goes on as the square law of the one device left, meeting the end row in current and slope.
+Each sine has a peak of 4 I_SB at one tenth of the loop's cutoff, 19.965 kHz. It runs 2 periods to settle and 8 periods are measured, at 1000 steps a period, and THD counts harmonics 2 to 9 (benches/thd.tcl). The measured law of benches/expander_law.tsv is interpolated between its rows by cubic Hermite on current and slope, with knots no more than 0.25 mV apart. Past -10 and +10 I_SB it goes on as the square law of the one device left, meeting the end row in current and slope.
 
 ## 3. Cutoff
 
@@ -28,9 +28,9 @@ The loop's cutoff is where |I_out/I_in| falls to 1/sqrt(2) of its value at 1 Hz.
 
 | law         | GM2 node | cutoff (kHz) | DC gain  | against fc_tt | within 2 % |
 |-------------|----------|--------------|----------|---------------|------------|
-| square      | 0.30 pF  | 199.639      | 1.000000 | -0.186 %      | yes        |
-| square      | 0.00 pF  | 199.682      | 1.000000 | -0.165 %      | yes        |
-| table at tt | 0.30 pF  | 199.635      | 1.000000 | -0.188 %      | yes        |
+| square      | 0.30 pF  | 199.646      | 1.000000 | -0.182 %      | yes        |
+| square      | 0.00 pF  | 199.689      | 1.000000 | -0.161 %      | yes        |
+| table at tt | 0.30 pF  | 199.642      | 1.000000 | -0.184 %      | yes        |
 
 ## 4. Standby ratio
 
@@ -47,12 +47,12 @@ The expander's law is scaled about its standby point as r f(u / sqrt(r)), with G
 | 0.5   | -39.1           | -19.9          | -0.139 to 0.245 | no            | fails           |
 | 0.53  | -40.6           | -21.2          | -0.135 to 0.238 | no            | fails           |
 | 0.8   | -59.4           | -32.4          | -0.110 to 0.194 | no            | passes          |
-| 1     | -170.2          | -51.5          | -0.098 to 0.173 | no            | passes          |
-| 1.25  | -170.1          | -36.7          | -0.088 to 0.155 | no            | passes          |
-| 1.6   | -170.1          | -30.5          | -0.078 to 0.137 | no            | passes          |
-| 2     | -170.2          | -27.6          | -0.070 to 0.123 | no            | fails           |
-| 3     | -170.2          | -24.6          | -0.057 to 0.100 | no            | fails           |
-| 9     | -170.2          | -21.0          | -0.033 to 0.058 | no            | fails           |
+| 1     | -170.5          | -51.5          | -0.098 to 0.173 | no            | passes          |
+| 1.25  | -170.5          | -36.7          | -0.088 to 0.155 | no            | passes          |
+| 1.6   | -170.5          | -30.5          | -0.078 to 0.137 | no            | passes          |
+| 2     | -170.5          | -27.6          | -0.070 to 0.123 | no            | fails           |
+| 3     | -170.5          | -24.6          | -0.057 to 0.100 | no            | fails           |
+| 9     | -170.4          | -21.0          | -0.033 to 0.058 | no            | fails           |
 
 ## 5. Offset
 
