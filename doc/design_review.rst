@@ -9,7 +9,7 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. Sections 17 and 18 carry the findings R28 to R32 of section 7 of that review, on the range of specifications, and the findings made while tresd's tail ratio was built.
+This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. Sections 17 and 18 carry the findings R28 to R32 of section 7 of that review, on the range of specifications, and the findings made while tresd's tail ratio was built. Sections 19 and 20 carry the findings R33, R34 and R37 of section 8, on area, and the findings made while the holding gates moved under the MIM array.
 
 Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "after extraction" in R6 and R23 as now written and in sections 13 and 14 come from the run of ``make signoff`` at commit a568646, with tresd counting the layout's wiring and GM1's extracted delay, and the start-up figures from ``make startup`` on that run. Figures named "after extraction" in R4, R5, R8, R12, R14, R16, R18 and R22 as now written and in sections 15 and 16 come from the run of ``make signoff`` at commit 078a52d, with the distortion, noise and range benches and the level-shift fault added. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
@@ -1019,3 +1019,153 @@ Two designs off the default were built and signed off whole outside CI, with m a
      - DRC, LVS, extraction and both faults pass, and every row, thd_mismatch_slow_cold at -30.02 dB. The verdict reads FAIL only because signoff/pending lists that row, which this design meets.
 
 The third design built, 100 kHz with 5 pF at m = 0.221, fails the area row by 35 um2 (P35). At 200 kHz with 5 pF tresd's typical error of -8.14 % is the largest of the three, and the loop on the schematic read -8.3 % for it. The error grows as GM1's delay takes a larger share of the loop's phase (P36).
+
+19. Findings of the area change
+===============================
+
+The findings R33, R34 and R37 come from section 8 of "Design review of the tresd plan", and P37 to P40 were made while the holding gates were moved under the MIM array and the top was packed. Figures named "after extraction" come from the run of ``make signoff`` at commit e795068, and the hold figures from ``make hold`` on that run. Figures of the first top come from the sign-off at commit dabe0ea, and its hold figures from the build in place at commit 84b5cb1. Figures named "on the schematic" come from ``make coverage`` on the tree ceabc9d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R33
+     - No deck that the kit ships runs capm.10 as shipped. sky130A.lydrc sets its FEOL switch to false and never reads the option that would set it, and the sign-off's deck and Magic's rules have no such rule.
+     - high
+     - The project's own check, layout/capm.py, reads the layer numbers of capm, nwell, diff, tap, poly, li1 and met1 from the kit's layer properties and flags every edge of those layers that lies inside a capm shape, as the kit's deck writes the rule. ``make capm`` runs it on all six layouts in ``make test``.
+     - Built. Its tests draw their layouts at test time with a KLayout script and commit no GDS. A gate wholly under a plate fails with 24 errors, a gate larger than the plate passes, a poly edge 10 nm inside the plate fails where one 10 nm outside passes, one straddling shape of each of the seven layers fails, and a missing, empty, garbled or cut GDS, a GDS with two top cells and a missing or incomplete layer map each fail. On the build of commit e795068 all six layouts are clean, with 15 capm shapes in srd_capacitor and in srd_lpf1.
+   * - R34
+     - A unit of 28.68 um cannot sit over a gate, since the kit's models end at L = 20 um and the unit must lie inside the gate's poly.
+     - medium
+     - Each unit sits over one finger of L = 20 um with its plate 0.5 um or more inside the finger's poly and diffusion. The kit's unit carries its bottom-plate contact 1.64 um past one side, which must clear the next plate by 0.36 um, so the side is at most 18.29 um on the nfets' 20.29 um finger pitch. tresd chooses the columns and the units a finger of each row, and each node's gate takes whole fingers.
+     - Built. The default array is 15 units of 18.07 um, 5 columns with 2 units a finger over the pfet row and 1 over the nfet row. The capm check, DRC and LVS of srd_capacitor (gates compared) pass after extraction.
+   * - R37
+     - tresd's estimate read 6,398 um2 for srd_transresistor against 7,857 um2 drawn and 10,070 um2 for srd_transconductor against 6,930 um2, and the top did not follow the array's size.
+     - medium
+     - The estimate draws each two-row cell's rows from the kit's ring sizes (nf L plus 0.29 um a strip plus 1.66 um wide, a finger's W plus 1.93 um for an nfet or 2.02 um for a pfet tall), its wells and its channel, and the top from the floor plan of layout/srd_lpf1.tcl. The floor plan sets the capacitor right of GM1 and raises the expander where the array reaches its channel.
+     - Built. ``layout/tests/range.test`` sizes and draws the default design, 100 kHz with 5 pF, the largest array that tresd sizes on the coverage grid (50 kHz with 15 pF, 30 units) and the smallest (400 kHz with 5 pF, 8 units). Every top builds and passes the capm check, and each cell and top of the default and the 100 kHz design lies within 5 % of its drawn box.
+   * - P37
+     - Two units stacked over one pfet finger take a finger of 39.54 um, and Magic's rules flagged LU.3 (p-diffusion more than 15 um from an n-tap) three times in srd_capacitor.
+     - high
+     - Every pfet finger of the array stands in a ring of its own, at a pitch of 21.66 um, so that no diffusion lies more than about 11 um from an n-tap. The nfet fingers share their strips.
+     - Built. The sign-off's DRC passes on all six layouts.
+   * - P38
+     - On the build of commit 84b5cb1, the extracted cutoff stood 4.77 % at tt and 5.93 % at fast_cold under its figure with 1 nF from bn, bp, n5 and p6 to their rails. After the gates moved under the array it stood 3.80 % and 4.73 % under. Held alone, bp raises the cutoff most. With bp held by 1 nF the other three nodes leave +1.51 % at tt, and 3, 5, 7 and 10 pF more on bp left -2.60, -2.01, -1.55 and -1.05 % at tt and -3.24, -2.54, -2.01 and -1.44 % at fast_cold.
+     - high
+     - bp's gates together take 56 times GM2's XM4 gate. The array's XDP gives 6.76 pF, GM2's XDG fills GM2's shorter pfet row with 5.49 pF, and srd_bias's XDB takes the remaining 4.15 pF in three fingers that keep srd_bias within GM2's height, right of GM2 under the capacitor.
+     - Built. ``make hold``, run by ``make test`` on the sign-off's extracted top, reads -1.45 % at tt (204.16 against 207.15 kHz) and -1.86 % at fast_cold (275.47 against 280.70 kHz).
+   * - P39
+     - The coverage bench stood an ideal capacitor for srd_capacitor, which would now drop the gates, and its fast_cold deck took the kit's ff section, whose passives are typical, so the MIM units would not follow cap low.
+     - medium
+     - The loop instantiates srd_capacitor's schematic, its MIM units and gates, with an ideal capacitor of cap_layout beside it, and each corner takes its process section with the corner's passives.
+     - Built. The bench's tests hold the instance lines, the corner's passive files and a missing srd_capacitor netlist. The default design reads +0.4 % at tt on the schematic.
+   * - P40
+     - With bp held, the extracted cutoff reads +2.07 % at tt against tresd and +37.73 % at fast_cold against the 40 % limit, where it read -1.14 % and +32.53 % with bp held by the array alone. tresd does not count the chain's coupling, which the holds now leave at about -1.4 % of the figure with 1 nF, and the cutoff with 1 nF lies 3.6 % above tresd at tt.
+     - medium
+     - None in this change. The margin of cutoff_corners at fast_cold is 2.3 points.
+     - cutoff_typical and cutoff_corners in the sign-off, and ``make hold``.
+
+20. Area notes
+==============
+
+The holding gates lie in srd_capacitor under the MIM units, and the top packs the cells round the array. The cells are listed below with their drawn boxes, their gate area (poly over diff) and their MIM, read from the GDS of commit e795068.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Cell
+     - Box (um2)
+     - Gate (um2)
+     - MIM (um2)
+   * - srd_expander, flush-left rows
+     - 11,066
+     - 2,921
+     -
+   * - srd_transresistor, with XDG
+     - 8,061
+     - 4,117
+     -
+   * - srd_transconductor
+     - 6,930
+     - 3,732
+     -
+   * - srd_bias, with XDB
+     - 2,916
+     - 1,634
+     -
+   * - srd_capacitor, 15 units over XDN, XDP, XHN and XHP
+     - 8,031
+     - 5,861
+     - 4,898
+   * - srd_lpf1, 282.60 by 130.31 um
+     - 36,826
+     - 18,265
+     - 4,898
+
+The top stacks GM2 at the bottom, GM1 on GM2's vss and the expander on top, its vdd facing GM1's. The capacitor stands on GM1's vss right of GM1, 1.5 um away, where the columns of bn, bp, n5 and p6 climb from its ports to the expander's tracks. It rises beside the expander's pfet row, which stands flush left, and the expander rises when the array would come within 2 um of its channel. srd_bias stands right of GM2 under the capacitor, its vss on GM2's and its vdd down to the bottom band on a jumper. The drawn top is 73.7 % of the 50,000 um2 limit, against 92.2 % as first drawn.
+
+The holds of the shared nodes are listed below with their needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 25 25
+
+   * - Node
+     - Gates
+     - Drawn
+     - Rule
+   * - bn
+     - XDN, 2 fingers of 19.07/20 um
+     - 2.17 pF
+     - 18 times GM2's XM3 gate, 2.05 pF
+   * - bp
+     - XDP, 3 fingers of 39.54/20 um, GM2's XDG, 6 of 16.04/20 um, srd_bias's XDB, 3 of 24.26/20 um
+     - 16.40 pF
+     - 56 times GM2's XM4 gate
+   * - n5
+     - XHN, 3 fingers of 19.07/20 um
+     - 3.16 pF
+     - the diode's pole at five times the cutoff or lower
+   * - p6
+     - XHP, 2 fingers of 39.54/20 um
+     - 3.01 pF
+     - the same
+
+The extracted figures of the default design are listed below beside those of the first top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - First top (sign-off at commit dabe0ea)
+     - Packed top (commit e795068)
+   * - area
+     - 46,113 um2
+     - 36,826 um2
+   * - cutoff_typical
+     - -2.18 %
+     - +2.07 %
+   * - cutoff_corners, worst
+     - +30.17 %
+     - +37.73 % (fast_cold)
+   * - thd, worst corner
+     - -37.41 dB
+     - -37.41 dB
+   * - thd_mismatch, worst sample
+     - -32.96 dB
+     - -36.67 dB
+   * - thd_mismatch_slow_cold, worst sample
+     - -26.40 dB
+     - -30.07 dB
+   * - cutoff against bn, bp, n5 and p6 held by 1 nF, tt and fast_cold
+     - -4.77 % and -5.93 %
+     - -1.45 % and -1.86 %
+
+On the grid of six cutoffs by five capacitors tresd now sizes 8 of 30 designs, against 6 before. The area bound refuses 14, all at 15 pF or more but 50 kHz with 15 pF, the DC-gain budget 5 and GM1's offset budget 1. thd_mismatch_slow_cold now meets its limit by 0.07 dB, so it has left signoff/pending, and the margins over mismatch remain thin at slow_cold.

@@ -9,9 +9,9 @@ Two commands do all the work on a fresh machine of the project's kind, from the 
 | command | what it does |
 |---|---|
 | `make` | sizes the default design with tresd, writes the schematics and their netlists, draws the layouts and runs the whole sign-off |
-| `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off, the check of the mismatch prediction and the start-up test |
+| `make test` | runs the unit tests of tresd, the kit fit, the bench scripts and the layout generator, then the whole sign-off, the capm.10 check of every layout, the check of the mismatch prediction, the start-up test and the hold bench |
 
-CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make coverage` sizes a fixed grid of cutoffs (50 to 400 kHz) by capacitors (5 to 25 pF) at the default tuning range, supply and standby, closes each sized design's schematics into the loop with an ideal capacitor at tt and fast_cold, at 1 uA and 10 uA, and rewrites the committed report `doc/coverage.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5. It also holds GM1's delay at tt against gm1_delay and the wiring on the capacitor node of the extracted top against cap_layout, each within 1/1.05 to 1.05, since both are fits of tresd to the extracted default design. It fails when an input is missing. `make startup` ramps the supply of the extracted srd_lpf1 of the last sign-off run from 0 V to the corner's vdd in 20 us at slow_cold and fast_hot, with no input and each reference drawn as a 1 uA sink that falls to zero below 0.1 V on its pin. It fails unless the capacitor node and the supply current each come within 1 % of their operating point at the full supply and stay there for at least the last tenth of a 200 us run, or when an input is missing. The load follows the ramp at half the supply, since half of the final supply at a low vdd would forward-bias the output pfet's drain into its well. The transient integrates by gear, because trapezoidal integration left the supply current ringing from step to step by up to 1 %.
+CI runs `.ci/run`, which installs the Debian packages it uses, creates `$HOME/.xschem`, runs `make test`, and prints its own user and system CPU time and then `signoff/pending`. `make fit` regenerates the committed device-fit table `kit/fit.tsv` and the mismatch table `kit/mismatch.tsv` from the kit's models, and `make mismatch` regenerates the mismatch table alone. The mismatch table gives each role's sigma of V_GS at tt and at its working current, over 1000 copies of the device with the kit's mismatch switched on as in the sign-off, and its area constant sigma sqrt(W L). Its sampling error is about 2.2 % of sigma, so roles of one device type that differ by a few percent are not told apart. `make law` regenerates the committed table `benches/expander_law.tsv`, the transfer of the extracted expander at tt and the four extreme corners. The sign-off holds that table equal to a fresh run, so a change to the expander's sizes or layout is followed by `make law`. `make loop` runs the ideal loop deck on that table and on tresd's parameters and rewrites the committed report `doc/loop_study.md`. `make coverage` sizes a fixed grid of cutoffs (50 to 400 kHz) by capacitors (5 to 25 pF) at the default tuning range, supply and standby, closes each sized design's schematics into the loop with an ideal capacitor of the layout's wiring beside srd_capacitor at tt and fast_cold, at 1 uA and 10 uA, and rewrites the committed report `doc/coverage.md`. `make sensitivity` runs the schematic netlist of srd_lpf1 at tt and slow_cold with 1 mV at each gate in turn and rewrites the committed report `doc/sensitivity.md`, which gives each device's change of DC gain and output offset, its share of the predicted DC-gain sigma and GM1's input-referred offset per mV. The same run writes the table `benches/sensitivity.tsv`, which holds each transistor's DC-gain figure in dB per mV and GM1's offset figure in mV per mV at each corner, with its role and size. `make prediction` compares the DC-gain sigma and GM1's offset sigma of the last sign-off run with the predictions sigma_gain and sigma_gm1 of `build/tresd/srd_lpf1.param`, and fails when either ratio lies outside 1/1.5 to 1.5. It also holds GM1's delay at tt against gm1_delay and the wiring on the capacitor node of the extracted top against cap_layout, each within 1/1.05 to 1.05, since both are fits of tresd to the extracted default design. It fails when an input is missing. `make startup` ramps the supply of the extracted srd_lpf1 of the last sign-off run from 0 V to the corner's vdd in 20 us at slow_cold and fast_hot, with no input and each reference drawn as a 1 uA sink that falls to zero below 0.1 V on its pin. It fails unless the capacitor node and the supply current each come within 1 % of their operating point at the full supply and stay there for at least the last tenth of a 200 us run, or when an input is missing. The load follows the ramp at half the supply, since half of the final supply at a low vdd would forward-bias the output pfet's drain into its well. The transient integrates by gear, because trapezoidal integration left the supply current ringing from step to step by up to 1 %. `make capm` runs the project's own check of the kit's rule capm.10 in KLayout on all six layouts, since no deck that the kit ships runs it as shipped, and fails on an edge of nwell, diff, tap, poly, li1 or met1 inside a MIM plate, on a layout it cannot read and on a missing layer map. `make hold` runs the response of the extracted srd_lpf1 of the last sign-off run at tt and fast_cold as drawn and with 1 nF from bn and n5 to vss and from bp and p6 to vdd, and fails when the drawn cutoff lies more than 2 % from the held one.
 
 The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100 nA to 10 uA, 10 pF and a supply of 3.0 to 3.6 V, with a standby current of 1 uA.
 
@@ -22,10 +22,21 @@ tresd sizes the five cells below and writes their schematics, symbols, role size
 | cell | function | devices |
 |---|---|---|
 | srd_expander | class-AB expander with its input follower, a second follower into GM1 and the reference chain that GM2 shares | 23 |
-| srd_transresistor | GM2, a diode-connected replica of the expander's signal path on the expander's reference chain | 12 |
+| srd_transresistor | GM2, a diode-connected replica of the expander's signal path on the expander's reference chain, with the gate XDG that holds bp in its pfet row | 13 |
 | srd_transconductor | GM1, a pfet pair in a well tied to its common source, with a mirror output from vdd | 13 |
-| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy into the expander, with the gate capacitors XDN, XDP, XHN and XHP that hold the chain's nodes bn, bp, n5 and p6 | 8 |
-| srd_capacitor | the MIM array, six cap_mim_m3_1 units of 28.68 um square for 10 pF | 6 |
+| srd_bias | the standby reference, a pfet diode on ibias and one nfet copy into the expander, with the gate XDB on bp | 5 |
+| srd_capacitor | the MIM array, 15 cap_mim_m3_1 units of 18.07 um square for 10 pF, over the gates XDN, XDP, XHN and XHP that hold the chain's nodes bn, bp, n5 and p6 | 19 |
+
+The cells of the default design are drawn in the boxes below, read from the GDS of commit e795068. The units of srd_capacitor sit one column over each gate finger, inside its poly and diffusion, so that rule capm.10 sees no edge under a plate. tresd's area estimate follows each cell's rows and the top's floor plan, and a test holds it within 5 % of the drawn boxes of the default design and of 100 kHz with 5 pF.
+
+| cell | box (um2) | tresd's estimate (um2) |
+|---|---|---|
+| srd_expander | 11,066 | 10,925 |
+| srd_transresistor | 8,061 | 7,853 |
+| srd_transconductor | 6,930 | 6,853 |
+| srd_bias | 2,916 | 2,879 |
+| srd_capacitor | 8,031 | 8,031 |
+| srd_lpf1 | 36,826 | 36,492 |
 
 The top cell srd_lpf1 has the ports below. Signal currents are positive into the pin, and both references are drawn out of their pins.
 
@@ -38,7 +49,7 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 | itune | tuning current I_B, 100 nA to 10 uA, drawn from GM1's own pfet diode |
 | ibias | standby current I_SB, 1 uA, drawn from the pfet diode of srd_bias |
 
-The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates, GM1's drains and the layout's wiring on the capacitor node. The wiring counts 0.111 fF per um2 of the array's plate and 80 fF of routes outside it, 628 fF in the default design. GM1's mirrors delay its output by tau, counted from their gates and drains and scaled by 1.112 to the extracted cell. The pair's gates load the followers that drive GM1's inputs, which adds their charge time through the follower's 1 / (gm + gmb) to tau, 12.6 ns beside GM1's 194.8 ns at tt in the default design. The loop w_c exp(-s tau) / s then falls by 3 dB at x w_c, where x first solves x^2 - 2 x sin(x w_c tau) = 1. Both fits come from the extracted default design, and `make prediction` holds them to it. tresd writes the cutoff at every corner into the parameter file as fc_tt, fc_slow_hot and so on, and the response bench prints the error against the corner's own figure. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
+The predicted cutoff is w_c = g_f gm1 / (k C), with the gm1 of the pair drawn, the follower gain g_f, k = 1 and C the MIM array's value with the followers' gates, GM1's drains and the layout's wiring on the capacitor node. The wiring counts 0.128 fF per um2 of the array's plate and 80 fF of routes outside it, 707 fF in the default design. GM1's mirrors delay its output by tau, counted from their gates and drains and scaled by 1.112 to the extracted cell. The pair's gates load the followers that drive GM1's inputs, which adds their charge time through the follower's 1 / (gm + gmb) to tau, 12.6 ns beside GM1's 194.8 ns at tt in the default design. The loop w_c exp(-s tau) / s then falls by 3 dB at x w_c, where x first solves x^2 - 2 x sin(x w_c tau) = 1. Both fits come from the extracted default design, and `make prediction` holds them to it. tresd writes the cutoff at every corner into the parameter file as fc_tt, fc_slow_hot and so on, and the response bench prints the error against the corner's own figure. `--well vdd` puts GM1's well at vdd for the headroom check, a case that the tests keep.
 
 The expander and GM2 share one reference chain, so that its mismatch moves both slopes together and leaves the DC gain alone. GM2's level shift and mirrors hang their gates on the chain's nodes bn, bp, n5 and p6, which would carry GM2's signal around the integrator. srd_bias therefore holds each node to its own rail with a 5 V gate. bn and bp each take 18 times GM2's level-shift gate on that node, 2.74 and 5.47 pF in the default design. n5 and p6 each take enough to put the node's pole at five times the cutoff or lower, 2.65 and 2.43 pF. The level shift of each cell is fed by XPT1 and XPT2 and drained by XNB1 and XNB2. These copy two long diodes of the chain, XPD on pf and XND on nd, in strong inversion at 20 um, since the narrow level shift multiplies their error into the DC gain.
 
@@ -65,18 +76,20 @@ tresd stops with a message and writes nothing in the cases below. A refusal of a
 | the sensitivity table or the mismatch fit is missing or garbled, or names a device that the design lacks | the table |
 | the limits file lacks a corner of the kit table | the limits file |
 
-On the grid of `make coverage` tresd sizes the designs below, at the default tuning range, supply and standby, in the run on commit ce0ff52. The report `doc/coverage.md` gives each design's loop on the schematic and the bound of every refusal. Most refusals are the area bound, since the gate capacitors of srd_bias and the cells' estimate leave little room beside the MIM array, and the rest the matching budgets and the followers' pole.
+On the grid of `make coverage` tresd sizes the designs below, at the default tuning range, supply and standby, in the run on the tree ceabc9d. The report `doc/coverage.md` gives each design's loop on the schematic and the bound of every refusal. The area bound refuses 14 designs, all at 15 pF or more, and the matching budgets the other 8.
 
-| cutoff | capacitor | m | GM1 pair, a half (um) | loop on the schematic against tresd |
-|---|---|---|---|---|
-| 100 kHz | 5 pF | 0.22 | 10.47/16 | -2.4 %, but its drawn top passes the area row by 35 um2 |
-| 150 kHz | 5 pF | 0.32 | 11.44/12 | -5.8 % |
-| 150 kHz | 10 pF | 0.72 | 16.99/8 | -1.3 % |
-| 200 kHz | 5 pF | 0.41 | 14.64/12 | -8.3 %, and -8.14 % signed off after extraction |
-| 200 kHz | 10 pF | 1.00 | 18.64/8 | -3.4 % |
-| 400 kHz | 5 pF | 0.75 | 17.53/8 | -16.0 % |
+| cutoff | capacitor | m | loop on the schematic against tresd |
+|---|---|---|---|
+| 50 kHz | 15 pF | 0.40 | +2.8 % |
+| 100 kHz | 5 pF | 0.22 | -1.5 % |
+| 100 kHz | 10 pF | 0.50 | +2.1 % |
+| 150 kHz | 5 pF | 0.33 | -3.6 % |
+| 150 kHz | 10 pF | 0.73 | +1.2 % |
+| 200 kHz | 5 pF | 0.42 | -5.0 % |
+| 200 kHz | 10 pF | 1.00 | +0.4 % |
+| 400 kHz | 5 pF | 0.75 | -10.4 % |
 
-The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low, and more so where the delay raises the cutoff most. Between the grid's points tresd sizes designs up to m of about 1.08 at 10 pF (240 kHz) before the area estimate refuses them. 240 kHz with 10 pF at m = 1.077 and 200 kHz with 5 pF at m = 0.41 were built and signed off whole, and "tresd design review, findings and cover", section 18, gives their figures.
+The schematic lacks the wiring that tresd's delay fit counts for the extracted GM1, so the loop on the schematic reads low where the delay raises the cutoff most. 240 kHz with 10 pF at m = 1.077 and 200 kHz with 5 pF at m = 0.41 were built and signed off whole on the first top, and "tresd design review, findings and cover", section 18, gives their figures. Section 20 of that document gives the packed top and the holds of the shared nodes.
 
 ## 2. Sign-off
 
@@ -100,6 +113,7 @@ The tools below are used where they lie on the machine. None is copied into the 
 | Magic | layout generators and, through signoff, DRC and extraction |
 | netgen | LVS, through signoff |
 | signoff | DRC, LVS, extraction and the specification over corners, and the extracted netlist that `make law` reads |
+| KLayout | the capm.10 check and its test layouts |
 | sky130A at `$PDK_ROOT` | models, device generators, xschem symbols |
 
 CACE, which the plan names for the datasheet, is served by PyPI and is not used yet, since the datasheet is not built. OpenVAF for the Verilog-A model is on the machine and not used yet either.
