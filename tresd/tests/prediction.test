@@ -54,7 +54,7 @@ proc expander_deck {folder netlist corner temperature vdd} {
 
 proc netlists {folder} {
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    foreach cell {srd_expander srd_transresistor srd_transconductor srd_bias} {
+    foreach cell {srd_expander srd_transresistor srd_transconductor srd_bias srd_capacitor} {
         exec xschem -n -s -q -x --rcfile $rcfile --tcl {set top_subckt 1; set lvs_netlist 1} \
             -o $folder [file join $folder xschem $cell.sch] 2>@1
     }
@@ -233,21 +233,22 @@ test prediction-node "the followers' loading of the capacitor node within 15 % o
     }
 } -result within
 
-# The four gates of srd_bias driven at tresd's own bn, bp, n5 and p6 at tt,
-# each against its rail, through an AC run at the default cutoff
+# The four gates under the MIM array driven at tresd's own bn, bp, n5 and
+# p6 at tt, each against its rail, through an AC run at the default cutoff.
+# The array's plates sit between vcap and vss, which both stay at ground.
 test prediction-decoupling "the gates' capacitance within 5 % of an AC run at tt" -constraints {ngspice xschem} -body {
     set table [tresd::kit::load kit/fit.tsv]
     set nodes [tresd::expander::voltages $table [dict get $design sizes] tt 1e-6 3.3]
     set figures [run_deck $folder decoupling [list \
         "* decoupling gates" \
         ".lib $library tt" \
-        ".include [file join $folder srd_bias.spice]" \
-        "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "ve bias_e 0 2.2" \
+        ".include [file join $folder srd_capacitor.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "vcap vcap 0 0" \
         "vbn bn 0 dc [format %.4f [dict get $nodes bn]] ac 1" \
         "vbp bp 0 dc [format %.4f [dict get $nodes bp]] ac 1" \
         "vn5 n5 0 dc [format %.4f [dict get $nodes n5]] ac 1" \
         "vp6 p6 0 dc [format %.4f [dict get $nodes p6]] ac 1" \
-        "xbias vdd vss ibias bias_e bn bp n5 p6 srd_bias" \
+        "xcap vcap vss vdd bn bp n5 p6 srd_capacitor" \
         ".control" "set num_threads = 1" "ac lin 1 200k 200k" \
         "let gate_bn = -imag(i(vbn)) / (2 * pi * 200e3)" \
         "let gate_bp = -imag(i(vbp)) / (2 * pi * 200e3)" \
@@ -256,7 +257,7 @@ test prediction-decoupling "the gates' capacitance within 5 % of an AC run at tt
         "print gate_bn gate_bp gate_n5 gate_p6" ".endc" ".end"] {gate_bn gate_bp gate_n5 gate_p6}]
     set wrong {}
     foreach {name role} {gate_bn decouple_n gate_bp decouple_p gate_n5 hold_n gate_p6 hold_p} {
-        set predicted [tresd::bias::capacitance [dict get $design bias $role] $role]
+        set predicted [tresd::capacitor::capacitance [dict get $design capacitor gates $role] $role]
         set error [expr {$predicted / [dict get $figures $name] - 1.0}]
         puts [format "    %s: tresd %.4g F, ngspice %.4g F, error %+.1f %%" $name $predicted [dict get $figures $name] [expr {100 * $error}]]
         if {abs($error) > 0.05} {
@@ -268,9 +269,10 @@ test prediction-decoupling "the gates' capacitance within 5 % of an AC run at tt
 
 # The four transistor schematics closed into the filter's loop with an
 # ideal capacitor in place of the MIM array, of the array's value and the
-# wiring that tresd counts for the layout. The cutoff's error against
-# tresd must sit inside the window that tresd's spread over the corners
-# leaves (review R9).
+# wiring that tresd counts for the layout. srd_capacitor brings the gates
+# that hold the chain, its top plates held at ground apart from vcap. The
+# cutoff's error against tresd must sit inside the window that tresd's
+# spread over the corners leaves (review R9).
 test prediction-window "the cutoff of the schematic loop at tt lies inside tresd's window" -constraints {ngspice xschem} -body {
     set figures [run_deck $folder window [list \
         "* schematic loop" \
@@ -279,8 +281,10 @@ test prediction-window "the cutoff of the schematic loop at tt lies inside tresd
         ".include [file join $folder srd_transresistor.spice]" \
         ".include [file join $folder srd_transconductor.spice]" \
         ".include [file join $folder srd_bias.spice]" \
-        "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "it itune 0 1u" \
-        "xbias vdd vss ibias ibe bn bp n5 p6 srd_bias" \
+        ".include [file join $folder srd_capacitor.spice]" \
+        "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "it itune 0 1u" "vplates plates 0 0" \
+        "xbias vdd vss ibias ibe srd_bias" \
+        "xcap plates vss vdd bn bp n5 p6 srd_capacitor" \
         "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         "xrep vdd vss vx vxs vxg n5 bn bp nd pf srd_transresistor" \
         "xgm1 vdd vss itune vxg vg vcap srd_transconductor" \

@@ -23,7 +23,7 @@ set cells [list \
     srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf" \
     srd_transresistor   [tresd::transresistor::devices]  replica    "vdd vss vx vxs vxg n5 bn bp nd pf" \
     srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out" \
-    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bn bp n5 p6"]
+    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e"]
 
 foreach {cell devices key ports} $cells {
     test schematic-netlist-$cell "every device of $cell lands on its planned nets and size" -constraints xschem -body {
@@ -56,8 +56,24 @@ test schematic-netlist-srd_capacitor "every MIM unit of srd_capacitor lands on v
     set side [dict get $design capacitor side]
     set text [netlist [file join $folder xschem srd_capacitor.sch] $folder]
     list [regexp -all -line "^XC\\d+ vcap vss sky130_fd_pr__cap_mim_m3_1 W=$side L=$side m=1\$" $text] \
-        [regexp -line {^\.subckt srd_capacitor vcap vss$} $text]
-} -result {6 1}
+        [regexp -line {^\.subckt srd_capacitor vcap vss vdd bn bp n5 p6$} $text]
+} -result {15 1}
+
+test schematic-gates-srd_capacitor "every holding gate of srd_capacitor lands on its planned nets and size" -constraints xschem -body {
+    set folder [scratch]
+    set design [tresd_size $folder]
+    set text [netlist [file join $folder xschem srd_capacitor.sch] $folder]
+    set wrong {}
+    foreach {name role pins} $tresd::capacitor::gates {
+        set size [dict get $design capacitor gates $role]
+        set expected [format "%s %s sky130_fd_pr__%s_g5v0d10v5 L=%s W=%s nf=%d m=1" \
+                          $name [join $pins] [dict get $size device] [dict get $size l] [dict get $size w] [dict get $size nf]]
+        if {[string first $expected $text] < 0} {
+            lappend wrong $name
+        }
+    }
+    list $wrong [regexp -all -line {^X} $text]
+} -result {{} 19}
 
 # The top netlist carries each cell's subcircuit once, found through the
 # symbols that tresd writes beside the schematics.
