@@ -233,20 +233,12 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
-decouple_n   {w 64.00  l 20.00  nf 4}
-decouple_p   {w 144.00  l 20.00  nf 9}
-hold_n       {w 48.00  l 20.00  nf 3}
-hold_p       {w 64.00  l 20.00  nf 4}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
 XRC  reference_p  pfet  rn ibias vdd vdd
 XRN  reference_n  nfet  rn rn vss vss
 XRE  reference_n  nfet  bias_e rn vss vss
-XDN  decouple_n   nfet  vss bn vss vss
-XDP  decouple_p   pfet  vdd bp vdd vdd
-XHN  hold_n       nfet  vss n5 vss vss
-XHP  hold_p       pfet  vdd p6 vdd vdd
 }
 
 test generator-bias-good "the bias mirrors draw" -constraints magic -body {
@@ -258,22 +250,66 @@ test generator-bias-device-extra "an extra mirror device stops with no GDS" -con
     list $code $written [string match "*the rows place*" $message]
 } -cleanup discard_case -result {1 0 1}
 
+test generator-bias-gate-left "a holding gate left in srd_bias stops with no GDS" -constraints magic -body {
+    lassign [generate srd_bias "$bias_sizes\ndecouple_n  {w 38.14  l 20.00  nf 2}\n" \
+                 "$bias_devices\nXDN  decouple_n   nfet  vss bn vss vss\n"] code written message
+    list $code $written [string match "*the rows place*" $message]
+} -cleanup discard_case -result {1 0 1}
+
 # ------------------------------------------------------------------------------
 # srd_capacitor
 # ------------------------------------------------------------------------------
 
-set cap_sizes "mim_unit  {w 28.68  l 28.68  nf 1}\n"
-set cap_devices [join [lmap unit {1 2 3 4 5 6} {string cat "XC$unit  mim_unit  mim  vcap vss"}] \n]
+# The default design's array, 15 units of 18.07 um, two a finger over the
+# pfets and one over the nfets
+set cap_sizes {mim_unit    {w 18.07  l 18.07  nf 1}
+decouple_p  {w 118.62  l 20.00  nf 3}
+hold_p      {w 79.08  l 20.00  nf 2}
+decouple_n  {w 38.14  l 20.00  nf 2}
+hold_n      {w 57.21  l 20.00  nf 3}
+}
 
-test generator-capacitor-good "six units draw" -constraints magic -body {
+set cap_gates {XDN  decouple_n  nfet  vss bn vss vss
+XDP  decouple_p  pfet  vdd bp vdd vdd
+XHN  hold_n      nfet  vss n5 vss vss
+XHP  hold_p      pfet  vdd p6 vdd vdd
+}
+
+# Devices lines of count units of one role
+proc cap_units {count {role mim_unit}} {
+    set lines {}
+    for {set unit 1} {$unit <= $count} {incr unit} {
+        lappend lines "XC$unit  $role  mim  vcap vss"
+    }
+    return [join $lines \n]
+}
+
+set cap_devices "[cap_units 15]\n$cap_gates"
+
+test generator-capacitor-good "the default array draws over its gates" -constraints magic -body {
     lrange [generate srd_capacitor $cap_sizes $cap_devices] 0 1
 } -cleanup discard_case -result {0 1}
 
+test generator-capacitor-ports "the default array labels its seven ports" -constraints magic -body {
+    generate srd_capacitor $cap_sizes $cap_devices
+    lsort [dict keys [case_labels srd_capacitor]]
+} -cleanup discard_case -result {bn bp n5 p6 vcap vdd vss}
+
+# The fingers carry 5 columns of 2 units over the pfets and of 1 unit over
+# the nfets, 15 in all.
 foreach {name broken_sizes broken_devices pattern} [list \
-    unit-missing    "other_unit  {w 28.68  l 28.68  nf 1}\n"  $cap_devices  "*has no role mim_unit*" \
-    plates-swapped  $cap_sizes  [string map {"XC4  mim_unit  mim  vcap vss" "XC4  mim_unit  mim  vss vcap"} $cap_devices] "*joins vss and vcap*" \
-    side-too-long   [string map {"l 28.68" "l 31.00"} $cap_sizes]  $cap_devices  "*outside the kit's*" \
-    five-units      $cap_sizes  [join [lrange [split $cap_devices \n] 0 4] \n]  "*5 units make no near-square array*" \
+    units-none       $cap_sizes  $cap_gates  "*holds no MIM unit*" \
+    unit-roles       "$cap_sizes\nother_unit  {w 18.07  l 18.07  nf 1}\n"  "[cap_units 14]\nXC15  other_unit  mim  vcap vss\n$cap_gates" \
+                     "*the units have roles mim_unit, other_unit; an array takes one*" \
+    unit-missing     [string map {mim_unit other_unit} $cap_sizes]  $cap_devices  "*has no role mim_unit*" \
+    unit-oblong      [string map {"w 18.07  l 18.07" "w 18.07  l 17.07"} $cap_sizes]  $cap_devices  "*is 18.07 by 17.07 um; a unit is square*" \
+    unit-fingers     [string map {"l 18.07  nf 1" "l 18.07  nf 2"} $cap_sizes]  $cap_devices  "*a MIM unit has one plate*" \
+    units-past       $cap_sizes  "[cap_units 16]\n$cap_gates"  "*the fingers carry 15 units of 18.07 um, short of the 16 units of the array*" \
+    side-past-finger [string map {"w 18.07  l 18.07" "w 18.30  l 18.30"} $cap_sizes]  $cap_devices  "*a unit of 18.30 um is wider than a finger carries, 18.29 um*" \
+    side-too-long    [string map {"w 18.07  l 18.07" "w 31.00  l 31.00"} $cap_sizes]  $cap_devices  "*outside the kit's*" \
+    plates-swapped   $cap_sizes  [string map {"XC4  mim_unit  mim  vcap vss" "XC4  mim_unit  mim  vss vcap"} $cap_devices] "*joins vss and vcap*" \
+    gate-missing     $cap_sizes  "[cap_units 15]\n[join [lrange [split $cap_gates \n] 0 2] \n]\n"  "*the rows place*" \
+    unit-garbled     $cap_sizes  [string map {"XC4  mim_unit  mim  vcap vss" "XC4  mim_unit  mim  vcap"} $cap_devices] "*garbled*" \
 ] {
     test generator-capacitor-$name "a broken input ($name) stops with no GDS" -constraints magic -body {
         lassign [generate srd_capacitor $broken_sizes $broken_devices] code written message
@@ -337,6 +373,65 @@ test generator-top-cell-missing "a missing cell stops the top with no GDS" -cons
     lassign [generate_top srd_bias] code written message
     list $code $written [string match "*subcell srd_bias has no layout*" $message]
 } -cleanup discard_case -result {1 0 1}
+
+# ------------------------------------------------------------------------------
+# Row alignment
+# ------------------------------------------------------------------------------
+
+# Draws one wide pfet diode over one narrow nfet diode with the rows
+# aligned as asked, and gives the left ends of the vdd and vss rails or the
+# error.
+proc aligned_rows {align} {
+    global root
+    set folder [file join [temporaryDirectory] aligned-rows]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder aligned_rows.tcl]
+    set channel [open $script w]
+    puts $channel [string map [list @common [file join $root layout common.tcl]] {
+        source @common
+        set table {
+            XP {role wide_p   kind pfet drain p gate p source vdd body vdd}
+            XN {role narrow_n kind nfet drain n gate n source vss body vss}
+        }
+        set sizes {
+            wide_p   {w 20.00 l 1.00 nf 4}
+            narrow_n {w 2.00 l 1.00 nf 1}
+        }
+        layout::begin aligned_rows
+    }]
+    puts $channel [list set align $align]
+    puts $channel {
+        if {[catch {layout::draw_rows $table $sizes {XP} {XN} {} $align} result]} {
+            puts "aligned_rows: error $result"
+        } else {
+            set rails [lindex $result 0]
+            puts [format "aligned_rows: %.2f %.2f" [lindex [dict get $rails vdd] 0] [lindex [dict get $rails vss] 0]]
+        }
+        exit 0
+    }
+    close $channel
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null 2>@1} output
+    file delete -force $folder
+    set result ""
+    regexp -line {^aligned_rows: (.*)$} $output - result
+    return $result
+}
+
+test generator-rows-left "rows aligned left start at one x" -constraints magic -body {
+    aligned_rows left
+} -result {0.00 0.00}
+
+# The pfet row of 7.48 um and the nfet row of 3.31 um leave 4.17 um, and
+# the nfet row moves half of it, 2.09 um on the grid.
+test generator-rows-centre "rows centred put the narrow row halfway along the wide one" -constraints magic -body {
+    aligned_rows centre
+} -result {0.00 2.09}
+
+test generator-rows-unknown "an unknown alignment stops" -constraints magic -body {
+    aligned_rows right
+} -result {error rows align centre or left, not right}
 
 # ------------------------------------------------------------------------------
 # Gate capacitors

@@ -134,66 +134,110 @@ test geometry-band-garbled "a rail of three numbers stops" -body {
     catch {filter::band {0 0 200} {40 1.3 180 2.1}}
 } -result 1
 
-test geometry-band-clear "a band cell_gap short of the capacitor stands, longer stops" -body {
-    set capacitor {100 0 160 90}
-    list [catch {filter::band_check {lower vss {0 30 98 32}} $capacitor}] \
-        [catch {filter::band_check {lower vss {0 30 98.01 32}} $capacitor} message] $message
-} -result {0 1 {the lower vss band ends at x 98.01, within cell_gap of the capacitor at x 100.00}}
+# A capacitor whose vss rail starts 4 um and vdd rail 2 um right of its edge
+proc capacitor_at {} {
+    dict create XC [dict create cell srd_capacitor orientation 0 origin {0 0} extent {100 0 160 90} \
+                        ports {vss {104 0 160 1} vdd {102 89 160 90}}]
+}
 
-test geometry-band-above "a band above the capacitor may run over its width" -body {
-    catch {filter::band_check {upper vss {0 90 200 92}} {100 0 160 90}}
-} -result 0
+test geometry-band-clear "a band cell_gap short of the capacitor's rails stands, longer stops" -body {
+    set placed [capacitor_at]
+    list [catch {filter::band_check {lower vss {0 30 100 32}} $placed}] \
+        [catch {filter::band_check {lower vss {0 30 100.01 32}} $placed} message] $message
+} -result {0 1 {the lower vss band ends at x 100.01, within cell_gap of the capacitor at x 102.00}}
+
+test geometry-band-above "a band above the capacitor may run over its width, one reaching into it stops" -body {
+    set placed [capacitor_at]
+    list [catch {filter::band_check {upper vdd {0 90 200 92}} $placed}] \
+        [catch {filter::band_check {upper vdd {0 89.99 200 92}} $placed}]
+} -result {0 1}
+
+test geometry-band-vss-rail "a vss band over the whole of the capacitor's vss rail runs on to it, no other" -body {
+    set placed [capacitor_at]
+    list [catch {filter::band_check {lower vss {0 0 200 1}} $placed}] \
+        [catch {filter::band_check {lower vdd {0 0 200 1}} $placed}] \
+        [catch {filter::band_check {lower vss {0 0.2 200 1}} $placed}]
+} -result {0 1 1}
 
 # ------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------
 
 # Blocks of made-up sizes.  The expander's pfet rail, at the top of its
-# own cell, faces down once the cell is turned.
-proc blocks {gm1_width gm2_width {expander_ports {}}} {
+# own cell, faces down once the cell is turned, and its channel stands
+# 7.7 um over its lower edge.
+proc blocks {gm1_width gm2_width {expander_ports {}} {bias_extent {0 0 19 8}}} {
     if {$expander_ports eq ""} {
         set expander_ports {vdd {40 9 60 10} vss {0 0 100 1} n5 {0 2 100 2.3}}
     }
     dict create \
-        XB [dict create cell srd_bias           orientation 0 extent {0 0 100 10} ports {}] \
+        XB [dict create cell srd_bias           orientation v extent $bias_extent ports {}] \
         XE [dict create cell srd_expander       orientation v extent {0 0 100 10} ports $expander_ports] \
         XT [dict create cell srd_transconductor orientation 0 extent [list 0 0 $gm1_width 10] ports {}] \
         XR [dict create cell srd_transresistor  orientation v extent [list 0 0 $gm2_width 10] ports {}] \
         XC [dict create cell srd_capacitor      orientation 0 extent {0 0 20 25} ports {}]
 }
 
-test geometry-plan-fits "GM1 and GM2 that just fit beside the capacitor" -body {
-    set placed [filter::floor_plan [blocks 78 78]]
-    list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XC]] [rounded [filter::at $placed XE]]
-} -result {{0.00 10.50 78.00 20.50} {80.00 0.00 100.00 25.00} {0.00 21.00 100.00 31.00}}
+proc places {placed} {
+    lmap instance {XR XT XC XB XE} {rounded [filter::at $placed $instance]}
+}
 
-# A GM1 or GM2 wider than the rows above moves the capacitor right, and
-# the top widens with it.
-test geometry-plan-gm1-wide "a GM1 0.01 um too wide moves the capacitor right" -body {
+# GM2 at the bottom, GM1 row_gap over it, the capacitor port_gap right of
+# GM1, srd_bias cell_gap right of GM2 and flush with its top, and the
+# expander with its channel cell_gap over the capacitor
+test geometry-plan-fits "the five blocks of the plan" -body {
+    places [filter::floor_plan [blocks 78 78]]
+} -result {{0.00 0.00 78.00 10.00} {0.00 10.50 78.00 20.50} {79.50 10.50 99.50 35.50} {80.00 2.00 99.00 10.00} {0.00 29.80 100.00 39.80}}
+
+test geometry-plan-gm1-wide "a GM1 0.01 um wider moves the capacitor right" -body {
     set placed [filter::floor_plan [blocks 78.01 78]]
     list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XC]]
-} -result {{0.00 10.50 78.01 20.50} {80.01 0.00 100.01 25.00}}
+} -result {{0.00 10.50 78.01 20.50} {79.51 10.50 99.51 35.50}}
 
-test geometry-plan-gm2-wide "a GM2 0.01 um too wide moves the capacitor and GM1 right" -body {
+test geometry-plan-gm2-wide "a GM2 0.01 um wider moves srd_bias right and leaves GM1" -body {
     set placed [filter::floor_plan [blocks 78 78.01]]
-    list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XC]]
-} -result {{0.01 10.50 78.01 20.50} {80.01 0.00 100.01 25.00}}
+    list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XB]]
+} -result {{0.00 10.50 78.00 20.50} {80.01 2.00 99.01 10.00}}
+
+test geometry-plan-bias-end "srd_bias ending with the expander stands, 0.01 um past stops" -body {
+    set clear [catch {filter::floor_plan [blocks 78 79]}]
+    set past  [catch {filter::floor_plan [blocks 78 79.01]} message]
+    list $clear $past $message
+} -result {0 1 {srd_bias ends at x 100.01, past the expander and the capacitor}}
+
+test geometry-plan-bias-tall "srd_bias as tall as GM2 stands, taller stops" -body {
+    set level [catch {filter::floor_plan [blocks 78 78 {} {0 0 19 10}]}]
+    set tall  [catch {filter::floor_plan [blocks 78 78 {} {0 0 19 10.01}]} message]
+    list $level $tall $message
+} -result {0 1 {srd_bias at 10.01 um stands taller than GM2}}
 
 test geometry-plan-missing "a missing capacitor stops" -body {
     catch {filter::floor_plan [dict remove [blocks 78 78] XC]}
 } -result 1
 
 test geometry-plan-pfet-row "the capacitor just clear of the pfet row stands, closer stops" -body {
-    set clear [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 78 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]}]
-    set close [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 78.01 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]} message]
+    set clear [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 77.5 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]}]
+    set close [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 77.51 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]} message]
     list $clear $close $message
-} -result {0 1 {the capacitor at x 80.00 rises within cell_gap of the expander's pfet row, which ends at x 78.01}}
+} -result {0 1 {the capacitor at x 79.50 rises within cell_gap of the expander's pfet row, which ends at x 77.51}}
 
-test geometry-plan-channel "the capacitor's top cell_gap under the channel stands, closer stops" -body {
-    set clear [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 60 10} vss {0 0 100 1} n5 {0 1.8 100 4}}]}]
-    set close [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 60 10} vss {0 0 100 1} n5 {0 1.8 100 4.01}}]} message]
-    list $clear $close $message
-} -result {0 1 {the capacitor's top at y 25.00 comes within cell_gap of the expander's channel at y 26.99}}
+# The capacitor's top at 35.5 um and cell_gap put the channel at 37.5 um,
+# and the expander's lower edge 7.7 um under it. A capacitor of 15 um
+# leaves the expander on GM1.
+test geometry-plan-channel "the expander rises to keep its channel cell_gap over the capacitor" -body {
+    set tall [filter::floor_plan [blocks 78 78]]
+    set short [blocks 78 78]
+    dict set short XC extent {0 0 20 15}
+    set short [filter::floor_plan $short]
+    list [rounded [filter::channel_floor $tall XE]] [rounded [lindex [filter::at $tall XE] 1]] \
+        [rounded [lindex [filter::at $short XE] 1]]
+} -result {7.70 29.80 21.00}
+
+test geometry-channel-floor "a channel's height over the cell's lower edge, turned or upright" -body {
+    set placed [filter::floor_plan [blocks 78 78]]
+    dict set placed XT ports {vss {0 0 78 1} vdd {0 9 78 10} out {0 5 78 5.26} itune {0 6 78 6.26}}
+    rounded [list [filter::channel_floor $placed XE] [filter::channel_floor $placed XT]]
+} -result {7.70 5.00}
 
 test geometry-plan-nfet-row "the capacitor under the expander's nfet row stops" -body {
     catch {filter::floor_plan [blocks 78 78 {vdd {40 0 60 1} vss {0 9 100 10} n5 {0 2 100 2.3}}]} message
@@ -206,6 +250,31 @@ test geometry-over-nfets "runs over the nfet row lie halfway from the vss rail t
     dict set placed XR ports {vss {0 0 78 1} vx {0 5 78 5.26} vxg {0 6 78 6.26}}
     rounded [list [filter::over_nfets $placed XT] [filter::over_nfets $placed XR]]
 } -result {13.50 7.00}
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+test geometry-heights "heights about y, nearest first, one pair pitch apart" -body {
+    rounded [filter::heights 10 2]
+} -result {10.00 9.00 11.00 8.00 12.00}
+
+test geometry-jog-first "a jog takes the first height clear of other nets" -body {
+    set claims [filter::jog {} nd 0 0 20 30 [filter::heights 10 2]]
+    list [lmap claim $claims {lindex $claim 0}] [rounded [lrange [lindex $claims 1] 2 end]]
+} -result {{metal3 metal4 metal3} {-0.50 9.50 20.50 10.50}}
+
+test geometry-jog-next "a run of another net at the first height moves the jog to the next" -body {
+    set claims [filter::claim {} metal4 pf -10 10 30 10]
+    set claims [filter::jog $claims nd 0 0 20 30 [filter::heights 10 2]]
+    rounded [lrange [lindex $claims end-1] 2 end]
+} -result {-0.50 8.50 20.50 9.50}
+
+test geometry-jog-none "a jog with every height taken stops, naming the first clash" -body {
+    set claims [filter::claim {} metal4 pf -10 7.5 30 12.5 0]
+    catch {filter::jog $claims nd 0 0 20 30 [filter::heights 10 2]} message
+    set message
+} -match glob -result {nd finds no height for its run: nd on metal4 at * runs into pf}
 
 # Tracks of the chain's node nd in made-up rows, the expander's and GM2's
 # either overlapping or apart
@@ -220,24 +289,39 @@ proc chain {expander_nd gm2_nd} {
 test geometry-drop-straight "overlapping tracks take one column" -body {
     set claims [filter::drop [chain {20 5 60 5.26} {40 5 70 5.26}] {} nd]
     list [lsort -unique [lmap claim $claims {lindex $claim 0}]] [rounded [lrange [lindex $claims 0] 2 end]]
-} -result {metal3 {40.50 4.37 41.50 26.37}}
+} -result {metal3 {40.50 4.37 41.50 35.17}}
 
 test geometry-drop-jog "tracks apart jog over GM1's nfet row" -body {
-    set ::painted {}
     set claims [filter::drop [chain {20 5 30 5.26} {40 5 70 5.26}] {} nd]
     list [lmap claim $claims {lindex $claim 0}] [rounded [lrange [lindex $claims 1] 2 end]]
 } -result {{metal3 metal4 metal3} {28.50 13.00 41.50 14.00}}
 
-# The columns land on srd_bias's track and on GM2's, which share no x.
-test geometry-through-off "a node whose tracks share no column jogs and lands on each track" -body {
+# The capacitor's gate ports at its left edge, each column one pair pitch
+# right of the last. bn, bp and p6 find the expander's track over their
+# columns, and n5's track ends short of its column.
+test geometry-hold-nets "a gate port's column climbs straight to a track over it and jogs to one beside it" -body {
     set placed [filter::floor_plan [blocks 78 78]]
-    dict set placed XB ports {n5 {60 5 90 5.26}}
-    dict set placed XE ports {vss {0 9 100 10} n5 {0 5 100 5.26}}
-    dict set placed XR ports {vss {0 9 78 10} n5 {20 5 50 5.26}}
-    lmap claim [filter::through $placed {} n5] {
+    dict set placed XC ports {bn {0 20 4 20.26} bp {0 21 4 21.26} n5 {0 22 4 22.26} p6 {0 23 4 23.26}}
+    dict set placed XT ports {vss {0 0 78 1} vdd {0 9 78 10}}
+    dict set placed XE ports {vdd {40 9 60 10} vss {0 0 100 1} bn {75 2 100 2.26} bp {75 2.5 100 2.76}
+                              n5 {0 3 60 3.26} p6 {75 3.5 100 3.76}}
+    set claims [filter::hold_nets $placed {}]
+    set found [dict create]
+    foreach claim $claims {
         lassign $claim layer net x1 - x2
-        format "%s %s %.2f" $layer $net [expr {($x1 + $x2) / 2.0}]
+        dict lappend found $net [format "%s %.2f" $layer [expr {($x1 + $x2) / 2.0}]]
     }
-} -result {{metal3 n5 61.00} {metal3 n5 21.00}}
+    set found
+} -result {bn {{metal3 80.00}} bp {{metal3 81.00}} n5 {{metal3 82.00} {metal4 70.50} {metal3 59.00}} p6 {{metal3 83.00}}}
+
+test geometry-hold-port-short "a gate port too short for its column stops" -body {
+    set placed [filter::floor_plan [blocks 78 78]]
+    dict set placed XC ports {bn {0 20 4 20.26} bp {0 21 4 21.26} n5 {0 22 4 22.26} p6 {0 23 3.79 23.26}}
+    dict set placed XT ports {vss {0 0 78 1} vdd {0 9 78 10}}
+    dict set placed XE ports {vdd {40 9 60 10} vss {0 0 100 1} bn {75 2 100 2.26} bp {75 2.5 100 2.76}
+                              n5 {75 3 100 3.26} p6 {75 3.5 100 3.76}}
+    catch {filter::hold_nets $placed {}} message
+    set message
+} -match glob -result {p6 of the capacitor: x 83.0 lies off its track, *}
 
 cleanupTests
