@@ -251,12 +251,12 @@ set summaries [list \
     [summary tt \
         [list [device srd_transresistor XPT1 replica_mirror_p 16.04 4.0 1 gain -0.2099123456] \
               [device srd_expander XPT1 mirror_p 16.04 4.0 1 gain 0.2154] \
-              [device srd_bias XDN decouple_n 64.0 20.0 4 gain 1.23456789e-7]] \
+              [device srd_capacitor XDN decouple_n 38.14 20.0 2 gain 1.23456789e-7]] \
         [list [device srd_transconductor XIA1 input_p 25.68 8.0 2 referred 1.0011] \
               [device srd_transconductor XL1 load_n 12.0 16.0 1 referred -0.312345678]]] \
     [summary slow_cold \
         [list [device srd_expander XPT1 mirror_p 16.04 4.0 1 gain 0.1987654321] \
-              [device srd_bias XDN decouple_n 64.0 20.0 4 gain 0.0]] \
+              [device srd_capacitor XDN decouple_n 38.14 20.0 2 gain 0.0]] \
         [list [device srd_transconductor XL1 load_n 12.0 16.0 1 referred -0.29]]]]
 
 # Each row of the summaries against the table's, within 1e-6 of the figure
@@ -307,13 +307,13 @@ test sensitivity-table-comments "the table names its generator and its tree in c
 test sensitivity-table-order "gain rows come first, each corner's rows by cell and device" -body {
     lassign [fields [sensitivity::listing abc1234 $summaries]] header rows
     lmap row $rows {join [lrange $row 0 3] /}
-} -result {gain/tt/srd_bias/XDN gain/tt/srd_expander/XPT1 gain/tt/srd_transresistor/XPT1 gain/slow_cold/srd_bias/XDN gain/slow_cold/srd_expander/XPT1 offset/tt/srd_transconductor/XIA1 offset/tt/srd_transconductor/XL1 offset/slow_cold/srd_transconductor/XL1}
+} -result {gain/tt/srd_capacitor/XDN gain/tt/srd_expander/XPT1 gain/tt/srd_transresistor/XPT1 gain/slow_cold/srd_capacitor/XDN gain/slow_cold/srd_expander/XPT1 offset/tt/srd_transconductor/XIA1 offset/tt/srd_transconductor/XL1 offset/slow_cold/srd_transconductor/XL1}
 
 # A former table must stay as it was
 foreach {name bench index key value pattern} {
     gain-missing     filter 1 gain     {}     "gain at tt, XPT1 of srd_expander has no figure"
     offset-missing   gm1    0 referred {}     "offset at tt, XIA1 of srd_transconductor has no figure"
-    gain-nan         filter 2 gain     NaN    "gain at tt, XDN of srd_bias has the figure NaN, not a finite number"
+    gain-nan         filter 2 gain     NaN    "gain at tt, XDN of srd_capacitor has the figure NaN, not a finite number"
     gain-inf         filter 0 gain     Inf    "gain at tt, XPT1 of srd_transresistor has the figure Inf, not a finite number"
     offset-huge      gm1    1 referred 1e400  "offset at tt, XL1 of srd_transconductor has the figure 1e400, not a finite number"
     offset-text      gm1    1 referred n/a    "offset at tt, XL1 of srd_transconductor has the figure n/a, not a finite number"
