@@ -168,62 +168,6 @@ proc coverage::loop {layout} {
 # Models
 # ------------------------------------------------------------------------------
 
-# Dot cards of one section of the model library, each include with its
-# whole path
-proc coverage::section {library name} {
-    if {![file isfile $library]} {
-        return -code error "model library $library does not exist"
-    }
-    set lines [split [runlog::text $library] \n]
-    set first [lsearch -regexp $lines "^\\.lib\\s+$name\\s*\$"]
-    if {$first < 0} {
-        return -code error "model library $library has no section $name"
-    }
-    set folder [file dirname $library]
-    set cards {}
-    foreach line [lrange $lines [expr {$first + 1}] end] {
-        if {[regexp {^\.endl} $line]} {
-            return $cards
-        }
-        if {[regexp {^\.lib\s} $line]} {
-            return -code error "section $name of $library calls another section, which the bench does not read"
-        }
-        if {[regexp {^\.include\s+["']?([^"'\s]+)} $line -> file]} {
-            lappend cards ".include [file join $folder $file]"
-        } elseif {[string match .* $line]} {
-            lappend cards [string trim $line]
-        }
-    }
-    return -code error "section $name of $library has no .endl"
-}
-
-# Model cards of a corner. The kit's sections pair every process with the
-# typical passives, so swap in the corner's, as the sign-off does, for the
-# schematic's MIM units to follow cap low or high.
-proc coverage::models {library corner} {
-    dict with corner {}
-    if {($res eq "nominal") != ($cap eq "nominal")} {
-        return -code error "corner $name: the kit moves res and cap together, so give each as low or high"
-    }
-    set cards [section $library $process]
-    if {$cap ne "nominal"} {
-        set typical {res_nom cap_nom res_typical__cap_typical}
-        if {![llength [lsearch -all -regexp $cards [join $typical |]]]} {
-            return -code error "section $process of $library names no passive corner to replace"
-        }
-        set cards [lmap card $cards {
-            string map [list res_nom res_$res cap_nom cap_$cap \
-                res_typical__cap_typical res_${res}__cap_$cap] $card
-        }]
-    }
-    foreach card $cards {
-        if {[regexp {^\.include (.*)$} $card -> file] && ![file isfile $file]} {
-            return -code error "corner $name: model file $file does not exist"
-        }
-    }
-    return $cards
-}
-
 # ------------------------------------------------------------------------------
 # Decks and figures
 # ------------------------------------------------------------------------------
@@ -233,7 +177,7 @@ proc coverage::models {library corner} {
 proc coverage::deck {title corner library netlists bias layout} {
     variable sweep
     set vdd [dict get $corner vdd]
-    set lines [list "* $title" {*}[models $library $corner] ".temp [dict get $corner temp]"]
+    set lines [list "* $title" {*}[corners::models $library $corner] ".temp [dict get $corner temp]"]
     foreach path $netlists {
         lappend lines ".include $path"
     }

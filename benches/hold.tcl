@@ -243,7 +243,7 @@ proc hold::main {argv} {
     if {[catch {corners::select [dict get $opts limits] [dict get $opts corners]} selected]} {fail $selected}
     set cards {}
     foreach corner $selected {
-        if {[catch {startup::models $library $corner} models]} {fail $models}
+        if {[catch {corners::models $library $corner} models]} {fail $models}
         lappend cards $models
     }
 

@@ -33,66 +33,6 @@ proc startup::fail {message} {
 }
 
 # ------------------------------------------------------------------------------
-# Kit models
-# ------------------------------------------------------------------------------
-
-# Dot cards of one section of the kit's library, each include with its
-# whole path
-proc startup::section {library name} {
-    if {![file isfile $library]} {
-        return -code error "kit library $library does not exist"
-    }
-    set channel [open $library]
-    set lines [split [read $channel] \n]
-    close $channel
-    set first [lsearch -regexp $lines "^\\.lib\\s+$name\\s*\$"]
-    if {$first < 0} {
-        return -code error "kit library $library has no section $name"
-    }
-    set folder [file dirname $library]
-    set cards {}
-    foreach line [lrange $lines [expr {$first + 1}] end] {
-        if {[regexp {^\.endl} $line]} {
-            return $cards
-        }
-        if {[regexp {^\.lib\s} $line]} {
-            return -code error "section $name of $library calls another section, which this bench does not read"
-        }
-        if {[regexp {^\.include\s+["']?([^"'\s]+)} $line -> file]} {
-            lappend cards ".include [file join $folder $file]"
-        } elseif {[string match .* $line]} {
-            lappend cards [string trim $line]
-        }
-    }
-    return -code error "section $name of $library has no .endl"
-}
-
-# The model cards of a corner as the sign-off writes them. The kit pairs
-# its passive corners with typical transistors only, so swap them in.
-proc startup::models {library corner} {
-    dict with corner {}
-    if {($res eq "nominal") != ($cap eq "nominal")} {
-        return -code error "corner $name: the kit moves res and cap together, so give each as low or high"
-    }
-    set cards [section $library $process]
-    if {$res ne "nominal"} {
-        if {![llength [lsearch -all -glob $cards *res_nom*]]} {
-            return -code error "section $process of $library names no passive corner to replace"
-        }
-        set cards [lmap card $cards {
-            string map [list res_nom res_$res cap_nom cap_$cap \
-                res_typical__cap_typical res_${res}__cap_$cap] $card
-        }]
-    }
-    foreach card $cards {
-        if {[regexp {^\.include (.*)$} $card -> file] && ![file isfile $file]} {
-            return -code error "corner $name: kit file $file does not exist"
-        }
-    }
-    return $cards
-}
-
-# ------------------------------------------------------------------------------
 # Waveform and settling
 # ------------------------------------------------------------------------------
 
@@ -310,7 +250,7 @@ proc startup::main {argv} {
         if {![llength $matches]} {fail "the limits file has no corner $name"}
         set corner [lindex $matches 0]
         if {[dict get $corner vdd] eq ""} {fail "corner $name has no vdd"}
-        if {[catch {models $library $corner} models]} {fail $models}
+        if {[catch {corners::models $library $corner} models]} {fail $models}
         set folder [file join [file normalize [dict get $opts build]] $name]
         if {[catch {run $corner $models $netlist $bias $timing $folder} result]} {fail $result}
         puts [join [lines $result] \n]

@@ -206,13 +206,13 @@ test coverage-deck "a deck holds the corner's passives, the five cells and the w
 # ------------------------------------------------------------------------------
 
 test coverage-models-typical "a corner with nominal passives keeps its section's" -body {
-    lmap card [coverage::models [file join $cases coverage_models.lib] [corner tt]] {
+    lmap card [corners::models [file join $cases coverage_models.lib] [corner tt]] {
         regsub {^\.include \S+/} $card {.include }
     }
 } -result {{.include coverage_res_typical__cap_typical.spice}}
 
 test coverage-models-low "fast_cold takes the low passives in place of the typical" -body {
-    lmap card [coverage::models [file join $cases coverage_models.lib] [corner fast_cold]] {
+    lmap card [corners::models [file join $cases coverage_models.lib] [corner fast_cold]] {
         regsub {^\.include \S+/} $card {.include }
     }
 } -result {{.include coverage_res_low__cap_low.spice}}
@@ -220,7 +220,7 @@ test coverage-models-low "fast_cold takes the low passives in place of the typic
 test coverage-models-kit "fast_cold takes the ff section with the kit's low passives" -constraints kit -body {
     set library [file join $env(PDK_ROOT) sky130A libs.tech ngspice sky130.lib.spice]
     set folder [file dirname $library]
-    expr {[coverage::models $library [corner fast_cold]] eq [list \
+    expr {[corners::models $library [corner fast_cold]] eq [list \
         ".param mc_mm_switch=0" \
         ".param mc_pr_switch=0" \
         ".include [file join $folder corners/ff.spice]" \
@@ -230,36 +230,36 @@ test coverage-models-kit "fast_cold takes the ff section with the kit's low pass
 } -result 1
 
 test coverage-models-mixed "a corner with one passive nominal fails" -body {
-    coverage::models [file join $cases coverage_models.lib] [corner fast_cold res nominal]
+    corners::models [file join $cases coverage_models.lib] [corner fast_cold res nominal]
 } -returnCodes error -result "corner fast_cold: the kit moves res and cap together, so give each as low or high"
 
 test coverage-models-no-passives "a section that names no passives fails a corner that moves them" -body {
-    coverage::models [file join $cases models_none.lib] [corner fast_cold]
+    corners::models [file join $cases models_none.lib] [corner fast_cold]
 } -returnCodes error -match glob -result "section ff of *models_none.lib names no passive corner to replace"
 
 test coverage-models-no-file "a corner's passives that the library lacks fail" -body {
-    coverage::models [file join $cases coverage_models.lib] [corner fast_cold res high cap high]
+    corners::models [file join $cases coverage_models.lib] [corner fast_cold res high cap high]
 } -returnCodes error -match glob -result "corner fast_cold: model file *coverage_res_high__cap_high.spice does not exist"
 
 test coverage-models-no-section "a process that the library lacks fails" -body {
-    coverage::models [file join $cases coverage_models.lib] [corner tt process ss]
+    corners::models [file join $cases coverage_models.lib] [corner tt process ss]
 } -returnCodes error -match glob -result "model library *coverage_models.lib has no section ss"
 
 test coverage-models-no-library "a library that does not exist fails" -body {
-    coverage::models nokit.lib [corner tt]
+    corners::models nokit.lib [corner tt]
 } -returnCodes error -result "model library nokit.lib does not exist"
 
 test coverage-models-no-end "a section without .endl fails" -body {
     set path [file join [folder models] open.lib]
     stub_write $path ".lib tt\n.param stub_mim = 9p\n"
-    coverage::models $path [corner tt]
+    corners::models $path [corner tt]
 } -returnCodes error -match glob -result "section tt of *open.lib has no .endl"
 
 test coverage-models-nested "a section that calls another fails" -body {
     set path [file join [folder models] nested.lib]
     stub_write $path ".lib tt\n.lib other.lib tt\n.endl tt\n"
-    coverage::models $path [corner tt]
-} -returnCodes error -match glob -result "section tt of *nested.lib calls another section, which the bench does not read"
+    corners::models $path [corner tt]
+} -returnCodes error -match glob -result "section tt of *nested.lib calls another section, which the benches do not read"
 
 # ------------------------------------------------------------------------------
 # Wiring of the layout

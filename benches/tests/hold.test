@@ -314,6 +314,6 @@ test hold-input-nokit "a kit root without the library stops the check" -body {
         set env(PDK_ROOT) $saved
     }
     list $code [lindex $lines end]
-} -match glob -result {1 {hold.tcl: kit library */nokit/sky130A/libs.tech/combined/sky130.lib.spice does not exist}}
+} -match glob -result {1 {hold.tcl: model library */nokit/sky130A/libs.tech/combined/sky130.lib.spice does not exist}}
 
 cleanupTests

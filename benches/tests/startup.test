@@ -184,17 +184,17 @@ test startup-models-slow-cold "slow_cold takes the ss section with the high pass
         lappend expected ".include [file join $kit $file]"
     }
     set corner [dict create name slow_cold process ss temp -40 vdd 3.0 res high cap high]
-    expr {[startup::models [file join $kit sky130.lib.spice] $corner] eq $expected}
+    expr {[corners::models [file join $kit sky130.lib.spice] $corner] eq $expected}
 } -result 1
 
 test startup-models-mixed "a corner with one passive nominal fails" -body {
     set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    startup::models $library [dict create name mixed process ss temp 27 vdd 3.0 res nominal cap high]
+    corners::models $library [dict create name mixed process ss temp 27 vdd 3.0 res nominal cap high]
 } -returnCodes error -result "corner mixed: the kit moves res and cap together, so give each as low or high"
 
 test startup-models-nokit "a library that does not exist fails" -body {
-    startup::models nokit.lib [dict create name tt process tt temp 27 vdd 3.3 res nominal cap nominal]
-} -returnCodes error -result "kit library nokit.lib does not exist"
+    corners::models nokit.lib [dict create name tt process tt temp 27 vdd 3.3 res nominal cap nominal]
+} -returnCodes error -result "model library nokit.lib does not exist"
 
 # ------------------------------------------------------------------------------
 # Whole script on the stand-in
@@ -296,7 +296,7 @@ test startup-input-nokit "a kit root without the library stops the check" -body 
         set env(PDK_ROOT) $saved
     }
     list $code [lindex $lines end]
-} -match glob -result {1 {startup.tcl: kit library */nokit/sky130A/libs.tech/combined/sky130.lib.spice does not exist}}
+} -match glob -result {1 {startup.tcl: model library */nokit/sky130A/libs.tech/combined/sky130.lib.spice does not exist}}
 
 test startup-void "a netlist without srd_lpf1 voids the ngspice log and fails" -body {
     set folder [folder void]
