@@ -1168,4 +1168,6 @@ The extracted figures of the default design are listed below beside those of the
      - -4.77 % and -5.93 %
      - -1.45 % and -1.86 %
 
+The tresd cases of the bounds of section 17 were found again on this design, each just inside and just past: the corner spread at 260.60 and 260.65 kHz and at 5.1490 and 5.1500 pF, weak inversion at 442.62 and 442.72 kHz and at 5.3735 and 5.3745 pF, the follower pole at 225.70 and 225.75 kHz and at 3.0262 and 3.0270 pF, and the pair's saturation at a tuning top of 15.303 and 15.304 uA and at 307.80 and 307.90 kHz. The area bound stops the standby current past 1.2472 uA and the capacitor at 183 kHz past 14.071 pF.
+
 On the grid of six cutoffs by five capacitors tresd now sizes 8 of 30 designs, against 6 before. The area bound refuses 14, all at 15 pF or more but 50 kHz with 15 pF, the DC-gain budget 5 and GM1's offset budget 1. thd_mismatch_slow_cold now meets its limit by 0.07 dB, so it has left signoff/pending, and the margins over mismatch remain thin at slow_cold.

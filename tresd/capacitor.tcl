@@ -247,13 +247,11 @@ proc tresd::capacitor::size {capacitance needs} {
     set pitch    [tcl::mathfunc::max {*}[dict values $pitches]]
 
     set best {}
-    set smallest inf
     for {set columns 2} {$columns <= $columns_max} {incr columns} {
         for {set upper 1} {$upper <= $stack_max} {incr upper} {
             for {set lower 1} {$lower <= $stack_max} {incr lower} {
                 set units [expr {($upper + $lower) * $columns}]
                 set side  [side [expr {$capacitance / $units}]]
-                set smallest [expr {min($smallest, $side)}]
                 if {$side > $side_max || $side < $side_min} {
                     continue
                 }
@@ -282,12 +280,14 @@ proc tresd::capacitor::size {capacitance needs} {
             }
         }
     }
+    # The fewest units, two columns of one unit a row, take the largest side
     if {$best eq ""} {
-        if {$smallest < $side_min} {
-            return -code error [format "a unit of %.2f um is under the kit's %.2f um" $smallest $side_min]
+        set fewest [side [expr {$capacitance / 4.0}]]
+        if {$fewest < $side_min} {
+            return -code error [format "a unit of %.2f um is under the kit's %.2f um" $fewest $side_min]
         }
-        return -code error [format "no array of at most %d columns of %d units a finger carries %s with its holds" \
-                                $columns_max [expr {2 * $stack_max}] [tresd::units::format $capacitance F]]
+        return -code error [format "no array of at most %d columns, with at most %d units a finger in each row, carries %s with its holds" \
+                                $columns_max $stack_max [tresd::units::format $capacitance F]]
     }
 
     # Gates of each row

@@ -146,9 +146,11 @@ replica_feed_p    {w 4.00  l 20.00  nf 1}
 replica_feed_n    {w 5.00  l 20.00  nf 1}
 replica_follow_n  {w 25.00  l 16.00  nf 2}
 replica_sink_n    {w 25.00  l 16.00  nf 2}
+decouple_p        {w 96.24  l 20.00  nf 6}
 }
 
-set replica_devices {XMF   replica_follow_n  nfet  vdd vx vxs vss
+set replica_devices {XDG   decouple_p        pfet  vdd bp vdd vdd
+XMF   replica_follow_n  nfet  vdd vx vxs vss
 XNF   replica_sink_n    nfet  vxs n5 vss vss
 XMG   replica_follow_n  nfet  vdd vx vxg vss
 XNG   replica_sink_n    nfet  vxg n5 vss vss
@@ -233,15 +235,17 @@ foreach {name broken_sizes broken_devices pattern} [list \
 
 set bias_sizes {reference_p  {w 16.04  l 4.00  nf 1}
 reference_n  {w 6.25  l 4.00  nf 1}
+decouple_p   {w 72.78  l 20.00  nf 3}
 }
 
 set bias_devices {XRP  reference_p  pfet  ibias ibias vdd vdd
 XRC  reference_p  pfet  rn ibias vdd vdd
 XRN  reference_n  nfet  rn rn vss vss
 XRE  reference_n  nfet  bias_e rn vss vss
+XDB  decouple_p   pfet  vdd bp vdd vdd
 }
 
-test generator-bias-good "the bias mirrors draw" -constraints magic -body {
+test generator-bias-good "the bias mirrors draw with XDB on bp" -constraints magic -body {
     lrange [generate srd_bias $bias_sizes $bias_devices] 0 1
 } -cleanup discard_case -result {0 1}
 

@@ -199,11 +199,12 @@ test geometry-plan-gm2-wide "a GM2 0.01 um wider moves srd_bias right and leaves
     list [rounded [filter::at $placed XT]] [rounded [filter::at $placed XB]]
 } -result {{0.00 10.50 78.00 20.50} {80.01 2.00 99.01 10.00}}
 
-test geometry-plan-bias-end "srd_bias ending with the expander stands, 0.01 um past stops" -body {
-    set clear [catch {filter::floor_plan [blocks 78 79]}]
-    set past  [catch {filter::floor_plan [blocks 78 79.01]} message]
-    list $clear $past $message
-} -result {0 1 {srd_bias ends at x 100.01, past the expander and the capacitor}}
+# srd_bias right of a wider GM2 may pass the expander's end, and the top's
+# box then follows it.
+test geometry-plan-bias-end "srd_bias past the expander's end stands where GM2 puts it" -body {
+    set placed [filter::floor_plan [blocks 78 79.01]]
+    rounded [filter::at $placed XB]
+} -result {81.01 2.00 100.01 10.00}
 
 test geometry-plan-bias-tall "srd_bias as tall as GM2 stands, taller stops" -body {
     set level [catch {filter::floor_plan [blocks 78 78 {} {0 0 19 10}]}]

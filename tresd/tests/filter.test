@@ -63,9 +63,11 @@ test capacitor-side-max "a finger carries a unit of 18.29 um at most" -body {
 
 # 117.3 um of five columns at the pfet pitch of 21.66 um and 9 um of
 # rings, by 68.61 um of two rows of 39.54 and 19.07 um and 10 um of rails
-test capacitor-area "the default array's footprint is 117.3 by 68.61 um" -body {
-    list [dict get $default capacitor footprint] [format %.1f [tresd::capacitor::area [dict get $default capacitor]]]
-} -result {{117.3 68.61} 8048.0}
+# 5 columns of 21.66 um with 10.25 um of ports, rings and spines, and
+# fingers of 39.54 and 19.07 um with 9.13 um of rails, rings and channel
+test capacitor-area "the default array's footprint is 118.55 by 67.74 um" -body {
+    lmap value [dict get $default capacitor footprint] {format %.2f $value}
+} -result {118.55 67.74}
 
 # Four units of 2.00 um, the fewest the search forms, make 38.08 fF.
 test capacitor-small-at "four units of the kit's 2 um stand" -body {
@@ -77,9 +79,9 @@ test capacitor-small "a capacitance under four units of the kit's 2 um stops" -b
     tresd::capacitor::size 37.7e-15 $needs
 } -returnCodes error -match glob -result "a unit of * um is under the kit's 2.00 um"
 
-# The refusal names the smallest unit of all the arrays tried, 0.18 um in
-# 192 units, where the fewest units would still take 1.99 um.
-test capacitor-small-side "a capacitance just under four units of 2 um names their side" -constraints knownBug -body {
+# The refusal names the side of the fewest units, four, which is the
+# largest that any array takes.
+test capacitor-small-side "a capacitance just under four units of 2 um names their side" -body {
     tresd::capacitor::size 37.7e-15 $needs
 } -returnCodes error -result "a unit of 1.99 um is under the kit's 2.00 um"
 
@@ -90,7 +92,7 @@ test capacitor-large-at "104 pF stands in 16 columns" -body {
 
 test capacitor-large "105 pF, past the widest array, stops" -body {
     tresd::capacitor::size 105e-12 $needs
-} -returnCodes error -match glob -result "no array of at most 16 columns * carries 105 pF with its holds"
+} -returnCodes error -result "no array of at most 16 columns, with at most 6 units a finger in each row, carries 105 pF with its holds"
 
 foreach {name value} {zero 0 negative -1e-12 garbled 10pf empty {}} {
     test capacitor-input-$name "a capacitance of '$value' stops" -body {
@@ -244,9 +246,9 @@ test bias-missing-role "a cell without the base role stops" -body {
     tresd::bias::size [dict create srd_expander [dict create mirror_p {device pfet w 16.0 l 4.0 nf 1}]]
 } -returnCodes error -result "no size of role mirror_n in srd_expander"
 
-test bias-devices "srd_bias holds the four reference devices on four ports" -body {
+test bias-devices "srd_bias holds the four reference devices and XDB on bp" -body {
     list [lmap {name role pins} $tresd::bias::devices {set name}] [dict keys $tresd::bias::ports]
-} -result {{XRP XRC XRN XRE} {vdd vss ibias bias_e}}
+} -result {{XRP XRC XRN XRE XDB} {vdd vss ibias bias_e bp}}
 
 test bias-supply "two branches of I_SB on vdd" -body {
     format %.3f [expr {[tresd::bias::supply_current 1.5e-6] / 1.5e-6}]
@@ -309,7 +311,7 @@ test filter-loop "GM1 takes vxg on inp and vg on inn and drives vcap" -body {
 test filter-shared-chain "GM2 takes n5, bn, bp, nd and pf from the expander, and srd_capacitor holds bn, bp, n5 and p6" -body {
     list [lrange [nets_of XE] end-4 end] [lindex [nets_of XE] 6] [lrange [nets_of XR] end-4 end] [lrange [nets_of XC] end-3 end] \
         [nets_of XB]
-} -result {{bn bp p6 nd pf} n5 {n5 bn bp nd pf} {bn bp n5 p6} {vdd vss ibias bias_e}}
+} -result {{bn bp p6 nd pf} n5 {n5 bn bp nd pf} {bn bp n5 p6} {vdd vss ibias bias_e bp}}
 
 test filter-capacitor-rails "srd_capacitor takes vcap, vss and vdd ahead of the held nodes" -body {
     lrange [nets_of XC] 0 2

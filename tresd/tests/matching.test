@@ -119,17 +119,14 @@ test matching-device-unknown "a table row of a device the design lacks fails" -s
 
 # Every transistor of the default design appears in the committed table at
 # the width and length that tresd gives it, so the table is of this design.
-# The committed table was run on the tree 4cd6e07-dirty and holds GM1's
-# pair at 18.61/8 um, where tresd now gives 19.14/8 um, so this case runs
-# with -constraints knownBug until make sensitivity is run again.
-test matching-table-current "the committed sensitivity table holds every device of the default design at its size" -constraints knownBug -setup {
+test matching-table-current "the committed sensitivity table holds every device of the default design at its size" -setup {
     set folder [scratch]
     set design [tresd_size $folder]
     set rows [tresd::matching::load [file join $root benches sensitivity.tsv]]
 } -body {
     set lists [dict create \
         srd_expander        [list $tresd::expander::devices        [dict get $design sizes]] \
-        srd_transresistor   [list [tresd::transresistor::devices]  [dict get $design replica]] \
+        srd_transresistor   [tresd::transresistor::cell [dict get $design replica]] \
         srd_transconductor  [list $tresd::transconductor::devices  [dict get $design gm1_sizes]] \
         srd_bias            [list $tresd::bias::devices            [dict get $design bias]] \
         srd_capacitor       [list $tresd::capacitor::gates         [dict get $design capacitor gates]]]

@@ -283,7 +283,7 @@ test prediction-window "the cutoff of the schematic loop at tt lies inside tresd
         ".include [file join $folder srd_bias.spice]" \
         ".include [file join $folder srd_capacitor.spice]" \
         "vdd vdd 0 3.3" "vss vss 0 0" "ib ibias 0 1u" "it itune 0 1u" "vplates plates 0 0" \
-        "xbias vdd vss ibias ibe srd_bias" \
+        "xbias vdd vss ibias ibe bp srd_bias" \
         "xcap plates vss vdd bn bp n5 p6 srd_capacitor" \
         "xexp vdd vss ibe vcap vin vg n5 gp out bn bp p6 nd pf srd_expander" \
         "xrep vdd vss vx vxs vxg n5 bn bp nd pf srd_transresistor" \

@@ -21,9 +21,9 @@ proc netlist {schematic folder} {
 # Cell, its devices, the design key of its sizes and its port line
 set cells [list \
     srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf" \
-    srd_transresistor   [tresd::transresistor::devices]  replica    "vdd vss vx vxs vxg n5 bn bp nd pf" \
+    srd_transresistor   [concat [tresd::transresistor::devices] $tresd::transresistor::gates]  gm2_sizes  "vdd vss vx vxs vxg n5 bn bp nd pf" \
     srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out" \
-    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e"]
+    srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bp"]
 
 foreach {cell devices key ports} $cells {
     test schematic-netlist-$cell "every device of $cell lands on its planned nets and size" -constraints xschem -body {
