@@ -172,13 +172,14 @@ proc coverage::loop {layout} {
 # Decks and figures
 # ------------------------------------------------------------------------------
 
-# The response bench's drive at one corner and I_B, with the cutoff and
-# the peaking measured against the level at 10 Hz
-proc coverage::deck {title corner library netlists bias layout} {
+# The response bench's drive of the filter's instance lines at one corner
+# and I_B, with the cutoff and the peaking measured against the level at
+# 10 Hz, under the names that simulate and measure read
+proc coverage::response {title corner models includes bias body} {
     variable sweep
     set vdd [dict get $corner vdd]
-    set lines [list "* $title" {*}[corners::models $library $corner] ".temp [dict get $corner temp]"]
-    foreach path $netlists {
+    set lines [list "* $title" {*}$models ".temp [dict get $corner temp]"]
+    foreach path $includes {
         lappend lines ".include $path"
     }
     lappend lines "" \
@@ -188,8 +189,9 @@ proc coverage::deck {title corner library netlists bias layout} {
         "iin    0      iin    dc 0 ac 1" \
         [format "itune  itune  0      %.6e" [dict get $bias itune]] \
         [format "ibias  ibias  0      %.6e" [dict get $bias isb]] \
-        "" {*}[loop $layout] "" \
+        "" {*}$body "" \
         ".control" \
+        "set num_threads = 1" \
         $sweep \
         "let response = db(-i(vload))" \
         "meas ac level find response at = 10" \
@@ -201,6 +203,11 @@ proc coverage::deck {title corner library netlists bias layout} {
         "print fc_hz peak_db" \
         ".endc" ".end" ""
     join $lines \n
+}
+
+# The loop of the cells' schematics
+proc coverage::deck {title corner library netlists bias layout} {
+    response $title $corner [corners::models $library $corner] $netlists $bias [loop $layout]
 }
 
 # Cutoff in Hz and peaking in dB, 0 when the gain never rises over its

@@ -114,33 +114,10 @@ proc hold::held {netlist} {
 # Deck and figures
 # ------------------------------------------------------------------------------
 
-# The response bench's drive at I_B nominal. Name the figures as
-# coverage::deck does, since coverage::simulate reads them.
+# The response bench's drive of the extracted top at I_B nominal
 proc hold::deck {title corner models netlist bias} {
-    set vdd [dict get $corner vdd]
-    set lines [list "* $title" {*}$models ".temp [dict get $corner temp]" ".include $netlist"]
-    lappend lines "" \
-        [format "vdd    vdd    0      %g" $vdd] \
-        "vss    vss    0      0" \
-        [format "vload  iout   0      %g" [expr {$vdd / 2.0}]] \
-        "iin    0      iin    dc 0 ac 1" \
-        [format "itune  itune  0      %.6e" [dict get $bias itune]] \
-        [format "ibias  ibias  0      %.6e" [dict get $bias isb]] \
-        "xdut   vdd    vss    iin iout itune ibias srd_lpf1" \
-        "" \
-        ".control" \
-        "set num_threads = 1" \
-        $coverage::sweep \
-        "let response = db(-i(vload))" \
-        "meas ac level find response at = 10" \
-        "meas ac top max response" \
-        "let threshold = level - 3.0103" \
-        "meas ac cutoff when response = threshold fall = 1" \
-        "let fc_hz = cutoff" \
-        "let peak_db = top - level" \
-        "print fc_hz peak_db" \
-        ".endc" ".end" ""
-    join $lines \n
+    coverage::response $title $corner $models [list $netlist] $bias \
+        [list "xdut   vdd    vss    iin iout itune ibias srd_lpf1"]
 }
 
 # Share by which the drawn cutoff passes the held one
