@@ -434,8 +434,8 @@ proc tresd::bias_decoupling {bias replica gm2_devices gm2_sizes capacitor} {
     set target [expr {$tresd::bias::bp_ratio * [tresd::capacitor::capacitance [dict get $replica replica_shift_p]]}]
     set need [expr {$target - [tresd::capacitor::capacitance [dict get $capacitor gates decouple_p]]
                             - [tresd::capacitor::capacitance [dict get $gm2_sizes decouple_p]]}]
-    set devices [lrange $tresd::bias::devices 0 end-3]
-    lassign [tresd::area::box srd_bias $devices $bias] - height pfets
+    set devices [lmap {name role pins} $tresd::bias::devices {expr {$role eq "decouple_p" ? [continue] : [list $name $role $pins]}}]
+    lassign [tresd::area::box srd_bias [concat {*}$devices] $bias] - height pfets
     lassign [tresd::area::box srd_transresistor $gm2_devices $gm2_sizes] - gm2_height
     set width [expr {$gm2_height - ($height - $pfets) - [dict get $tresd::area::ring_rise pfet]}]
     tresd::bias::decoupling [expr {max($need, 0.0)}] $width
