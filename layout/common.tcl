@@ -650,8 +650,8 @@ proc layout::inputs {cell orders} {
 }
 
 # Pfets under the vdd rail, nfets over the vss rail and one metal2 channel
-# between them.  The expander's rows stand flush left, so that the top may
-# place the capacitor beside its shorter pfet row.  LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override
+# between them, the lower row centred or, with align left, flush with the
+# upper's left end.  LAYOUT_SIZES, LAYOUT_GDS and LAYOUT_MAG override
 # build/tresd/CELL.dict, build/gds and build/mag.
 proc layout::two_rows {cell upper_order lower_order ports probes {align centre}} {
     set gds_folder [setting LAYOUT_GDS build/gds]
@@ -767,6 +767,6 @@ proc layout::draw_rows {table sizes upper_order lower_order {reach {}} {align ce
         lappend pins [list $net $x below [expr {$lower_y + $offset}]]
     }
     set rows [dict create upper [dict create centres $upper y $upper_y] \
-                          lower [dict create centres $lower y $lower_y] cells $cells]
+                          lower [dict create centres $lower y $lower_y]]
     return [list $rails [channel_draw $plan $pins $top] $rows]
 }

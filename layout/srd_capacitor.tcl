@@ -183,7 +183,7 @@ proc capacitor::draw {} {
 
     # Gate rows, every gate track run on past the rows' left end to a port
     set unit [layout::generate mim [list w $side l $side]]
-    lassign [layout::extent $unit] unit_left unit_bottom unit_right unit_top
+    lassign [layout::extent $unit] unit_left - unit_right
     set reach [dict create]
     foreach net $gate_nets {
         dict set reach $net [rule port_reach]

@@ -51,7 +51,6 @@ namespace eval tresd::bias {
     # others leave, in fingers no wider than keep srd_bias within GM2's
     # height.
     variable bp_ratio        56.0
-    variable gate_length     20.0
     variable finger_min      2.0
 }
 
@@ -84,16 +83,15 @@ proc tresd::bias::size {cells} {
 # XDB's fingers for the capacitance still needed on bp, each at most width
 # wide
 proc tresd::bias::decoupling {need width} {
-    variable gate_length
     variable finger_min
+    set length $tresd::capacitor::gate_length
     if {![string is double -strict $need] || ![string is double -strict $width] || $width < $finger_min} {
         return -code error "no finger of XDB fits: need '$need' F, width '$width' um"
     }
-    set density [tresd::capacitor::density decouple_p]
-    set count [expr {max(1, int(ceil($need / ($density * $gate_length * $width) - 1e-9)))}]
-    set finger [expr {max($finger_min, ceil(100.0 * $need / ($density * $gate_length * $count)) / 100.0)}]
+    set count  [tresd::capacitor::fingers $need decouple_p $width]
+    set finger [expr {max($finger_min, ceil(100.0 * $need / ([tresd::capacitor::density decouple_p] * $length * $count)) / 100.0)}]
     dict create decouple_p [dict create device pfet w [expr {round($count * $finger * 100) / 100.0}] \
-                                l $gate_length nf $count]
+                                l $length nf $count]
 }
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@ package require Tcl 8.6
 package require tresd::kit
 package require tresd::expander
 package require tresd::area
+package require tresd::capacitor
 
 namespace eval tresd::transresistor {
     namespace export size
@@ -26,7 +27,6 @@ namespace eval tresd::transresistor {
     variable gates {
         XDG   decouple_p   {vdd  bp  vdd  vdd}
     }
-    variable gate_length    20.0
 
     variable ports {
         vdd    inout
@@ -92,7 +92,7 @@ proc tresd::transresistor::size {expander ratio} {
 # Gate from bp to vdd in whole fingers of the tallest pfet's width, as
 # many as the pfet row takes without passing the nfet row
 proc tresd::transresistor::decoupling {sizes} {
-    variable gate_length
+    set gate_length $tresd::capacitor::gate_length
     set found [tresd::area::rows srd_transresistor [devices] $sizes]
     lassign [dict get $found rows pfet] pfet_length
     lassign [dict get $found rows nfet] nfet_length
