@@ -48,9 +48,7 @@ proc hold::netlist {path} {
     if {![file isfile $path]} {
         return -code error "netlist $path does not exist"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [runlog::text $path] \n]
 
     set starts [lsearch -all -regexp -nocase $lines "^\\.subckt\\s+${top}(\\s|\$)"]
     if {![llength $starts]} {
