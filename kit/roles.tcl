@@ -4,6 +4,8 @@
 
 # Lengths and widths in um, |V_DS| and |V_SB| in V. A diode has V_DS = V_GS.
 # The nfet body is vss, and the own-well pfets have their body at the source.
+# GM1's match_p shares the vdd well, which lies about 0.7 V above its source
+# where it matters, at slow_cold.
 # Each role is fitted at its width in the default design, since a 4 um wide
 # long pfet already differs from a 6 um one by 2.5 % in gm. GM1's pair is
 # fitted at four lengths for tresd to choose among, each at about the width
@@ -12,9 +14,9 @@
 #    role           device  l     w_ref  vds    vsb
 role pair_n         nfet    4.0   6.25   1.5    0.0
 role pair_p         pfet    4.0   15.39  1.5    0.0
-role shift_n        nfet    16.0  2.5    0.7    1.0
+role shift_n        nfet    20.0  3.125  0.7    1.0
 role shift_p        pfet    16.0  6.16   0.7    0.0
-role stack_n        nfet    16.0  2.5    diode  1.0
+role stack_n        nfet    20.0  3.125  diode  1.0
 role stack_p        pfet    16.0  6.16   diode  0.0
 role mirror_n       nfet    4.0   6.25   0.5    0.0
 role mirror_p       pfet    4.0   15.39  0.7    0.0
@@ -29,6 +31,7 @@ role input_long_p   pfet    16.0  16.0   1.0    0.0
 role tail_p         pfet    4.0   40.0   0.7    0.0
 role output_p       pfet    6.0   120.0  0.6    0.0
 role load_n         nfet    20.0  15.0   diode  0.0
+role match_p        pfet    4.0   64.0   0.5    0.7
 
 currents 1e-9 2e-9 5e-9 10e-9 25e-9 50e-9 100e-9 200e-9 500e-9 1e-6 2e-6 5e-6 10e-6 20e-6 50e-6
 
@@ -88,3 +91,4 @@ mismatch input_long_p   0.5e-6
 mismatch tail_p         1e-6
 mismatch output_p       1e-6
 mismatch load_n         1e-6
+mismatch match_p        1e-6
