@@ -98,8 +98,8 @@ proc tresd::area::rows {cell devices sizes} {
     return [dict create rows $rows nets $nets]
 }
 
-# Width, height and pfet row height of a two-row cell from its devices
-# and role sizes
+# Width, height, pfet row height and pfet row length of a two-row cell
+# from its devices and role sizes
 proc tresd::area::box {cell devices sizes} {
     variable frame
     variable channel_min
@@ -119,7 +119,7 @@ proc tresd::area::box {cell devices sizes} {
     set tracks  [expr {max(1, round($track_share * [llength [dict get $found nets]]))}]
     set channel [expr {max($channel_min, $channel_margin + ($tracks - 1) * $track_pitch)}]
     list [tcl::mathfunc::max {*}$widths] [expr {$frame + $heights + $channel}] \
-         [lindex [dict get $found rows pfet] 1]
+         [lindex [dict get $found rows pfet] 1] [lindex [dict get $found rows pfet] 0]
 }
 
 # ------------------------------------------------------------------------------
@@ -130,8 +130,9 @@ proc tresd::area::box {cell devices sizes} {
 # the footprint of srd_capacitor as width and height. The floor plan is
 # the top's: GM2 at the bottom, GM1 on it with the capacitor on its right,
 # srd_bias right of GM2, and the expander on top, raised where the
-# capacitor would reach its channel. The result holds each cell's area,
-# the capacitor's and the top's, in um2.
+# capacitor would reach its channel. A capacitor taller than GM1 stands
+# clear of the expander's pfet row. The result holds each cell's area, the
+# capacitor's and the top's, in um2.
 proc tresd::area::estimate {cells capacitor} {
     variable row_gap
     variable cell_gap
@@ -153,14 +154,18 @@ proc tresd::area::estimate {cells capacitor} {
     lassign $capacitor cap_width cap_height
     dict set result srd_capacitor [expr {$cap_width * $cap_height}]
 
-    lassign [dict get $boxes srd_expander]      expander_width expander_height expander_pfets
+    lassign [dict get $boxes srd_expander]      expander_width expander_height expander_pfets expander_row
     lassign [dict get $boxes srd_transresistor] gm2_width gm2_height
     lassign [dict get $boxes srd_transconductor] gm1_width gm1_height
     lassign [dict get $boxes srd_bias]          bias_width
     set gm1_y      [expr {$gm2_height + $row_gap}]
     set expander_y [expr {max($gm1_y + $gm1_height + $row_gap,
                               $gm1_y + $cap_height + $cell_gap - $channel_floor - $expander_pfets)}]
-    set width  [expr {max($expander_width, $gm1_width + $port_gap + $cap_width,
+    set cap_x      [expr {$gm1_width + $port_gap}]
+    if {$cap_height > $gm1_height + $row_gap} {
+        set cap_x [expr {max($cap_x, $expander_row + $cell_gap)}]
+    }
+    set width  [expr {max($expander_width, $cap_x + $cap_width,
                           $gm2_width + $cell_gap + $bias_width) + $straps}]
     set height [expr {$expander_y + $expander_height}]
     dict set result total [expr {$width * $height}]

@@ -49,8 +49,10 @@ namespace eval tresd::bias {
     # -2.1 %, -1.4 and -1.8 %, and -1.2 and -1.5 %. bp's gates together
     # therefore take bp_ratio times GM2's XM4 gate, and XDB takes what the
     # others leave, in fingers no wider than keep srd_bias within GM2's
-    # height.
-    variable bp_ratio        56.0
+    # height. With the level shift's feed in stacks of two, 56 times left
+    # -2.03 % at tt, and 1.5, 2 and 3 pF more on bp -1.73, -1.64 and
+    # -1.48 %. 59 times fills the five fingers that 56 times takes.
+    variable bp_ratio        59.0
     variable finger_min      2.0
 }
 

@@ -20,9 +20,9 @@ namespace eval tresd::expander {
     variable plan {
         pair_n    {device nfet  base -       ratio 1.0  length 4.0   density 1.6e-7}
         pair_p    {device pfet  base -       ratio 1.0  length 4.0   density -}
-        shift_n   {device nfet  base pair_n  ratio 0.1  length 16.0  density -}
+        shift_n   {device nfet  base pair_n  ratio 0.1  length 20.0  density -}
         shift_p   {device pfet  base pair_p  ratio 0.1  length 16.0  density -}
-        stack_n   {device nfet  base pair_n  ratio 0.1  length 16.0  density -}
+        stack_n   {device nfet  base pair_n  ratio 0.1  length 20.0  density -}
         stack_p   {device pfet  base pair_p  ratio 0.1  length 16.0  density -}
         mirror_n  {device nfet  base pair_n  ratio 1.0  length 4.0   density -}
         mirror_p  {device pfet  base pair_p  ratio 1.0  length 4.0   density -}
@@ -77,6 +77,21 @@ namespace eval tresd::expander {
     variable chain        {XPB XPS XM7 XM5 XM6 XM8 XNS XPN XND XNP XPD}
     variable chain_nodes  {n5 bn bp p6 nd pf}
 
+    # The feed XPT1 and XPT2 and its diode XPD are each drawn as a stack of
+    # series devices, each as many times the role's width at its length,
+    # so that the gate area grows as the square of the count at one W/L,
+    # since the kit's models end at L = 20 um. In strong inversion a wider
+    # feed at one length keeps its current error, and the feed holds the
+    # largest share of the DC gain's spread. tresd takes the least count
+    # that keeps the DC-gain budget, and the diode grows with its copies.
+    # The feed carries a steady current. A stacked level shift XM3, which
+    # cuts off on the signal's peaks, stored charge in its middle node and
+    # lifted the THD from 0.46 % to 88 % at 8 I_SB on the schematic. The
+    # later devices of a stack take the letters B, C.
+    variable series_roles  {feed_p}
+    variable series_max    3
+    variable series_names  {B C}
+
     variable ports {
         vdd    inout
         vss    inout
@@ -111,8 +126,12 @@ namespace eval tresd::expander {
 # Sizing
 # ------------------------------------------------------------------------------
 
-proc tresd::expander::size {table standby} {
+proc tresd::expander::size {table standby {series 1}} {
     variable plan
+    variable series_max
+    if {![string is integer -strict $series] || $series < 1 || $series > $series_max} {
+        return -code error "series count '$series' is not an integer from 1 to $series_max"
+    }
     set sizes [dict create]
 
     set length  [dict get $plan pair_n length]
@@ -139,7 +158,7 @@ proc tresd::expander::size {table standby} {
     }
 
     check_limits $sizes
-    return [fingers $sizes]
+    return [stacked [fingers $sizes] $series]
 }
 
 # Split wide devices so that no finger passes finger_max. The layout
@@ -150,6 +169,50 @@ proc tresd::expander::fingers {sizes} {
         dict set sizes $role nf [expr {int(ceil([dict get $size w] / $finger_max - 1e-9))}]
     }
     return $sizes
+}
+
+# Each series role drawn as series devices of series times its width. w
+# and nf are those of one drawn device.
+proc tresd::expander::stacked {sizes series} {
+    variable series_roles
+    variable finger_max
+    foreach role $series_roles {
+        set width [snap [expr {$series * [dict get $sizes $role w]}]]
+        dict set sizes $role w $width
+        dict set sizes $role nf [expr {int(ceil($width / $finger_max - 1e-9))}]
+        dict set sizes $role series $series
+    }
+    return $sizes
+}
+
+# Width of the single device that a role's drawn devices stand for: a
+# stack of s devices of width W over s lengths, so W / s at one length
+proc tresd::expander::width {size} {
+    set series [expr {[dict exists $size series] ? [dict get $size series] : 1}]
+    expr {[dict get $size w] / double($series)}
+}
+
+# Drawn devices of a device list: each device of a series role becomes a
+# stack from its drain to its source through nets named after it
+proc tresd::expander::drawn {devices sizes} {
+    variable series_names
+    set found {}
+    foreach {name role pins} $devices {
+        set series [expr {[dict exists $sizes $role series] ? [dict get $sizes $role series] : 1}]
+        if {$series == 1} {
+            lappend found $name $role $pins
+            continue
+        }
+        lassign $pins drain gate source body
+        set top $drain
+        for {set index 1} {$index <= $series} {incr index} {
+            set label [expr {$index == 1 ? $name : "$name[lindex $series_names $index-2]"}]
+            set bottom [expr {$index == $series ? $source : "[string tolower $name]_$index"}]
+            lappend found $label $role [list $top $gate $bottom $body]
+            set top $bottom
+        }
+    }
+    return $found
 }
 
 proc tresd::expander::match_beta {table beta current width} {
@@ -199,7 +262,7 @@ proc tresd::expander::check_limits {sizes} {
 # Every role carries the standby current in the quiescent state.
 proc tresd::expander::point {table sizes role corner standby} {
     set size [dict get $sizes $role]
-    set at   [tresd::kit::point $table $role $corner $standby [dict get $size w] [dict get $size l]]
+    set at   [tresd::kit::point $table $role $corner $standby [width $size] [dict get $size l]]
     dict set at saturation [expr {2.0 * $standby / [dict get $at gm]}]
     return $at
 }

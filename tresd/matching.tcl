@@ -11,19 +11,23 @@ package require tresd::transconductor
 package require tresd::mismatch
 
 namespace eval tresd::matching {
-    namespace export load gain offset follower check
+    namespace export load gain mean gains offset follower check
 
-    # Budgets of the plan, sections 1.2 and 1.3. Three sigma of the DC gain
-    # stays inside the specification's 1 dB, and three sigma of GM1's offset
-    # with the followers' stays inside the 5 mV that keeps the THD at
-    # slow_cold 6 dB inside its limit.
-    variable gain_budget    0.3
+    # Budgets of the plan, sections 1.2 and 1.3. The DC gain's mean with
+    # three sigma about it stays inside the specification's 1 dB at tt and
+    # at slow_cold, where the mean and the spread are greatest (review R36).
+    # The mean is the nominal schematic's DC gain at the corner, from the
+    # sensitivity run. Three sigma of GM1's offset with the followers' stays
+    # inside the 5 mV that keeps the THD at slow_cold 6 dB inside its limit.
+    variable gain_limit     1.0
+    variable gain_corners   {tt slow_cold}
     variable spread_budget  5e-3
     variable sigmas         3.0
 
-    # Columns of the sensitivity table, and the gate capacitors, whose gate
-    # offset moves no current
+    # Columns of the sensitivity table, its kinds, and the gate capacitors,
+    # whose gate offset moves no current
     variable columns     {kind corner cell device role w l nf figure}
+    variable kinds       {gain offset nominal}
     variable capacitors  {decouple_n decouple_p hold_n hold_p}
 }
 
@@ -35,6 +39,7 @@ namespace eval tresd::matching {
 # columns
 proc tresd::matching::load {path} {
     variable columns
+    variable kinds
     if {![file isfile $path]} {
         return -code error "sensitivity table $path: no such file (run make sensitivity)"
     }
@@ -74,8 +79,8 @@ proc tresd::matching::load {path} {
                 return -code error "sensitivity table $path:$number: $name '$value' is not a number"
             }
         }
-        if {[dict get $row kind] ni {gain offset}} {
-            return -code error "sensitivity table $path:$number: kind '[dict get $row kind]' is not gain or offset"
+        if {[dict get $row kind] ni $kinds} {
+            return -code error "sensitivity table $path:$number: kind '[dict get $row kind]' is not one of [join $kinds {, }]"
         }
         lappend rows [dict filter $row key {*}$columns]
     }
@@ -104,10 +109,19 @@ proc tresd::matching::fit_role {cell role length} {
 # kind at a corner. cells maps each cell to its device list and role sizes,
 # so that each device counts at the size of the design. The table's figures
 # are per mV, the fit's sigma in V.
+#
+# A device of a series role stands for its whole stack, whose rows the
+# table may give under the later devices' names too, from a count other
+# than the design's. The stack's figure is the sum of its rows, and it
+# counts at the sigma of its whole gate area, which takes every device of
+# the stack as an equal share. The drain-side device holds about two thirds
+# of each stack's figure, and on the default design's table the sum reads
+# 0.7 % under the rows taken one by one.
 proc tresd::matching::spread {rows mismatch cells kind corner} {
     variable capacitors
     set sum 0.0
     set found 0
+    set stacks [dict create]
     foreach row $rows {
         if {[dict get $row kind] ne $kind || [dict get $row corner] ne $corner} {
             continue
@@ -116,19 +130,61 @@ proc tresd::matching::spread {rows mismatch cells kind corner} {
         if {![dict exists $cells $cell]} {
             return -code error "sensitivity table: cell $cell is not in the design"
         }
-        set role [role [dict get $cells $cell devices] [dict get $row device] $cell]
+        set devices [dict get $cells $cell devices]
+        set device  [owner $devices [dict get $row device] $cell]
+        set role    [role $devices $device $cell]
         if {$role in $capacitors} {
             continue
         }
         set size [dict get $cells $cell sizes $role]
+        incr found
+        if {[dict exists $size series]} {
+            set key [list $cell $device $role]
+            if {![dict exists $stacks $key]} {
+                dict set stacks $key 0.0
+            }
+            dict set stacks $key [expr {[dict get $stacks $key] + [dict get $row figure]}]
+            continue
+        }
         set sigma [tresd::mismatch::sigma $mismatch [fit_role $cell $role [dict get $size l]] [dict get $size w] [dict get $size l]]
         set sum [expr {$sum + pow([dict get $row figure] * 1e3 * $sigma, 2)}]
-        incr found
+    }
+    dict for {key figure} $stacks {
+        lassign $key cell device role
+        set size  [dict get $cells $cell sizes $role]
+        set area  [expr {[dict get $size series] * [dict get $size w]}]
+        set sigma [tresd::mismatch::sigma $mismatch [fit_role $cell $role [dict get $size l]] $area [dict get $size l]]
+        set sum [expr {$sum + pow($figure * 1e3 * $sigma, 2)}]
     }
     if {!$found} {
         return -code error "sensitivity table: no $kind rows at $corner"
     }
     return [expr {sqrt($sum)}]
+}
+
+# The device of the design that a row's device belongs to: itself, or the
+# first device of the stack whose later device it names
+proc tresd::matching::owner {devices name cell} {
+    foreach {device role pins} $devices {
+        if {$device eq $name} {
+            return $name
+        }
+    }
+    if {[regexp {^(.*)[B-Z]$} $name -> first]} {
+        foreach {device role pins} $devices {
+            if {$device eq $first && $role in [series_roles]} {
+                return $first
+            }
+        }
+    }
+    return -code error "sensitivity table: device $name is not in $cell"
+}
+
+# Series roles of both cells, the expander's and GM2's replicas of them
+proc tresd::matching::series_roles {} {
+    concat $tresd::expander::series_roles [lmap role $tresd::expander::series_roles {
+        string cat $tresd::transresistor::prefix $role
+    }]
 }
 
 proc tresd::matching::role {devices name cell} {
@@ -143,6 +199,30 @@ proc tresd::matching::role {devices name cell} {
 # Predicted sigma of the DC gain in dB
 proc tresd::matching::gain {rows mismatch cells {corner tt}} {
     spread $rows $mismatch $cells gain $corner
+}
+
+# The nominal schematic's DC gain in dB at corner, from the table
+proc tresd::matching::mean {rows corner} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row kind] eq "nominal" && [dict get $row corner] eq $corner} {
+            lappend found [dict get $row figure]
+        }
+    }
+    if {[llength $found] != 1} {
+        return -code error "sensitivity table: [llength $found] nominal rows at $corner, not one"
+    }
+    lindex $found 0
+}
+
+# Mean and sigma of the DC gain at each corner of the budget
+proc tresd::matching::gains {rows mismatch cells} {
+    variable gain_corners
+    set gains [dict create]
+    foreach corner $gain_corners {
+        dict set gains $corner [dict create mean [mean $rows $corner] sigma [gain $rows $mismatch $cells $corner]]
+    }
+    return $gains
 }
 
 # Predicted sigma of GM1's input offset in V
@@ -178,17 +258,33 @@ proc tresd::matching::combined {offset follower} {
 # ------------------------------------------------------------------------------
 
 # An empty result when both predictions keep their budgets, or the message
-# that names the first figure past its budget
-proc tresd::matching::check {gain spread} {
-    variable gain_budget
+# that names the first figure past its budget. gains maps each corner to
+# the DC gain's mean and sigma in dB.
+proc tresd::matching::check {gains spread} {
+    variable gain_limit
+    variable gain_corners
     variable spread_budget
-    foreach {name value} [list gain $gain spread $spread] {
-        if {![string is double -strict $value] || $value != $value || $value < 0 || $value > 1e30} {
-            return -code error "predicted $name '$value' is not a number of 0 or more"
+    variable sigmas
+    foreach corner $gain_corners {
+        if {![dict exists $gains $corner mean] || ![dict exists $gains $corner sigma]} {
+            return -code error "no predicted DC gain at $corner"
+        }
+        foreach name {mean sigma} {
+            set value [dict get $gains $corner $name]
+            if {![string is double -strict $value] || $value != $value || abs($value) > 1e30 || ($name eq "sigma" && $value < 0)} {
+                return -code error "predicted DC-gain $name '$value' at $corner is not a number"
+            }
         }
     }
-    if {$gain > $gain_budget + 1e-12} {
-        return [format "predicted DC-gain sigma %.3f dB passes the budget of %.2f dB" $gain $gain_budget]
+    if {![string is double -strict $spread] || $spread != $spread || $spread < 0 || $spread > 1e30} {
+        return -code error "predicted spread '$spread' is not a number of 0 or more"
+    }
+    foreach corner $gain_corners {
+        dict with gains $corner {}
+        if {abs($mean) + $sigmas * $sigma > $gain_limit + 1e-12} {
+            return [format "predicted DC gain at %s, mean %+.3f dB with 3 sigma of %.3f dB, passes the specification's %.1f dB" \
+                        $corner $mean [expr {$sigmas * $sigma}] $gain_limit]
+        }
     }
     if {$spread > $spread_budget + 1e-12} {
         return [format "predicted 3 sigma of GM1's offset with the followers' %.2f mV passes the budget of %.1f mV" \

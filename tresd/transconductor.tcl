@@ -23,12 +23,27 @@ namespace eval tresd::transconductor {
     # Above m = 1 they widen with it to hold their densities. Below it they
     # keep their m = 1 widths, since their share of GM1's offset grows as
     # 1 / sqrt(W L).
+    #
+    # The kit's 5 V pfet gives about 7 % more current for each volt of
+    # V_SD, at 6 um as at 20 um, and at slow_cold the capacitor node leaves
+    # XPO 0.72 V against the 1.18 V of its diode XPC. XPO then ran 3.1 %
+    # short, which put 2.0 mV of offset on GM1 in the loop, +0.198 dB on the
+    # DC gain and most of the second harmonic at slow_cold. XPM sets XPC's
+    # drain a gate-source voltage over the follower's output inn, so that
+    # XPC's drain follows the capacitor node where the supply is short. It
+    # runs at the tail's density in the vdd well, whose body effect lifts
+    # its V_SG to about 0.13 V over the follower's V_GS at slow_cold while
+    # it stays near weak inversion, so that it leaves XPC saturated at the
+    # top of the tuning range. The schematic's DC gain at slow_cold fell to
+    # +0.029 dB. Where the supply is ample XPM falls into triode, and XPC
+    # runs as the diode it was.
     variable plan {
         input_p      {device pfet  length 8.0  density -}
         tail_p       {device pfet  length 4.0  density 2.5e-7}
         tail_copy_p  {device pfet  length 4.0  density copy}
         output_p     {device pfet  length 6.0  density 8.3333e-8}
         load_n       {device nfet  length 20.0 density 6.6667e-7}
+        match_p      {device pfet  length 4.0  density 2.5e-7}
     }
 
     # Fitted lengths of the pair and their roles in the kit table. The
@@ -60,7 +75,8 @@ namespace eval tresd::transconductor {
     variable nodes {
         da  {role load_n    gates {load_n 2}    drains {input_p 2  load_n 1}}
         db  {role load_n    gates {load_n 2}    drains {input_p 2  load_n 1}}
-        dc  {role output_p  gates {output_p 2}  drains {load_n 1  output_p 1}}
+        dc  {role output_p  gates {output_p 2}  drains {load_n 1  match_p 1}}
+        x   {role match_p   gates {}            drains {output_p 1  match_p 1}}
     }
 
     # Devices in schematic order, as drain gate source body. Each side of
@@ -80,7 +96,8 @@ namespace eval tresd::transconductor {
         XNC   load_n       {dc     da     vss  vss}
         XNB   load_n       {db     db     vss  vss}
         XNO   load_n       {out    db     vss  vss}
-        XPC   output_p     {dc     dc     vdd  vdd}
+        XPM   match_p      {dc     inn    x    vdd}
+        XPC   output_p     {x      dc     vdd  vdd}
         XPO   output_p     {out    dc     vdd  vdd}
     }
 
@@ -255,7 +272,10 @@ proc tresd::transconductor::thermal_voltage {temp} {
 }
 
 # Delay in s that the pair's gates add behind the follower that drives
-# one input, whose source conductance is gm + gmb
+# one input, whose source conductance is gm + gmb. XPM's gate on inn is
+# left out. It put 202 fF on inn beside the pair's 244 fF in an AC run of
+# the default schematic at tt, which this model would count as 1.7 % more
+# cutoff, where the schematic's loop read 0.5 % more with XPM than without.
 proc tresd::transconductor::lag {sizes conductance} {
     variable pair_capacitance
     variable halves
@@ -295,18 +315,22 @@ proc tresd::transconductor::voltages {table sizes corner tune vdd span well} {
     set current [side $sizes $tune]
     set da [dict get [point $table $sizes load_n $corner $current] vgs]
     set dc [expr {$vdd - [dict get [point $table $sizes output_p $corner $current] vgs]}]
+    set match [dict get [point $table $sizes match_p $corner $current] vgs]
     dict create \
-        top     [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_high $vdd $well] da $da dc $dc out $vcap_high] \
-        bottom  [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_low  $vdd $well] da $da dc $dc out $vcap_low]
+        top     [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_high $vdd $well] da $da dc $dc out $vcap_high \
+                     x [expr {max($dc, $vin_high + $match)}]] \
+        bottom  [dict create vdd $vdd cs [source $table $sizes $corner $tune $vin_low  $vdd $well] da $da dc $dc out $vcap_low \
+                     x [expr {max($dc, $vin_low + $match)}]]
 }
 
-# Saturation margins of the devices that are not diodes. The tail and the
-# output pfet are judged at the top of the spans, the pair and the output
-# nfet at the bottom.
+# Saturation margins of the devices that are not diodes. The tail, the
+# output pfet and XPC under XPM are judged at the top of the spans, the
+# pair and the output nfet at the bottom. XPM itself may fall into triode,
+# where it leaves XPC's drain near its gate.
 proc tresd::transconductor::drops {table sizes corner tune voltages} {
     variable halves
     foreach {key where} {top top bottom bottom} {
-        foreach net {vdd cs da dc out} {
+        foreach net {vdd cs da dc out x} {
             if {![dict exists $voltages $where $net]} {
                 return -code error "no voltage of net $net at the $where"
             }
@@ -320,7 +344,8 @@ proc tresd::transconductor::drops {table sizes corner tune voltages} {
     dict with voltages top {}
     set margins [list \
         [list XT1 tail_copy_p  [expr {$vdd - $cs - $tail}]] \
-        [list XPO output_p     [expr {$vdd - $out - $output}]]]
+        [list XPO output_p     [expr {$vdd - $out - $output}]] \
+        [list XPC output_p     [expr {$vdd - $x - $output}]]]
     dict with voltages bottom {}
     lappend margins \
         [list XIA1 input_p     [expr {$cs - $da - $input}]] \

@@ -86,14 +86,23 @@ proc tresd::transresistor::size {expander ratio} {
             w [tresd::expander::snap [expr {$ratio * [dict get $size w]}]] l [dict get $size l]]
     }
     tresd::expander::check_limits $sizes
-    return [tresd::expander::fingers $sizes]
+    set sizes [tresd::expander::fingers $sizes]
+
+    # A stack keeps the expander's count and fingers.
+    dict for {role size} $expander {
+        if {[dict exists $size series] && [dict exists $sizes $prefix$role]} {
+            dict set sizes $prefix$role nf     [dict get $size nf]
+            dict set sizes $prefix$role series [dict get $size series]
+        }
+    }
+    return $sizes
 }
 
 # Gate from bp to vdd in whole fingers of the tallest pfet's width, as
 # many as the pfet row takes without passing the nfet row
 proc tresd::transresistor::decoupling {sizes} {
     set gate_length $tresd::capacitor::gate_length
-    set found [tresd::area::rows srd_transresistor [devices] $sizes]
+    set found [tresd::area::rows srd_transresistor [tresd::expander::drawn [devices] $sizes] $sizes]
     lassign [dict get $found rows pfet] pfet_length
     lassign [dict get $found rows nfet] nfet_length
     set width 0.0
@@ -111,7 +120,7 @@ proc tresd::transresistor::decoupling {sizes} {
 # Devices and sizes of the drawn cell, the signal path and its gate
 proc tresd::transresistor::cell {sizes} {
     variable gates
-    list [concat [devices] $gates] [dict merge $sizes [decoupling $sizes]]
+    list [concat [tresd::expander::drawn [devices] $sizes] $gates] [dict merge $sizes [decoupling $sizes]]
 }
 
 # Sizes under the expander's role names, for the expander's procedures

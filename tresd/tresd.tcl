@@ -34,6 +34,7 @@ namespace eval tresd {
         --limits      signoff/srd_lpf1.limits.toml
         --well        source
         --tail        auto
+        --series      auto
         --out         build/tresd
         --schematics  xschem
     }
@@ -105,7 +106,7 @@ proc tresd::main {arguments} {
             puts -nonewline [dict get [size {*}[lrange $arguments 1 end]] report]
         }
         "" - help - --help {
-            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--tail auto\] \[--kit kit/fit.tsv\] \[--mismatch kit/mismatch.tsv\] \[--sensitivity benches/sensitivity.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
+            puts "usage: tresd size \[--cutoff 200k\] \[--tuning 100n:10u\] \[--cap 10p\] \[--vdd 3.0:3.6\] \[--standby 1u\] \[--well source\] \[--tail auto\] \[--series auto\] \[--kit kit/fit.tsv\] \[--mismatch kit/mismatch.tsv\] \[--sensitivity benches/sensitivity.tsv\] \[--limits signoff/srd_lpf1.limits.toml\] \[--out build/tresd\] \[--schematics xschem\]"
         }
         default {
             return -code error "unknown command '$command', try 'tresd help'"
@@ -158,6 +159,12 @@ proc tresd::inputs {options} {
     } else {
         dict set inputs tail auto
     }
+    if {${--series} ne "auto"} {
+        if {![string is integer -strict ${--series}] || ${--series} < 1 || ${--series} > $tresd::expander::series_max} {
+            return -code error "--series: ${--series} is not auto or a count from 1 to $tresd::expander::series_max"
+        }
+    }
+    dict set inputs series ${--series}
     return $inputs
 }
 
@@ -198,6 +205,37 @@ proc tresd::path {name} {
 # ------------------------------------------------------------------------------
 
 proc tresd::design {inputs table caps mismatch sensitivities} {
+    set refusals {}
+
+    # The feed's stacks grow while the DC-gain budget refuses the design,
+    # from one device to series_max, unless --series holds them. Without a
+    # sensitivity table nothing is predicted, and an automatic stack stays
+    # at one device.
+    set series_low  1
+    set series_high [expr {$sensitivities eq "none" ? 1 : $tresd::expander::series_max}]
+    if {[dict get $inputs series] ne "auto"} {
+        set series_low  [dict get $inputs series]
+        set series_high [dict get $inputs series]
+    }
+    for {set series $series_low} {$series <= $series_high} {incr series} {
+        try {
+            return [design_series $inputs $table $caps $mismatch $sensitivities $series]
+        } trap {TRESD BOUND} {message options} {
+            lappend refusals [list [rank $message] $message]
+            if {![string match "matching bound: predicted DC gain *" $message]} {
+                break
+            }
+        }
+    }
+
+    # lsort keeps equals in their order, so a tie goes to the last stack
+    # tried, whose figure is the nearest to the budget
+    set furthest [lindex [lsort -integer -decreasing -index 0 [lreverse $refusals]] 0 1]
+    return -code error -errorcode {TRESD BOUND -} $furthest
+}
+
+# The design with the feed's stacks at series devices
+proc tresd::design_series {inputs table caps mismatch sensitivities series} {
     variable replica_ratio
     variable density_band
     variable band_steps
@@ -206,9 +244,9 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
 
     # Expander and its replica
     try {
-        set sizes [tresd::expander::size $table $standby]
+        set sizes [tresd::expander::size $table $standby $series]
     } on error message {
-        return -code error "device limits bound: --standby [tresd::units::format $standby A]: $message"
+        return -code error -errorcode {TRESD BOUND -} "device limits bound: --standby [tresd::units::format $standby A]: $message"
     }
     set replica [tresd::transresistor::size $sizes $replica_ratio]
 
@@ -218,7 +256,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
     try {
         set capacitor [tresd::capacitor::size [dict get $inputs cap] $needs]
     } on error message {
-        return -code error "device limits bound: --cap [tresd::units::format [dict get $inputs cap] F]: $message"
+        return -code error -errorcode {TRESD BOUND -} "device limits bound: --cap [tresd::units::format [dict get $inputs cap] F]: $message"
     }
 
     # GM1's pair at the plan's length first. Its length moves only for the
@@ -258,7 +296,7 @@ proc tresd::design {inputs table caps mismatch sensitivities} {
 
     # lsort keeps equals in their order, so a tie goes to the first tried
     set furthest [lindex [lsort -integer -decreasing -index 0 $refusals] 0 1]
-    return -code error $furthest
+    return -code error -errorcode {TRESD BOUND -} $furthest
 }
 
 # Refusal of a design at a bound, from a format and its values
@@ -370,7 +408,7 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
         bound "supply bound: the estimate of %.2f uA at I_B %s with m = %.2f passes the limit of %.2f uA" \
             [expr {1e6 * $supply_total}] [tresd::units::format $tune_nominal A] $ratio [expr {1e6 * $supply_limit}]
     }
-    set area [tresd::area::estimate [list srd_expander $tresd::expander::devices $sizes \
+    set area [tresd::area::estimate [list srd_expander [tresd::expander::drawn $tresd::expander::devices $sizes] $sizes \
                                           srd_transresistor $gm2_devices $gm2_sizes \
                                           srd_transconductor $tresd::transconductor::devices $gm1 \
                                           srd_bias $tresd::bias::devices $bias] \
@@ -403,24 +441,26 @@ proc tresd::design_at {inputs table caps mismatch sensitivities sizes replica ca
                     tail_ratio $ratio pole $pole loop_capacitance $loop \
                     window $window tuning_nominal $tune_nominal]
 
-    # Spread under mismatch at tt, against the budgets of plan section 1.3.
-    # A new device list has no sensitivity table yet, so the bench's first
-    # run on it takes a design sized with --sensitivity none.
+    # Spread under mismatch at tt and slow_cold, against the budgets of plan
+    # section 1.3. A new device list has no sensitivity table yet, so the
+    # bench's first run on it takes a design sized with --sensitivity none.
     if {$sensitivities eq "none"} {
         return [dict replace $result matching none]
     }
     set cells [dict create \
         srd_expander        [dict create devices $tresd::expander::devices        sizes $sizes] \
-        srd_transresistor   [dict create devices $gm2_devices                     sizes $gm2_sizes] \
+        srd_transresistor   [dict create devices [concat [tresd::transresistor::devices] $tresd::transresistor::gates] sizes $gm2_sizes] \
         srd_transconductor  [dict create devices $tresd::transconductor::devices  sizes $gm1] \
         srd_bias            [dict create devices $tresd::bias::devices            sizes $bias] \
         srd_capacitor       [dict create devices [tresd::capacitor::devices $capacitor] sizes [tresd::capacitor::sizes $capacitor]]]
+    set gains [tresd::matching::gains $sensitivities $mismatch $cells]
     set matching [dict create \
-        gain      [tresd::matching::gain $sensitivities $mismatch $cells] \
+        gain      [dict get $gains tt sigma] \
+        gains     $gains \
         offset    [tresd::matching::offset $sensitivities $mismatch $cells] \
         follower  [tresd::matching::follower $table $mismatch $sizes tt $standby]]
     dict set matching spread [tresd::matching::combined [dict get $matching offset] [dict get $matching follower]]
-    set refusal [tresd::matching::check [dict get $matching gain] [dict get $matching spread]]
+    set refusal [tresd::matching::check $gains [dict get $matching spread]]
     if {$refusal ne ""} {
         bound "matching bound: %s" $refusal
     }
@@ -703,6 +743,8 @@ proc tresd::report {design} {
     lappend lines [{*}$line "hold of n5 and p6" [format "%s and %s" \
                        [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates hold_n] hold_n] F] \
                        [tresd::units::format [tresd::capacitor::capacitance [dict get $design capacitor gates hold_p] hold_p] F]]]
+    lappend lines [{*}$line "feed of the level shift" [format "stacks of %d devices of %.2f/%.2f um" \
+                       [dict get $design sizes feed_p series] [dict get $design sizes feed_p w] [dict get $design sizes feed_p l]]]
     lappend lines [{*}$line "standby current" [tresd::units::format [dict get $inputs standby] A]]
     lappend lines [{*}$line "tuning current, nominal" [tresd::units::format [dict get $design tuning_nominal] A]]
     lappend lines [{*}$line "replica ratio k" [format %.3f [dict get $design ratio]]]
@@ -721,10 +763,13 @@ proc tresd::report {design} {
     lappend lines [{*}$line "least saturation margin" [format "%.1f mV at %s (%s of %s), %s, I_B %s" \
                        [expr {1e3 * $margin}] $device $role $cell $corner [tresd::units::format $tune_max A]]]
     if {[dict get $design matching] eq "none"} {
-        lappend lines [{*}$line "DC-gain sigma, predicted" "not predicted, sized with --sensitivity none"]
+        lappend lines [{*}$line "DC gain, predicted" "not predicted, sized with --sensitivity none"]
     } else {
-        lappend lines [{*}$line "DC-gain sigma, predicted" [format "%.3f dB, against %.2f dB" \
-                           [dict get $design matching gain] $tresd::matching::gain_budget]]
+        dict for {corner gain} [dict get $design matching gains] {
+            lappend lines [{*}$line "DC gain at $corner, predicted" [format "mean %+.3f dB, sigma %.3f dB, together %.3f dB against %.1f dB" \
+                               [dict get $gain mean] [dict get $gain sigma] \
+                               [expr {abs([dict get $gain mean]) + $tresd::matching::sigmas * [dict get $gain sigma]}] $tresd::matching::gain_limit]]
+        }
         lappend lines [{*}$line "GM1 offset sigma, predicted" [format "%.2f mV, followers %.2f mV" \
                            [expr {1e3 * [dict get $design matching offset]}] [expr {1e3 * [dict get $design matching follower]}]]]
         lappend lines [{*}$line "both as 3 sigma, predicted" [format "%.2f mV, against %.1f mV" \
@@ -814,14 +859,17 @@ proc tresd::parameters {design} {
         area_tresd  [dict get $design area total]
     if {[dict get $design matching] ne "none"} {
         lappend values \
-            sigma_gain    [dict get $design matching gain] \
-            sigma_gm1     [dict get $design matching offset] \
-            sigma_follow  [dict get $design matching follower] \
-            spread_gm1    [dict get $design matching spread]
+            sigma_gain            [dict get $design matching gain] \
+            sigma_gain_slow_cold  [dict get $design matching gains slow_cold sigma] \
+            gain_mean_tt          [dict get $design matching gains tt mean] \
+            gain_mean_slow_cold   [dict get $design matching gains slow_cold mean] \
+            sigma_gm1             [dict get $design matching offset] \
+            sigma_follow          [dict get $design matching follower] \
+            spread_gm1            [dict get $design matching spread]
     }
     set lines [list "* srd_lpf1.param    Design values written by tresd size, do not edit"]
     foreach {name value} $values {
-        lappend lines [format ".param %-18s = %.6e" $name $value]
+        lappend lines [format ".param %-20s = %.6e" $name $value]
     }
     return "[join $lines \n]\n"
 }
@@ -887,7 +935,7 @@ proc tresd::size {args} {
     set schematics [dict get $options --schematics]
     set capacitor [dict get $design capacitor]
     set cells [list \
-        srd_expander        $tresd::expander::ports        $tresd::expander::devices        [dict get $design sizes] \
+        srd_expander        $tresd::expander::ports        [tresd::expander::drawn $tresd::expander::devices [dict get $design sizes]] [dict get $design sizes] \
         srd_transresistor   $tresd::transresistor::ports   {*}[tresd::transresistor::cell [dict get $design replica]] \
         srd_transconductor  $tresd::transconductor::ports  $tresd::transconductor::devices  [dict get $design gm1_sizes] \
         srd_bias            $tresd::bias::ports            $tresd::bias::devices            [dict get $design bias] \

@@ -16,13 +16,15 @@ test area-ring-hand "a ring is nf L plus its strips plus 1.66 um wide and a fing
     }
 } -result {{33.95 14.43} {5.66 18.06} {39.11 22.02}}
 
-# GM2 as drawn at e795068: the pfet row XPT1, XPT2, XM2 and XM4 is 70.54 um
-# with its one well gap, the nfet row 203.09 um
-test area-rows-gm2 "GM2's rows without its gate are 70.54 and 203.09 um" -body {
+# GM2 of the default design as drawn: the pfet row of XPT1, XPT1B, XPT2,
+# XPT2B, XM2 and XM4 is 113.86 um with its one well gap, 196.39 um with
+# XDG as the vdd rail of the GDS reads, and the nfet row 207.09 um
+test area-rows-gm2 "GM2's rows without its gate are 113.86 and 207.09 um" -body {
     set design [tresd_size [scratch]]
-    set rows [dict get [tresd::area::rows srd_transresistor [tresd::transresistor::devices] [dict get $design replica]] rows]
+    set replica [dict get $design replica]
+    set rows [dict get [tresd::area::rows srd_transresistor [tresd::expander::drawn [tresd::transresistor::devices] $replica] $replica] rows]
     list [format %.2f [lindex [dict get $rows pfet] 0]] [format %.2f [lindex [dict get $rows nfet] 0]]
-} -result {70.54 203.09}
+} -result {113.86 207.09}
 
 test area-rows-cell "a cell with no count of wells stops" -body {
     tresd::area::rows nokit_cell {} {}
@@ -53,10 +55,10 @@ proc top {boxes capacitor} {
     }
 }
 
-# 275 um expander, 40 um tall with a 18 um pfet row, GM2 200 by 40, GM1 150
-# by 45, srd_bias 60 by 39, so that the expander sets the width while the
-# capacitor and srd_bias fit
-set boxes [boxes {275.0 40.0 18.0} {200.0 40.0 18.0} {150.0 45.0 18.0} {60.0 39.0 18.0}]
+# 275 um expander, 40 um tall with a pfet row 18 um tall and 120 um long,
+# GM2 200 by 40, GM1 150 by 45, srd_bias 60 by 39, so that the expander
+# sets the width while the capacitor and srd_bias fit
+set boxes [boxes {275.0 40.0 18.0 120.0} {200.0 40.0 18.0 60.0} {150.0 45.0 18.0 150.0} {60.0 39.0 18.0 60.0}]
 
 test area-top-hand "the default floor plan's box is the expander's width and the three rows' height" -body {
     format %.2f [top $boxes {100.0 50.0}]
@@ -73,9 +75,20 @@ test area-top-rise "a capacitor just past the expander's channel raises the expa
 
 test area-top-width "the widest of the expander, GM1 with the capacitor and GM2 with srd_bias sets the width, in any order" -body {
     set wide_cap  [top $boxes {130.0 50.0}]
-    set wide_bias [top [boxes {275.0 40.0 18.0} {200.0 40.0 18.0} {150.0 45.0 18.0} {80.0 39.0 18.0}] {100.0 50.0}]
+    set wide_bias [top [boxes {275.0 40.0 18.0 120.0} {200.0 40.0 18.0 60.0} {150.0 45.0 18.0 150.0} {80.0 39.0 18.0 60.0}] {100.0 50.0}]
     list [format %.2f [expr {$wide_cap / 126.0 - 3.0}]] [format %.2f [expr {$wide_bias / 126.0 - 3.0}]]
 } -result {281.50 282.00}
+
+# A capacitor 50 um tall passes GM1's 45.5 um and stands cell_gap right of
+# an expander's pfet row that reaches past GM1's 151.5 um, 200 + 2 + 100
+# = 302 um, while one 45 um tall stays at GM1's port gap either way
+test area-top-clear "a capacitor taller than GM1 stands clear of the expander's pfet row" -body {
+    set long [boxes {275.0 40.0 18.0 200.0} {200.0 40.0 18.0 60.0} {150.0 45.0 18.0 150.0} {60.0 39.0 18.0 60.0}]
+    list [format %.2f [expr {[top $long {100.0 50.0}] / 126.0 - 3.0}]] \
+         [format %.2f [expr {[top $boxes {100.0 50.0}] / 126.0 - 3.0}]] \
+         [format %.2f [expr {[top $long {130.0 45.0}] / 126.0 - 3.0}]] \
+         [format %.2f [expr {[top $long {130.0 45.6}] / 126.0 - 3.0}]]
+} -result {302.00 275.00 281.50 332.00}
 
 test area-top-missing "a top without srd_bias stops" -body {
     set ::stub_boxes $boxes
@@ -117,16 +130,16 @@ foreach {name need width} {garbled 4pF 24.0 narrow 4e-12 1.5 width {} 24.0} {
     } -returnCodes error -match glob -result "no finger of XDB fits*"
 }
 
-test bias-decoupling-default "bp's gates in the default design reach 56 times GM2's XM4 gate" -body {
+test bias-decoupling-default "bp's gates in the default design reach 59 times GM2's XM4 gate" -body {
     set design [tresd_size [scratch]]
     set total 0.0
     foreach size [list [dict get $design capacitor gates decouple_p] [dict get $design gm2_sizes decouple_p] \
                       [dict get $design bias decouple_p]] {
         set total [expr {$total + [tresd::capacitor::capacitance $size]}]
     }
-    set target [expr {56.0 * [tresd::capacitor::capacitance [dict get $design replica replica_shift_p]]}]
+    set target [expr {59.0 * [tresd::capacitor::capacitance [dict get $design replica replica_shift_p]]}]
     list [expr {$total >= $target}] [format %.1f [expr {1e12 * $total}]]
-} -result {1 16.4}
+} -result {1 17.3}
 
 test bias-decoupling-height "XDB keeps srd_bias within GM2's height" -body {
     set design [tresd_size [scratch]]
@@ -135,12 +148,12 @@ test bias-decoupling-height "XDB keeps srd_bias within GM2's height" -body {
     expr {$bias <= $gm2 + 1e-9}
 } -result 1
 
-# GM2's pfet row of 70.54 um leaves 132.55 um of its nfet row: one finger
-# of 21.66 um and five more of 20.29 um fit, a seventh would pass it
-test transresistor-decoupling-fill "GM2's gate fills its pfet row with six fingers of the row's height" -body {
+# GM2's pfet row of 113.86 um leaves 93.23 um of its nfet row: one finger
+# of 21.66 um and three more of 20.29 um fit, a fifth would pass it
+test transresistor-decoupling-fill "GM2's gate fills its pfet row with four fingers of the row's height" -body {
     set design [tresd_size [scratch]]
     dict get [tresd::transresistor::decoupling [dict get $design replica]] decouple_p
-} -result {device pfet w 96.24 l 20.0 nf 6}
+} -result {device pfet w 64.16 l 20.0 nf 4}
 
 test transresistor-decoupling-nets "XDG holds bp to vdd, drain, source and body on the rail" -body {
     set tresd::transresistor::gates

@@ -35,7 +35,7 @@ test capacitor-default-gates "the default design's gates and their capacitance i
         format "%s %s/%s nf %d %.2f" [dict get $size device] [dict get $size w] [dict get $size l] [dict get $size nf] \
             [expr {1e12 * [tresd::capacitor::capacitance $size $role]}]
     }
-} -result {{nfet 38.14/20.0 nf 2 2.17} {pfet 118.62/20.0 nf 3 6.76} {nfet 57.21/20.0 nf 3 3.16} {pfet 79.08/20.0 nf 2 3.01}}
+} -result {{nfet 60.39/20.0 nf 3 3.44} {pfet 118.62/20.0 nf 3 6.76} {nfet 40.26/20.0 nf 2 2.22} {pfet 79.08/20.0 nf 2 3.01}}
 
 # One column of units a finger, so that each row's fingers, of the row's
 # one width, fill the columns
@@ -47,7 +47,7 @@ test capacitor-default-columns "each row's decoupling and hold fingers fill the 
         [lmap role {decouple_p hold_p decouple_n hold_n} {
             format %.2f [expr {[dict get $gates $role w] / [dict get $gates $role nf]}]
         }] [dict get $array widths]
-} -result {5 5 {39.54 39.54 19.07 19.07} {39.54 19.07}}
+} -result {5 5 {39.54 39.54 20.13 20.13} {39.54 20.13}}
 
 # 2.0 fF/um2 by 18.07^2 um2 plus 0.19 fF/um by 4 x 18.07 um
 test capacitor-unit-hand "a unit's value is the plate and its four edges" -body {
@@ -61,13 +61,11 @@ test capacitor-side-max "a finger carries a unit of 18.29 um at most" -body {
         [format %.2f [expr {min(min(21.66, 20.29) - 1.64 - 0.36, 20.0 - 2 * 0.50)}]]
 } -result {18.29 18.29}
 
-# 117.3 um of five columns at the pfet pitch of 21.66 um and 9 um of
-# rings, by 68.61 um of two rows of 39.54 and 19.07 um and 10 um of rails
 # 5 columns of 21.66 um with 10.25 um of ports, rings and spines, and
-# fingers of 39.54 and 19.07 um with 9.13 um of rails, rings and channel
-test capacitor-area "the default array's footprint is 118.55 by 67.74 um" -body {
+# fingers of 39.54 and 20.13 um with 9.13 um of rails, rings and channel
+test capacitor-area "the default array's footprint is 118.55 by 68.80 um" -body {
     lmap value [dict get $default capacitor footprint] {format %.2f $value}
-} -result {118.55 67.74}
+} -result {118.55 68.80}
 
 # Four units of 2.00 um, the fewest the search forms, make 38.08 fF.
 test capacitor-small-at "four units of the kit's 2 um stand" -body {

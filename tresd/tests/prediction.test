@@ -93,8 +93,8 @@ foreach {corner process temperature vdd} {tt tt 27 3.3 slow_cold ss -40 3.0} {
 
     # A listed miss at tt, run with -constraints knownBug. The feed of the
     # level shift copies its diodes at a lower V_DS than theirs, which
-    # leaves the standby 4.4 % low, and tresd's slope reads 4.6 % high
-    # (2.553e-05 against 2.441e-05 S). tresd does not model the feed yet.
+    # leaves the standby low, and tresd's slope reads 4.7 % high
+    # (2.565e-05 against 2.451e-05 S). tresd does not model the feed yet.
     set constraints {ngspice xschem}
     if {$corner eq "tt"} {
         lappend constraints knownBug
@@ -192,18 +192,19 @@ test prediction-delay "GM1's delay within 25 % of an AC run of its schematic at 
     }
 } -result within
 
-# The pair's gates as the follower on inn sees them, with inp held, as
-# tresd counts them in the followers' lag (review R28)
+# The pair's gates as the follower on inp sees them, with inn held, as
+# tresd counts them in the followers' lag (review R28). inn carries XPM's
+# gate as well, which tresd leaves out of the lag.
 test prediction-pair-load "the pair's gate load on one input within 10 % of an AC run at tt" -constraints {ngspice xschem} -body {
     set figures [run_deck $folder pair [list \
         "* pair gate load" \
         ".lib $library tt" \
         ".include [file join $folder srd_transconductor.spice]" \
         "vdd vdd 0 3.3" "vss vss 0 0" "it itune 0 1u" \
-        "vp inp 0 0.9" "vn inn 0 dc 0.9 ac 1" "vo out 0 2.1" \
+        "vp inp 0 dc 0.9 ac 1" "vn inn 0 0.9" "vo out 0 2.1" \
         "xdut vdd vss itune inp inn out srd_transconductor" \
         ".control" "set num_threads = 1" "ac lin 1 100k 100k" \
-        "let load = -imag(i(vn)) / (2 * pi * 100e3)" "print load" ".endc" ".end"] {load}]
+        "let load = -imag(i(vp)) / (2 * pi * 100e3)" "print load" ".endc" ".end"] {load}]
     set predicted [expr {[tresd::transconductor::lag [dict get $design gm1_sizes] 1.0]}]
     set error [expr {$predicted / [dict get $figures load] - 1.0}]
     puts [format "    pair load: tresd %.4g F, ngspice %.4g F, error %+.1f %%" $predicted [dict get $figures load] [expr {100 * $error}]]

@@ -18,14 +18,22 @@ proc netlist {schematic folder} {
     return $text
 }
 
-# Cell, its devices, the design key of its sizes and its port line
+# Cell, its devices as drawn, the design key of its sizes and its port line
 set cells [list \
     srd_expander        $tresd::expander::devices        sizes      "vdd vss ibias vcap vin vg n5 gp out bn bp p6 nd pf" \
     srd_transresistor   [concat [tresd::transresistor::devices] $tresd::transresistor::gates]  gm2_sizes  "vdd vss vx vxs vxg n5 bn bp nd pf" \
     srd_transconductor  $tresd::transconductor::devices  gm1_sizes  "vdd vss itune inp inn out" \
     srd_bias            $tresd::bias::devices            bias       "vdd vss ibias bias_e bp"]
 
+# The stacks of the default design are drawn out
+set default [tresd_size [scratch]]
+set drawn [dict create]
 foreach {cell devices key ports} $cells {
+    dict set drawn $cell [tresd::expander::drawn $devices [dict get $default $key]]
+}
+
+foreach {cell devices key ports} $cells {
+    set devices [dict get $drawn $cell]
     test schematic-netlist-$cell "every device of $cell lands on its planned nets and size" -constraints xschem -body {
         set folder [scratch]
         set design [tresd_size $folder]

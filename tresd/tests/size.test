@@ -65,7 +65,7 @@ test size-supply-under-need "5 mV under the need stops, naming the device, role 
     set needed [dict get [tresd_size [scratch]] needed]
     set low [format %.3f [expr {$needed - 0.005}]]
     set code [catch {tresd_size [scratch] --vdd $low:3.6} message]
-    list $code [string match "headroom bound: at $low V XNS (mirror_n of srd_expander) is * mV short of saturation at slow_cold*" $message]
+    list $code [string match "headroom bound: at $low V XPC (output_p of srd_transconductor) is * mV short of saturation at slow_cold*" $message]
 } -result {1 1}
 
 test size-least-corner "GM1's XIA1 at fast_hot holds the least margin at 3.0 V" -body {
@@ -306,6 +306,100 @@ test size-parameters "the parameter file carries the standby and the nominal tun
     list [format %.3g $isb] [format %.3g $nominal]
 } -result {1.05e-06 1e-06}
 
+# XPM leaves XPC's drain at inn plus its own V_SG where that lies over XPC's
+# gate dc, and at dc where XPM falls into triode
+test size-xpc-drain "XPC's drain is the greater of dc and inn plus XPM's V_SG, either way round" -body {
+    set table [tresd::kit::load kit/fit.tsv]
+    set gm1 [dict get [tresd_size [scratch]] gm1_sizes]
+    set voltages [tresd::transconductor::voltages $table $gm1 tt 1e-5 3.3 {0.1 1.25 1.6 2.7} source]
+    set match [dict get [tresd::transconductor::point $table $gm1 match_p tt [tresd::transconductor::side $gm1 1e-5]] vgs]
+    list [expr {abs([dict get $voltages top x] - (1.25 + $match)) < 1e-12}] [expr {1.25 + $match > [dict get $voltages top dc]}] \
+         [expr {[dict get $voltages bottom x] == [dict get $voltages bottom dc]}] [expr {0.1 + $match < [dict get $voltages bottom dc]}]
+} -result {1 1 1 1}
+
+test size-xpc-margin "XPC's margin is vdd less its drain less 2 I / gm, and a drain 1 mV past its edge is negative" -body {
+    set table [tresd::kit::load kit/fit.tsv]
+    set gm1 [dict get [tresd_size [scratch]] gm1_sizes]
+    set voltages [tresd::transconductor::voltages $table $gm1 tt 1e-5 3.3 {0.6 1.25 1.6 2.7} source]
+    set saturation [dict get [tresd::transconductor::point $table $gm1 output_p tt [tresd::transconductor::side $gm1 1e-5]] saturation]
+    set margin [lindex [lsearch -inline -index 0 [tresd::transconductor::drops $table $gm1 tt 1e-5 $voltages] XPC] 2]
+    dict set voltages top x [expr {3.3 - $saturation + 0.001}]
+    set past [lindex [lsearch -inline -index 0 [tresd::transconductor::drops $table $gm1 tt 1e-5 $voltages] XPC] 2]
+    list [expr {abs($margin - (3.3 - [dict get [tresd::transconductor::voltages $table $gm1 tt 1e-5 3.3 {0.6 1.25 1.6 2.7} source] top x] - $saturation)) < 1e-12}] \
+         [format %.4f $past]
+} -result {1 -0.0010}
+
+test size-xpc-missing "a drain voltage missing from the set fails" -body {
+    set table [tresd::kit::load kit/fit.tsv]
+    set gm1 [dict get [tresd_size [scratch]] gm1_sizes]
+    set voltages [tresd::transconductor::voltages $table $gm1 tt 1e-5 3.3 {0.6 1.25 1.6 2.7} source]
+    dict unset voltages bottom x
+    tresd::transconductor::drops $table $gm1 tt 1e-5 $voltages
+} -returnCodes error -result "no voltage of net x at the bottom"
+
+# ------------------------------------------------------------------------------
+# Stacks of the level shift's feed
+# ------------------------------------------------------------------------------
+
+proc feed_devices {series} {
+    set sizes [tresd::expander::size [tresd::kit::load kit/fit.tsv] 1e-6 $series]
+    lmap {name role pins} [tresd::expander::drawn $tresd::expander::devices $sizes] {
+        expr {$role eq "feed_p" ? [list $name {*}$pins] : [continue]}
+    }
+}
+
+test size-stack-one "a stack of one draws the feed as it stands" -body {
+    feed_devices 1
+} -result {{XPD pf pf vdd vdd} {XPT1 gp pf vdd vdd} {XPT2 gp pf vdd vdd}}
+
+test size-stack-two "a stack of two runs from each drain to vdd through a net of its own" -body {
+    feed_devices 2
+} -result {{XPD pf pf xpd_1 vdd} {XPDB xpd_1 pf vdd vdd} {XPT1 gp pf xpt1_1 vdd} {XPT1B xpt1_1 pf vdd vdd} {XPT2 gp pf xpt2_1 vdd} {XPT2B xpt2_1 pf vdd vdd}}
+
+test size-stack-three "a stack of three takes B and C and two nets" -body {
+    lrange [feed_devices 3] 0 2
+} -result {{XPD pf pf xpd_1 vdd} {XPDB xpd_1 pf xpd_2 vdd} {XPDC xpd_2 pf vdd vdd}}
+
+test size-stack-others "the devices of other roles stay as they are" -body {
+    set sizes [tresd::expander::size [tresd::kit::load kit/fit.tsv] 1e-6 2]
+    set drawn [tresd::expander::drawn $tresd::expander::devices $sizes]
+    set others [lmap {name role pins} $drawn {expr {$role eq "feed_p" ? [continue] : [list $name $role $pins]}}]
+    set plan [lmap {name role pins} $tresd::expander::devices {expr {$role eq "feed_p" ? [continue] : [list $name $role $pins]}}]
+    expr {$others eq $plan}
+} -result 1
+
+test size-stack-size "each device of a stack of two is twice as wide at one length, and stands for one device of the single width" -body {
+    set table [tresd::kit::load kit/fit.tsv]
+    set one [dict get [tresd::expander::size $table 1e-6 1] feed_p]
+    set two [dict get [tresd::expander::size $table 1e-6 2] feed_p]
+    list [format %.2f [expr {[dict get $two w] / [dict get $one w]}]] [expr {[dict get $two l] == [dict get $one l]}] \
+         [dict get $two series] [format %.2f [tresd::expander::width $two]] [format %.2f [dict get $one w]]
+} -result {2.00 1 2 4.00 4.00}
+
+test size-stack-count "a count of 0, 4 or two fails" -body {
+    set table [tresd::kit::load kit/fit.tsv]
+    lmap count {0 4 two} {catch {tresd::expander::size $table 1e-6 $count} message; set message}
+} -result {{series count '0' is not an integer from 1 to 3} {series count '4' is not an integer from 1 to 3} {series count 'two' is not an integer from 1 to 3}}
+
+test size-stack-replica "GM2's feed keeps the expander's count" -body {
+    set design [tresd_size [scratch]]
+    list [dict get $design sizes feed_p series] [dict get $design replica replica_feed_p series] \
+         [dict get $design replica replica_feed_p w] [dict get $design sizes feed_p w]
+} -result {2 2 8.0 8.0}
+
+test size-series-option "--series takes auto or a count from 1 to 3" -body {
+    lmap value {0 4 x} {catch {tresd_size [scratch] --series $value} message; set message}
+} -result {{--series: 0 is not auto or a count from 1 to 3} {--series: 4 is not auto or a count from 1 to 3} {--series: x is not auto or a count from 1 to 3}}
+
+# The default design's DC gain at slow_cold passes the budget with a stack
+# of one, so tresd takes two, the least count that keeps it.
+test size-series-least "the default design takes the least stack that keeps the DC-gain budget" -body {
+    set folder [scratch]
+    set refused [catch {tresd_size $folder --series 1} message]
+    list $refused [string match "matching bound: predicted DC gain at slow_cold, *" $message] \
+         [file exists [file join $folder out srd_lpf1.param]] [dict get [tresd_size [scratch]] sizes feed_p series]
+} -result {1 1 0 2}
+
 # ------------------------------------------------------------------------------
 # GM1 and GM2
 # ------------------------------------------------------------------------------
@@ -366,7 +460,7 @@ test size-replica-apart "GM2's roles are written apart from the expander's, at t
     set channel [open [file join $folder out srd_transresistor.dict]]
     set text [read $channel]
     close $channel
-    list [regexp -line {^shift_n\s} $text] [regexp -line {^replica_shift_n\s+\{w 2.50  l 16.00  nf 1\}$} $text] \
+    list [regexp -line {^shift_n\s} $text] [regexp -line {^replica_shift_n\s+\{w 3.13  l 20.00  nf 1\}$} $text] \
          [expr {[dict get $design replica replica_shift_p] eq [dict get $design sizes shift_p]}]
 } -result {0 1 1}
 
