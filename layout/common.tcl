@@ -635,18 +635,36 @@ proc layout::channel_draw {plan pins top} {
 # Two-row cells
 # ------------------------------------------------------------------------------
 
-# Device table and sizes of a cell, checked against the devices its rows place
+# Device table and sizes of a cell, checked against the devices its rows
+# place, and the rows with every stack drawn out
 proc layout::inputs {cell orders} {
     set sizes_path   [setting LAYOUT_SIZES build/tresd/$cell.dict]
     set devices_path [file rootname $sizes_path].devices
 
     set table [read_devices $devices_path]
     set sizes [read_sizes $sizes_path [roles $table]]
+    set orders [lmap order $orders {stacks $order $table}]
     set placed [lsearch -all -inline -exact -not [concat {*}$orders] well]
     if {[lsort $placed] ne [lsort [dict keys $table]]} {
         error "the rows place {[lsort $placed]} but $devices_path holds {[lsort [dict keys $table]]}"
     }
-    return [list $table $sizes]
+    return [list $table $sizes {*}$orders]
+}
+
+# Each device of a row followed by the later devices of its stack, as
+# XM3B and XM3C after XM3, where the device table holds them
+proc layout::stacks {order table} {
+    set drawn {}
+    foreach name $order {
+        lappend drawn $name
+        foreach letter {B C D E F G H} {
+            if {![dict exists $table $name$letter]} {
+                break
+            }
+            lappend drawn $name$letter
+        }
+    }
+    return $drawn
 }
 
 # Pfets under the vdd rail, nfets over the vss rail and one metal2 channel
@@ -658,7 +676,7 @@ proc layout::two_rows {cell upper_order lower_order ports probes {align centre}}
     set mag_folder [setting LAYOUT_MAG build/mag]
     file delete [file join $gds_folder $cell.gds]
 
-    lassign [inputs $cell [list $upper_order $lower_order]] table sizes
+    lassign [inputs $cell [list $upper_order $lower_order]] table sizes upper_order lower_order
     begin $cell
     lassign [draw_rows $table $sizes $upper_order $lower_order {} $align] rails tracks
 

@@ -13,6 +13,7 @@ namespace eval expander {
     # of the reference chain sits at the row ends, its nfets all at the left,
     # so that srd_transresistor, which lacks it, gives the signal path the
     # same order and ends its nfet row with the followers XMG and XNG too.
+    # The later devices of the stacks XM7 and XM3 follow their first.
     variable upper_order {XPB XPS XPN XPD XPT1 XPT2 XM2 XM6 well XM8 well XM4}
     variable lower_order {XM5 XNS XM7 XM3 XNP XND XNB1 XNB2 XM1 XMF XNF XMG XNG}
 

@@ -278,9 +278,14 @@ proc filter::floor_plan {blocks} {
     # Rows row_gap apart keep the facing wells hv nwell's 2.0 um apart.
     # The capacitor stands on GM1's vss and leaves port_gap between GM1 and
     # its ports for the columns that climb to the expander. The expander
-    # rises where the capacitor would reach its channel.
+    # rises where the capacitor would reach its channel. A capacitor taller
+    # than GM1 stands clear of the expander's pfet row, which may reach
+    # past GM1.
     set gm1_y      [expr {$gm2_height + $rows}]
     set cap_x      [expr {$gm1_width + [rule port_gap]}]
+    if {$cap_height > $gm1_height + $rows} {
+        set cap_x [expr {max($cap_x, [pfet_row_end $blocks] + $gap)}]
+    }
     set bias_x     [expr {$gm2_width + $gap}]
     set bias_y     [expr {$gm2_height - $bias_height}]
     if {$bias_y < 0} {
@@ -306,6 +311,15 @@ proc filter::floor_plan {blocks} {
     return $placed
 }
 
+# Right end of the expander's pfet row, whose rail is as long as the row,
+# with the expander's left edge at x 0
+proc filter::pfet_row_end {blocks} {
+    set block [dict get $blocks XE]
+    dict set block origin [origin $block 0 0]
+    lassign [at [dict create XE $block] XE vdd] - - right
+    return $right
+}
+
 # Height of a placed cell's channel over its lower edge
 proc filter::channel_floor {placed instance} {
     lassign [at $placed $instance] - bottom
@@ -319,7 +333,8 @@ proc filter::channel_floor {placed instance} {
 }
 
 # The capacitor may rise into the expander's row beside its pfet row, whose
-# rail is as long as the row, up to cell_gap under the channel.
+# rail is as long as the row, up to cell_gap under the channel. The floor
+# plan keeps it cell_gap clear of that row.
 proc filter::corner_check {placed} {
     set gap [rule cell_gap]
     lassign [at $placed XC] cap_left - - cap_top
@@ -328,12 +343,9 @@ proc filter::corner_check {placed} {
         return
     }
     set channel [expr {$expander_bottom + [channel_floor $placed XE]}]
-    lassign [at $placed XE vdd] - rail_bottom rail_right
+    lassign [at $placed XE vdd] - rail_bottom
     if {$rail_bottom > $channel} {
         error "the capacitor rises under the expander's nfet row, not its pfet row"
-    }
-    if {$rail_right + $gap > $cap_left} {
-        error "the capacitor at x [format %.2f $cap_left] rises within cell_gap of the expander's pfet row, which ends at x [format %.2f $rail_right]"
     }
     if {$cap_top + $gap > $channel + 1e-6} {
         error "the capacitor's top at y [format %.2f $cap_top] comes within cell_gap of the expander's channel at y [format %.2f $channel]"
@@ -421,15 +433,18 @@ proc filter::power {placed} {
     }
 
     # Capacitor's rails, vss on the lower band and vdd up from the middle
-    # band's end beside the expander's pfet row
+    # band's end beside the expander's pfet row. Where the expander's rail
+    # sets that end, the strap stands past it, clear of the row.
     lassign $lower - - band_right
     lassign [at $placed XC vss] x1 y1 x2 y2
     layout::rect metal1 $band_right $y1 $x1 $y2
     lassign $middle - band_low band_right
     lassign [at $placed XC vdd] x1 y1 x2 y2
+    lassign [at $placed XE vdd] - - rail_right
     set width [rule strap_width]
-    layout::rect metal1 [expr {$band_right - $width}] $band_low $band_right $y2
-    layout::rect metal1 [expr {$band_right - $width}] $y1 $x1 $y2
+    set strap [expr {$band_right > $rail_right + 1e-6 ? $band_right - $width : $band_right}]
+    layout::rect metal1 $strap $band_low [expr {$strap + $width}] $y2
+    layout::rect metal1 $strap $y1 $x1 $y2
 
     # srd_bias's vdd rail down to the bottom band
     lassign $bottom - band_low
@@ -483,13 +498,13 @@ proc filter::capacitor_node {placed claims} {
     set y [beside $spine [track_y $track] "GM1's output onto the capacitor's spine"]
     set claims [run $claims vcap $x $y [pin_x $spine]]
 
-    # A capacitor that a wide GM1 pushed past the end of the expander's
-    # track takes a run along the track's height from the track's end
+    # A spine past either end of the expander's track, where a wide GM1 or
+    # a long expander row moved the two apart, takes a run along the
+    # track's height from the track's nearer end
     set track [at $placed XE vcap]
     set y [track_y $track]
     set column [expr {$spine_x1 + [rule wire4] / 2.0}]
-    set x [expr {min($column, [lindex $track 2] - [rule landing])}]
-    set x [within $track $x "vcap from the expander"]
+    set x [within $track [reach $track $column] "vcap from the expander"]
     to_metal3 $x $y
     to_metal4 $x $y
     segments metal4 [rule wire4] [list $x $y $column $y $column [expr {$spine_top - [rule wire4] / 2.0}]]
@@ -502,7 +517,8 @@ proc filter::capacitor_node {placed claims} {
 
 # GM1's inputs as two neighbouring columns at one pitch, vxg up from GM2
 # over GM1's nfet row, and vg up from the expander's track over its nfet
-# row and down, since the capacitor lies under the track.
+# row and down, since the capacitor lies under the track. A GM2 track that
+# ends under the capacitor jogs over GM2's own nfet row instead.
 proc filter::gm1_inputs {placed claims {shift 0}} {
     set margin [rule landing]
     set inp [at $placed XT inp]
@@ -513,7 +529,8 @@ proc filter::gm1_inputs {placed claims {shift 0}} {
 
     set from [at $placed XR vxg]
     set x [within $from [expr {[lindex $from 0] + $margin}] "vxg from GM2"]
-    set y [over_nfets $placed XT]
+    lassign [at $placed XC] cap_left
+    set y [over_nfets $placed [expr {$x + [rule pair_pitch] > $cap_left ? "XR" : "XT"}]]
     set claims [path $claims vxg [list $x [track_y $from] $x $y $vxg_x $y $vxg_x [track_y $inp]]]
 
     set from [at $placed XE vg]

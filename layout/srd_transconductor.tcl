@@ -9,11 +9,11 @@ source [file join [file dirname [info script]] common.tcl]
 namespace eval transconductor {
     variable cell  srd_transconductor
 
-    variable upper_order {XTB XT1 XT2 well XIA1 XIB1 XIB2 XIA2 well XPC XPO}
+    variable upper_order {XTB XT1 XT2 well XIA1 XIB1 XIB2 XIA2 well XPM XPC XPO}
     variable lower_order {XNC XNA XNB XNO}
 
     variable ports  {vdd vss itune inp inn out}
-    variable probes {cs da db dc}
+    variable probes {cs da db dc x}
 }
 
 if {[catch {layout::two_rows $transconductor::cell $transconductor::upper_order $transconductor::lower_order \

@@ -196,6 +196,7 @@ set gm_sizes {tail_p    {w 80.00  l 4.00  nf 4}
 output_p  {w 80.00  l 4.00  nf 4}
 load_n    {w 12.00  l 16.00  nf 1}
 input_p   {w 25.68  l 8.00  nf 2}
+match_p   {w 40.00  l 4.00  nf 2}
 }
 
 set gm_devices {XTB   tail_p    pfet  itune itune vdd vdd
@@ -209,7 +210,8 @@ XNA   load_n    nfet  da da vss vss
 XNC   load_n    nfet  dc da vss vss
 XNB   load_n    nfet  db db vss vss
 XNO   load_n    nfet  out db vss vss
-XPC   output_p  pfet  dc dc vdd vdd
+XPM   match_p   pfet  dc inn x vdd
+XPC   output_p  pfet  x dc vdd vdd
 XPO   output_p  pfet  out dc vdd vdd
 }
 

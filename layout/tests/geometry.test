@@ -25,6 +25,19 @@ proc rounded {values} {
 }
 
 # ------------------------------------------------------------------------------
+# Stacks in a row's order
+# ------------------------------------------------------------------------------
+
+test geometry-stacks "each device of a row is followed by its stack's later devices, wells kept" -body {
+    set table [dict create XPD {} XPDB {} XPT1 {} XPT1B {} XPT1C {} XM2 {} XM4 {}]
+    layout::stacks {XPD XPT1 XM2 well XM4} $table
+} -result {XPD XPDB XPT1 XPT1B XPT1C XM2 well XM4}
+
+test geometry-stacks-gap "a stack stops at its first missing letter" -body {
+    layout::stacks {XPT1} [dict create XPT1 {} XPT1C {}]
+} -result {XPT1}
+
+# ------------------------------------------------------------------------------
 # Claims
 # ------------------------------------------------------------------------------
 
@@ -216,11 +229,13 @@ test geometry-plan-missing "a missing capacitor stops" -body {
     catch {filter::floor_plan [dict remove [blocks 78 78] XC]}
 } -result 1
 
-test geometry-plan-pfet-row "the capacitor just clear of the pfet row stands, closer stops" -body {
-    set clear [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 77.5 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]}]
-    set close [catch {filter::floor_plan [blocks 78 78 {vdd {40 9 77.51 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]} message]
-    list $clear $close $message
-} -result {0 1 {the capacitor at x 79.50 rises within cell_gap of the expander's pfet row, which ends at x 77.51}}
+# GM1 of 78 um puts the capacitor at 79.5 um, cell_gap clear of a pfet row
+# that ends at 77.5 um. A row 10 nm longer moves it 10 nm right.
+test geometry-plan-pfet-row "the capacitor stands at GM1's port gap or cell_gap past the expander's pfet row, whichever is further" -body {
+    set clear [filter::floor_plan [blocks 78 78 {vdd {40 9 77.5 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]]
+    set long  [filter::floor_plan [blocks 78 78 {vdd {40 9 77.51 10} vss {0 0 100 1} n5 {0 2 100 2.3}}]]
+    list [format %.2f [lindex [filter::at $clear XC] 0]] [format %.2f [lindex [filter::at $long XC] 0]]
+} -result {79.50 79.51}
 
 # The capacitor's top at 35.5 um and cell_gap put the channel at 37.5 um,
 # and the expander's lower edge 7.7 um under it. A capacitor of 15 um
