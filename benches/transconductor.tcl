@@ -9,7 +9,7 @@ package require tresd
 source [file join $root benches margins.tcl]
 
 namespace eval transconductor {
-    variable nets     {vdd cs da db dc out}
+    variable nets     {vdd cs da db dc x out}
     variable currents {100n ib_min  1u ib_nom  10u ib_max}
 }
 

@@ -96,9 +96,10 @@ let v_cs_top  = v(xdut.cs)
 let v_da_top  = v(xdut.da)
 let v_db_top  = v(xdut.db)
 let v_dc_top  = v(xdut.dc)
+let v_x_top   = v(xdut.x)
 let v_out_top = v(out)
 let v_in_top  = v(inn)
-print v_vdd_top v_cs_top v_da_top v_db_top v_dc_top v_out_top v_in_top
+print v_vdd_top v_cs_top v_da_top v_db_top v_dc_top v_x_top v_out_top v_in_top
 
 alter vcm dc = $in_low
 alter vo  dc = $out_lo
@@ -108,9 +109,10 @@ let v_cs_bottom  = v(xdut.cs)
 let v_da_bottom  = v(xdut.da)
 let v_db_bottom  = v(xdut.db)
 let v_dc_bottom  = v(xdut.dc)
+let v_x_bottom   = v(xdut.x)
 let v_out_bottom = v(out)
 let v_in_bottom  = v(inn)
-print v_vdd_bottom v_cs_bottom v_da_bottom v_db_bottom v_dc_bottom v_out_bottom v_in_bottom
+print v_vdd_bottom v_cs_bottom v_da_bottom v_db_bottom v_dc_bottom v_x_bottom v_out_bottom v_in_bottom
 
 * supply at the nominal tuning current with the inputs at the middle
 alter it  dc = $tune_nom

@@ -13,8 +13,8 @@ source [file join $root benches margins.tcl]
 set table [tresd::kit::load [file join $root kit fit.tsv]]
 set sizes [dict create \
     pair_n   {w 4.00  l 4.00}   pair_p   {w 9.90  l 4.00} \
-    shift_n  {w 1.60  l 16.00}  shift_p  {w 3.96  l 16.00} \
-    stack_n  {w 1.60  l 16.00}  stack_p  {w 3.96  l 16.00} \
+    shift_n  {w 2.00  l 20.00}  shift_p  {w 3.96  l 16.00} \
+    stack_n  {w 2.00  l 20.00}  stack_p  {w 3.96  l 16.00} \
     mirror_n {w 4.00  l 4.00}   mirror_p {w 9.90  l 4.00} \
     feed_p   {w 4.00  l 20.00}  feed_n   {w 5.00  l 20.00} \
     follow_n {w 16.00 l 16.00}  sink_n   {w 16.00 l 16.00}]

@@ -16,14 +16,15 @@ set sizes [dict create \
     tail_p       {w 40.00  l 4.00  nf 2} \
     tail_copy_p  {w 40.00  l 4.00  nf 2} \
     output_p     {w 120.00 l 6.00  nf 6} \
-    load_n       {w 15.00  l 20.00 nf 1}]
+    load_n       {w 15.00  l 20.00 nf 1} \
+    match_p      {w 40.00  l 4.00  nf 2}]
 set parameters {ib_min 1e-7 ib_nom 1e-6 ib_max 1e-5}
 
 # A tt run at 3.3 V, as the bench prints it
 set printed {
     gm1_100n_us = 1.9463  gm1_1u_us = 14.385  gm1_10u_us = 54.985  delay_ns = 186.8
-    v_vdd_top = 3.3  v_cs_top = 2.61  v_da_top = 1.3194  v_db_top = 1.3194  v_dc_top = 2.1242  v_out_top = 2.7
-    v_vdd_bottom = 3.3  v_cs_bottom = 1.9649  v_da_bottom = 1.3238  v_db_bottom = 1.3238  v_dc_bottom = 2.1228  v_out_bottom = 1.6
+    v_vdd_top = 3.3  v_cs_top = 2.61  v_da_top = 1.3194  v_db_top = 1.3194  v_dc_top = 2.1242  v_x_top = 2.677  v_out_top = 2.7
+    v_vdd_bottom = 3.3  v_cs_bottom = 1.9649  v_da_bottom = 1.3238  v_db_bottom = 1.3238  v_dc_bottom = 2.1228  v_x_bottom = 2.2302  v_out_bottom = 1.6
 }
 
 proc log_file {pairs} {
@@ -64,6 +65,10 @@ test transconductor-voltages "both operating points read from the run log" -body
 test transconductor-voltages-missing "a node missing from one operating point fails" -body {
     transconductor::voltages [log_file [without $printed v_dc_bottom]]
 } -returnCodes error -match glob -result "*no value of v_dc_bottom"
+
+test transconductor-voltages-x "a missing drain of XPC fails" -body {
+    transconductor::voltages [log_file [without $printed v_x_top]]
+} -returnCodes error -match glob -result "*no value of v_x_top"
 
 test transconductor-voltages-garbled "a garbled node voltage fails" -body {
     transconductor::voltages [log_file [changed $printed v_cs_top 2.5x]]
@@ -107,6 +112,26 @@ test transconductor-margin-hand "the tail's margin is vdd less cs at the top les
     set entry [lsearch -inline -index 0 [tresd::transconductor::drops $table $sizes tt 1e-5 $voltages] XT1]
     expr {abs([lindex $entry 2] - (3.3 - 2.61 - [dict get $tail saturation])) < 1e-9}
 } -result 1
+
+test transconductor-margin-xpc "XPC's margin is vdd less its drain x at the top less 2 I / gm" -body {
+    set voltages [transconductor::voltages [log_file $printed]]
+    set output [tresd::transconductor::point $table $sizes output_p tt 1e-5]
+    set entry [lsearch -inline -index 0 [tresd::transconductor::drops $table $sizes tt 1e-5 $voltages] XPC]
+    expr {abs([lindex $entry 2] - (3.3 - 2.677 - [dict get $output saturation])) < 1e-9}
+} -result 1
+
+# x at the top placed 1 mV either side of XPC's saturation edge
+foreach {side shift sign} {inside 0.001 1 outside -0.001 -1} {
+    test transconductor-margin-xpc-$side "XPC 1 mV $side saturation is the least, with a margin of that sign" -body {
+        set output [tresd::transconductor::point $table $sizes output_p tt 1e-5]
+        set x [expr {3.3 - [dict get $output saturation] - $shift}]
+        set log [log_file [changed $printed v_x_top $x]]
+        set text [transconductor::report $table $sizes tt $parameters [transconductor::measured $log] [transconductor::voltages $log]]
+        regexp -line {^margin_min_mv = (\S+)$} $text -> margin
+        regexp -line {^\* smallest saturation margin at (\S+)} $text -> device
+        list $device [expr {$margin * $sign > 0}]
+    } -result {XPC 1}
+}
 
 # cs at the top placed 1 mV either side of the tail's saturation edge
 foreach {side shift sign} {inside 0.001 1 outside -0.001 -1} {
