@@ -30,7 +30,7 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=bias_e}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=DB L=20.0 W=72.78 nf=3 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=DB L=20.0 W=120.25 nf=5 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1060 30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1060 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}

@@ -57,7 +57,7 @@ C {lab_pin.sym} 260 430 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=C15 model=cap_mim_m3_1 W=18.07 L=18.07 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 1 {name=l29 sig_type=std_logic lab=vcap}
 C {lab_pin.sym} 520 430 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 400 0 0 {name=DN L=20.0 W=38.14 nf=2 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 400 0 0 {name=DN L=20.0 W=60.39 nf=3 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 400 0 0 {name=l32 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 800 430 0 1 {name=l33 sig_type=std_logic lab=vss}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1060 430 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l36 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1060 370 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 400 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 400 0 0 {name=HN L=20.0 W=57.21 nf=3 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 400 0 0 {name=HN L=20.0 W=40.26 nf=2 mult=1 ad=0 pd=0 as=0 ps=0 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 400 0 0 {name=l40 sig_type=std_logic lab=n5}
 C {lab_pin.sym} 1320 430 0 1 {name=l41 sig_type=std_logic lab=vss}
