@@ -9,7 +9,7 @@ tresd design review, findings and cover
 1. Scope
 ========
 
-This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. Sections 17 and 18 carry the findings R28 to R32 of section 7 of that review, on the range of specifications, and the findings made while tresd's tail ratio was built. Sections 19 and 20 carry the findings R33, R34 and R37 of section 8, on area, and the findings made while the holding gates moved under the MIM array.
+This document carries the findings R1 to R27 of "Design review of the tresd plan", sections 1 to 3, 5 and 6, into the project, together with the findings made while the expander, the transconductor GM1, the transresistor GM2, the top cell srd_lpf1 and the shared reference chain were built. Each row gives the failing case, its severity, the fix or the reason for none, and the test or sign-off run that covers it. A cover that is not built yet says so and names the bench that will build it. Sections 17 and 18 carry the findings R28 to R32 of section 7 of that review, on the range of specifications, and the findings made while tresd's tail ratio was built. Sections 19 and 20 carry the findings R33, R34 and R37 of section 8, on area, and the findings made while the holding gates moved under the MIM array, with P41 on the DC gain at slow_cold.
 
 Figures named "after extraction" in R1 to R18 and P1 to P13 come from the sign-off run of ``make signoff`` on the default design at commit f0e117c, which tied the expander's output copy to vdd in the top layout. Figures named "after extraction" in R19 to R27 and in sections 9 and 10 come from the run of ``make signoff`` at commit 322aa50, with one reference chain and all four of its nodes held. Figures named "after extraction" in R19, R20, R25, R26 as now written and in sections 11 and 12 come from the run of ``make signoff`` at commit 0855192, with the level-shift feed on its own diodes and GM1 resized. Figures named "after extraction" in R6 and R23 as now written and in sections 13 and 14 come from the run of ``make signoff`` at commit a568646, with tresd counting the layout's wiring and GM1's extracted delay, and the start-up figures from ``make startup`` on that run. Figures named "after extraction" in R4, R5, R8, R12, R14, R16, R18 and R22 as now written and in sections 15 and 16 come from the run of ``make signoff`` at commit 078a52d, with the distortion, noise and range benches and the level-shift fault added. Figures named "on the schematic" come from local ngspice runs on the schematic netlist, which CI does not repeat.
 
@@ -116,7 +116,7 @@ The findings are listed below in the review's order.
      - Two 4/4 followers with mirrored sinks differ by sigma = 3.4 mV, and with GM1's offset -10 mV gives 3.40 % of THD at slow_cold.
      - high
      - tresd sizes the follower and its sink at the pair's W/L and 16 um long, 25/16 at the default standby, so that each holds at least 16 by 16 um of gate.
-     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The followers into GM1, XMG of the expander and of GM2, sit in the same row order, orientation and neighbours in both cells, and GM2's sink takes the expander's n5 (see P9). The stretch row follower_offset_mismatch prints their spread on 30 samples after extraction, sigma 0.61 mV. The placement is not common centroid across the two cells, and the models' mismatch does not see placement. In the ideal loop the worst THD within the 5 mV budget is -31.4 dB at slow_cold, 1.4 dB inside the limit, not the 6 dB that the plan gives. The project row thd_mismatch_slow_cold runs the distortion bench on 30 samples at slow_cold. After extraction it misses, -26.14 dB on sample 25 and 3 of 30 samples past -30 dB, and it stands in signoff/pending (see P27).
+     - Partly built. A mismatch run on the schematic, two follower and sink pairs with 60 fixed seeds, gave sigma = 0.64 mV and a worst of 1.49 mV at tt, and 0.63 mV at slow_cold. The followers into GM1, XMG of the expander and of GM2, sit in the same row order, orientation and neighbours in both cells, and GM2's sink takes the expander's n5 (see P9). The stretch row follower_offset_mismatch prints their spread on 30 samples after extraction, sigma 0.61 mV. The placement is not common centroid across the two cells, and the models' mismatch does not see placement. In the ideal loop the worst THD within the 5 mV budget is -31.4 dB at slow_cold, 1.4 dB inside the limit, not the 6 dB that the plan gives. The project row thd_mismatch_slow_cold runs the distortion bench on 30 samples at slow_cold. After extraction it reads -31.93 dB at worst (sample 27) in the sign-off of commit 624d752 (see P27).
    * - R19
      - Each of the expander and GM2 set its standby with a reference chain of its own, which srd_bias fed through two copies of ibias. The DC gain is the ratio of the two cells' slopes, so it saw every device of both chains, and 30 samples after extraction at tt ran from -2.37 to +3.40 dB (sigma 1.36 dB), 15 outside 1 dB.
      - high
@@ -716,13 +716,13 @@ The findings below were made while the distortion, noise and range benches were 
    * - P26
      - At slow_cold the nominal filter reads -37.49 dB after extraction, almost all of it second harmonic (-37.57 dB), with a DC gain of +0.197 dB. Plan section 1.4 gives -42.2 dB at fast_hot as the worst of the seven corners, and the bench reads -48.01 dB there. ngspice's own fourier on the same slow_cold run, over the last period at 2048 points and harmonics 2 to 8, gives 1.33434 % against the bench's 1.3343 %.
      - medium
-     - None in this change. A DC gain of +0.197 dB shows a standby ratio between the expander and GM2 away from 1, which bends the static transfer (plan section 1.3), and plan section 1.4 sets the budgets with the slow_cold mean counted (R36).
-     - The row thd, 7.5 dB inside its limit at slow_cold.
+     - The DC gain of +0.197 dB and the second harmonic came from 2 mV of GM1's offset in the loop at slow_cold, which XPM removes (P41).
+     - The row thd, -50.25 dB at slow_cold and -46.78 dB at worst (fast_cold) in the sign-off of commit 624d752.
    * - P27
      - On 30 samples at slow_cold after extraction 3 samples pass -30 dB, -26.14 dB (sample 25), -27.31 dB (sample 13) and -29.09 dB (sample 22). Their DC gains are +0.996, +1.362 and +0.817 dB. The DC gain over the 30 samples has a mean of +0.249 dB and a sigma of 0.465 dB at slow_cold, and sample 13 lies outside +-1 dB, which no row sees because dc_gain_mismatch runs at tt.
      - high
-     - None in this change. The project row thd_mismatch_slow_cold stands in signoff/pending with its figure. The flatter law and the budgets set from slow_cold of plan section 1.4 are the fix.
-     - The project row thd_mismatch_slow_cold, and the distortion bench's AC gain at 10 Hz, which it prints as low for every sample.
+     - XPM takes GM1's offset out of the slow_cold mean, and tresd stacks the feed until the DC gain's mean with 3 sigma keeps 1 dB at tt and slow_cold (P41).
+     - The project rows thd_mismatch_slow_cold and dc_gain_mismatch_slow_cold, -31.93 dB and -0.390 to +0.536 dB on their 30 samples in the sign-off of commit 624d752.
    * - P28
      - The output noise reads 5.50 to 6.43 nA from 10 Hz to 1 MHz after extraction, six times the stretch row's 1 nA. On the schematic at tt the largest shares come from the level-shift feed of the expander, XNP 3.04 nA, XND 1.77 nA and XPN 1.58 nA, then srd_bias's XRE 1.54 nA and XRN 1.52 nA, against 0.68 nA of the output pair. With 10 pF on nd and on pf the total fell to 4.66 nA, and with 10 pF on all six shared nodes to 3.51 nA.
      - low
@@ -1048,7 +1048,7 @@ The findings R33, R34 and R37 come from section 8 of "Design review of the tresd
      - tresd's estimate read 6,398 um2 for srd_transresistor against 7,857 um2 drawn and 10,070 um2 for srd_transconductor against 6,930 um2, and the top did not follow the array's size.
      - medium
      - The estimate draws each two-row cell's rows from the kit's ring sizes (nf L plus 0.29 um a strip plus 1.66 um wide, a finger's W plus 1.93 um for an nfet or 2.02 um for a pfet tall), its wells and its channel, and the top from the floor plan of layout/srd_lpf1.tcl. The floor plan sets the capacitor right of GM1 and raises the expander where the array reaches its channel.
-     - Built. ``layout/tests/range.test`` sizes and draws the default design, 100 kHz with 5 pF, the largest array that tresd sizes on the coverage grid (50 kHz with 15 pF, 30 units) and the smallest (400 kHz with 5 pF, 8 units). Every top builds and passes the capm check, and each cell and top of the default and the 100 kHz design lies within 5 % of its drawn box.
+     - Built. ``layout/tests/range.test`` sizes and draws the default design, 100 kHz with 5 pF and the smallest array (400 kHz with 5 pF, 8 units). Every top builds and passes the capm check, and each cell and top of the default and the 100 kHz design lies within 5 % of its drawn box. 50 kHz with 15 pF, the largest array once sized, is now refused by the DC-gain budget and stands as a listed miss.
    * - P37
      - Two units stacked over one pfet finger take a finger of 39.54 um, and Magic's rules flagged LU.3 (p-diffusion more than 15 um from an n-tap) three times in srd_capacitor.
      - high
@@ -1057,8 +1057,8 @@ The findings R33, R34 and R37 come from section 8 of "Design review of the tresd
    * - P38
      - On the build of commit 84b5cb1, the extracted cutoff stood 4.77 % at tt and 5.93 % at fast_cold under its figure with 1 nF from bn, bp, n5 and p6 to their rails. After the gates moved under the array it stood 3.80 % and 4.73 % under. Held alone, bp raises the cutoff most. With bp held by 1 nF the other three nodes leave +1.51 % at tt, and 3, 5, 7 and 10 pF more on bp left -2.60, -2.01, -1.55 and -1.05 % at tt and -3.24, -2.54, -2.01 and -1.44 % at fast_cold.
      - high
-     - bp's gates together take 56 times GM2's XM4 gate. The array's XDP gives 6.76 pF, GM2's XDG fills GM2's shorter pfet row with 5.49 pF, and srd_bias's XDB takes the remaining 4.15 pF in three fingers that keep srd_bias within GM2's height, right of GM2 under the capacitor.
-     - Built. ``make hold``, run by ``make test`` on the sign-off's extracted top, reads -1.45 % at tt (204.16 against 207.15 kHz) and -1.86 % at fast_cold (275.47 against 280.70 kHz).
+     - bp's gates together take 59 times GM2's XM4 gate. The array's XDP gives 6.76 pF, GM2's XDG fills GM2's pfet row with 3.66 pF, and srd_bias's XDB takes the remaining 6.85 pF in five fingers that keep srd_bias within GM2's height, right of GM2 under the capacitor.
+     - Built. ``make hold``, run by ``make test`` on the extracted top of the sign-off of commit 624d752, reads -1.85 % at tt (203.44 against 207.28 kHz) and -1.64 % at fast_cold (274.98 against 279.58 kHz).
    * - P39
      - The coverage bench stood an ideal capacitor for srd_capacitor, which would now drop the gates, and its fast_cold deck took the kit's ff section, whose passives are typical, so the MIM units would not follow cap low.
      - medium
@@ -1067,13 +1067,18 @@ The findings R33, R34 and R37 come from section 8 of "Design review of the tresd
    * - P40
      - With bp held, the extracted cutoff reads +2.07 % at tt against tresd and +37.73 % at fast_cold against the 40 % limit, where it read -1.14 % and +32.53 % with bp held by the array alone. tresd does not count the chain's coupling, which the holds now leave at about -1.4 % of the figure with 1 nF, and the cutoff with 1 nF lies 3.6 % above tresd at tt.
      - medium
-     - None in this change. The margin of cutoff_corners at fast_cold is 2.3 points.
+     - None in this change. The margin of cutoff_corners at fast_cold is 2.5 points in the sign-off of commit 624d752.
      - cutoff_typical and cutoff_corners in the sign-off, and ``make hold``.
+   * - P41
+     - Sample 8 read +1.196 dB at slow_cold. XPO, 0.46 V under its diode's V_SD, offset GM1 2 mV.
+     - medium
+     - XPM moves XPC's drain near vcap. tresd stacks the feed until mean and 3 sigma keep 1 dB.
+     - dc_gain_mismatch_slow_cold.
 
 20. Area notes
 ==============
 
-The holding gates lie in srd_capacitor under the MIM units, and the top packs the cells round the array. The cells are listed below with their drawn boxes, their gate area (poly over diff) and their MIM, read from the GDS of commit e795068.
+The holding gates lie in srd_capacitor under the MIM units, and the top packs the cells round the array. The cells are listed below with their drawn boxes, their gate area (poly over diff) and their MIM, read from the GDS of commit 624d752, with the level shift's feed in stacks of two and GM1's XPM.
 
 .. list-table::
    :header-rows: 1
@@ -1084,31 +1089,31 @@ The holding gates lie in srd_capacitor under the MIM units, and the top packs th
      - Gate (um2)
      - MIM (um2)
    * - srd_expander, flush-left rows
-     - 11,066
-     - 2,921
+     - 11,246
+     - 3,686
      -
    * - srd_transresistor, with XDG
-     - 8,061
-     - 4,117
+     - 8,219
+     - 3,978
      -
    * - srd_transconductor
-     - 6,930
-     - 3,732
+     - 7,379
+     - 3,889
      -
    * - srd_bias, with XDB
-     - 2,916
-     - 1,634
+     - 4,480
+     - 2,583
      -
    * - srd_capacitor, 15 units over XDN, XDP, XHN and XHP
-     - 8,031
-     - 5,861
+     - 8,156
+     - 5,967
      - 4,898
-   * - srd_lpf1, 282.60 by 130.31 um
-     - 36,826
-     - 18,265
+   * - srd_lpf1, 327.18 by 130.87 um
+     - 42,818
+     - 20,103
      - 4,898
 
-The top stacks GM2 at the bottom, GM1 on GM2's vss and the expander on top, its vdd facing GM1's. The capacitor stands on GM1's vss right of GM1, 1.5 um away, where the columns of bn, bp, n5 and p6 climb from its ports to the expander's tracks. It rises beside the expander's pfet row, which stands flush left, and the expander rises when the array would come within 2 um of its channel. srd_bias stands right of GM2 under the capacitor, its vss on GM2's and its vdd down to the bottom band on a jumper. The drawn top is 73.7 % of the 50,000 um2 limit, against 92.2 % as first drawn.
+The top stacks GM2 at the bottom, GM1 on GM2's vss and the expander on top, its vdd facing GM1's. The capacitor stands on GM1's vss right of GM1, at least 1.5 um away, where the columns of bn, bp, n5 and p6 climb from its ports to the expander's tracks. It rises beside the expander's pfet row, which stands flush left, and stands 2 um clear of that row's end, which the feed's stacks carry past GM1. The expander rises when the array would come within 2 um of its channel. srd_bias stands right of GM2 under the capacitor, its vss on GM2's and its vdd down to the bottom band on a jumper, and GM2 with srd_bias sets the top's width. The drawn top is 85.6 % of the 50,000 um2 limit, against 92.2 % as first drawn and 73.7 % before the feed's stacks.
 
 The holds of the shared nodes are listed below with their needs.
 
@@ -1121,53 +1126,65 @@ The holds of the shared nodes are listed below with their needs.
      - Drawn
      - Rule
    * - bn
-     - XDN, 2 fingers of 19.07/20 um
-     - 2.17 pF
-     - 18 times GM2's XM3 gate, 2.05 pF
+     - XDN, 3 fingers of 20.13/20 um
+     - 3.44 pF
+     - 18 times GM2's XM3 gate, 3.21 pF
    * - bp
-     - XDP, 3 fingers of 39.54/20 um, GM2's XDG, 6 of 16.04/20 um, srd_bias's XDB, 3 of 24.26/20 um
-     - 16.40 pF
-     - 56 times GM2's XM4 gate
+     - XDP, 3 fingers of 39.54/20 um, GM2's XDG, 4 of 16.04/20 um, srd_bias's XDB, 5 of 24.05/20 um
+     - 17.27 pF
+     - 59 times GM2's XM4 gate
    * - n5
-     - XHN, 3 fingers of 19.07/20 um
-     - 3.16 pF
+     - XHN, 2 fingers of 20.13/20 um
+     - 2.22 pF
      - the diode's pole at five times the cutoff or lower
    * - p6
      - XHP, 2 fingers of 39.54/20 um
      - 3.01 pF
      - the same
 
-The extracted figures of the default design are listed below beside those of the first top.
+The extracted figures of the default design are listed below beside those of the first top and of the packed top before the feed's stacks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - Figure
      - First top (sign-off at commit dabe0ea)
      - Packed top (commit e795068)
+     - Stacked feed and XPM (sign-off at commit 624d752)
    * - area
      - 46,113 um2
      - 36,826 um2
+     - 42,818 um2
    * - cutoff_typical
      - -2.18 %
      - +2.07 %
+     - +1.71 %
    * - cutoff_corners, worst
      - +30.17 %
      - +37.73 % (fast_cold)
+     - +37.48 % (fast_cold)
    * - thd, worst corner
      - -37.41 dB
      - -37.41 dB
+     - -46.78 dB (fast_cold)
    * - thd_mismatch, worst sample
      - -32.96 dB
      - -36.67 dB
+     - -35.90 dB
    * - thd_mismatch_slow_cold, worst sample
      - -26.40 dB
      - -30.07 dB
+     - -31.93 dB
+   * - dc_gain_mismatch_slow_cold, range of 30 samples
+     -
+     - -0.350 to +1.196 dB
+     - -0.390 to +0.536 dB
    * - cutoff against bn, bp, n5 and p6 held by 1 nF, tt and fast_cold
      - -4.77 % and -5.93 %
      - -1.45 % and -1.86 %
+     - -1.85 % and -1.64 %
 
-The tresd cases of the bounds of section 17 were found again on this design, each just inside and just past: the corner spread at 260.60 and 260.65 kHz and at 5.1490 and 5.1500 pF, weak inversion at 442.62 and 442.72 kHz and at 5.3735 and 5.3745 pF, the follower pole at 225.70 and 225.75 kHz and at 3.0262 and 3.0270 pF, and the pair's saturation at a tuning top of 15.303 and 15.304 uA and at 307.80 and 307.90 kHz. The area bound stops the standby current past 1.2472 uA and the capacitor at 183 kHz past 14.071 pF.
+The tresd cases of the bounds of section 17 were found again on this design, each just inside and just past: the corner spread at 260.90 and 260.95 kHz and at 5.1550 and 5.1560 pF, weak inversion at 443.70 and 443.80 kHz and at 5.3890 and 5.3900 pF, the follower pole at 226.10 and 226.15 kHz and at 3.0352 and 3.0360 pF, and the pair's saturation at a tuning top of 15.246 and 15.247 uA and at 309.10 and 309.20 kHz. The area bound stops the standby current past 1.2472 uA and the capacitor at 183 kHz past 12.299 pF, and the DC-gain budget stops the standby current under 0.9224 uA. With its well at vdd, GM1's tail copy stops the design at 2.92 V past a tuning top of 12.768 uA, and with its well on the common source XPC stops the default design at 2.9 V.
 
-On the grid of six cutoffs by five capacitors tresd now sizes 8 of 30 designs, against 6 before. The area bound refuses 14, all at 15 pF or more but 50 kHz with 15 pF, the DC-gain budget 5 and GM1's offset budget 1. thd_mismatch_slow_cold now meets its limit by 0.07 dB, so it has left signoff/pending, and the margins over mismatch remain thin at slow_cold.
+On the grid of six cutoffs by five capacitors tresd now sizes 4 of 30 designs, against 8 before the feed's stacks. The area bound refuses 17, the DC-gain budget 8 and the followers' pole 1. thd_mismatch_slow_cold meets its limit by 1.93 dB and dc_gain_mismatch_slow_cold by 0.46 dB in the sign-off of commit 624d752.
