@@ -595,10 +595,10 @@ The findings below were made while the tuning and supply benches were built and 
      - tresd takes the loop as w_c exp(-s tau) / s, whose 3 dB point is where x = w / w_c first solves x^2 - 2 x sin(x r) = 1 with r = w_c tau. GM1 on the schematic lags 189 ns from 1 kHz to 250 kHz, with its magnitude 2.1 % under its DC value at 250 kHz, so a delay fits it and a pole does not. The pair came back to 19.63/8.
      - cutoff_typical, cutoff_corners and cutoff_corner_error after extraction. tresd tests hold the solution at r = 0.005, 0.05 and 0.2 against hand figures. The ideal loop deck now drives the capacitor through a first-order all-pass of the delay and reads within 0.16 % of tresd at tt.
    * - P24
-     - At I_B = 10 uA the extracted filter reads 1,044 kHz at tt against tresd's 773 kHz, +35.1 %, and +82.5 % at fast_cold, with no peaking (0.013 dB at most). GM1's delay on the schematic at 10 uA and 1 MHz is 51.2 ns, against 44.6 ns of tresd's model before its extraction scale.
+     - At I_B = 10 uA the extracted filter reads 1,013.9 kHz at tt against tresd's 814.9 kHz, +24.4 %, and +70.8 % at fast_cold, with no peaking (0.067 dB at most), in the sign-off of commit 624d752. GM1's delay on the schematic at 10 uA and 1 MHz is 51.2 ns, against 44.6 ns of tresd's model before its extraction scale.
      - low
-     - None in this change. The rest of the rise is taken to be the lag of the followers and the expander, which run at I_SB whatever I_B and which tresd does not count. Plan section 5.1 has tresd count the follower pole.
-     - The stretch rows tuning_cutoff_high_error and tuning_peaking_high. tuning_ratio holds at every corner with 36.5 at worst.
+     - None in the circuit. tresd's delay fit is taken at the nominal tuning current and does not follow GM1 at the top of the range. tresd's report marks its cutoff there as not held, and the README says so.
+     - The stretch rows tuning_cutoff_high_error and tuning_peaking_high. tuning_ratio holds at every corner with 35.7 at worst.
    * - P25
      - Redrawing GM1 with a pair 0.53 um wider renumbered the devices of the extracted top, so each of the 30 fixed seeds now falls on other devices. The DC-gain sigma reads 0.368 dB against 0.243 dB before and 0.246 dB on the schematic, and the worst sample +0.839 dB against the bar of 1 dB.
      - medium

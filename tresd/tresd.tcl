@@ -790,9 +790,16 @@ proc tresd::report {design} {
     }
     lappend lines ""
 
+    # The delay fit is taken at the nominal tuning current and does not
+    # follow GM1 at the top of the range, where the extracted filter reads
+    # about a quarter higher.
     lappend lines "  Predicted cutoff at tt over the tuning range" ""
     foreach {tune cutoff} [dict get $design tuning] {
-        lappend lines [format "  I_B %-8s %10.2f kHz" [tresd::units::format $tune A] [expr {1e-3 * $cutoff}]]
+        set line [format "  I_B %-8s %10.2f kHz" [tresd::units::format $tune A] [expr {1e-3 * $cutoff}]]
+        if {$tune == $tune_max} {
+            append line "  (not held: the extracted filter reads higher, see stretch row tuning_cutoff_high_error)"
+        }
+        lappend lines $line
     }
     lappend lines ""
 

@@ -337,6 +337,12 @@ test size-xpc-missing "a drain voltage missing from the set fails" -body {
     tresd::transconductor::drops $table $gm1 tt 1e-5 $voltages
 } -returnCodes error -result "no voltage of net x at the bottom"
 
+test size-report-tuning-top "the report marks the cutoff at the top of the tuning range as not held, and no other" -body {
+    set report [dict get [tresd_size [scratch] --tuning 100n:8u] report]
+    set lines [regexp -all -inline -line {^  I_B .* kHz.*$} $report]
+    lmap line $lines {string match "*(not held: the extracted filter reads higher, see stretch row tuning_cutoff_high_error)" $line}
+} -result {0 0 1}
+
 # ------------------------------------------------------------------------------
 # Stacks of the level shift's feed
 # ------------------------------------------------------------------------------

@@ -17,7 +17,7 @@ The default design is 200 kHz at a tuning current of 1 uA, a tuning range of 100
 
     bin/tresd size --cutoff 200k --tuning 100n:10u --cap 10p --vdd 3.0:3.6 --standby 1u
 
-tresd sizes the five cells below and writes their schematics, symbols, role sizes and device lists into build/tresd and xschem/, with the predicted cutoff and the estimates of supply current and area in build/tresd/report.txt. It also writes the top schematic xschem/srd_lpf1.sch, which places the five cells, and the parameter file build/tresd/srd_lpf1.param that the benches read.
+tresd sizes the five cells below and writes their schematics, symbols, role sizes and device lists into build/tresd and xschem/, with the predicted cutoff and the estimates of supply current and area in build/tresd/report.txt. The predicted cutoff at the top of the tuning range is not held by the sign-off, and the report marks it so. The stretch row tuning_cutoff_high_error prints its error, +24.4 % at tt in the sign-off of commit 624d752. It also writes the top schematic xschem/srd_lpf1.sch, which places the five cells, and the parameter file build/tresd/srd_lpf1.param that the benches read.
 
 | cell | function | devices |
 |---|---|---|
@@ -44,7 +44,7 @@ The top cell srd_lpf1 has the ports below. Signal currents are positive into the
 |---|---|
 | vdd | supply, 3.0 to 3.6 V |
 | vss | ground and the only substrate tie |
-| iin | signal current into GM2's node vx |
+| iin | signal current into GM2's node vx, from a high-impedance current source such as a cascoded output. The benches use an ideal source. A resistance across the source takes a part of the current that follows vx. On the distortion deck at slow_cold, on the 30 samples of the sign-off of commit 624d752, 1 Mohm or more keeps the THD under -30 dB and 500 kohm fails it at -27.05 dB. |
 | iout | filtered current from the expander's output pair, the load holds the pin at vdd/2 |
 | itune | tuning current I_B, 100 nA to 10 uA, drawn from GM1's own pfet diode |
 | ibias | standby current I_SB, 1 uA, drawn from the pfet diode of srd_bias |
