@@ -116,14 +116,14 @@ CACE, which the plan names for the datasheet, is served by PyPI and is not used 
 
 ## 4. Run times
 
-The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME once the holding gates moved under the MIM array (commit eb907a8), and printed 19 min 34 s of user and 59 s of system CPU time. `make capm` and `make hold` ran within that run, in about 10 s and 2 s. `make fit` ran with JOBS=6 on 2026-12-24 for commit 5e66316, whose fit and mismatch tables it wrote, with GM1's pair at four lengths and every role down to 1 nA. `make mismatch` ran with JOBS=6 once the mismatch fit was added, and its table equalled the one that `make fit` wrote then. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 1f991a3. `make coverage` ran with JOBS=4 on commit ce0ff52 and took 5 min 51 s of user and system CPU time. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
+The times below were measured on the development machine (8 cores) on 2026-12-23. `make` ran from a fresh clone of main once the top cell was first drawn (commit b6784c1), with the committed tables. `.ci/run` ran from a fresh clone of main with an empty HOME on 2026-12-24 once the feed was stacked and GM1 took XPM (commit 49168b7), and printed 23 min 10 s of user and 1 min 3 s of system CPU time. `make capm` and `make hold` ran within that run, in about 10 s and 2 s. `make fit` ran with JOBS=6 on 2026-12-24 for commit 5e66316, whose fit and mismatch tables it wrote, with GM1's pair at four lengths and every role down to 1 nA. `make mismatch` ran with JOBS=6 once the mismatch fit was added, and its table equalled the one that `make fit` wrote then. `make law` ran on the shared chain (commit f9c9f5a) after the layouts were built, and the sign-off of commit 357da25 found its table equal to a fresh run. `make loop` ran on commit 1f991a3. `make coverage` ran with JOBS=4 on commit ce0ff52 and took 5 min 51 s of user and system CPU time. `make sensitivity` ran with JOBS=6 on commit ca0a001 and took 18 min 24 s of user and system CPU time.
 
 The wall times of those runs are listed below.
 
 | command | wall time |
 |---|---|
 | `make` | 6 min 56 s |
-| `.ci/run` with an empty HOME | 8 min 57 s |
+| `.ci/run` with an empty HOME | 9 min 41 s |
 | `make fit` | 2 min 9 s |
 | `make mismatch` | 58 s |
 | `make law` | 2 min 29 s |
