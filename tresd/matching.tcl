@@ -170,7 +170,7 @@ proc tresd::matching::owner {devices name cell} {
             return $name
         }
     }
-    if {[regexp {^(.*)[B-Z]$} $name -> first]} {
+    if {[regexp "^(.*)\[[join $tresd::expander::series_names {}]\]\$" $name -> first]} {
         foreach {device role pins} $devices {
             if {$device eq $first && $role in [series_roles]} {
                 return $first

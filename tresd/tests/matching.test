@@ -205,6 +205,16 @@ test matching-stack-foreign "a later device of a role that is no stack fails" -s
     tresd::matching::gain [tresd::matching::load $path] $mismatch $cells
 } -returnCodes error -result "sensitivity table: device XM1B is not in srd_expander"
 
+test matching-stack-letter "a later device past the stack's letters fails" -setup {
+    set folder [scratch]
+    set sizes [tresd::expander::size [tresd::kit::load [file join $root kit fit.tsv]] 1e-6 2]
+    set path [sensitivity_table $folder {"gain tt srd_expander XPT1D feed_p 0 0 1 0.03"}]
+    set mismatch [tresd::mismatch::load [file join $root kit mismatch.tsv]]
+} -body {
+    set cells [dict create srd_expander [dict create devices $tresd::expander::devices sizes $sizes]]
+    tresd::matching::gain [tresd::matching::load $path] $mismatch $cells
+} -returnCodes error -result "sensitivity table: device XPT1D is not in srd_expander"
+
 test matching-device-unknown "a table row of a device the design lacks fails" -setup {
     set folder [scratch]
     set design [tresd_size $folder]
